@@ -1,0 +1,192 @@
+#include "link.hpp"
+
+#include "tables.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <regex>
+#include <stdexcept>
+
+namespace jabrio {
+
+EyeScan scan_eye(const Trace& wave, const std::vector<int>& sent, const EyeSettings& settings) {
+    if (settings.phases < 2 || settings.max_latency < 0 || settings.unit_interval <= 0)
+        throw std::runtime_error("bad eye settings");
+    const std::size_t delays = static_cast<std::size_t>(settings.max_latency + 1) * settings.phases;
+    const double last_sample = wave.end() - settings.tail;
+    EyeScan scan;
+    scan.errors.assign(delays, 0);
+    scan.bits.assign(delays, 0);
+    scan.height.assign(delays, -std::numeric_limits<double>::infinity());
+
+    for (std::size_t index = 0; index < delays; ++index) {
+        const double delay = static_cast<double>(index) * settings.unit_interval / settings.phases;
+        double lowest_one = std::numeric_limits<double>::infinity();
+        double highest_zero = -std::numeric_limits<double>::infinity();
+        for (std::size_t bit = static_cast<std::size_t>(settings.skip_bits); bit < sent.size(); ++bit) {
+            const double when = settings.first_bit + static_cast<double>(bit) * settings.unit_interval + delay;
+            if (when < wave.start()) continue;
+            if (when > last_sample) break;
+            const double volts = wave.at(when);
+            const int received = volts > 0 ? 1 : 0;
+            if (received != sent[bit]) ++scan.errors[index];
+            ++scan.bits[index];
+            if (sent[bit]) lowest_one = std::min(lowest_one, volts);
+            else highest_zero = std::max(highest_zero, volts);
+        }
+        if (std::isfinite(lowest_one) && std::isfinite(highest_zero)) scan.height[index] = lowest_one - highest_zero;
+    }
+    return scan;
+}
+
+// The latency is the earliest delay with the lowest error rate. The best phase is the one with the fewest
+// errors within half a UI before it and a UI after it, and the highest eye among those.
+std::size_t best_delay(const EyeScan& scan, int phases) {
+    std::size_t first = scan.bits.size();
+    double lowest_rate = std::numeric_limits<double>::infinity();
+    for (std::size_t index = 0; index < scan.bits.size(); ++index) {
+        if (scan.bits[index] == 0 || !std::isfinite(scan.height[index])) continue;
+        const double rate = static_cast<double>(scan.errors[index]) / scan.bits[index];
+        if (rate < lowest_rate) {
+            lowest_rate = rate;
+            first = index;
+        }
+    }
+    if (first == scan.bits.size()) throw std::runtime_error("no delay compared any bits of both values");
+
+    const std::size_t half = static_cast<std::size_t>(phases / 2);
+    const std::size_t start = first > half ? first - half : 0;
+    const std::size_t stop = std::min(scan.height.size(), first + static_cast<std::size_t>(phases));
+    std::size_t best = first;
+    for (std::size_t index = start; index < stop; ++index) {
+        if (scan.bits[index] == 0) continue;
+        const bool cleaner = scan.errors[index] < scan.errors[best];
+        const bool higher = scan.errors[index] == scan.errors[best] && scan.height[index] > scan.height[best];
+        if (cleaner || higher) best = index;
+    }
+    return best;
+}
+
+// A repeating sequence matches itself one period later, so the latency search must stay below the period
+std::size_t repeat_period(const std::vector<int>& bits) {
+    for (std::size_t period = 1; period <= bits.size() / 2; ++period) {
+        bool repeats = true;
+        for (std::size_t index = 0; index + period < bits.size() && repeats; ++index)
+            repeats = bits[index] == bits[index + period];
+        if (repeats) return period;
+    }
+    return bits.size();
+}
+
+// Width of the open region around the centre, with the zero crossings interpolated between phases
+double open_width(const std::vector<double>& height, std::size_t centre, int phases) {
+    if (centre >= height.size() || !(height[centre] > 0)) return 0;
+    const auto crossing = [&](std::size_t closed, std::size_t open) {
+        const double low = height[closed];
+        const double high = height[open];
+        if (!std::isfinite(low)) return static_cast<double>(closed);
+        return static_cast<double>(closed) + (static_cast<double>(open) - static_cast<double>(closed)) * (-low) / (high - low);
+    };
+    const std::size_t reach = static_cast<std::size_t>(phases);
+
+    double left = static_cast<double>(centre);
+    std::size_t index = centre;
+    while (true) {
+        if (index == 0 || centre - index >= reach) { left = static_cast<double>(index); break; }
+        if (!(height[index - 1] > 0)) { left = crossing(index - 1, index); break; }
+        --index;
+    }
+    double right = static_cast<double>(centre);
+    index = centre;
+    while (true) {
+        if (index + 1 >= height.size() || index - centre >= reach) { right = static_cast<double>(index); break; }
+        if (!(height[index + 1] > 0)) { right = crossing(index + 1, index); break; }
+        ++index;
+    }
+    return std::min(1.0, (right - left) / phases);
+}
+
+EyeResult analyse_eye(const Trace& wave, const std::vector<int>& sent, const EyeSettings& settings) {
+    if (static_cast<std::size_t>(settings.max_latency) >= repeat_period(sent))
+        throw std::runtime_error("the latency search reaches " + std::to_string(settings.max_latency) +
+                                 " UI, where the sent sequence repeats itself");
+    const EyeScan scan = scan_eye(wave, sent, settings);
+    const std::size_t best = best_delay(scan, settings.phases);
+    EyeResult result;
+    result.errors = scan.errors[best];
+    result.bits = scan.bits[best];
+    result.height = scan.height[best];
+    result.width_ui = open_width(scan.height, best, settings.phases);
+    result.delay = static_cast<double>(best) * settings.unit_interval / settings.phases;
+    result.latency_ui = static_cast<int>(best / static_cast<std::size_t>(settings.phases));
+    result.phase_ui = static_cast<double>(best % static_cast<std::size_t>(settings.phases)) / settings.phases;
+    return result;
+}
+
+double average_power(const Columns& columns, const std::vector<Supply>& supplies, double from, double to) {
+    const auto& time = columns.time();
+    if (!(to > from) || from < time.front() || to > time.back())
+        throw std::runtime_error("energy window lies outside the record");
+    std::vector<Trace> volts;
+    std::vector<Trace> amps;
+    for (const auto& supply : supplies) {
+        volts.push_back(trace(columns, supply.voltage));
+        amps.push_back(trace(columns, supply.current));
+    }
+    const auto power = [&](double when) {
+        double total = 0;
+        for (std::size_t index = 0; index < supplies.size(); ++index) total -= volts[index].at(when) * amps[index].at(when);
+        return total;
+    };
+
+    // trapezoids on the record's own points, with the window ends interpolated
+    std::vector<double> points{from};
+    for (double when : time)
+        if (when > from && when < to) points.push_back(when);
+    points.push_back(to);
+    double energy = 0;
+    double previous = power(points[0]);
+    for (std::size_t index = 1; index < points.size(); ++index) {
+        const double present = power(points[index]);
+        energy += 0.5 * (previous + present) * (points[index] - points[index - 1]);
+        previous = present;
+    }
+    return energy / (to - from);
+}
+
+double energy_per_bit(const Columns& columns, const std::vector<Supply>& supplies, double from, double frame,
+                      double bit_rate) {
+    const double span = columns.time().back() - from;
+    const long frames = static_cast<long>(std::floor(span / frame + 1e-9));
+    if (frames < 1) throw std::runtime_error("the record holds no whole frame after the energy start");
+    // A supply that draws nothing means a lane left unconnected, and one that delivers power a sign error
+    double watts = 0;
+    for (const auto& supply : supplies) {
+        const double share = average_power(columns, {supply}, from, from + static_cast<double>(frames) * frame);
+        if (!(share > 0)) throw std::runtime_error("supply " + supply.voltage + " draws no power from the bench");
+        watts += share;
+    }
+    return watts / bit_rate;
+}
+
+// The second line of bash's times builtin holds the children's user and system time
+double cpu_seconds(const std::string& times_path) {
+    std::ifstream in(times_path);
+    if (!in) throw std::runtime_error("cannot open " + times_path);
+    std::string shell_line;
+    std::string child_line;
+    if (!std::getline(in, shell_line) || !std::getline(in, child_line))
+        throw std::runtime_error(times_path + ": expected the two lines of the times builtin");
+    static const std::regex form(R"(\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s\s*)");
+    std::smatch match;
+    if (!std::regex_match(child_line, match, form)) throw std::runtime_error(times_path + ": garbled times line");
+    const double user = std::stod(match[1]) * 60 + std::stod(match[2]);
+    const double system = std::stod(match[3]) * 60 + std::stod(match[4]);
+    return user + system;
+}
+
+long smaller_count(long first, long second) { return first < second ? first : second; }
+
+}  // namespace jabrio

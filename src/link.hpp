@@ -1,0 +1,55 @@
+#pragma once
+
+#include "waveform.hpp"
+
+#include <string>
+#include <vector>
+
+namespace jabrio {
+
+struct EyeSettings {
+    double unit_interval = 62.5e-12;
+    double first_bit = 2.0e-9;  // launch of serial bit 0 of frame 0, start of its UI
+    int skip_bits = 64;         // the first frame fills the pipeline
+    int max_latency = 120;      // UI, below the 127-bit repeat of PRBS-7
+    int phases = 64;            // per UI
+    double tail = 125e-12;      // samples this close to the end of the record are left out
+};
+
+// Height and errors of every trial delay, delay = index * UI / phases
+struct EyeScan {
+    std::vector<long> errors;
+    std::vector<long> bits;
+    std::vector<double> height;  // smallest one less largest zero, volts
+};
+
+struct EyeResult {
+    long errors = 0;
+    long bits = 0;
+    double height = 0;    // volts
+    double width_ui = 0;
+    double delay = 0;     // seconds from launch to the chosen sample
+    int latency_ui = 0;
+    double phase_ui = 0;
+};
+
+EyeScan scan_eye(const Trace& wave, const std::vector<int>& sent, const EyeSettings& settings);
+std::size_t best_delay(const EyeScan& scan, int phases);
+std::size_t repeat_period(const std::vector<int>& bits);
+double open_width(const std::vector<double>& height, std::size_t centre, int phases);
+EyeResult analyse_eye(const Trace& wave, const std::vector<int>& sent, const EyeSettings& settings);
+
+struct Supply {
+    std::string voltage;
+    std::string current;  // ngspice branch current, negative while the source delivers power
+};
+
+double average_power(const Columns& columns, const std::vector<Supply>& supplies, double from, double to);
+double energy_per_bit(const Columns& columns, const std::vector<Supply>& supplies, double from, double frame,
+                      double bit_rate);
+
+double cpu_seconds(const std::string& times_path);
+
+long smaller_count(long first, long second);
+
+}  // namespace jabrio

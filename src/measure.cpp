@@ -1,0 +1,117 @@
+#include "link.hpp"
+#include "options.hpp"
+#include "tables.hpp"
+#include "waveform.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+
+using namespace jabrio;
+
+namespace {
+
+void usage() {
+    std::cerr << "usage: measure eye --wave FILE --bits FILE [--column vfar] [--ui S] [--first S] [--skip N]\n"
+                 "                   [--max-latency UI] [--phases N] [--tail S] [--stop S]\n"
+                 "       measure energy --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
+                 "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n";
+}
+
+// A run that stopped early leaves a short record, which must fail rather than give fewer bits
+void check_stop(const Columns& columns, const Options& options) {
+    if (!options.has("stop")) return;
+    const double stop = options.number("stop");
+    if (columns.time().back() < stop - 1e-12)
+        throw std::runtime_error("the record ends at " + std::to_string(columns.time().back() * 1e9) + " ns, before " +
+                                 std::to_string(stop * 1e9) + " ns");
+}
+
+void print(const std::string& name, double value, int digits) {
+    std::printf("%s = %.*f\n", name.c_str(), digits, value);
+}
+
+int eye(const Options& options) {
+    options.check_known({"wave", "bits", "column", "ui", "first", "skip", "max-latency", "phases", "tail", "stop"});
+    EyeSettings settings;
+    settings.unit_interval = options.number("ui", settings.unit_interval);
+    settings.first_bit = options.number("first", settings.first_bit);
+    settings.skip_bits = static_cast<int>(options.number("skip", settings.skip_bits));
+    settings.max_latency = static_cast<int>(options.number("max-latency", settings.max_latency));
+    settings.phases = static_cast<int>(options.number("phases", settings.phases));
+    settings.tail = options.number("tail", settings.tail);
+
+    const std::string column = options.text("column", "vfar");
+    const Columns columns = read_columns(options.text("wave"), {column});
+    check_stop(columns, options);
+    const std::vector<int> sent = read_bits(options.text("bits"));
+    const EyeResult result = analyse_eye(trace(columns, column), sent, settings);
+
+    print("errors", static_cast<double>(result.errors), 0);
+    print("bits", static_cast<double>(result.bits), 0);
+    print("eye_mv", result.height * 1e3, 2);
+    print("eye_ui", result.width_ui, 4);
+    print("latency_ui", result.latency_ui, 0);
+    print("phase_ui", result.phase_ui, 4);
+    print("delay_ps", result.delay * 1e12, 2);
+    return 0;
+}
+
+int energy(const Options& options) {
+    options.check_known({"wave", "from", "frame", "rate", "stop"});
+    const std::vector<Supply> supplies = {{"vcc", "ivcc"}, {"vdd", "ivdd"}};
+    const Columns columns = read_columns(options.text("wave"), {"vcc", "ivcc", "vdd", "ivdd"});
+    check_stop(columns, options);
+    const double joules = energy_per_bit(columns, supplies, options.number("from", 6e-9), options.number("frame", 4e-9),
+                                         options.number("rate", 16e9));
+    print("energy_pj", joules * 1e12, 3);
+    return 0;
+}
+
+int report(const Options& options) {
+    options.check_known({"long", "short", "energy", "long-cpu", "short-cpu"});
+    const std::string long_path = options.text("long");
+    const std::string short_path = options.text("short");
+    const std::string energy_path = options.text("energy");
+    const auto long_eye = read_figures(long_path);
+    const auto short_eye = read_figures(short_path);
+    const auto energy_figures = read_figures(energy_path);
+
+    const long long_bits = std::lround(figure(long_eye, "bits", long_path));
+    const long short_bits = std::lround(figure(short_eye, "bits", short_path));
+    print("long_errors", figure(long_eye, "errors", long_path), 0);
+    print("short_errors", figure(short_eye, "errors", short_path), 0);
+    print("bits", static_cast<double>(smaller_count(long_bits, short_bits)), 0);
+    print("long_eye_mv", figure(long_eye, "eye_mv", long_path), 2);
+    print("long_eye_ui", figure(long_eye, "eye_ui", long_path), 4);
+    print("short_eye_mv", figure(short_eye, "eye_mv", short_path), 2);
+    print("short_eye_ui", figure(short_eye, "eye_ui", short_path), 4);
+    print("energy_pj", figure(energy_figures, "energy_pj", energy_path), 3);
+    print("long_cpu_s", cpu_seconds(options.text("long-cpu")), 2);
+    print("short_cpu_s", cpu_seconds(options.text("short-cpu")), 2);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 2) {
+        usage();
+        return 2;
+    }
+    const std::string command = argv[1];
+    try {
+        const Options options(argc, argv, 2);
+        if (command == "eye") return eye(options);
+        if (command == "energy") return energy(options);
+        if (command == "report") return report(options);
+        usage();
+        return 2;
+    } catch (const std::exception& failure) {
+        std::cerr << "measure " << command << " failed: " << failure.what() << "\n";
+        return 1;
+    }
+}

@@ -1,0 +1,72 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+WORK = ROOT / "build" / "tests" / "standin"
+MODELS = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+failures = 0
+
+
+def report(passed, name, detail):
+    global failures
+    failures += not passed
+    print(f"{'PASS' if passed else 'FAIL'} {name} {detail}")
+
+
+def run_bench(name, lane, stop="14e-9"):
+    """Runs the bench on a stand-in lane and the lumped channels, and returns (status, figures, output)."""
+    folder = WORK / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    sections = {"MOSlv": "mos_tt", "MOShv": "mos_tt", "RES": "res_typ", "CAP": "cap_typ", "HBT": "hbt_typ", "DIO": "dio_tt"}
+    lines = [f".lib {MODELS}/corner{part}.lib {section}" for part, section in sections.items()]
+    lines += [f".include {MODELS}/sg13g2_bondpad.lib", ".option seed=1", ".temp 27", ".param vdd=1.2", ".param vcc=2.5"]
+    header.write_text("\n".join(lines) + "\n")
+    cells = folder / "cells.spice"
+    cells.write_text("* no cells, the stand-in is behavioural\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
+                       LANE_NETLIST=str(lane), CHANNELS="tests/standin", LANE_STOP=stop,
+                       LANE_POWERUP="40e-9")
+    done = subprocess.run(["bash", "benches/lane_fixed.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
+    return done.returncode, figures, done.stdout + done.stderr
+
+
+def generate(out, *more):
+    command = ["build/bin/standin", "--order", "lane/bit_order.tsv", "--out", str(out), *more]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True).returncode
+
+
+WORK.mkdir(parents=True, exist_ok=True)
+
+# STAND-IN MATCHES ITS GENERATOR
+fresh = WORK / "lane.sp"
+same = generate(fresh) == 0 and fresh.read_text() == (ROOT / "tests/standin/lane.sp").read_text()
+report(same, "standin_current", "tests/standin/lane.sp equals a fresh build/bin/standin output")
+
+# CLEAN STAND-IN
+status, figures, output = run_bench("clean", ROOT / "tests/standin/lane.sp")
+clean = status == 0 and figures.get("long_errors") == 0 and figures.get("short_errors") == 0 and figures.get("bits", 0) >= 100
+report(clean, "standin_clean", f"status {status}, {figures}")
+# The stand-in draws 20 mA of tap current from vcc and 1 mA from vdd, 3.2 pJ a bit.
+report(status == 0 and abs(figures.get("energy_pj", 0) - 3.2) < 0.01, "standin_energy", f"energy_pj {figures.get('energy_pj')}")
+
+# PLANTED ORDER SWAP
+swapped = WORK / "lane_swapped.sp"
+generate(swapped, "--swap", "5,6")
+status, figures, output = run_bench("swapped", swapped)
+caught = status == 0 and figures.get("long_errors", 0) > 0 and figures.get("short_errors", 0) > 0
+report(caught, "standin_swap_caught", f"status {status}, {figures}")
+
+# A LANE THAT CANNOT RUN
+broken = WORK / "lane_broken.sp"
+broken.write_text("* deliberate test bug: the lane subcircuit is missing\n")
+status, figures, output = run_bench("broken", broken)
+report(status != 0 and not figures, "bench_fails_without_lane", f"status {status}, figures {figures}")
+
+sys.exit(1 if failures else 0)
