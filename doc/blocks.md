@@ -1,0 +1,101 @@
+# Block benches
+
+Each leaf block has a bench of its own in `benches/`, run by `signoff run` at tt, ss and ff with
+the project's own rows in `signoff/jabrio.toml`. The figures below come from
+`signoff sim signoff/jabrio.toml BENCH` on the schematic with estimated wire loads, at each corner
+(tt: vcc 2.5 V, vdd 1.2 V, 27 C; ss: 2.375 V, 1.14 V, 105 C, wcs; ff: 2.625 V, 1.26 V, 0 C, bcs).
+None of them comes from an extracted layout or from the model. No mismatch run was made.
+
+## One-hot ring and selectors
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| cycles to one-hot from the worst start state | 7 | 7 | 7 | at most 8 |
+| rising clk_half edge to phase 0 after load (ps) | 1279 | 1390 | 1206 | 1000 to 1500 |
+| ring clock to s (ps) | 257 | 360 | 188 | |
+| overlap of adjacent phases (ps) | 1.8 | 6.3 | 3.6 | |
+| ring vdd current (mA) | 0.86 | 0.80 | 0.93 | |
+
+The selector bench runs the ring, a selector and a level shifter at 2 Gb/s with nbias from the bias
+cell.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| bits read wrong | 0 | 0 | 0 | none |
+| phase start to selector output (ps) | 197 | 281 | 144 | |
+| out and outb skew (ps) | 15.9 | 20.8 | 14.0 | |
+| level shifter swing, settled (mV) | 288 | 269 | 295 | |
+| level shifter delay (ps) | 37.7 | 49.9 | 30.4 | |
+| level shifter current (mA) | 0.42 | 0.37 | 0.48 | |
+| lv stress in operation (V) | 1.21 | 1.15 | 1.27 | at most 1.32 |
+| lv stress with vdd, inputs and nbias at 0 V (V) | 0.97 | 0.98 | 1.03 | at most 1.32 |
+
+From a ck2_cmos edge at the ring to the selector output is about 450 ps at tt, 640 ps at ss and
+330 ps at ff. The clock phases of the 2 GHz mux2 stage are set on the tt figure, so this spread is
+what the corners must absorb.
+
+## CML tree
+
+The latch bench drives a chain of latches from the 8 GHz clock buffer, and the mux2 bench runs the
+2 and 4 GHz stages with their clock buffers. Both take nbias from the bias cell. Their no-bias
+runs hold vdd at 0 V, which switches the bias cell off, as in a power-up with vcc first.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| latch single-ended swing (mV) | 278.1 | 275.3 | 286.2 | 260 to 300 |
+| latch eye at the next latch (mV) | 248.7 | 242.7 | 256.7 | |
+| latch clock to output (ps) | 16.9 | 21.5 | 13.8 | |
+| latch tail current (mA) | 1.20 | 1.10 | 1.37 | |
+| 8 GHz clock buffer current (mA) | 2.97 | 2.71 | 3.39 | |
+| latch base-collector forward bias (V) | 0.285 | 0.285 | 0.294 | at most 0.3 at ss |
+| latch lv stress, powered down (V) | 0.96 | 0.98 | 1.04 | at most 1.32 |
+| latch lv stress, no bias (V) | 1.02 | 1.07 | 1.09 | at most 1.32 |
+| mux2 eye at 2 GHz (mV) | 270.9 | 270.6 | 277.8 | at least 200 |
+| mux2 eye at 4 GHz (mV) | 268.1 | 266.0 | 275.8 | at least 200 |
+| mux2 current at 2 and 4 GHz (mA) | 1.58, 2.38 | 1.44, 2.16 | 1.80, 2.70 | |
+| mux2 base-collector forward bias (V) | 0.298 | 0.300 | 0.303 | at most 0.3 at ss |
+
+The mux2 meets the base-collector row at ss by half a millivolt, and the latch and mux2 exceed
+0.3 V slightly at ff, where vcc is 2.625 V and the rule does not apply.
+
+## AMUX and the peak-fT density
+
+The fT bench sweeps an npn13G2 (Nx = 1, Ae = 0.063 um2) at Vce 0.95 V and takes fT from the
+current gain at 10 GHz. The table and plot are `doc/ft_table.tsv` and `doc/plots/ft_density.png`
+(`make plots`).
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| peak fT (GHz) | 343 | 244 | 445 | |
+| collector density at peak fT (mA/um2) | 39.9 | 34.2 | 42.0 | found inside the sweep |
+| AMUX balanced density over peak density | 0.49 | 0.52 | 0.53 | 0.4 to 0.6 |
+| AMUX eye at 16 Gb/s into its load (mV) | 441 | 405 | 479 | at least 300 |
+| AMUX swing (mV) | 278 | 272 | 289 | |
+| AMUX cell current (mA) | 2.92 | 2.64 | 3.33 | |
+| lv stress, powered down (V) | 0.98 | 1.02 | 1.04 | at most 1.32 |
+| lv stress, vcc up and no bias (V) | 0.98 | 1.04 | 1.00 | at most 1.32 |
+| base-collector forward bias (V) | 0.29 | 0.28 | 0.30 | at most 0.3 at ss |
+
+## Driver, pads and bias
+
+The driver block bench runs the predrivers, tap DACs, driver, loads and pads at the fixed preset
+(pre 32, main 44, post 42) and trim code 32, into 50 ohm per side to a decoupled centre node.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| pad and ESD capacitance at 8 GHz (fF) | 178.7 | 182.3 | 176.6 | at most 200 |
+| differential swing, long run of ones (mV) | 193.5 | 196.0 | 196.3 | |
+| output common mode (V) | 2.00 | 1.83 | 2.15 | |
+| return loss, worst to 8 GHz (dB) | 10.1 | 9.2 | 10.7 | at least 8 |
+| odd-mode output resistance at code 32 (ohm) | 51.2 | 57.0 | 46.1 | |
+| de-emphasis at the preset (dB) | 5.63 | 5.46 | 5.64 | |
+| preshoot at the preset (dB) | 3.68 | 3.68 | 3.66 | |
+| highest DAC drain (V) | 0.58 | 0.56 | 0.68 | at most 0.7 |
+| highest lv stress (V) | 1.20 | 1.20 | 1.26 | at most 1.32 |
+| bias: unit tail current (uA) | 100.1 | 91.6 | 110.6 | |
+| bias: tail current times an rppd load, over tt | 1.000 | 1.001 | 1.007 | 0.97 to 1.03 |
+| bias: unit DAC current (uA) | 99.4 | 98.1 | 101.0 | |
+
+The output resistance at the fixed code 32 lies outside 45 to 55 ohm at ss and ff. It is the
+uncalibrated value, and the trim range reaches 50 ohm of load at every corner. Calibration comes
+with the calibration replica and the logic, which are not built yet.
