@@ -63,7 +63,7 @@ def main():
     axes[0].set_ylabel("far-end differential voltage (mV)")
     figure.suptitle("lane_fixed at tt, schematic, fixed preset", fontsize=9)
     figure.tight_layout()
-    figure.savefig(args.out, dpi=110)
+    figure.savefig(args.out, dpi=80)
 
 
 if __name__ == "__main__":

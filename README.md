@@ -38,6 +38,13 @@ its 14 pJ/bit stretch row, and over our own design target of 12.5 pJ/bit (see
 `doc/notes/lane-energy.md`). These figures come from one `lane_fixed` run at tt on the schematic
 (`signoff sim signoff/jabrio.toml lane_fixed --corner tt`), not from an extracted layout and not
 from the model. The eye heights come from 140 and 151 bits and say nothing of a low error rate.
+The same figures came out of the CI run on a clean clone, where the lane took 1835 and 1766 CPU
+seconds and the whole of `.ci/run` took 36 minutes of wall time on 8 cores.
+
+![Far-end eyes at tt](doc/plots/lane_eyes.png)
+
+`doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from that run's far-end waveforms, and
+`doc/plots/channel_loss.png` shows the two channels' loss.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with
 their reasons in `signoff/pending`. The block benches and their figures at each corner are in
