@@ -12,7 +12,7 @@ Each DAC bit is built from a sub-unit of 31.75 uA (1.805u/0.5u), with 2 sub-unit
 
 Each load is a 58.8 ohm fixed rppd leg in parallel with six binary trim legs. A leg is 90 % rppd and 10 % lv PMOS switch at tt, and one code adds 93.75 uS (about 0.23 ohm near 50 ohm).
 
-The pad is an 80 um pad estimated at 50 fF of metal, with the kit's 4 kV diodes to vcc and vss. The pad and the core are joined by a 200u x 0.5u rppd of about 1 ohm, because a subcircuit can't short two ports. The lead adds 36 fF, and a narrower lead would add resistance that the calibration replica does not see.
+The pad is an 80 um pad estimated at 50 fF of metal, with the kit's 4 kV diodes to vcc and vss. The pad and the core are joined by a 200u x 0.5u rppd of about 1 ohm, because a subcircuit can't short two ports. The strap adds 36 fF, and a narrower strap would add resistance that the calibration replica does not see.
 
 ## Cells
 
@@ -100,7 +100,7 @@ The load reaches 50 ohm at every corner, with 3.3 % to spare at ss and 6 % at ff
 | rout_trim63_ohm | 44.8 | 49.8 | 40.3 |
 | lv_max_v | 1.201 | 1.201 | 1.26 |
 
-Rout at code 32 is uncalibrated, so ss and ff fall outside 45 to 55 ohm until the trim moves. Rout at the pad is about 1.3 ohm above the load, from the pad lead and the driver collectors. At ss the output capacitance is 290 fF a side against the 300 fF budget, of which the pad and ESD take 182 fF.
+Rout at code 32 is uncalibrated, so ss and ff fall outside 45 to 55 ohm until the trim moves. Rout at the pad is about 1.3 ohm above the load, from the pad strap and the driver collectors. At ss the output capacitance is 290 fF a side against the 300 fF budget, of which the pad and ESD take 182 fF.
 
 The ideal preset math gives 6.06 dB of de-emphasis and 3.58 dB of preshoot. The first bit after a transition has not settled at its centre, which takes about 0.4 dB off the de-emphasis.
 
