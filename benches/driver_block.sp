@@ -97,11 +97,11 @@ xpd_post apost_p apost_n bpost_p bpost_n pd nbias vcc vdd 0 predriver units=20
 xdac_pre pre0 pre1 pre2 pre3 pre4 pre5 tpre ndac vdd 0 tap_dac lsb=0.63492
 xdac_main main0 main1 main2 main3 main4 main5 tmain ndac vdd 0 tap_dac lsb=3.1746
 xdac_post post0 post1 post2 post3 post4 post5 tpost ndac vdd 0 tap_dac lsb=0.95238
-xdrv bpre_p bpre_n bmain_p bmain_n bpost_p bpost_n tpre tmain tpost outp outn vcc 0 driver
-xload_p outp trim0 trim1 trim2 trim3 trim4 trim5 vcc load_trim
-xload_n outn trim0 trim1 trim2 trim3 trim4 trim5 vcc load_trim
-xpad_p padp outp vcc 0 pad_esd
-xpad_n padn outn vcc 0 pad_esd
+xdrv bpre_p bpre_n bmain_p bmain_n bpost_p bpost_n tpre tmain tpost padp padn vcc 0 driver
+xload_p padp trim0 trim1 trim2 trim3 trim4 trim5 vcc load_trim
+xload_n padn trim0 trim1 trim2 trim3 trim4 trim5 vcc load_trim
+xpad_p padp vcc 0 pad_esd
+xpad_n padn vcc 0 pad_esd
 
 * WIRE LOADS
 * The same estimates as the lane netlist.
@@ -120,8 +120,8 @@ cw_bpost_n bpost_n 0 20f
 cw_tpre tpre 0 15f
 cw_tmain tmain 0 15f
 cw_tpost tpost 0 15f
-cw_outp outp 0 15f
-cw_outn outn 0 15f
+cw_padp padp 0 15f
+cw_padn padn 0 15f
 
 * FAR END
 * 50 ohm a side to a centre node with no DC path, and 200 fF of far pad a side.
@@ -170,9 +170,9 @@ meas tran ivcc avg i(vvcc) from=300p to=3000p
 let vcc_ma = -ivcc*1000
 
 * Driver pairs, predriver cascodes and followers.
-let vbc = max2(v(bmain_p) - v(outp), v(bmain_n) - v(outn))
-let vbc = max2(vbc, max2(v(bpre_p) - v(outn), v(bpre_n) - v(outp)))
-let vbc = max2(vbc, max2(v(bpost_p) - v(outn), v(bpost_n) - v(outp)))
+let vbc = max2(v(bmain_p) - v(padp), v(bmain_n) - v(padn))
+let vbc = max2(vbc, max2(v(bpre_p) - v(padn), v(bpre_n) - v(padp)))
+let vbc = max2(vbc, max2(v(bpost_p) - v(padn), v(bpost_n) - v(padp)))
 let vbc = max2(vbc, max2(v(xpd_main.vcasc) - v(bmain_p), v(xpd_main.vcasc) - v(bmain_n)))
 let vbc = max2(vbc, max2(v(xpd_pre.vcasc) - v(bpre_p), v(xpd_pre.vcasc) - v(bpre_n)))
 let vbc = max2(vbc, max2(v(xpd_post.vcasc) - v(bpost_p), v(xpd_post.vcasc) - v(bpost_n)))

@@ -2,27 +2,28 @@ latch chain on the 8 GHz clock buffer
 
 * SUPPLIES
 vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd*vddon}
+vvdd vdd 0 pwl(0 {vdd*vddon} 20n {vdd*(vddon+ramp)})
 vmeasl vcc vccl 0                ; current of the measured latch
 vmeasb vcc vccb 0                ; current of the clock buffer
 
 * BIAS
 * The host sources iref from vcc. ndac is not used here.
 * The bias cell runs from vdd alone, so the first run holds vdd at 0 V to take the bias away.
-.param vddon=0
+* The power-up run ramps vdd from there.
+.param vddon=0 ramp=0
 iiref vcc iref 100u
 rhost iref 0 10meg                ; host source output resistance
 xbias iref nbias ndac vcc vdd 0 bias
 
 * POWER DOWN
 * pd of the measured latch rises at 4.2 ns, after the mission-mode measurements
-vpdin pdin 0 pwl(0 0 4.2n 0 4.25n {vdd})
+vpdin pdin 0 pwl(0 0 4.2n 0 4.25n {vdd}) td={hold}
 xpdbuf pd pdin vdd 0 sg13g2_buf_2
 xpdon pdon 0 vdd 0 sg13g2_buf_2
 
 * CLOCK AT THE PINS
-vckp ckpsrc 0 pulse({vcc-0.6} {vcc} 0 15p 15p 47.5p 125p)
-vckn cknsrc 0 pulse({vcc} {vcc-0.6} 0 15p 15p 47.5p 125p)
+vckp ckpsrc 0 pulse({vcc-0.6} {vcc} {hold} 15p 15p 47.5p 125p)
+vckn cknsrc 0 pulse({vcc} {vcc-0.6} {hold} 15p 15p 47.5p 125p)
 rckp ckpsrc pinp 50
 rckn cknsrc pinn 50
 xckbuf pinp pinn ckp ckn nbias vccb 0 ckbuf units=30
@@ -56,10 +57,10 @@ cwckn ckn 0 150f
 .param hi={vcc} lo={vcc-0.28}
 vdp dpsrc 0 pwl(0 {lo} 112.5p {lo} 127.5p {hi} 237.5p {hi} 252.5p {lo} 362.5p {lo} 377.5p {hi}
 + 612.5p {hi} 627.5p {lo} 987.5p {lo} 1002.5p {hi} 1487.5p {hi} 1502.5p {lo}
-+ 1737.5p {lo} 1752.5p {hi} 1862.5p {hi} 1877.5p {lo} 2000p {lo}) r=0
++ 1737.5p {lo} 1752.5p {hi} 1862.5p {hi} 1877.5p {lo} 2000p {lo}) r=0 td={hold}
 vdn dnsrc 0 pwl(0 {hi} 112.5p {hi} 127.5p {lo} 237.5p {lo} 252.5p {hi} 362.5p {hi} 377.5p {lo}
 + 612.5p {lo} 627.5p {hi} 987.5p {hi} 1002.5p {lo} 1487.5p {lo} 1502.5p {hi}
-+ 1737.5p {hi} 1752.5p {lo} 1862.5p {lo} 1877.5p {hi} 2000p {hi}) r=0
++ 1737.5p {hi} 1752.5p {lo} 1862.5p {lo} 1877.5p {hi} 2000p {hi}) r=0 td={hold}
 rdp dpsrc dp 50
 rdn dnsrc dn 50
 
@@ -102,15 +103,18 @@ cwq3n q3n 0 20f
 
 * BIAS START STATE
 * The CML blocks reach their operating point only through gmin stepping, which loses the
-* bandgap core of the bias cell and fails. The operating point therefore holds nbias and the
-* core's PMOS gate line at the values of the bias cell alone at ss, tt and ff (picked by the
-* corner's vdd), and the transient releases them. The other core nodes start near tt values.
-.param nbias_start={vdd < 1.17 ? 0.55387 : vdd > 1.23 ? 0.48271 : 0.51836}
-.param pgate_start={vdd < 1.17 ? 0.48967 : vdd > 1.23 ? 0.67237 : 0.57473}
+* bandgap core of the bias cell and fails. The bench therefore powers up first, with every
+* source held at its level at time zero, and the operating point of the mission run holds
+* nbias and the core's PMOS gate line at the values reached there. The transient releases
+* them. The other core nodes start from the power-up too, so no value depends on the corner.
+.param hold=0
+.param nbias_start=0 pgate_start=0
+.param core_a_start=0 core_b_start=0 core_q2_start=0 amp_bias_start=0
+.param amp_tail_start=0 amp_mirror_start=0 sense_start=0 kick_start=0
 .ic v(nbias)={vddon*nbias_start} v(xbias.pgate)={vddon*pgate_start}
-.nodeset v(xbias.core_a)=0.723 v(xbias.core_b)=0.723 v(xbias.core_q2)=0.668
-.nodeset v(xbias.amp_bias)=0.452 v(xbias.amp_tail)=0.386 v(xbias.amp_mirror)=0.573
-.nodeset v(xbias.sense)=0.669 v(xbias.kick)=1.177
+.nodeset v(xbias.core_a)={vddon*core_a_start} v(xbias.core_b)={vddon*core_b_start} v(xbias.core_q2)={vddon*core_q2_start}
+.nodeset v(xbias.amp_bias)={vddon*amp_bias_start} v(xbias.amp_tail)={vddon*amp_tail_start}
+.nodeset v(xbias.amp_mirror)={vddon*amp_mirror_start} v(xbias.sense)={vddon*sense_start} v(xbias.kick)={vddon*kick_start}
 .option rshunt=1e12                   ; a few pA, part of the one setup that converged at every corner
 
 .control
@@ -146,7 +150,52 @@ end
 * Vectors live in the plot of their run, so the result is carried over as a variable.
 set nobias_figure = "$&nobias_lv_max_v"
 set nobias_failed = "$&failed"
+
+* POWER-UP
+* vdd ramps up in 20 ns under vcc with clocks and data held, and the bias settles within
+* about 1 us. Its nodes at the end are the start values of the mission run. A step of both
+* supplies from zero (uic) stopped at the first time point in the bias core.
+alterparam ramp=1
+alterparam hold=1
+reset
+tran 5n 2u 0 5n
+let settle_from = 1e9
+let settle_to = 1e9
+meas tran settle_from find v(nbias) at=1.8u
+meas tran settle_to find v(nbias) at=2u
+if (settle_from > 1e8) | (settle_to > 1e8)
+  echo "error: the power-up stopped before its end"
+  quit 1
+end
+if abs(settle_to - settle_from) > 1e-3
+  echo "error: nbias moves from $&settle_from to $&settle_to V at the end of the power-up"
+  let failed = $nobias_failed + 1
+  set nobias_failed = "$&failed"
+end
+let last = length(time) - 1
+let start = v(nbias)[last]
+alterparam nbias_start = $&start
+let start = v(xbias.pgate)[last]
+alterparam pgate_start = $&start
+let start = v(xbias.core_a)[last]
+alterparam core_a_start = $&start
+let start = v(xbias.core_b)[last]
+alterparam core_b_start = $&start
+let start = v(xbias.core_q2)[last]
+alterparam core_q2_start = $&start
+let start = v(xbias.amp_bias)[last]
+alterparam amp_bias_start = $&start
+let start = v(xbias.amp_tail)[last]
+alterparam amp_tail_start = $&start
+let start = v(xbias.amp_mirror)[last]
+alterparam amp_mirror_start = $&start
+let start = v(xbias.sense)[last]
+alterparam sense_start = $&start
+let start = v(xbias.kick)[last]
+alterparam kick_start = $&start
 alterparam vddon=1
+alterparam ramp=0
+alterparam hold=0
 reset
 
 * MISSION MODE, THEN POWER DOWN

@@ -2,7 +2,7 @@
 
 * SUPPLIES
 vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd*vddon}
+vvdd vdd 0 pwl(0 {vdd*vddon} 20n {vdd*(vddon+ramp)})
 vmeas2 vcc vcc2 0                ; current of muxa, 2 GHz
 vmeas4 vcc vcc4 0                ; current of muxc, 4 GHz
 vmeasb2 vcc vccb2 0              ; current of the 2 GHz clock buffer
@@ -11,7 +11,8 @@ vmeasb4 vcc vccb4 0              ; current of the 4 GHz clock buffer
 * BIAS
 * The host sources iref from vcc. ndac is not used here.
 * The bias cell runs from vdd alone, so the first run holds vdd at 0 V to take the bias away.
-.param vddon=0
+* The power-up run ramps vdd from there.
+.param vddon=0 ramp=0
 iiref vcc iref 100u
 rhost iref 0 10meg                ; host source output resistance
 xbias iref nbias ndac vcc vdd 0 bias
@@ -21,12 +22,12 @@ xbias iref nbias ndac vcc vdd 0 bias
 * ck2 in the middle of the 2 Gb/s bits, the high half of ck4 in the middle of the 4 Gb/s
 * bits, and the closing edge of the 8 GHz latch in the middle of the 8 Gb/s bits.
 .param td2=197.5p td4=40p td8=68p
-vck2p ck2psrc 0 pulse({vcc-0.6} {vcc} {td2} 15p 15p 235p 500p)
-vck2n ck2nsrc 0 pulse({vcc} {vcc-0.6} {td2} 15p 15p 235p 500p)
-vck4p ck4psrc 0 pulse({vcc-0.6} {vcc} {td4} 15p 15p 110p 250p)
-vck4n ck4nsrc 0 pulse({vcc} {vcc-0.6} {td4} 15p 15p 110p 250p)
-vck8p ck8psrc 0 pulse({vcc-0.6} {vcc} {td8} 15p 15p 47.5p 125p)
-vck8n ck8nsrc 0 pulse({vcc} {vcc-0.6} {td8} 15p 15p 47.5p 125p)
+vck2p ck2psrc 0 pulse({vcc-0.6} {vcc} {td2+hold} 15p 15p 235p 500p)
+vck2n ck2nsrc 0 pulse({vcc} {vcc-0.6} {td2+hold} 15p 15p 235p 500p)
+vck4p ck4psrc 0 pulse({vcc-0.6} {vcc} {td4+hold} 15p 15p 110p 250p)
+vck4n ck4nsrc 0 pulse({vcc} {vcc-0.6} {td4+hold} 15p 15p 110p 250p)
+vck8p ck8psrc 0 pulse({vcc-0.6} {vcc} {td8+hold} 15p 15p 47.5p 125p)
+vck8n ck8nsrc 0 pulse({vcc} {vcc-0.6} {td8+hold} 15p 15p 47.5p 125p)
 rck2p ck2psrc pin2p 50
 rck2n ck2nsrc pin2n 50
 rck4p ck4psrc pin4p 50
@@ -51,21 +52,21 @@ cwck8n ck8n 0 150f
 * The 8 Gb/s stream at muxc is a0 a1 b0 b1 for each input bit.
 .param hi={vcc} lo={vcc-0.28}
 va0p a0psrc 0 pwl(0p {lo} 92.5p {lo} 107.5p {hi} 1092.5p {hi} 1107.5p {lo} 1592.5p {lo} 1607.5p {hi}
-+ 2092.5p {hi} 2107.5p {lo} 3092.5p {lo} 3107.5p {hi} 3592.5p {hi} 3607.5p {lo} 4000p {lo}) r=0
++ 2092.5p {hi} 2107.5p {lo} 3092.5p {lo} 3107.5p {hi} 3592.5p {hi} 3607.5p {lo} 4000p {lo}) r=0 td={hold}
 va0n a0nsrc 0 pwl(0p {hi} 92.5p {hi} 107.5p {lo} 1092.5p {lo} 1107.5p {hi} 1592.5p {hi} 1607.5p {lo}
-+ 2092.5p {lo} 2107.5p {hi} 3092.5p {hi} 3107.5p {lo} 3592.5p {lo} 3607.5p {hi} 4000p {hi}) r=0
++ 2092.5p {lo} 2107.5p {hi} 3092.5p {hi} 3107.5p {lo} 3592.5p {lo} 3607.5p {hi} 4000p {hi}) r=0 td={hold}
 vb0p b0psrc 0 pwl(0p {lo} 92.5p {lo} 107.5p {hi} 592.5p {hi} 607.5p {lo} 1592.5p {lo} 1607.5p {hi}
-+ 3092.5p {hi} 3107.5p {lo} 4000p {lo}) r=0
++ 3092.5p {hi} 3107.5p {lo} 4000p {lo}) r=0 td={hold}
 vb0n b0nsrc 0 pwl(0p {hi} 92.5p {hi} 107.5p {lo} 592.5p {lo} 607.5p {hi} 1592.5p {hi} 1607.5p {lo}
-+ 3092.5p {lo} 3107.5p {hi} 4000p {hi}) r=0
++ 3092.5p {lo} 3107.5p {hi} 4000p {hi}) r=0 td={hold}
 va1p a1psrc 0 pwl(0p {hi} 92.5p {hi} 107.5p {lo} 592.5p {lo} 607.5p {hi} 1092.5p {hi} 1107.5p {lo}
-+ 1592.5p {lo} 1607.5p {hi} 2592.5p {hi} 2607.5p {lo} 3592.5p {lo} 3607.5p {hi} 4000p {hi}) r=0
++ 1592.5p {lo} 1607.5p {hi} 2592.5p {hi} 2607.5p {lo} 3592.5p {lo} 3607.5p {hi} 4000p {hi}) r=0 td={hold}
 va1n a1nsrc 0 pwl(0p {lo} 92.5p {lo} 107.5p {hi} 592.5p {hi} 607.5p {lo} 1092.5p {lo} 1107.5p {hi}
-+ 1592.5p {hi} 1607.5p {lo} 2592.5p {lo} 2607.5p {hi} 3592.5p {hi} 3607.5p {lo} 4000p {lo}) r=0
++ 1592.5p {hi} 1607.5p {lo} 2592.5p {lo} 2607.5p {hi} 3592.5p {hi} 3607.5p {lo} 4000p {lo}) r=0 td={hold}
 vb1p b1psrc 0 pwl(0p {lo} 1092.5p {lo} 1107.5p {hi} 2092.5p {hi} 2107.5p {lo} 2592.5p {lo} 2607.5p {hi}
-+ 3592.5p {hi} 3607.5p {lo} 4000p {lo}) r=0
++ 3592.5p {hi} 3607.5p {lo} 4000p {lo}) r=0 td={hold}
 vb1n b1nsrc 0 pwl(0p {hi} 1092.5p {hi} 1107.5p {lo} 2092.5p {lo} 2107.5p {hi} 2592.5p {hi} 2607.5p {lo}
-+ 3592.5p {lo} 3607.5p {hi} 4000p {hi}) r=0
++ 3592.5p {lo} 3607.5p {hi} 4000p {hi}) r=0 td={hold}
 ra0p a0psrc a0p 50
 ra0n a0nsrc a0n 50
 rb0p b0psrc b0p 50
@@ -103,15 +104,18 @@ xdummy3 vcc lowlevel vcc lowlevel ck4p ck4n d3p d3n nbias vcc vdd 0 mux2 units=2
 
 * BIAS START STATE
 * The CML blocks reach their operating point only through gmin stepping, which loses the
-* bandgap core of the bias cell and fails. The operating point therefore holds nbias and the
-* core's PMOS gate line at the values of the bias cell alone at ss, tt and ff (picked by the
-* corner's vdd), and the transient releases them. The other core nodes start near tt values.
-.param nbias_start={vdd < 1.17 ? 0.55387 : vdd > 1.23 ? 0.48271 : 0.51836}
-.param pgate_start={vdd < 1.17 ? 0.48967 : vdd > 1.23 ? 0.67237 : 0.57473}
+* bandgap core of the bias cell and fails. The bench therefore powers up first, with every
+* source held at its level at time zero, and the operating point of the mission run holds
+* nbias and the core's PMOS gate line at the values reached there. The transient releases
+* them. The other core nodes start from the power-up too, so no value depends on the corner.
+.param hold=0
+.param nbias_start=0 pgate_start=0
+.param core_a_start=0 core_b_start=0 core_q2_start=0 amp_bias_start=0
+.param amp_tail_start=0 amp_mirror_start=0 sense_start=0 kick_start=0
 .ic v(nbias)={vddon*nbias_start} v(xbias.pgate)={vddon*pgate_start}
-.nodeset v(xbias.core_a)=0.723 v(xbias.core_b)=0.723 v(xbias.core_q2)=0.668
-.nodeset v(xbias.amp_bias)=0.452 v(xbias.amp_tail)=0.386 v(xbias.amp_mirror)=0.573
-.nodeset v(xbias.sense)=0.669 v(xbias.kick)=1.177
+.nodeset v(xbias.core_a)={vddon*core_a_start} v(xbias.core_b)={vddon*core_b_start} v(xbias.core_q2)={vddon*core_q2_start}
+.nodeset v(xbias.amp_bias)={vddon*amp_bias_start} v(xbias.amp_tail)={vddon*amp_tail_start}
+.nodeset v(xbias.amp_mirror)={vddon*amp_mirror_start} v(xbias.sense)={vddon*sense_start} v(xbias.kick)={vddon*kick_start}
 .option rshunt=1e12                   ; a few pA, part of the one setup that converged at every corner
 
 .control
@@ -147,7 +151,52 @@ end
 * Vectors live in the plot of their run, so the result is carried over as a variable.
 set nobias_figure = "$&nobias_lv_max_v"
 set nobias_failed = "$&failed"
+
+* POWER-UP
+* vdd ramps up in 20 ns under vcc with clocks and data held, and the bias settles within
+* about 1 us. Its nodes at the end are the start values of the mission run. A step of both
+* supplies from zero (uic) stopped at the first time point in the bias core.
+alterparam ramp=1
+alterparam hold=1
+reset
+tran 5n 2u 0 5n
+let settle_from = 1e9
+let settle_to = 1e9
+meas tran settle_from find v(nbias) at=1.8u
+meas tran settle_to find v(nbias) at=2u
+if (settle_from > 1e8) | (settle_to > 1e8)
+  echo "error: the power-up stopped before its end"
+  quit 1
+end
+if abs(settle_to - settle_from) > 1e-3
+  echo "error: nbias moves from $&settle_from to $&settle_to V at the end of the power-up"
+  let failed = $nobias_failed + 1
+  set nobias_failed = "$&failed"
+end
+let last = length(time) - 1
+let start = v(nbias)[last]
+alterparam nbias_start = $&start
+let start = v(xbias.pgate)[last]
+alterparam pgate_start = $&start
+let start = v(xbias.core_a)[last]
+alterparam core_a_start = $&start
+let start = v(xbias.core_b)[last]
+alterparam core_b_start = $&start
+let start = v(xbias.core_q2)[last]
+alterparam core_q2_start = $&start
+let start = v(xbias.amp_bias)[last]
+alterparam amp_bias_start = $&start
+let start = v(xbias.amp_tail)[last]
+alterparam amp_tail_start = $&start
+let start = v(xbias.amp_mirror)[last]
+alterparam amp_mirror_start = $&start
+let start = v(xbias.sense)[last]
+alterparam sense_start = $&start
+let start = v(xbias.kick)[last]
+alterparam kick_start = $&start
 alterparam vddon=1
+alterparam ramp=0
+alterparam hold=0
 reset
 
 * MISSION MODE

@@ -13,8 +13,9 @@ xbck2 ck ck2_src vdd 0 sg13g2_buf_4
 xbhalf clk_half half_src vdd 0 sg13g2_buf_4
 
 * LOAD
-* One ck2 edge sees load high, the second after the clk_half edge at 12.1 ns.
-.param tload=12.85n
+* One ck2 edge sees load high, the second after the clk_half edge at 8.1 ns. Runs that only
+* check self-correction move the pulse past their end.
+.param tload=8.85n
 vload load_src 0 pwl(0 0 {tload} 0 {tload+30p} {vdd} {tload+500p} {vdd} {tload+530p} 0)
 xbload load load_src vdd 0 sg13g2_buf_2
 
@@ -22,14 +23,9 @@ xbload load load_src vdd 0 sg13g2_buf_2
 xring ck load s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vring 0 onehot_ring
 
 * SELECTOR LOAD
-xsel0 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o0 ob0 vsel 0 sel8
-xsel1 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o1 ob1 vsel 0 sel8
-xsel2 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o2 ob2 vsel 0 sel8
-xsel3 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o3 ob3 vsel 0 sel8
-xsel4 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o4 ob4 vsel 0 sel8
-xsel5 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o5 ob5 vsel 0 sel8
-xsel6 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o6 ob6 vsel 0 sel8
-xsel7 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o7 ob7 vsel 0 sel8
+* The eight selectors see the same nets and hold the same state, so one instance with m=8
+* stands for them and costs an eighth of the device evaluations.
+xsel 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o0 ob0 vsel 0 sel8 m=8
 
 * PHASE LINE WIRING
 * About 150 um of routing to reach all eight selectors.
@@ -67,14 +63,17 @@ cwsb7 sb7 0 30f
 set num_threads=1
 let failed = 0
 let worst_cycles = 0
-let worst_offset = 1000
+let offset = 0
 let worst_overlap = -1
 let worst_skew = 0
+let ck_delay = 0
 let clk_to_s = 0
 let ring_ma = 0
 
 * Start states, one run each: the slowest to correct (two adjacent ones), all zero, all ones,
 * and three drawn once with Python random.seed(1), one getrandbits(1) per stage.
+* The first run goes on to load the ring and gives the clock to output delay that places the
+* samples of the others. The others stop after their self-correction window with load low.
 compose states values 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1 0 1 1 1 1 0 0 0 0 1 0 0 1 0 1 0 0 0 0 1 1 0 0 1
 let run = 0
 while run < 6
@@ -85,37 +84,47 @@ while run < 6
     alterparam b$&bit = $&value
     let bit = bit + 1
   end
-  reset
-  tran 5p 22n
+  if run = 0
+    alterparam tload = 8.85n
+    reset
+    tran 5p 18n
+  else
+    alterparam tload = 1u
+    reset
+    tran 5p 7n
+  end
 
   let half = v(vring)[0]/2
 
   * CASE 2, PHASE 0 AFTER LOAD
-  let t_half = -999
-  let t_s0 = -999
-  let t_ck = -999
-  meas tran t_half when v(clk_half)=$&half rise=1 td=16.0n
-  meas tran t_s0 when v(s0)=$&half rise=1 td=16.1n
-  meas tran t_ck when v(ck)=$&half rise=1 td=17.0n
-  if (t_half = -999) | (t_s0 = -999) | (t_ck = -999)
-    let failed = failed + 1
+  * Load is seen at 9.1 ns, and phase 0 is read one frame later, after the clk_half edge at
+  * 12.1 ns, so a phase 0 that was already running at the load cannot hide a late start.
+  if run = 0
+    let t_half = -999
+    let t_s0 = -999
+    let t_ck = -999
+    meas tran t_half when v(clk_half)=$&half rise=1 td=12.0n
+    meas tran t_s0 when v(s0)=$&half rise=1 td=12.1n
+    meas tran t_ck when v(ck)=$&half rise=1 td=13.0n
+    if (t_half = -999) | (t_s0 = -999) | (t_ck = -999)
+      let failed = failed + 1
+    end
+    let offset = (t_s0 - t_half)*1e12
+    let ck_delay = t_ck - 13.1e-9
+    let clk_to_s = (t_s0 - t_ck)*1e12
   end
-  let offset = (t_s0 - t_half)*1e12
-  if abs(offset - 1000) > abs(worst_offset - 1000)
-    let worst_offset = offset
-  end
-  let clk_to_s = (t_s0 - t_ck)*1e12
 
   * CASE 1, STATE SAMPLED MIDWAY THROUGH EACH CYCLE
-  * Sample j is taken clk_to_s plus half a period after the j-th ck edge, where the state
-  * is settled at every corner, and sample 0 before the first edge.
+  * Sample j is taken clk_to_s plus a quarter period after the j-th ck edge, where the state
+  * is settled at every corner, and sample 0 before the first edge. Twelve samples leave room
+  * for a count above the row's eight cycles.
   let count = (v(s0) gt half) + (v(s1) gt half) + (v(s2) gt half) + (v(s3) gt half) + (v(s4) gt half) + (v(s5) gt half) + (v(s6) gt half) + (v(s7) gt half)
   let last_bad = -1
   let cycle = 0
-  while cycle < 22
+  while cycle < 12
     let tsample = 0.05e-9
     if cycle > 0
-      let tsample = t_ck - 17.5e-9 + 0.5e-9*cycle + clk_to_s*1e-12 + 250e-12
+      let tsample = 0.1e-9 + ck_delay + 0.5e-9*(cycle - 1) + clk_to_s*1e-12 + 250e-12
     end
     let ones = -999
     meas tran ones find count at=$&tsample
@@ -134,46 +143,48 @@ while run < 6
   end
 
   * ADJACENT OVERLAP AND S TO SB SKEW
-  let p = 0
-  while p < 8
-    let q = p + 1
-    if q = 8
-      let q = 0
+  if run = 0
+    let p = 0
+    while p < 8
+      let q = p + 1
+      if q = 8
+        let q = 0
+      end
+      let tstart = 13.4e-9 + 0.5e-9*p
+      let t_rise = -999
+      let t_fall = -999
+      let t_sbr = -999
+      let t_sbf = -999
+      meas tran t_rise when v(s$&q)=$&half rise=1 td=$&tstart
+      meas tran t_fall when v(s$&p)=$&half fall=1 td=$&tstart
+      meas tran t_sbr when v(sb$&p)=$&half rise=1 td=$&tstart
+      meas tran t_sbf when v(sb$&q)=$&half fall=1 td=$&tstart
+      if (t_rise = -999) | (t_fall = -999) | (t_sbr = -999) | (t_sbf = -999)
+        let failed = failed + 1
+      end
+      let overlap = (t_fall - t_rise)*1e12
+      if overlap > worst_overlap
+        let worst_overlap = overlap
+      end
+      let skew = abs(t_sbr - t_fall)*1e12
+      if skew > worst_skew
+        let worst_skew = skew
+      end
+      let skew = abs(t_sbf - t_rise)*1e12
+      if skew > worst_skew
+        let worst_skew = skew
+      end
+      let p = p + 1
     end
-    let tstart = 17.4e-9 + 0.5e-9*p
-    let t_rise = -999
-    let t_fall = -999
-    let t_sbr = -999
-    let t_sbf = -999
-    meas tran t_rise when v(s$&q)=$&half rise=1 td=$&tstart
-    meas tran t_fall when v(s$&p)=$&half fall=1 td=$&tstart
-    meas tran t_sbr when v(sb$&p)=$&half rise=1 td=$&tstart
-    meas tran t_sbf when v(sb$&q)=$&half fall=1 td=$&tstart
-    if (t_rise = -999) | (t_fall = -999) | (t_sbr = -999) | (t_sbf = -999)
+
+    * RING SUPPLY CURRENT OVER ONE FRAME
+    let ivdd = -999
+    meas tran ivdd avg i(vring) from=13.1n to=17.1n
+    if ivdd = -999
       let failed = failed + 1
     end
-    let overlap = (t_fall - t_rise)*1e12
-    if overlap > worst_overlap
-      let worst_overlap = overlap
-    end
-    let skew = abs(t_sbr - t_fall)*1e12
-    if skew > worst_skew
-      let worst_skew = skew
-    end
-    let skew = abs(t_sbf - t_rise)*1e12
-    if skew > worst_skew
-      let worst_skew = skew
-    end
-    let p = p + 1
+    let ring_ma = -ivdd*1e3
   end
-
-  * RING SUPPLY CURRENT OVER ONE FRAME
-  let ivdd = -999
-  meas tran ivdd avg i(vring) from=17.1n to=21.1n
-  if ivdd = -999
-    let failed = failed + 1
-  end
-  let ring_ma = -ivdd*1e3
 
   let run = run + 1
 end
@@ -186,7 +197,7 @@ if worst_overlap < 0
   let worst_overlap = 0
 end
 echo "cycles_to_onehot = $&worst_cycles"
-echo "phase0_offset_ps = $&worst_offset"
+echo "phase0_offset_ps = $&offset"
 echo "clk_to_s_ps = $&clk_to_s"
 echo "overlap_ps = $&worst_overlap"
 echo "s_skew_ps = $&worst_skew"

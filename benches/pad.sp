@@ -7,7 +7,7 @@ vvdd vdd 0 {vdd}
 * PAD AT MISSION COMMON MODE
 vsource source 0 dc {vcc - 0.5} ac 1
 rsource source pad 50
-xdut pad core vcc 0 pad_esd
+xdut pad vcc 0 pad_esd
 
 .control
 set num_threads=1

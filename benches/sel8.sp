@@ -7,27 +7,36 @@ vsel vsel 0 {vdd}                     ; selectors
 vcc vcc 0 {vcc}
 vccl vccl 0 {vcc}                     ; level shifter alone, for its current
 
+* The bias cell has a vdd of its own, which the power-up run ramps from zero.
+.param biason=1 ramp=0
+vbias vbias 0 pwl(0 {vdd*biason} 20n {vdd*(biason+ramp)})
+
 * BIAS
 * The host sources iref from vcc. ndac is not used here.
 iiref vcc iref 100u
 rhost iref 0 10meg                    ; host source output resistance
-xbias iref nbias ndac vcc vdd 0 bias
+xbias iref nbias ndac vcc vbias 0 bias
 
 * BIAS START STATE
-* As in the latch and mux2 benches, where gmin stepping otherwise loses the bandgap core, the
-* operating point holds nbias and the core's PMOS gate line at the values of the bias cell alone
-* at ss, tt and ff (picked by the corner's vdd), and the transient releases them.
-.param nbias_start={vdd < 1.17 ? 0.55387 : vdd > 1.23 ? 0.48271 : 0.51836}
-.param pgate_start={vdd < 1.17 ? 0.48967 : vdd > 1.23 ? 0.67237 : 0.57473}
-.ic v(nbias)={nbias_start} v(xbias.pgate)={pgate_start}
-.nodeset v(xbias.core_a)=0.723 v(xbias.core_b)=0.723 v(xbias.core_q2)=0.668
-.nodeset v(xbias.amp_bias)=0.452 v(xbias.amp_tail)=0.386 v(xbias.amp_mirror)=0.573
-.nodeset v(xbias.sense)=0.669 v(xbias.kick)=1.177
+* As in the latch and mux2 benches, the bench powers up first with every source held at its
+* level at time zero, and the bias nodes reached there start the operating point of the run.
+* Here only the bias cell's supply ramps, under the rest of the bench at its operating point,
+* because a ramp of the whole vdd stopped at ss with a time step too small in the level
+* shifter's cascodes. The start values are nodesets and not held with .ic, because a held
+* nbias of 0 V stopped the power-up's operating point at ss and 0 C.
+.param hold=0
+.param nbias_start=0 pgate_start=0
+.param core_a_start=0 core_b_start=0 core_q2_start=0 amp_bias_start=0
+.param amp_tail_start=0 amp_mirror_start=0 sense_start=0 kick_start=0
+.nodeset v(nbias)={biason*nbias_start} v(xbias.pgate)={biason*pgate_start}
+.nodeset v(xbias.core_a)={biason*core_a_start} v(xbias.core_b)={biason*core_b_start} v(xbias.core_q2)={biason*core_q2_start}
+.nodeset v(xbias.amp_bias)={biason*amp_bias_start} v(xbias.amp_tail)={biason*amp_tail_start}
+.nodeset v(xbias.amp_mirror)={biason*amp_mirror_start} v(xbias.sense)={biason*sense_start} v(xbias.kick)={biason*kick_start}
 
 * CLOCKS FROM ONE TIME BASE
 * Rising edges at 0.1 ns + k x 0.5 ns (ck2) and 0.1 ns + k x 4 ns (clk_half).
-vck2 ck2_src 0 pulse(0 {vdd} 0.1n 30p 30p 220p 500p)
-vhalf half_src 0 pulse(0 {vdd} 0.1n 30p 30p 1970p 4n)
+vck2 ck2_src 0 pulse(0 {vdd} {0.1n+hold} 30p 30p 220p 500p)
+vhalf half_src 0 pulse(0 {vdd} {0.1n+hold} 30p 30p 1970p 4n)
 xbck2 ck ck2_src vdd 0 sg13g2_buf_4
 xbhalf clk_half half_src vdd 0 sg13g2_buf_4
 xinvb clk_half_n clk_half vdd 0 sg13g2_inv_1
@@ -35,20 +44,20 @@ xinvb clk_half_n clk_half vdd 0 sg13g2_inv_1
 * LOAD
 * Held from the start and released after the ck2 edge at 1.1 ns, so phase 0 begins 1 ns
 * after the clk_half edge at 0.1 ns.
-vload load_src 0 pwl(0 {vdd} 1.35n {vdd} 1.38n 0)
+vload load_src 0 pwl(0 {vdd} 1.35n {vdd} 1.38n 0) td={hold}
 xbload load load_src vdd 0 sg13g2_buf_2
 
 * REGISTER BITS FOR SELECTOR 0
 * Word bits 0, 8, ... 56 for frames 0 to 3. Each D changes mid-frame, 2 ns after clk_half rises.
 .param tr=30p
-vd0 dsrc0 0 pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} 0 10.1n 0 {10.1n+tr} {vdd})
-vd1 dsrc1 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 6.1n 0 {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} {vdd})
-vd2 dsrc2 0 pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} 0)
-vd3 dsrc3 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 6.1n 0 {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} 0)
-vd4 dsrc4 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 6.1n 0 {6.1n+tr} 0 10.1n 0 {10.1n+tr} {vdd})
-vd5 dsrc5 0 pwl(0 0 2.1n 0 {2.1n+tr} 0 6.1n 0 {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} 0)
-vd6 dsrc6 0 pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} 0 10.1n 0 {10.1n+tr} {vdd})
-vd7 dsrc7 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} 0 10.1n 0 {10.1n+tr} 0)
+vd0 dsrc0 0 pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} 0 10.1n 0 {10.1n+tr} {vdd}) td={hold}
+vd1 dsrc1 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 6.1n 0 {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} {vdd}) td={hold}
+vd2 dsrc2 0 pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} 0) td={hold}
+vd3 dsrc3 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 6.1n 0 {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} 0) td={hold}
+vd4 dsrc4 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} 0 6.1n 0 {6.1n+tr} 0 10.1n 0 {10.1n+tr} {vdd}) td={hold}
+vd5 dsrc5 0 pwl(0 0 2.1n 0 {2.1n+tr} 0 6.1n 0 {6.1n+tr} {vdd} 10.1n {vdd} {10.1n+tr} 0) td={hold}
+vd6 dsrc6 0 pwl(0 0 2.1n 0 {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} 0 10.1n 0 {10.1n+tr} {vdd}) td={hold}
+vd7 dsrc7 0 pwl(0 {vdd} 2.1n {vdd} {2.1n+tr} {vdd} 6.1n {vdd} {6.1n+tr} 0 10.1n 0 {10.1n+tr} 0) td={hold}
 xbd0 rd0 dsrc0 vdd 0 sg13g2_buf_2
 xbd1 rd1 dsrc1 vdd 0 sg13g2_buf_2
 xbd2 rd2 dsrc2 vdd 0 sg13g2_buf_2
@@ -75,16 +84,11 @@ xb6 d6 clk_half_n r6 vdd vdd 0 sg13g2_dfrbpq_1
 xb7 d7 clk_half_n r7 vdd vdd 0 sg13g2_dfrbpq_1
 
 * RING AND SELECTORS
-* The seven load selectors see alternating data, so each of them toggles every phase.
+* The seven load selectors see alternating data, so each of them toggles every phase. They
+* share every net and hold the same state, so one instance with m=7 stands for them.
 xring ck load s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vring 0 onehot_ring
 xsel d0 d1 d2 d3 d4 d5 d6 d7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 out outb vsel 0 sel8
-xsel1 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o1 ob1 vsel 0 sel8
-xsel2 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o2 ob2 vsel 0 sel8
-xsel3 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o3 ob3 vsel 0 sel8
-xsel4 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o4 ob4 vsel 0 sel8
-xsel5 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o5 ob5 vsel 0 sel8
-xsel6 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o6 ob6 vsel 0 sel8
-xsel7 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o7 ob7 vsel 0 sel8
+xsel1 0 vsel 0 vsel 0 vsel 0 vsel s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 o1 ob1 vsel 0 sel8 m=7
 
 * WIRING
 * Phase lines run about 150 um to reach all eight selectors. Register outputs and the
@@ -135,9 +139,59 @@ xc2coff 0 0 offp offn 0 vcc 0 0 cmos2cml
 
 .control
 set num_threads=1
-tran 2p 18n
-let half = v(vdd)[0]/2
 let failed = 0
+
+* POWER-UP
+* The bias supply ramps up in 20 ns with clocks and data held, and the bias settles within
+* about 1 us. Its nodes at the end are the start values of the run. With a 5 ns maximum
+* step the run stopped at tt as the level shifter's tail turned on.
+alterparam biason=0
+alterparam ramp=1
+alterparam hold=1
+reset
+tran 2n 2u 0 2n
+let settle_from = 1e9
+let settle_to = 1e9
+meas tran settle_from find v(nbias) at=1.8u
+meas tran settle_to find v(nbias) at=2u
+if (settle_from > 1e8) | (settle_to > 1e8)
+  echo "error: the power-up stopped before its end"
+  quit 1
+end
+if abs(settle_to - settle_from) > 1e-3
+  echo "error: nbias moves from $&settle_from to $&settle_to V at the end of the power-up"
+  let failed = failed + 1
+end
+let last = length(time) - 1
+let start = v(nbias)[last]
+alterparam nbias_start = $&start
+let start = v(xbias.pgate)[last]
+alterparam pgate_start = $&start
+let start = v(xbias.core_a)[last]
+alterparam core_a_start = $&start
+let start = v(xbias.core_b)[last]
+alterparam core_b_start = $&start
+let start = v(xbias.core_q2)[last]
+alterparam core_q2_start = $&start
+let start = v(xbias.amp_bias)[last]
+alterparam amp_bias_start = $&start
+let start = v(xbias.amp_tail)[last]
+alterparam amp_tail_start = $&start
+let start = v(xbias.amp_mirror)[last]
+alterparam amp_mirror_start = $&start
+let start = v(xbias.sense)[last]
+alterparam sense_start = $&start
+let start = v(xbias.kick)[last]
+alterparam kick_start = $&start
+alterparam biason=1
+alterparam ramp=0
+alterparam hold=0
+reset
+
+* OPERATION
+* A 5 ps maximum step moves the delays by under 0.1 ps from a 2 ps one, in 40% of the time.
+tran 2p 18n 0 5p
+let half = v(vdd)[0]/2
 
 * The bias core has a second resting state with little current, so nbias must be near its own level.
 let nbias_low = 1e9

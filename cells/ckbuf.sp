@@ -1,8 +1,13 @@
 .subckt ckbuf inp inn outp outn nbias vcc vss units=30
 
 * PIN TERMINATION
-xrtp vcc inp vss rppd w=10u l=1.65u     ; 50 ohm, half of the 100 ohm differential termination
-xrtn vcc inn vss rppd w=10u l=1.65u     ; 50 ohm
+* 100 ohm across the pins. The centre tap is decoupled and held near vcc - 0.3 V, the common
+* mode of a DC-coupled clock source, so the source draws no current from vcc through it.
+xrtp inp tap vss rppd w=10u l=1.65u     ; 50 ohm, half of the 100 ohm differential termination
+xrtn inn tap vss rppd w=10u l=1.65u     ; 50 ohm
+xrtu vcc tap vss rppd w=0.5u l=23u      ; 12 kohm, with xrtd puts the tap at 0.88 vcc, 25 uA
+xrtd tap vss vss rppd w=0.5u l=170u     ; 88 kohm
+xctap tap vss cap_cmim w=26u l=26u      ; 1 pF, keeps the tap quiet at the clock's even harmonics
 
 * LOADS
 * Width scales with units and length is fixed, so the load is 2.8 kohm / units

@@ -32,7 +32,8 @@ xsw5 c5 cb5 g5 ndac vdd vss tap_dac_switch
 .subckt tap_dac_switch c cb gate ndac vdd vss
 xinvn cb c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     $ static code, smallest practical
 xinvp cb c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ twice the n width for balance
-xpassn gate c ndac vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ carries no DC, only settles the unit gates
-xpassp gate cb ndac vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ helps the n pass at ss, where ndac nears its threshold
+xpassn gate c ndac vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ carries no DC, only settles the unit gates, 0.6 V of drive at ss
+* No PMOS pass: with vdd absent its gate sits at 0 V and it passed ndac, which the host's iref
+* holds up, to every unit, so the DACs ran at full scale.
 xoff gate cb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ holds the unit gates at vss, leakage only
 .ends tap_dac_switch

@@ -42,42 +42,46 @@ First review
      - high
      - Parallel counts at 32, 40, 48 and 56 mV at the best phase and 0.225 UI either side. Short
        trial at 75 mV.
-     - Not built yet (logic and model). Listed in ``signoff/pending``.
+     - Logic bench cases ``tie_two_presets`` and ``long_channel`` (the better of two passing
+       presets wins); ``long_eye_height`` and ``long_eye_width`` at ss wait for the lane bench in CI.
    * - R4
      - Return loss had 15 fF of margin at typical and 50 ohm, and falls to 7.9 dB at ss and 52 ohm.
      - high
      - Capacitance budgeted at ss, 300 fF a side. Driver pairs may run at up to 1.5 times the
        peak-fT density. T-coil as the fallback.
      - ``pad`` bench (pad and ESD capacitance at 8 GHz, every corner), ``driver_block`` return
-       loss. The locked return loss row needs the driver bench, which is not built yet.
+       loss, and the ``return_loss`` row of the driver bench at every corner.
    * - R5
      - Trim legs made of PMOS channels lose conductance at the mission drop, and odd-mode Rout at ss
        reaches 56.9 ohm.
      - high
      - Each trim leg is an rppd resistor with a PMOS switch of at most 10% of it. The range covers
        rppd from 10.4% low to 11.7% high.
-     - ``load_trim`` first cut and ``driver_block``. Calibration and the output resistance rows are
-       not built yet.
+     - ``output_resistance`` at every corner and ``output_resistance_mismatch`` in 6 samples at tt,
+       both data states in mission mode (driver bench).
    * - R6
      - A calibration that cannot succeed was never flagged.
      - high
      - Check step after the search, trim 32 and a flag on failure.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - Logic bench cases with the comparator stuck high, stuck low and the reference open.
    * - R7
      - A far-end count that never arrives read as zero errors.
      - medium
      - Valid bit, 128-clock time-out, all trials timed out ends in long mode with a flag.
-     - Not built yet (logic). Listed in ``signoff/pending``.
+     - Logic bench cases with a silent far end and every trial timed out; ``training_time`` at
+       every corner (the worst case is 21,184 word clocks, not the 21,100 first estimated).
    * - R8
      - The model took its pulse responses at the mid trim code, 5.6% high at ss.
      - medium
      - The model calibrates first, then takes the block runs at the calibrated code.
-     - Not built yet (model). Listed in ``signoff/pending``.
+     - ``benches/characterise.sh`` in the model bench at every corner (trim 30, 56 and 8 at tt, ss
+       and ff). ``model_agreement`` at ss and ff waits for the lane bench in CI.
    * - R9
      - In short mode an off tap DAC node floats to vcc less two junctions, up to 1.70 V at ff.
      - medium
      - A small bleed on each tap DAC node, and a row on the voltage across every lv device.
-     - Bleed in ``tap_dac``. The lv_stress row needs the driver bench, not built yet.
+     - Bleed in ``tap_dac``, and ``lv_stress`` of the driver bench in long mode, short mode and
+       power-up in both orders at every corner.
    * - R10
      - The CI estimate left out block runs and the planted faults.
      - medium
@@ -111,8 +115,8 @@ Each held for the plan as written.
      - high
      - A translator and the vcc - 1.2 V rail come as blocks with the calibration replica, and the
        driver and lane benches then drive trim at 0 and vdd levels, power-up included.
-     - Not built yet. Listed as ``trim_translator`` in ``signoff/pending``. The benches apply the
-       gate levels directly until then.
+     - ``trim_shift`` in the driver bench (lv_stress, output resistance) and in the lane, whose
+       trim pins are now at vdd levels.
    * - S2
      - A powered-down AMUX or latch lets its lv tail drain float to about 1.6 V at ff, and the
        stress row, taken from the driver bench, never sees it.
@@ -128,13 +132,15 @@ Each held for the plan as written.
      - high
      - The lane bench fails unless training on the short channel ends in short mode, and takes the
        short-mode figures only from a run at 10 mA with both taps off.
-     - Not built yet (``short_mode_selected``).
+     - The lane bench prints short_eye_mv and energy_short_pj only from a short-channel run at
+       main code 32 with both taps at zero and powered down, so the rows find no figure otherwise
+       (tested on the stand-in lane). The lane bench is not in CI yet.
    * - S4
      - The calibration check retests the code next to the comparator threshold, so comparator
        noise rejects good parts and leaves the trim at 32.
      - medium
-     - The check tests codes 0 and 63, which must give opposite comparator results.
-     - Not built yet (``calibration_check``).
+     - The check tests codes 0 and 63, and, after R19, their direction too.
+     - Logic bench cases; the calibration runs in the driver and model benches at every corner.
    * - S5
      - The slow-corner eye row can be met with the schematic AMUX, because the lane is built from
        the schematic files and no extraction enters it.
@@ -142,3 +148,82 @@ Each held for the plan as written.
      - Once the AMUX is drawn, the lane bench extracts it, uses that netlist for the main tap and
        its model runs, and fails if the extraction is missing.
      - Not built yet (``amux_extracted_in_lane``).
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read at review together with the revised plan, and a clean-clone CI
+run was made for it. Eleven more cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R12
+     - The 8 GHz latches captured even and odd on opposite phases, 62.5 ps apart in a 125 ps bit,
+       and ck8 18 ps early gave 26 errors at tt.
+     - high
+     - Both streams are captured on the same ck8 edge by a master latch each, and the half-UI
+       offset is made after the capture.
+     - ``phase_latch`` at tt, ss and ff (55.8, 50.7 and at least 60 ps early, at least 60 ps late).
+   * - R13
+     - The CMOS path from ck2c to the selector output spreads by 310 ps over corners under one
+       phase table.
+     - high
+     - Retiming flip-flop per selector output, or a faster select path.
+     - ``phase_cmos`` at tt, ss and ff. The boundary misses at ss and ff and the repair is not
+       built yet (``signoff/pending``).
+   * - R14
+     - Each CML clock pin was terminated to vcc, putting 18 mA of the clock source on the lane.
+     - medium
+     - 100 ohm across the pins in ``ckbuf`` with a decoupled centre tap held at 0.88 vcc.
+     - Lane bench energy at tt (10.72 pJ/bit against 13.15 before), outside CI.
+   * - R15
+     - The pad cell's 1 ohm strap added 36 fF a side for a netlisting reason.
+     - medium
+     - ``pad_esd`` has one signal port.
+     - ``pad`` bench (144 fF at tt) and ``return_loss`` at every corner.
+   * - R16
+     - A lane run cost about 30 CPU minutes a channel.
+     - medium
+     - Hold a lane run to 20 CPU minutes.
+     - Not met: 44 to 49 CPU minutes a channel under load (``lane_run_time`` in
+       ``signoff/pending``).
+   * - R17
+     - The short trial needed a 75 mV count that the far end did not make.
+     - high
+     - Counts at 75 mV too, at all three phases.
+     - Logic bench case with the short-mode eye scaled to 131 mV, which is rejected.
+   * - R18
+     - A late count set the valid bit of the next trial.
+     - medium
+     - Counts carry the trial number, and a count with another number is dropped.
+     - Logic bench cases with reports 129, 600 and 1,200 clocks late.
+   * - R19
+     - A reversed comparator passed a check that asked only for opposite results.
+     - medium
+     - The check asks code 0 to read above the reference and code 63 below it.
+     - Logic bench case with an inverted comparator; ``fault_logic`` plants the old check.
+   * - R20
+     - A transient with vdd ramping under a live vcc stalled ngspice.
+     - medium
+     - Each power-up order is also covered by a stepped DC sweep.
+     - ``lv_stress`` of the driver bench at every corner, with DC sweeps in both orders. The
+       driver circuit's transient runs in both orders, so the stall lies in the lane's other
+       blocks, and its cause is not found yet (``powerup_stall``).
+   * - R21
+     - The model's eye came from a million bits and the lane's from about 140.
+     - medium
+     - The model's eye for the agreement row is taken over the same 127-bit sequence, codes and
+       slicing as the lane.
+     - ``model_eye_error_pct`` of the lane bench (12.97% at tt, outside CI).
+   * - R22
+     - ``lane_fixed`` was stopped at its 40-minute time-out under full CI load.
+     - high
+     - Lane time-outs at twice the slowest run under load, and the ring and selector benches cut.
+     - ``lane_fixed`` at 90 minutes; ring and selector benches at about 2 CPU minutes a corner.

@@ -189,4 +189,35 @@ double cpu_seconds(const std::string& times_path) {
 
 long smaller_count(long first, long second) { return first < second ? first : second; }
 
+TrainedCodes trained_codes(const std::map<std::string, double>& figures, const std::string& path) {
+    const auto code = [&](const std::string& name) {
+        const double value = figure(figures, name, path);
+        if (value < 0 || value > 63 || value != std::floor(value)) throw std::runtime_error(path + ": " + name + " is no 6-bit code");
+        return static_cast<int>(value);
+    };
+    const auto flag = [&](const std::string& name) {
+        const double value = figure(figures, name, path);
+        if (value != 0 && value != 1) throw std::runtime_error(path + ": " + name + " is neither 0 nor 1");
+        return value == 1;
+    };
+    TrainedCodes codes;
+    codes.trim = code("trim");
+    codes.pre = code("pre_code");
+    codes.main = code("main_code");
+    codes.post = code("post_code");
+    codes.taps_down = flag("taps_pd");
+    codes.short_mode = flag("short_mode");
+    return codes;
+}
+
+// Short mode is the main DAC at 10 mA (code 32) with both taps at zero and powered down.
+bool is_short_mode_run(const TrainedCodes& codes) {
+    return codes.short_mode && codes.taps_down && codes.pre == 0 && codes.post == 0 && codes.main == 32;
+}
+
+double eye_error_percent(double model_volts, double lane_volts) {
+    if (!(lane_volts > 0)) throw std::runtime_error("the transistor eye is closed, so the model has nothing to agree with");
+    return 100 * std::fabs(model_volts - lane_volts) / lane_volts;
+}
+
 }  // namespace jabrio

@@ -2,6 +2,7 @@
 
 #include "waveform.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -51,5 +52,19 @@ double energy_per_bit(const Columns& columns, const std::vector<Supply>& supplie
 double cpu_seconds(const std::string& times_path);
 
 long smaller_count(long first, long second);
+
+// Codes and mode that training gave one channel, as the model prints them
+struct TrainedCodes {
+    int trim = 0;
+    int pre = 0;
+    int main = 0;
+    int post = 0;
+    bool taps_down = false;
+    bool short_mode = false;
+};
+
+TrainedCodes trained_codes(const std::map<std::string, double>& figures, const std::string& path);
+bool is_short_mode_run(const TrainedCodes& codes);
+double eye_error_percent(double model_volts, double lane_volts);
 
 }  // namespace jabrio

@@ -18,7 +18,9 @@ void usage() {
     std::cerr << "usage: measure eye --wave FILE --bits FILE [--column vfar] [--ui S] [--first S] [--skip N]\n"
                  "                   [--max-latency UI] [--phases N] [--tail S] [--stop S]\n"
                  "       measure energy --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
-                 "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n";
+                 "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n"
+                 "       measure trained --long FILE --short FILE --long-model FILE --short-model FILE --long-energy FILE\n"
+                 "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE\n";
 }
 
 // A run that stopped early leaves a short record, which must fail rather than give fewer bits
@@ -95,6 +97,50 @@ int report(const Options& options) {
     return 0;
 }
 
+// The lane with the codes and mode that training found on the model. Long-mode energy and the
+// model's agreement come from the long channel; the short-mode figures only from a short channel
+// that trained into short mode, so a long-mode run never stands in for them.
+int trained(const Options& options) {
+    options.check_known({"long", "short", "long-model", "short-model", "long-energy", "short-energy", "long-cpu", "short-cpu"});
+    const std::string long_path = options.text("long");
+    const std::string short_path = options.text("short");
+    const std::string long_model_path = options.text("long-model");
+    const std::string short_model_path = options.text("short-model");
+    const std::string long_energy_path = options.text("long-energy");
+    const auto long_eye = read_figures(long_path);
+    const auto short_eye = read_figures(short_path);
+    const auto long_model = read_figures(long_model_path);
+    const auto short_model = read_figures(short_model_path);
+    const auto long_energy = read_figures(long_energy_path);
+    const TrainedCodes long_codes = trained_codes(long_model, long_model_path);
+    const TrainedCodes short_codes = trained_codes(short_model, short_model_path);
+    if (long_codes.short_mode) throw std::runtime_error("the long channel trained into short mode, so no long-mode figure exists");
+
+    const long long_bits = std::lround(figure(long_eye, "bits", long_path));
+    const long short_bits = std::lround(figure(short_eye, "bits", short_path));
+    const double lane_eye = figure(long_eye, "eye_mv", long_path);
+    const double model_eye = figure(long_model, "eye_mv", long_model_path);
+    print("long_errors", figure(long_eye, "errors", long_path), 0);
+    print("short_errors", figure(short_eye, "errors", short_path), 0);
+    print("bits", static_cast<double>(smaller_count(long_bits, short_bits)), 0);
+    print("long_eye_mv", lane_eye, 2);
+    print("long_eye_ui", figure(long_eye, "eye_ui", long_path), 4);
+    print("long_model_eye_mv", model_eye, 2);
+    print("model_eye_error_pct", eye_error_percent(model_eye * 1e-3, lane_eye * 1e-3), 2);
+    print("energy_long_pj", figure(long_energy, "energy_pj", long_energy_path), 3);
+    print("short_channel_eye_mv", figure(short_eye, "eye_mv", short_path), 2);
+    print("short_channel_eye_ui", figure(short_eye, "eye_ui", short_path), 4);
+    print("short_channel_short_mode", is_short_mode_run(short_codes) ? 1 : 0, 0);
+    if (is_short_mode_run(short_codes)) {
+        const std::string short_energy_path = options.text("short-energy");
+        print("short_eye_mv", figure(short_eye, "eye_mv", short_path), 2);
+        print("energy_short_pj", figure(read_figures(short_energy_path), "energy_pj", short_energy_path), 3);
+    }
+    print("long_cpu_s", cpu_seconds(options.text("long-cpu")), 2);
+    print("short_cpu_s", cpu_seconds(options.text("short-cpu")), 2);
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -108,6 +154,7 @@ int main(int argc, char** argv) {
         if (command == "eye") return eye(options);
         if (command == "energy") return energy(options);
         if (command == "report") return report(options);
+        if (command == "trained") return trained(options);
         usage();
         return 2;
     } catch (const std::exception& failure) {

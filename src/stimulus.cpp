@@ -84,7 +84,9 @@ void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool stil
             << spice_time(load.delay_ps + cmos_edge_ps / 2) << " 0)\n";
     out << "xbload load load_in vddb 0 sg13g2_buf_2\n";
 
-    out << "\n* CML CLOCKS\n";
+    // Each pair swings 0.6 V differential around vcc - 0.3 V, the centre tap of the pin termination,
+    // so no DC current flows between the source and the lane.
+    out << "\n* CML CLOCKS, DIFFERENTIAL BEHIND 50 OHM A SIDE\n";
     for (const char* name : {"ck2", "ck4", "ck8"}) {
         const Clock& clock = find_clock(clocks, name);
         const std::string low = "{vcc-0.6}";
@@ -97,7 +99,7 @@ void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool stil
 }
 
 void write_controls(std::ostream& out, const Options& options) {
-    out << "\n* TAP CODES AND MODE\n";
+    out << "\n* TAP CODES, MODE AND LOAD TRIM, ALL AT VDD LEVELS\n";
     out << "xtiehi code_high vddb 0 sg13g2_tiehi\n";
     out << "xtielo code_low vddb 0 sg13g2_tielo\n";
     const auto tie = [&](const std::string& pin, bool high) {
@@ -109,14 +111,9 @@ void write_controls(std::ostream& out, const Options& options) {
         for (int bit = 0; bit < 6; ++bit) tie(tap + std::to_string(bit), (code >> bit) & 1);
     }
     tie("pd", options.number("pd", 0) != 0);
-
-    out << "\n* LOAD TRIM, GATE AT VCC - 1.2 V TURNS A LEG ON\n";
     const int trim = static_cast<int>(options.number("trim"));
     if (trim < 0 || trim > 63) throw std::runtime_error("trim code outside 0 to 63");
-    out << "vtrim_on trim_on 0 {vcc-1.2}\n";
-    out << "vtrim_off trim_off 0 {vcc}\n";
-    for (int bit = 0; bit < 6; ++bit)
-        out << "rtrim" << bit << " " << (((trim >> bit) & 1) ? "trim_on" : "trim_off") << " trim" << bit << " 1k\n";
+    for (int bit = 0; bit < 6; ++bit) tie("trim" + std::to_string(bit), (trim >> bit) & 1);
 
     out << "\n* HOST CURRENT\n";
     out << "vhost host 0 {vcc}\n";

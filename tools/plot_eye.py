@@ -34,7 +34,8 @@ def read_eye(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=pathlib.Path, help="the lane_fixed run folder, holding long/ and short/")
+    parser.add_argument("run", type=pathlib.Path, help="a lane or lane_fixed run folder, holding long/ and short/")
+    parser.add_argument("--title", default="lane at tt, schematic, trained codes (long: preset 3, short: short mode)")
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "doc" / "plots" / "lane_eyes.png")
     args = parser.parse_args()
 
@@ -61,7 +62,7 @@ def main():
         axis.set_xlim(-1, 1)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("far-end differential voltage (mV)")
-    figure.suptitle("lane_fixed at tt, schematic, fixed preset", fontsize=9)
+    figure.suptitle(args.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=80)
 

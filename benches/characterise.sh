@@ -1,0 +1,443 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+: "${SIGNOFF_HEADER:?characterise needs SIGNOFF_HEADER}"
+: "${SIGNOFF_NETLIST:?characterise needs SIGNOFF_NETLIST}"
+: "${SIGNOFF_DIR:?characterise needs SIGNOFF_DIR}"
+: "${PDK_ROOT:?characterise needs PDK_ROOT}"
+
+root=$(pwd)
+model=$root/build/bin/model
+out=$SIGNOFF_DIR/char
+corner=${SIGNOFF_CORNER:-tt}
+pre=21 main=46 post=42     # measurement codes, the default preset
+stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+fail() {
+    echo "characterise: $*" >&2
+    exit 1
+}
+
+[[ -x $model ]] || fail "build/bin/model is missing, run make first"
+command -v ngspice >/dev/null || fail "ngspice is missing"
+command -v python3 >/dev/null || fail "python3 is missing"
+mkdir -p "$out"
+rm -f "$out/corner.char"
+
+for deck in rcal dac pulse zout; do
+    mkdir -p "$out/$deck"
+    {
+        echo "set num_threads=1"
+        for model_file in psp103 psp103_nqs r3_cmc mosvar; do
+            echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model_file.osdi"
+        done
+    } > "$out/$deck/.spiceinit"
+done
+
+# Bit i of a code is floor(c/2^i) mod 2, at vdd levels through kit buffers.
+code_sources() {
+    local bus=$1 value=$2 bit
+    for bit in 0 1 2 3 4 5; do
+        echo "v${bus}s$bit ${bus}s$bit 0 {vdd*(floor($value/$((1 << bit))) - 2*floor($value/$((2 << bit))))}"
+        echo "xb${bus}$bit $bus$bit ${bus}s$bit vdd 0 sg13g2_buf_2"
+    done
+}
+
+swept_code() {
+    local bus=$1 bit
+    for bit in 0 1 2 3 4 5; do
+        echo "b${bus}s$bit ${bus}s$bit 0 v = {vdd}*(floor((v(code) + 0.25)/$((1 << bit))) - 2*floor((v(code) + 0.25)/$((2 << bit))))"
+        echo "xb${bus}$bit $bus$bit ${bus}s$bit vdd 0 sg13g2_buf_2"
+    done
+}
+
+header() {
+    cat <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$stdcells"
+
+* SUPPLIES AND BIAS
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+iiref 0 iref dc 100u
+xbias iref nbias ndac vcc vdd 0 bias
+EOF
+}
+
+run_deck() {
+    local folder=$out/$1 status=0
+    cd "$folder"
+    ngspice -b deck.sp > run.log 2>&1 || status=$?
+    echo $status > status.txt
+    times > cpu.txt
+}
+
+check_deck() {
+    local folder=$out/$1
+    [[ $(cat "$folder/status.txt") == 0 ]] || fail "ngspice failed on the $1 deck, see $folder/run.log"
+    if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector|failed!' "$folder/run.log"; then
+        fail "ngspice reported an error on the $1 deck, see $folder/run.log"
+    fi
+    for file in "${@:2}"; do
+        [[ -s $folder/$file ]] || fail "the $1 deck wrote no $file"
+    done
+}
+
+# REPLICA AGAINST CODE
+# The code is stepped through trim_shift in one DC sweep, with the 1 kohm reference in place.
+cat > "$out/rcal/deck.sp" <<EOF
+characterise: rcal comparator against trim code, $corner
+$(header)
+vcode code 0 0
+$(swept_code c)
+vens ens 0 {vdd}
+xben en ens vdd 0 sg13g2_buf_2
+xshift c0 c1 c2 c3 c4 c5 g0 g1 g2 g3 g4 g5 0 vcc vdd 0 trim_shift
+xdut g0 g1 g2 g3 g4 g5 rref cmp_out en nbias vcc vdd 0 rcal
+rref vcc rref 1k
+
+.control
+dc vcode 0 63 1
+set wr_singlescale
+wrdata rcal.txt v(cmp_out)
+.endc
+.end
+EOF
+
+# DAC CURRENT AGAINST CODE
+# Tails held at 0.6 V, near the driver's own tail level.
+cat > "$out/dac/deck.sp" <<EOF
+characterise: tap DAC current against code, $corner
+$(header)
+vcode code 0 0
+$(swept_code c)
+vtpre tpre 0 0.6
+vtmain tmain 0 0.6
+vtpost tpost 0 0.6
+xdac_pre c0 c1 c2 c3 c4 c5 tpre ndac vdd 0 tap_dac lsb=0.63492
+xdac_main c0 c1 c2 c3 c4 c5 tmain ndac vdd 0 tap_dac lsb=3.1746
+xdac_post c0 c1 c2 c3 c4 c5 tpost ndac vdd 0 tap_dac lsb=0.95238
+
+.control
+dc vcode 0 63 1
+let pre_ma = -i(vtpre)*1000
+let main_ma = -i(vtmain)*1000
+let post_ma = -i(vtpost)*1000
+set wr_singlescale
+wrdata dac.txt pre_ma main_ma post_ma
+.endc
+.end
+EOF
+
+( run_deck rcal ) &
+rcal_job=$!
+( run_deck dac ) &
+dac_job=$!
+wait $rcal_job || fail "the rcal job failed"
+wait $dac_job || fail "the dac job failed"
+check_deck rcal rcal.txt
+check_deck dac dac.txt
+
+# CALIBRATION
+# The logic reads the comparator high above vdd/2.
+vdd_level=${SIGNOFF_VDD:?characterise needs SIGNOFF_VDD}
+awk -v half="$(awk -v v="$vdd_level" 'BEGIN { print v/2 }')" '
+    BEGIN { print "[rcal] code high" }
+    NF == 2 && $1 ~ /^[-0-9.eE+]+$/ { printf "%d %d\n", int($1 + 0.5), ($2 > half ? 1 : 0); rows++ }
+    END { if (rows != 64) exit 1 }' "$out/rcal/rcal.txt" > "$out/rcal_table.txt" ||
+    fail "the rcal sweep did not give 64 codes"
+"$model" calibrate --rcal "$out/rcal_table.txt" > "$out/calibrate.txt" 2>&1 ||
+    fail "model calibrate failed, see $out/calibrate.txt"
+trim=$(awk '$1 == "trim" && $2 == "=" { print $3 }' "$out/calibrate.txt")
+calibration_fault=$(awk '$1 == "calibration_fault" && $2 == "=" { print $3 }' "$out/calibrate.txt")
+[[ $trim =~ ^[0-9]+$ ]] && (( trim <= 63 )) || fail "no trim code in $out/calibrate.txt"
+[[ $calibration_fault =~ ^[01]$ ]] || fail "no calibration_fault in $out/calibrate.txt"
+
+# DRIVER CHAIN
+# AMUXes, predrivers, DACs, driver, trimmed loads and pads with the lane's wire estimates.
+# The driver pairs are fed n to p as in the lane, so a one on main puts padp high.
+chain() {
+    cat <<EOF
+$(code_sources pre $pre)
+$(code_sources main $main)
+$(code_sources post $post)
+$(code_sources trim "$trim")
+vpds pds 0 0
+xbpd pd pds vdd 0 sg13g2_buf_2
+xshift trim0 trim1 trim2 trim3 trim4 trim5 g0 g1 g2 g3 g4 g5 0 vcc vdd 0 trim_shift
+
+* AMUXES
+xamux_pre prea_p prea_n preb_p preb_n ck8p ck8n apre_p apre_n pd nbias vcc vdd 0 amux
+xamux_main maina_p maina_n mainb_p mainb_n ck8p ck8n amain_p amain_n 0 nbias vcc vdd 0 amux
+xamux_post posta_p posta_n postb_p postb_n ck8p ck8n apost_p apost_n pd nbias vcc vdd 0 amux
+
+* PREDRIVERS, DACS, DRIVER, LOADS AND PADS
+xpd_pre apre_p apre_n bpre_p bpre_n pd nbias vcc vdd 0 predriver units=20
+xpd_main amain_p amain_n bmain_p bmain_n 0 nbias vcc vdd 0 predriver units=50
+xpd_post apost_p apost_n bpost_p bpost_n pd nbias vcc vdd 0 predriver units=20
+xdac_pre pre0 pre1 pre2 pre3 pre4 pre5 tpre ndac vdd 0 tap_dac lsb=0.63492
+xdac_main main0 main1 main2 main3 main4 main5 tmain ndac vdd 0 tap_dac lsb=3.1746
+xdac_post post0 post1 post2 post3 post4 post5 tpost ndac vdd 0 tap_dac lsb=0.95238
+xdrv bpre_n bpre_p bmain_n bmain_p bpost_n bpost_p tpre tmain tpost padp padn vcc 0 driver
+xload_p padp g0 g1 g2 g3 g4 g5 vcc load_trim
+xload_n padn g0 g1 g2 g3 g4 g5 vcc load_trim
+xpad_p padp vcc 0 pad_esd
+xpad_n padn vcc 0 pad_esd
+
+* WIRE LOADS
+cw_ck8p ck8p 0 60f
+cw_ck8n ck8n 0 60f
+$(for net in apre amain apost; do echo "cw_${net}_p ${net}_p 0 30f"; echo "cw_${net}_n ${net}_n 0 30f"; done)
+$(for net in bpre bmain bpost; do echo "cw_${net}_p ${net}_p 0 20f"; echo "cw_${net}_n ${net}_n 0 20f"; done)
+cw_tpre tpre 0 15f
+cw_tmain tmain 0 15f
+cw_tpost tpost 0 15f
+cw_padp padp 0 15f
+cw_padn padn 0 15f
+EOF
+}
+
+# CML sources from 50 ohm: a one puts p at vcc and n 280 mV below it.
+cml_input() {
+    local name=$1 pattern=$2
+    cat <<EOF
+v${name}pat ${name}pat 0 $pattern
+b${name}p ${name}sp 0 v = {vcc} - 0.28*(1 - v(${name}pat))
+b${name}n ${name}sn 0 v = {vcc} - 0.28*v(${name}pat)
+r${name}p ${name}sp ${name}_p 50
+r${name}n ${name}sn ${name}_n 50
+EOF
+}
+
+# PULSE PATTERN
+# ck8 rises through its differential crossing at 107.5 ps + 125 ps k at the source. An even bit
+# of cycle k is driven from 65 ps + 125 ps k for 125 ps and an odd bit from 135 ps + 125 ps k,
+# so each is stable while its clock phase selects it. One pulse a tap and slot, 14 cycles apart,
+# then main alone: 1010 over cycles 100 to 107, zeros, and ones from cycle 116 for the edge.
+pulse_cycles=(16 30 44 58 72 86)
+stop=15.6e-9
+pwl() {
+    awk -v spans="$1" 'BEGIN {
+        n = split(spans, s, " ")
+        printf "pwl(0 0"
+        for (i = 1; i <= n; i += 2) {
+            printf " %gp 0 %gp 1 %gp 1 %gp 0", s[i] - 7.5, s[i] + 7.5, s[i + 1] - 7.5, s[i + 1] + 7.5
+        }
+        printf ")"
+    }'
+}
+even_span() { echo "$((65 + 125 * $1)) $((190 + 125 * $2))"; }
+odd_span() { echo "$((135 + 125 * $1)) $((260 + 125 * $2))"; }
+
+cat > "$out/pulse/deck.sp" <<EOF
+characterise: tap pulse responses, UI widths and edge, $corner, trim $trim
+$(header)
+
+* CLOCK
+vckpat ckpat 0 pulse(0 1 100p 15p 15p 47.5p 125p)
+bckp cksp 0 v = {vcc} - 0.28*(1 - v(ckpat))
+bckn cksn 0 v = {vcc} - 0.28*v(ckpat)
+rckp cksp ck8p 50
+rckn cksn ck8n 50
+
+* DATA
+$(cml_input prea "$(pwl "$(even_span 16 16)")")
+$(cml_input preb "$(pwl "$(odd_span 30 30)")")
+$(cml_input maina "$(pwl "$(even_span 44 44) $(even_span 100 107) $(even_span 116 124)")")
+$(cml_input mainb "$(pwl "$(odd_span 58 58) $(odd_span 116 124)")")
+$(cml_input posta "$(pwl "$(even_span 72 72)")")
+$(cml_input postb "$(pwl "$(odd_span 86 86)")")
+$(chain)
+
+* FAR END
+rfar_p padp centre 50
+rfar_n padn centre 50
+ccentre centre 0 1n
+
+.control
+tran 1p $stop 0 2p
+let vdiff = v(padp) - v(padn)
+let vck = v(ck8p) - v(ck8n)
+linearize vdiff vck
+set wr_singlescale
+wrdata pulse.txt vdiff vck
+.endc
+.end
+EOF
+
+# OUTPUT IMPEDANCE
+# The pulse deck's circuit and sources held at their first values (clock low, every data input
+# at zero, 50 ohm a side to the decoupled far end), with a differential current into the pads.
+# Each side then reads Zout in parallel with 50 ohm, and the 50 ohm is taken out. Without the
+# far end, or with the clock pins driven directly, the operating point failed at ff in the
+# HBTs' thermal nodes.
+cat > "$out/zout/deck.sp" <<EOF
+characterise: odd-mode output impedance, $corner, trim $trim
+$(header)
+vckpat ckpat 0 0
+bckp cksp 0 v = {vcc} - 0.28*(1 - v(ckpat))
+bckn cksn 0 v = {vcc} - 0.28*v(ckpat)
+rckp cksp ck8p 50
+rckn cksn ck8n 50
+$(cml_input prea 0)
+$(cml_input preb 0)
+$(cml_input maina 0)
+$(cml_input mainb 0)
+$(cml_input posta 0)
+$(cml_input postb 0)
+$(chain)
+rfar_p padp centre 50
+rfar_n padn centre 50
+ccentre centre 0 1n
+iprobe padn padp dc 0 ac 1
+
+.control
+ac dec 20 10e6 40e9
+let zside = 1/(2/(v(padp) - v(padn)) - 1/50)
+let resistance_ohm = real(zside)
+let reactance_ohm = imag(zside)
+set wr_singlescale
+wrdata zout.txt resistance_ohm reactance_ohm
+.endc
+.end
+EOF
+
+( run_deck pulse ) &
+pulse_job=$!
+( run_deck zout ) &
+zout_job=$!
+wait $pulse_job || fail "the pulse job failed"
+wait $zout_job || fail "the zout job failed"
+check_deck pulse pulse.txt
+check_deck zout zout.txt
+
+# CHAR FILE
+python3 - "$out" "$corner" "$trim" "$calibration_fault" "$pre" "$main" "$post" "${pulse_cycles[*]}" <<'PYTHON'
+import sys
+import numpy as np
+
+out, corner, trim, fault = sys.argv[1:5]
+codes = dict(pre=int(sys.argv[5]), main=int(sys.argv[6]), post=int(sys.argv[7]))
+cycles = [int(c) for c in sys.argv[8].split()]
+period = 125.0
+
+
+def table(path, columns):
+    rows = []
+    for line in open(path):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            continue
+        if len(values) != columns:
+            sys.exit(f"characterise: {path}: row of {len(values)} columns, {columns} expected")
+        rows.append(values)
+    if not rows:
+        sys.exit(f"characterise: {path} holds no rows")
+    return np.array(rows)
+
+
+dac = table(f"{out}/dac/dac.txt", 4)
+if len(dac) != 64:
+    sys.exit("characterise: the DAC sweep did not give 64 codes")
+zout = table(f"{out}/zout/zout.txt", 3)
+wave = table(f"{out}/pulse/pulse.txt", 3)
+time_ps = wave[:, 0] * 1e12
+vdiff = wave[:, 1] * 1000
+vck = wave[:, 2]
+if np.any(np.abs(np.diff(time_ps) - 1.0) > 1e-3):
+    sys.exit("characterise: the pulse waveform is not on a 1 ps grid")
+
+
+def at(t):
+    return np.interp(t, time_ps, vdiff)
+
+
+def crossings(signal, level, rising, start, stop):
+    found = []
+    for i in range(int(start), int(stop)):
+        a, b = signal[i] - level, signal[i + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            found.append(time_ps[i] + a / (a - b))
+    return np.array(found)
+
+
+# Clock phase at the AMUX pins: the rising crossing nearest each source edge.
+edges = crossings(vck, 0.0, True, 50, len(vck) - 2)
+if len(edges) < 100:
+    sys.exit("characterise: too few ck8 edges at the AMUX pins")
+delay = np.median(edges - 107.5 - period * np.round((edges - 107.5) / period))
+zero = {k: 107.5 + period * k + delay for k in range(200)}
+
+# All-zeros level, folded over one clock period from cycles 8 to 15.
+start = zero[8]
+phase = np.arange(0, period)
+base_rows = [at(start + period * n + phase) for n in range(8)]
+baseline = np.mean(base_rows, axis=0)
+
+
+def zeros_level(t):
+    return np.interp((t - start) % period, phase, baseline, period=period)
+
+
+names = ["pre_even", "pre_odd", "main_even", "main_odd", "post_even", "post_odd"]
+window = np.arange(-100, 1501)
+columns = []
+for name, cycle in zip(names, cycles):
+    tap = name.split("_")[0]
+    current = dac[codes[tap], {"pre": 1, "main": 2, "post": 3}[tap]]
+    t = zero[cycle] + window
+    columns.append((at(t) - zeros_level(t)) / current)
+
+# Main alone: UI widths from the 1010 run, edge from the zeros to ones step.
+level = np.mean(at(zero[102] + np.arange(0, 6 * period)))
+first, last = np.searchsorted(time_ps, zero[102]), np.searchsorted(time_ps, zero[108])
+rises = crossings(vdiff, level, True, first, last)
+falls = crossings(vdiff, level, False, first, last)
+if len(rises) < 4 or len(falls) < 4:
+    sys.exit("characterise: the 1010 run gave too few crossings")
+even, odd = [], []
+for r in rises:
+    after = falls[falls > r]
+    if len(after) and after[0] - r < period:
+        even.append(after[0] - r)
+        nxt = rises[rises > after[0]]
+        if len(nxt) and nxt[0] - r < 1.5 * period:
+            odd.append(nxt[0] - after[0])
+if len(even) < 3 or len(odd) < 3:
+    sys.exit("characterise: the 1010 run gave too few UI widths")
+low = np.mean(at(zero[111] + np.arange(0, 4 * period)))
+high = np.mean(at(zero[120] + np.arange(0, 4 * period)))
+first = np.searchsorted(time_ps, zero[115])
+t20 = crossings(vdiff, low + 0.2 * (high - low), True, first, first + 300)
+t80 = crossings(vdiff, low + 0.8 * (high - low), True, first, first + 300)
+if not (high - low > 50 and len(t20) and len(t80)):
+    sys.exit("characterise: the main edge was not found")
+
+with open(f"{out}/corner.char.part", "w") as char:
+    char.write(f"# Block runs of benches/characterise.sh at {corner}, schematic with estimated wire loads.\n")
+    char.write(f"# Pulses per mA at pre {codes['pre']}, main {codes['main']}, post {codes['post']}; DAC tails at 0.6 V.\n")
+    char.write(f"corner {corner}\ntrim {trim}\ncalibration_fault {fault}\nunit_interval_ps 62.5\n")
+    char.write(f"even_ui_ps {np.mean(even):.2f}\nodd_ui_ps {np.mean(odd):.2f}\nrise_ps {t80[0] - t20[0]:.2f}\n")
+    char.write("[rcal] code high\n")
+    char.write("".join(open(f"{out}/rcal_table.txt").readlines()[1:]))
+    char.write("[dac] code pre_ma main_ma post_ma\n")
+    for row in dac:
+        char.write(f"{int(round(row[0]))} {row[1]:.5f} {row[2]:.5f} {row[3]:.5f}\n")
+    char.write("[zout] frequency_hz resistance_ohm reactance_ohm\n")
+    for row in zout:
+        char.write(f"{row[0]:.6g} {row[1]:.5f} {row[2]:.5f}\n")
+    char.write("[pulse] time_ps " + " ".join(names) + "\n")
+    for i, t in enumerate(window):
+        char.write(f"{t} " + " ".join(f"{c[i]:.5f}" for c in columns) + "\n")
+PYTHON
+mv "$out/corner.char.part" "$out/corner.char"
+
+cpu=$(cat "$out"/*/cpu.txt | awk 'NR % 2 == 0 { split($1, a, /[ms]/); total += a[1] * 60 + a[2] } END { printf "%.1f", total }')
+echo "trim = $trim"
+echo "calibration_fault = $calibration_fault"
+echo "char_cpu_s = $cpu"

@@ -1,0 +1,60 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+bench=lane
+source benches/lane_common.sh
+seed=${MODEL_SEED:-1}
+
+check_tools stimulus measure model
+[[ -f $root/benches/characterise.sh ]] || fail "benches/characterise.sh is missing"
+
+# BLOCK CHARACTERISATION
+# A development run on a stand-in lane may point LANE_CHAR at a CHAR file in place of the block runs.
+mkdir -p "$SIGNOFF_DIR"
+char=$SIGNOFF_DIR/char/corner.char
+rm -f "$char"
+if [[ -n ${LANE_CHAR:-} ]]; then
+    mkdir -p "$(dirname "$char")"
+    cp "$LANE_CHAR" "$char" || fail "cannot read $LANE_CHAR"
+else
+    bash "$root/benches/characterise.sh" > "$SIGNOFF_DIR/characterise.log" 2>&1 ||
+        fail "benches/characterise.sh failed, see $SIGNOFF_DIR/characterise.log"
+fi
+[[ -s $char ]] || fail "no block characterisation in $char"
+
+# TRAINING ON THE MODEL
+# Training alone, without the model's long check run, which the model bench makes.
+for channel in long short; do
+    "$bin/model" train --char "$char" --channel $channel --bits 0 --seed "$seed" \
+        > "$SIGNOFF_DIR/model_$channel.txt" 2> "$SIGNOFF_DIR/model_$channel.log" ||
+        fail "training on the model failed on the $channel channel, see $SIGNOFF_DIR/model_$channel.log"
+done
+
+code() {
+    awk -v name="$2" '$1 == name && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; found = 1 } END { if (!found) exit 1 }' \
+        "$SIGNOFF_DIR/model_$1.txt" || fail "no $2 in the model's $1 channel figures"
+}
+
+# TRANSISTOR LANE WITH THE TRAINED CODES
+for channel in long short; do
+    write_stimulus $channel "$(code $channel pre_code)" "$(code $channel main_code)" "$(code $channel post_code)" \
+        "$(code $channel trim)" "$(code $channel taps_pd)"
+done
+run_channels
+
+# MEASUREMENTS
+for channel in long short; do
+    measure_eye $channel
+    measure_energy $channel
+done
+"$bin/measure" trained --long "$SIGNOFF_DIR/long/eye.txt" --short "$SIGNOFF_DIR/short/eye.txt" \
+    --long-model "$SIGNOFF_DIR/model_long.txt" --short-model "$SIGNOFF_DIR/model_short.txt" \
+    --long-energy "$SIGNOFF_DIR/long/energy.txt" --short-energy "$SIGNOFF_DIR/short/energy.txt" \
+    --long-cpu "$SIGNOFF_DIR/long/cpu.txt" --short-cpu "$SIGNOFF_DIR/short/cpu.txt" \
+    > "$SIGNOFF_DIR/figures.txt" || fail "the lane figures could not be made"
+cat "$SIGNOFF_DIR/figures.txt"
+for channel in long short; do
+    for name in trim pre_code main_code post_code taps_pd short_mode train_word_clocks; do
+        echo "${channel}_$name = $(code $channel $name)"
+    done
+done

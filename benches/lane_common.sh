@@ -1,0 +1,204 @@
+# Sourced by the lane benches (lane_fixed.sh, lane.sh), which set bench before sourcing.
+
+: "${SIGNOFF_HEADER:?$bench needs SIGNOFF_HEADER}"
+: "${SIGNOFF_NETLIST:?$bench needs SIGNOFF_NETLIST}"
+: "${SIGNOFF_DIR:?$bench needs SIGNOFF_DIR}"
+: "${PDK_ROOT:?$bench needs PDK_ROOT}"
+
+root=$(pwd)
+bin=$root/build/bin
+stop=${LANE_STOP:-12.5e-9} # frames 0 and 1 plus the pipeline and the long channel
+powerup=${LANE_POWERUP:-1.2e-6} # supply ramp and bias start-up, clocks held
+max_step=2e-12
+first_bit=2e-9             # start of phase 0 of frame 0
+
+# Development runs may point LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
+# CHANNELS at a folder of lighter channel models, LANE_STOP at a shorter run, LANE_POWERUP at a
+# shorter power-up (a stand-in has no bias to start), and LANE_SAVE and LANE_WRITE at more vectors
+# to keep and write for a look inside.
+channels=$(realpath "${CHANNELS:-channels}")
+if [[ -n ${LANE_NETLIST:-} ]]; then
+    lane_includes=".include \"$(realpath "$LANE_NETLIST")\""
+else
+    lane_includes=".include \"$root/lane/serialiser.sp\"
+.include \"$root/lane/lane.sp\""
+fi
+
+fail() {
+    echo "$bench: $*" >&2
+    exit 1
+}
+
+check_tools() {
+    local tool
+    for tool in "$@"; do
+        [[ -x $bin/$tool ]] || fail "build/bin/$tool is missing, run make first"
+    done
+}
+
+# STIMULUS
+# Writes the data and power-up stimulus of one channel with its own codes. The data runs a frame
+# past the stop time so that the last compared bits see real neighbours.
+write_stimulus() {
+    local channel=$1 pre=$2 main=$3 post=$4 trim=$5 pd=$6 still frames
+    local folder=$SIGNOFF_DIR/$channel
+    frames=$(awk "BEGIN { print int($stop / 4e-9) + 2 }")
+    mkdir -p "$folder"
+    for still in 0 1; do
+        "$bin/stimulus" --order lane/bit_order.tsv --clocks benches/lane_clocks.tsv --frames "$frames" \
+            --pre "$pre" --main "$main" --post "$post" --trim "$trim" --pd "$pd" --still $still \
+            --spice "$folder/stimulus$still.sp" --bits "$folder/serial.txt" ||
+            fail "the stimulus writer failed on the $channel channel"
+    done
+}
+
+lane_pins() {
+    local pins="" bit bus
+    for bit in $(seq 0 63); do pins+="d$bit "; done
+    pins+="clkh ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref"
+    for bus in pre main post trim; do
+        for bit in 0 1 2 3 4 5; do pins+=" $bus$bit"; done
+    done
+    echo "$pins pd padp padn vcc_lane vdd_lane 0"
+}
+
+# DECKS
+write_deck() {
+    local channel=$1 folder=$SIGNOFF_DIR/$1
+    mkdir -p "$folder"
+    {
+        echo "set num_threads=1"
+        for model in psp103 psp103_nqs r3_cmc mosvar; do
+            echo "osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/$model.osdi"
+        done
+    } > "$folder/.spiceinit"
+
+    # POWER-UP DECK
+    # The lane's operating point does not converge from a cold guess, because its latches are
+    # bistable and the bias cell has a zero-current state. The lane is powered up instead, with
+    # every clock held, until the bias has started, and the node voltages reached there seed the
+    # operating point of the run that follows. vdd is up first and vcc ramps behind it, because a
+    # ramp of vdd under a live vcc stalls ngspice in the driver pairs.
+    cat > "$folder/powerup.sp" <<EOF
+$bench power-up, $channel channel
+$(deck_body "$channel" "$folder/stimulus1.sp")
+
+* SUPPLIES, VDD FIRST
+vvcc vcc_lane 0 PWL(0 0 20n {vcc})
+vvdd vdd_lane 0 {vdd}
+vvddb vddb 0 {vdd}
+
+.control
+save v(padp) v(padn) i(vvcc) i(vvdd)
+tran 100p $powerup 0 5n uic
+wrnodev state.ic
+.endc
+.end
+EOF
+
+    # DATA DECK
+    cat > "$folder/deck.sp" <<EOF
+$bench, $channel channel
+$(deck_body "$channel" "$folder/stimulus0.sp")
+.include "$folder/state.nodeset"
+
+* SUPPLIES
+vvcc vcc_lane 0 {vcc}
+vvdd vdd_lane 0 {vdd}
+vvddb vddb 0 {vdd}
+
+.control
+save v(farp) v(farn) v(vcc_lane) v(vdd_lane) i(vvcc) i(vvdd) ${LANE_SAVE:-}
+tran 1p $stop 0 $max_step
+let vfar = v(farp) - v(farn)
+let vcc = v(vcc_lane)
+let vdd = v(vdd_lane)
+let ivcc = i(vvcc)
+let ivdd = i(vvdd)
+linearize vfar vcc ivcc vdd ivdd
+set wr_singlescale
+set wr_vecnames
+wrdata far.txt vfar
+wrdata supply.txt vcc ivcc vdd ivdd
+${LANE_WRITE:-}
+.endc
+.end
+EOF
+}
+
+# The bench buffers sit on vddb so that vvcc and vvdd carry the lane alone. The lane's supply nets
+# are not called vcc and vdd because ngspice turns a node named like a parameter into {vcc} on an
+# instance line of more than 100 nodes, which leaves the lane unpowered.
+deck_body() {
+    local channel=$1 stimulus=$2
+    cat <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+$lane_includes
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+.include "$channels/$channel.sp"
+.include "$root/channels/farend.sp"
+.include "$stimulus"
+
+* LANE, CHANNEL AND FAR END
+xlane $(lane_pins) lane
+xchannel padp padn farp farn channel_$channel
+xfar farp farn farend
+EOF
+}
+
+# RUNS
+# The times builtin of the subshell gives the CPU time of both of its ngspice runs.
+run_deck() {
+    local folder=$SIGNOFF_DIR/$1 status=0
+    cd "$folder"
+    rm -f far.txt supply.txt state.ic state.nodeset
+    ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
+    if (( status == 0 )) && [[ -s state.ic ]]; then
+        sed 's/^\.ic /.nodeset /' state.ic > state.nodeset
+        ngspice -b deck.sp > run.log 2>&1 || status=$?
+    elif (( status == 0 )); then
+        status=1
+    fi
+    echo $status > status.txt
+    times > cpu.txt
+}
+
+check_run() {
+    local folder=$SIGNOFF_DIR/$1 log
+    [[ $(cat "$folder/status.txt") == 0 ]] || fail "ngspice failed on the $1 channel, see $folder/powerup.log and $folder/run.log"
+    for log in powerup.log run.log; do
+        if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector' "$folder/$log"; then
+            fail "ngspice reported an error on the $1 channel, see $folder/$log"
+        fi
+    done
+}
+
+# Both channels side by side, each in its own ngspice process.
+run_channels() {
+    local channel long_job short_job long_status=0 short_status=0
+    for channel in long short; do write_deck $channel; done
+    ( run_deck long ) &
+    long_job=$!
+    ( run_deck short ) &
+    short_job=$!
+    wait $long_job || long_status=$?
+    wait $short_job || short_status=$?
+    (( long_status == 0 && short_status == 0 )) || fail "a simulation job failed"
+    for channel in long short; do check_run $channel; done
+}
+
+# MEASUREMENTS
+measure_eye() {
+    local channel=$1
+    "$bin/measure" eye --wave "$SIGNOFF_DIR/$channel/far.txt" --bits "$SIGNOFF_DIR/$channel/serial.txt" \
+        --first $first_bit --skip 0 --stop $stop > "$SIGNOFF_DIR/$channel/eye.txt" ||
+        fail "no eye on the $channel channel"
+}
+
+# Energy over whole frames after the first data frame.
+measure_energy() {
+    local channel=$1
+    "$bin/measure" energy --wave "$SIGNOFF_DIR/$channel/supply.txt" --from "$(awk "BEGIN { print $first_bit + 4e-9 }")" \
+        --stop $stop > "$SIGNOFF_DIR/$channel/energy.txt" || fail "no energy on the $channel channel"
+}

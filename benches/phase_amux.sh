@@ -1,0 +1,55 @@
+#!/usr/bin/env bash
+
+bench=phase_amux
+source benches/phase_common.sh
+
+origin=2000                   # ps of lane time at bench time zero
+step=${PHASE_STEP:-5}         # ps
+limit=${PHASE_LIMIT:-30}      # ps each way
+criterion=200                 # mV, differential, at the AMUX outputs
+sample_ps=41                  # 8 GHz clock crossing to the middle of the UI at the AMUX outputs (10 ps AMUX delay at tt)
+# The first UI read starts 1.5 ns in, on the phase of ck8, so that it stays the same UI when the
+# table moves ck8.
+first_ps=$(awk -v d="$(table_delay ck8)" -v o=$origin 'BEGIN { print 1500 + d - o }')
+uis=24
+latency=24                    # serial bit on the main output in the UI after the first crossing read
+stop=$(awk -v f=$first_ps -v n=$uis 'BEGIN { printf "%gp", f + 62.5 * n + 300 }')
+
+ck2=$(awk -v d="$(table_delay ck2)" -v o=$origin 'BEGIN { print d - o }')
+ck4=$(awk -v d="$(table_delay ck4)" -v o=$origin 'BEGIN { print d - o }')
+ck8=$(awk -v d="$(table_delay ck8)" -v o=$origin 'BEGIN { print d - o }')
+read -r -a serial <<< "$(prbs7 96)"
+control_setup="compose serial values ${serial[*]}"
+
+body=$SIGNOFF_DIR/body.sp
+cat > "$body" <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$root/lane/lane.sp"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+xpdon pdon 0 vdd 0 sg13g2_buf_2
+
+$(bias_block)
+
+* CLOCKS FROM THE TABLE, SHIFT MOVES THE AMUX CLOCK IN PS
+* In the lane one buffer drives the latches and the AMUXes. Here each has its own buffer from its
+* own source, with half of the wire, so that the AMUX clock can move alone.
+.param shift=0
+$(cml_clock ck4 250 "${ck4}p")
+$(cml_clock ck8 125 "${ck8}p")
+$(cml_clock ck8a 125 "${ck8}p + shift*1p")
+xck8 ck8p ck8n c8p c8n nbias vcc 0 ckbuf units=30
+xck8a ck8ap ck8an c8ap c8an nbias vcc 0 ckbuf units=30
+cw_c8p c8p 0 30f
+cw_c8n c8n 0 30f
+cw_c8ap c8ap 0 30f
+cw_c8an c8an 0 30f
+
+$(back_end c8 c8a sources)
+
+EOF
+
+power_up "$body"
+write_deck "phase bench, latches to the AMUX select" "$body" "$(scan_control $step $limit $criterion "$stop" "$(amux_eye c8a $sample_ps $first_ps $uis $latency)")"
+run_scan "$SIGNOFF_DIR/deck.sp" $criterion

@@ -1,0 +1,148 @@
+#!/usr/bin/env bash
+
+bench=phase_cmos
+source benches/phase_common.sh
+
+origin=1000                   # ps of lane time at bench time zero, on a rising clkh edge
+step=${PHASE_STEP:-50}        # ps
+limit=${PHASE_LIMIT:-150}     # ps each way
+criterion=200                 # mV, differential, at the 2 GHz stage output
+first_ps=1500                 # bench time of the first crossing read, after phase 0 of frame 0 has begun
+crossings=28                  # 3.5 ns, the rest of frame 0
+latency=0                     # y0 slot of the first crossing read, frame 0 counts from slot 0
+stop=$(awk -v f=$first_ps -v n=$crossings 'BEGIN { printf "%gp", f + 125 * n + 200 }')
+
+ck2c=$(awk -v d="$(table_delay ck2c)" -v o=$origin 'BEGIN { print d - o }')
+load=$(awk -v d="$(table_delay load)" -v o=$origin 'BEGIN { print d - o }')
+ck2=$(awk -v d="$(table_delay ck2)" -v o=$origin 'BEGIN { print d - o }')
+ck4=$(awk -v d="$(table_delay ck4)" -v o=$origin 'BEGIN { print d - o }')
+
+# PATTERN
+# Three frames, -1, 0 and 1. Selector j reads serial bit 64 (f + 1) + 8p + j on input p. Inputs
+# 0 to 3 (bank A) change at the rising clkh edges at 0 and 4 ns, inputs 4 to 7 (bank B) at the
+# falling edge at 2 ns. The kit buffer in front of each input stands in for the register's
+# clock-to-output delay and drive.
+read -r -a serial <<< "$(prbs7 192)"
+register_inputs() {
+    local j p frame bit level previous points change
+    for j in 0 4; do
+        for p in 0 1 2 3 4 5 6 7; do
+            previous=""
+            for frame in -1 0 1; do
+                bit=${serial[64 * (frame + 1) + 8 * p + j]}
+                level=$([[ $bit == 1 ]] && echo "{vdd}" || echo 0)
+                change=$(( (p < 4 ? 0 : 2000) + 4000 * frame ))
+                if [[ -z $previous ]]; then
+                    points="0 $level"
+                elif (( change > 0 )); then
+                    points+=" $((change - 15))p $previous $((change + 15))p $level"
+                else
+                    points="0 $level"
+                fi
+                previous=$level
+            done
+            echo "vq${j}_$p q${j}_${p}_src 0 pwl($points)"
+            echo "xbq${j}_$p q${j}_$p q${j}_${p}_src vdd 0 sg13g2_buf_2"
+            echo "cw_q${j}_$p q${j}_$p 0 4f"
+        done
+    done
+}
+
+# EYE
+# y0 carries serial bit 8p on the high half of ck2 and 8p + 4 on the low half, 250 ps slots.
+# It is read at every ck4 crossing at the 4 GHz stage, two in each slot, and the first crossing
+# read is the second of its slot.
+control_setup="compose serial values ${serial[*]}"
+eye_block() {
+    cat <<EOF
+  let ckd = v(c4p) - v(c4n)
+  let y = v(y0p) - v(y0n)
+  let from = ($first_ps + offset)*1p
+  let eye = 1e9
+  let k = 0
+  while k < $crossings
+    let kk = k + 1
+    let tc = 1e9
+    meas tran tc when ckd=0 cross=\$&kk td=\$&from
+    let slot = floor((k + 1)/2) + $latency
+    let bit = 64 + 8*floor(slot/2) + 4*(slot - 2*floor(slot/2))
+    let value = -1e9
+    meas tran value find y at=\$&tc
+    let signed = 1000*value*(2*serial[bit] - 1)
+    if signed < eye
+      let eye = signed
+    end
+    let k = k + 1
+  end
+EOF
+}
+
+body=$SIGNOFF_DIR/body.sp
+cat > "$body" <<EOF
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+$(bias_block)
+.option gmin=1e-10
+
+* CMOS CLOCK AND LOAD THROUGH KIT BUFFERS
+vck2c ck2c_src 0 pulse(0 {vdd} $((ck2c - 15))p 30p 30p 220p 500p)
+xbck2c ck2c ck2c_src vdd 0 sg13g2_buf_4
+vload load_src 0 pwl(0 {vdd} $((load - 15))p {vdd} $((load + 15))p 0)
+xbload load load_src vdd 0 sg13g2_buf_2
+
+* CML CLOCKS FROM THE TABLE, SHIFT MOVES CK2 AND CK4 IN PS
+.param shift=0
+$(cml_clock ck2 500 "${ck2}p + shift*1p")
+$(cml_clock ck4 250 "${ck4}p + shift*1p")
+
+* REGISTER OUTPUTS FOR SELECTORS 0 AND 4
+$(register_inputs)
+
+* RING
+xring ck2c load s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 onehot_ring
+$(for p in 0 1 2 3 4 5 6 7; do echo "cw_s$p s$p 0 25f"; echo "cw_sb$p sb$p 0 25f"; done)
+
+* SELECTORS 0 AND 4 AND THEIR LEVEL SHIFTERS
+xsel0 q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 so0 sob0 vdd 0 sel8
+xsel4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 so4 sob4 vdd 0 sel8
+xshift0 so0 sob0 l0p l0n nbias vcc vdd 0 cmos2cml
+xshift4 so4 sob4 l4p l4n nbias vcc vdd 0 cmos2cml
+cw_l0p l0p 0 15f
+cw_l0n l0n 0 15f
+cw_l4p l4p 0 15f
+cw_l4n l4n 0 15f
+
+* THE OTHER SIX SELECTORS ON THE PHASE LINES
+* Each phase line carries the gates of two pass devices in every selector, 1 um each. The six
+* selectors not simulated are these gates, held in inversion, which is their largest value.
+$(for p in 0 1 2 3 4 5 6 7; do
+    echo "xmds$p 0 s$p 0 0 sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u"
+    echo "xmdsb$p vdd sb$p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u"
+done)
+
+* 2 GHZ STAGE, Y0 AND THREE MORE ON THE CLOCK
+vstatic vcc lowlevel 0.28
+xck2 ck2p ck2n c2p c2n nbias vcc 0 ckbuf units=10
+cw_c2p c2p 0 40f
+cw_c2n c2n 0 40f
+xm2g0 l0p l0n l4p l4n c2p c2n y0p y0n nbias vcc vdd 0 mux2 units=16
+xm2g1 vcc lowlevel vcc lowlevel c2p c2n y1p y1n nbias vcc vdd 0 mux2 units=16
+xm2g2 vcc lowlevel vcc lowlevel c2p c2n y2p y2n nbias vcc vdd 0 mux2 units=16
+xm2g3 vcc lowlevel vcc lowlevel c2p c2n y3p y3n nbias vcc vdd 0 mux2 units=16
+cw_y0p y0p 0 15f
+cw_y0n y0n 0 15f
+
+* 4 GHZ STAGE AS THE LOAD OF Y0
+xck4 ck4p ck4n c4p c4n nbias vcc 0 ckbuf units=15
+cw_c4p c4p 0 25f
+cw_c4n c4n 0 25f
+xm4g0 y0p y0n vcc lowlevel c4p c4n ep en nbias vcc vdd 0 mux2 units=24
+xm4g1 vcc lowlevel vcc lowlevel c4p c4n op on nbias vcc vdd 0 mux2 units=24
+
+EOF
+
+power_up "$body"
+write_deck "phase bench, CMOS to 2 GHz" "$body" "$(scan_control $step $limit $criterion "$stop" "$(eye_block)")"
+run_scan "$SIGNOFF_DIR/deck.sp" $criterion

@@ -30,9 +30,12 @@ cell.
 | lv stress in operation (V) | 1.21 | 1.15 | 1.27 | at most 1.32 |
 | lv stress with vdd, inputs and nbias at 0 V (V) | 0.97 | 0.98 | 1.03 | at most 1.32 |
 
-From a ck2_cmos edge at the ring to the selector output is about 450 ps at tt, 640 ps at ss and
-330 ps at ff. The clock phases of the 2 GHz mux2 stage are set on the tt figure, so this spread is
-what the corners must absorb.
+The ring and selector benches were cut to about two CPU minutes a corner (one instance with m=8
+or m=7 for the identical load selectors, shorter runs for the start states that only test
+self-correction, a 5 ps maximum step in the selector bench), and their figures at tt, ss and ff
+came out as in the table within 0.5 ps and 0.5 mV. From a ck2_cmos edge at the ring to the
+selector output is about 450 ps at tt, 640 ps at ss and 330 ps at ff. The clock phases of the
+2 GHz mux2 stage are set on the tt figure, so this spread is what the corners must absorb.
 
 ## CML tree
 
@@ -42,21 +45,23 @@ runs hold vdd at 0 V, which switches the bias cell off, as in a power-up with vc
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
-| latch single-ended swing (mV) | 278.1 | 275.3 | 286.2 | 260 to 300 |
-| latch eye at the next latch (mV) | 248.7 | 242.7 | 256.7 | |
+| latch single-ended swing (mV) | 277.6 | 274.8 | 285.7 | 260 to 300 |
+| latch eye at the next latch (mV) | 248.6 | 241.7 | 257.1 | |
 | latch clock to output (ps) | 16.9 | 21.5 | 13.8 | |
-| latch tail current (mA) | 1.20 | 1.10 | 1.37 | |
-| 8 GHz clock buffer current (mA) | 2.97 | 2.71 | 3.39 | |
-| latch base-collector forward bias (V) | 0.285 | 0.285 | 0.294 | at most 0.3 at ss |
-| latch lv stress, powered down (V) | 0.96 | 0.98 | 1.04 | at most 1.32 |
-| latch lv stress, no bias (V) | 1.02 | 1.07 | 1.09 | at most 1.32 |
-| mux2 eye at 2 GHz (mV) | 270.9 | 270.6 | 277.8 | at least 200 |
-| mux2 eye at 4 GHz (mV) | 268.1 | 266.0 | 275.8 | at least 200 |
+| latch tail current (mA) | 1.21 | 1.10 | 1.37 | |
+| 8 GHz clock buffer current (mA) | 2.85 | 2.59 | 3.26 | |
+| latch base-collector forward bias (V) | 0.284 | 0.284 | 0.293 | at most 0.3 at ss |
+| latch lv stress, powered down (V) | 0.97 | 0.99 | 1.04 | at most 1.32 |
+| latch lv stress, no bias (V) | 0.99 | 1.03 | 1.04 | at most 1.32 |
+| mux2 eye at 2 GHz (mV) | 270.5 | 269.6 | 277.5 | at least 200 |
+| mux2 eye at 4 GHz (mV) | 267.9 | 265.7 | 275.7 | at least 200 |
 | mux2 current at 2 and 4 GHz (mA) | 1.58, 2.38 | 1.44, 2.16 | 1.80, 2.70 | |
-| mux2 base-collector forward bias (V) | 0.298 | 0.300 | 0.303 | at most 0.3 at ss |
+| mux2 base-collector forward bias (V) | 0.297 | 0.299 | 0.302 | at most 0.3 at ss |
 
-The mux2 meets the base-collector row at ss by half a millivolt, and the latch and mux2 exceed
-0.3 V slightly at ff, where vcc is 2.625 V and the rule does not apply.
+The mux2 meets the base-collector row at ss by 1.3 mV, and it exceeds 0.3 V slightly at ff, where
+vcc is 2.625 V and the rule does not apply. The latch and mux2 figures above were taken again
+with `signoff sim` at tt, ss and ff, with the present clock buffer cell and the benches that start
+their bias from a power-up. The 8 GHz clock buffer now draws about 4% less than in the first cut.
 
 ## AMUX and the peak-fT density
 
@@ -99,3 +104,9 @@ The driver block bench runs the predrivers, tap DACs, driver, loads and pads at 
 The output resistance at the fixed code 32 lies outside 45 to 55 ohm at ss and ff. It is the
 uncalibrated value, and the trim range reaches 50 ohm of load at every corner. Calibration comes
 with the calibration replica and the logic, which are not built yet.
+
+## Crossed corners
+
+The same benches also run at four crossings of process, supply, temperature and passives, outside
+CI (`make crossed`). Their figures and the rows that miss there are in the note "Block benches at
+crossed corners".

@@ -17,16 +17,10 @@ With the bias cell in the deck, the mission-mode operating point failed in most 
 
 The bias cell alone converges at every corner. At ss, mux2 converged without its next latch, and also without the 8 GHz clock buffer and the extra clock loads, but not without the extra loads alone.
 
-What works is to hold nbias and the PMOS gate line of the core (`xbias.pgate`) with `.ic` during the operating point, at the values the bias cell gives alone at that corner (picked by vdd), with the 1 Tohm shunt kept. The transient then releases both. We think this works because the CML part sees a fixed nbias during gmin stepping, and the core no longer has to start up during it. All three benches converge at tt, ss and ff this way.
+What works is to hold nbias and the PMOS gate line of the core (`xbias.pgate`) with `.ic` during the operating point, with the 1 Tohm shunt kept. The transient then releases both. We think this works because the CML part sees a fixed nbias during gmin stepping, and the core no longer has to start up during it.
+
+The first benches took these start values from a table picked by the corner's vdd, which fails at a crossed corner (a slow corner at 0 C has the slow corner's vdd and another bias point). Each bench now powers up first with clocks and data held, and the end values of that run become the start values of the real one (see `bench-bias-powerup.md`). At tt, ss and ff the power-up lands on the old table values (0.51836, 0.55387 and 0.48271 V for nbias).
 
 ## Hazard
-
-These start values must follow the bias cell. We took them from an operating point of the cell alone:
-
-| corner | nbias (V) | xbias.pgate (V) |
-|---|---|---|
-| tt | 0.51836 | 0.57473 |
-| ss | 0.55387 | 0.48967 |
-| ff | 0.48271 | 0.67237 |
 
 A start value that no longer matches the cell shows up as nbias moving once it is released. Every bench fails when the average of nbias over the run is more than 2 mV away from its start value, or when nbias leaves 0.4 to 0.65 V. The first version compared the last sample instead, and sel8 failed at tt and ss. nbias there dips by up to 20 mV at each switching edge of the level shifter, while its average at tt stays within 0.1 mV of the start value. A wrong start value can also stop the operating point outright. We saw this with nbias held at 0.50 V at tt.

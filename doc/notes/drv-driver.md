@@ -8,11 +8,11 @@ We size the driver pairs from our own fT sweep of npn13G2 (tt, Vce 1.0 to 1.4 V)
 
 The predriver followers sit above lv NMOS mirrors of `nbias`. The follower outputs are near 1.6 V, more than an lv drain may see against its body, so each mirror hides below an npn13G2 cascode whose base is held at 0.52 vcc by an rppd divider. The divider needs neither vdd nor bias. A 40 kohm bleed on each output keeps the follower conducting when the sinks are off. A small rppd in series with each follower drops a further 0.18 V at 20 units and 0.07 V at 50 units, which keeps every DAC drain below 0.7 V at ff.
 
-Each DAC bit is built from a sub-unit of 31.75 uA (1.805u/0.5u), with 2 sub-units per LSB for pre, 3 for post and 10 for main. The taps and bits therefore ratio exactly. Unit gates are switched between `ndac` and vss by transmission gates and pull-downs from vdd. A 50 kohm rppd bleeds every tail node.
+Each DAC bit is built from a sub-unit of 31.75 uA (1.805u/0.5u), with 2 sub-units per LSB for pre, 3 for post and 10 for main. The taps and bits therefore ratio exactly. Unit gates are switched between `ndac` and vss by NMOS passes and pull-downs from vdd (`doc/notes/drv-dac-pass-off.md`). A 50 kohm rppd bleeds every tail node.
 
 Each load is a 58.8 ohm fixed rppd leg in parallel with six binary trim legs. A leg is 90 % rppd and 10 % lv PMOS switch at tt, and one code adds 93.75 uS (about 0.23 ohm near 50 ohm).
 
-The pad is an 80 um pad estimated at 50 fF of metal, with the kit's 4 kV diodes to vcc and vss. The pad and the core are joined by a 200u x 0.5u rppd of about 1 ohm, because a subcircuit can't short two ports. The strap adds 36 fF, and a narrower strap would add resistance that the calibration replica does not see.
+The pad is an 80 um pad estimated at 50 fF of metal, with the kit's 4 kV diodes to vcc and vss. The driver output and the pad are one net (`doc/notes/drv-pad-strap.md`).
 
 ## Cells
 
@@ -22,7 +22,7 @@ The pad is an 80 um pad estimated at 50 fF of metal, with the kit's 4 kV diodes 
 | `tap_dac` | c0 c1 c2 c3 c4 c5 tail ndac vdd vss | `lsb` (LSB / 100 uA, rounded to sub-units of 0.31746), default 1 |
 | `driver` | prep pren mainp mainn postp postn tpre tmain tpost outp outn vcc vss | none |
 | `load_trim` | out t0 t1 t2 t3 t4 t5 vcc | none |
-| `pad_esd` | pad core vcc vss | none |
+| `pad_esd` | pad vcc vss | none |
 
 Trim gates are on at vcc - 1.2 V and off at vcc. A higher code turns more legs on and lowers the resistance. `load_trim` has no vss port, so its rppd bodies go to vcc (resistors over an n-well tied to vcc).
 
@@ -100,7 +100,9 @@ The load reaches 50 ohm at every corner, with 3.3 % to spare at ss and 6 % at ff
 | rout_trim63_ohm | 44.8 | 49.8 | 40.3 |
 | lv_max_v | 1.201 | 1.201 | 1.26 |
 
-Rout at code 32 is uncalibrated, so ss and ff fall outside 45 to 55 ohm until the trim moves. Rout at the pad is about 1.3 ohm above the load, from the pad strap and the driver collectors. At ss the output capacitance is 290 fF a side against the 300 fF budget, of which the pad and ESD take 182 fF.
+These figures were taken with the first pad cell, which had a strap between pad and core. Without it, at tt, the pad reads 144.1 fF, Rout at code 32 50.24 ohm and the return loss 11.06 dB (`doc/notes/drv-pad-strap.md`); the other corners were not rerun.
+
+Rout at code 32 is uncalibrated, so ss and ff fall outside 45 to 55 ohm until the trim moves. Rout at the pad was about 1.3 ohm above the load, from the pad strap and the driver collectors. At ss the output capacitance is 290 fF a side against the 300 fF budget, of which the pad and ESD take 182 fF.
 
 The ideal preset math gives 6.06 dB of de-emphasis and 3.58 dB of preshoot. The first bit after a transition has not settled at its centre, which takes about 0.4 dB off the de-emphasis.
 
@@ -108,6 +110,5 @@ Apart from the trim gates, the highest lv stress is a DAC tail at 1.09 V (ff, po
 
 ## Open items
 
-- The vdd-first power-up order is not simulated. The bench drives the trim gates from fixed levels, which would not follow vcc as the real local rail does.
-- Mismatch has not been run.
-- The trim step is 0.23 ohm rather than 0.2 ohm, which raises the replica's step at the comparator in proportion.
+- The driver block bench still drives the trim gates from fixed levels through 1 kohm. The driver bench (`doc/driver.md`) drives them through `trim_shift` from vdd-level codes, with the calibrated code, both power-up orders and mismatch.
+- The trim step is 0.23 ohm rather than 0.2 ohm, which raises the replica's step at the comparator in proportion (2.33 mV at tt).

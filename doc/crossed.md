@@ -1,0 +1,207 @@
+# Block benches at crossed corners
+
+The sign-off corners pair slow process with low supplies and 105 C, and fast process with high supplies and 0 C. A part can meet any other pairing, so every block bench also runs at four crossings of process, supply, temperature and passives. These runs are outside CI. `make crossed` runs `tools/crossed.sh`, which takes the benches and rows of the block benches from the sign-off configuration (copied into `benches/crossed.toml`) and runs each bench at each crossing with `signoff sim`, one bench and one crossing a run, two runs at a time.
+
+| crossing | process | vdd (V) | vcc (V) | temperature (C) | rppd and MIM | npn13G2 |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.14 | 2.375 | 0 | wcs | wcs |
+| ff_hot_low | ff | 1.14 | 2.375 | 105 | bcs | bcs |
+| ss_fast_passives | ss | 1.14 | 2.375 | 105 | bcs | wcs |
+| ff_slow_passives | ff | 1.26 | 2.625 | 0 | wcs | bcs |
+
+The rows are the project's block rows. The base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
+
+The benches of the retiming boundaries (phase scans) are not in the set yet. The script has a list for them beside the block benches.
+
+## Findings
+
+The figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone). Every bench ran at every crossing except the fT bench at ff_hot_low. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. Three rows of the blocks miss at one crossing each, and each is a property of the cells, not of the benches:
+
+- Latch swing at ss_cold is 254.4 mV against 260 to 300 mV. The bias cell holds unit current times rppd within 1.6% of tt there, but the latch tail carries 11.2 unit currents against 12.0 at tt, and the 8 GHz clock buffer draws 2.34 mA against 2.85 mA at tt, so its clock reaches the latch with 224 mV in place of 254 mV. At 0 C every junction above the lv tails takes more of the 2.375 V. A probe of the same deck read the tail drains (averaged over 2 to 4 ns) at 0.34 V in the latch and 0.19 V in the clock buffer, against 0.49 V and 0.34 V at tt, and the AMUX tail drain is at 0.32 V against 0.43 to 0.59 V at the other crossings. The tails run short of headroom, the clock buffer's first. The cells have not been changed.
+- mux2 base-collector forward bias at ff_hot_low is 0.302 V against 0.3 V. It holds at ss by 1.3 mV, and the hot fast process at low vcc takes the rest.
+- AMUX balanced density at ss_fast_passives is 0.610 of peak against 0.4 to 0.6. Low rppd raises the tail to 2.63 mA, while the slow HBT's peak-fT density is only 34.2 mA/um2.
+
+The fT bench stops at ff_hot_low in its Nx=8 sweep. An operating point near Vbe = 0.77 V fails with NaN in the self-heating nodes of the devices, and it also failed with the sweep started at 0.8 V and with 20 mV steps. The peak density at that crossing is therefore not measured, and the AMUX bench, which finds its own peak, holds its rows there.
+
+The base-collector rows are printed as not judged at ff_slow_passives, where vcc is 2.625 V. `signoff sim --corner` judges every row at the named corner, so those runs end with exit 1 (mux2 0.309 V, AMUX 0.309 V), which the table of CPU times shows.
+
+<!-- Written by tools/crossed.sh from here on. -->
+
+## Rows at the crossings
+
+| row | limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| ring_self_correct | at most 8 cycles | 7, met on the schematic | 7, met on the schematic | 7, met on the schematic | 7, met on the schematic |
+| ring_phase0_offset | 1000 to 1500 ps | 1381, met on the schematic | 1254, met on the schematic | 1390, met on the schematic | 1206, met on the schematic |
+| selector_errors | at most 0 bits | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic |
+| shifter_stress | at most 1.32 V | 1.153, met on the schematic | 1.152, met on the schematic | 1.153, met on the schematic | 1.275, met on the schematic |
+| shifter_off_stress | at most 1.32 V | 0.8545, met on the schematic | 0.9897, met on the schematic | 0.9699, met on the schematic | 1.034, met on the schematic |
+| latch_swing | 260 to 300 mV | 254.4, missed on the schematic | 284.4, met on the schematic | 268, met on the schematic | 292, met on the schematic |
+| latch_off_stress | at most 1.32 V | 0.7776, met on the schematic | 1.021, met on the schematic | 0.9817, met on the schematic | 1.045, met on the schematic |
+| latch_nobias_stress | at most 1.32 V | 0.8049, met on the schematic | 1.046, met on the schematic | 1.013, met on the schematic | 1.051, met on the schematic |
+| latch_saturation | at most 0.3 V | 0.2597, met on the schematic | 0.2902, met on the schematic | 0.2778, met on the schematic | not judged |
+| mux2_eye_2g | at least 200 mV | 250.6, met on the schematic | 275.5, met on the schematic | 264.1, met on the schematic | 283.8, met on the schematic |
+| mux2_eye_4g | at least 200 mV | 246.1, met on the schematic | 274, met on the schematic | 260.2, met on the schematic | 282, met on the schematic |
+| mux2_saturation | at most 0.3 V | 0.2771, met on the schematic | 0.3023, missed on the schematic | 0.2928, met on the schematic | not judged |
+| amux_density | 0.4 to 0.6 of peak | 0.439, met on the schematic | 0.5292, met on the schematic | 0.6098, missed on the schematic | 0.4524, met on the schematic |
+| amux_eye | at least 300 mV | 390.8, met on the schematic | 461.2, met on the schematic | 414.2, met on the schematic | 453, met on the schematic |
+| amux_off_stress | at most 1.32 V | 0.7991, met on the schematic | 1.031, met on the schematic | 1.004, met on the schematic | 1.053, met on the schematic |
+| amux_nobias_stress | at most 1.32 V | 0.7833, met on the schematic | 1.053, met on the schematic | 1.026, met on the schematic | 0.9964, met on the schematic |
+| amux_saturation | at most 0.3 V | 0.2661, met on the schematic | 0.2993, met on the schematic | 0.2769, met on the schematic | not judged |
+| ft_peak_found | at least 10 mA/um2 | 37.47, met | no figure, not measured | 34.23, met | 41.97, met |
+| pad_capacitance | at most 200 fF | 143.3, met on the schematic | 147.7, met on the schematic | 147.7, met on the schematic | 142.1, met on the schematic |
+| bias_tracking | 0.97 to 1.03 of tt | 0.9844, met on the schematic | 1.02, met on the schematic | 0.9953, met on the schematic | 1.011, met on the schematic |
+| bias_startup | at least 1 flag | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic |
+| driver_block_return_loss | at least 8 dB | 10.47, met on the schematic | 11.29, met on the schematic | 10.78, met on the schematic | 11.03, met on the schematic |
+| driver_block_stress | at most 1.32 V | 1.201, met on the schematic | 1.201, met on the schematic | 1.201, met on the schematic | 1.26, met on the schematic |
+| driver_block_saturation | at most 0.3 V | 0.1928, met on the schematic | 0.128, met on the schematic | 0.1028, met on the schematic | 0.1014, met on the schematic |
+| driver_block_dac_drain | at most 0.7 V | 0.4147, met on the schematic | 0.5887, met on the schematic | 0.5561, met on the schematic | 0.6918, met on the schematic |
+
+## Misses
+
+- latch_swing at ss_cold: 254.4 mV, missed on the schematic
+- mux2_saturation at ff_hot_low: 0.3023 V, missed on the schematic
+- amux_density at ss_fast_passives: 0.6098 of peak, missed on the schematic
+- ft_peak_found at ff_hot_low: no figure mA/um2, not measured
+
+## sel8
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| bit_errors | 0 | 0 | 0 | 0 |
+| sel_delay_ps | 274.9 | 181.9 | 280.8 | 143.8 |
+| out_skew_ps | 15.04 | 18.77 | 20.51 | 13.68 |
+| cml_swing_mv | 269 | 293.3 | 263.6 | 302.6 |
+| cml_peak_mv | 351 | 388.6 | 344.2 | 411.5 |
+| cml_delay_ps | 47.33 | 36.6 | 46.52 | 33.18 |
+| vcc_ma | 0.3577 | 0.4663 | 0.4319 | 0.4063 |
+| sel8_vdd_ma | 0.08336 | 0.09358 | 0.08606 | 0.09944 |
+| lv_max_v | 1.153 | 1.152 | 1.153 | 1.275 |
+| lv_max_off_v | 0.8545 | 0.9897 | 0.9699 | 1.034 |
+
+## latch
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| swing_mv | 254.4 | 284.4 | 268 | 292 |
+| eye_mv | 227.3 | 254.5 | 235.6 | 262.3 |
+| delay_ps | 19.4 | 15.73 | 18.68 | 16 |
+| tail_ma | 1.019 | 1.344 | 1.307 | 1.155 |
+| ckbuf_ma | 2.342 | 3.192 | 3.023 | 2.764 |
+| ck_swing_mv | 224.1 | 262.5 | 242.7 | 265 |
+| vbc_max_v | 0.2597 | 0.2902 | 0.2778 | 0.2988 |
+| pd_lv_max_v | 0.7776 | 1.021 | 0.9817 | 1.045 |
+| nobias_lv_max_v | 0.8049 | 1.046 | 1.013 | 1.051 |
+
+## mux2
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| eye_2g_mv | 250.6 | 275.5 | 264.1 | 283.8 |
+| eye_4g_mv | 246.1 | 274 | 260.2 | 282 |
+| delay_2g_ps | 17.83 | 14.47 | 18.18 | 13.59 |
+| delay_4g_ps | 17.82 | 14.63 | 17.63 | 14.5 |
+| delay_ps | 17.83 | 14.63 | 18.18 | 14.5 |
+| mux_2g_ma | 1.35 | 1.767 | 1.709 | 1.516 |
+| mux_4g_ma | 2.032 | 2.644 | 2.556 | 2.284 |
+| ckbuf_2g_ma | 0.8481 | 1.128 | 1.087 | 0.9728 |
+| ckbuf_4g_ma | 1.236 | 1.654 | 1.585 | 1.427 |
+| vbc_max_v | 0.2771 | 0.3023 | 0.2928 | 0.3088 |
+| nobias_lv_max_v | 0.8539 | 1.113 | 1.08 | 1.117 |
+
+## amux
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| eye_mv | 390.8 | 461.2 | 414.2 | 453 |
+| swing_mv | 255.3 | 283.3 | 263 | 294.9 |
+| rise_ps | 29.02 | 24.71 | 26.5 | 27.95 |
+| tail_ma | 2.073 | 2.77 | 2.626 | 2.391 |
+| vcc_ma | 2.454 | 3.273 | 3.111 | 2.818 |
+| density_ratio | 0.439 | 0.5292 | 0.6098 | 0.4524 |
+| peak_jc_ma_um2 | 37.48 | 41.55 | 34.18 | 41.94 |
+| tail_vds_v | 0.3159 | 0.4947 | 0.4343 | 0.5869 |
+| hbt_vbc_max_v | 0.2661 | 0.2993 | 0.2769 | 0.3094 |
+| pd_lv_max_v | 0.7991 | 1.031 | 1.004 | 1.053 |
+| pd_vcc_ma | 0.06349 | 0.1006 | 0.09306 | 0.08347 |
+| nobias_lv_max_v | 0.7833 | 1.053 | 1.026 | 0.9964 |
+
+## onehot_ring
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| cycles_to_onehot | 7 | 7 | 7 | 7 |
+| phase0_offset_ps | 1381 | 1254 | 1390 | 1206 |
+| clk_to_s_ps | 353.8 | 231.6 | 359.7 | 188.1 |
+| overlap_ps | 2.85 | 6.67 | 6.29 | 3.64 |
+| s_skew_ps | 19.27 | 6.86 | 16.73 | 7.06 |
+| vdd_ma | 0.7961 | 0.8412 | 0.7953 | 0.9265 |
+
+## driver_block
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| swing_diff_mv | 180.9 | 199.3 | 178.7 | 219.4 |
+| vcm_v | 1.894 | 1.89 | 1.928 | 2.05 |
+| vlow_v | 1.661 | 1.637 | 1.696 | 1.776 |
+| vbc_max_v | 0.1928 | 0.128 | 0.1028 | 0.1014 |
+| dac_drain_v | 0.4147 | 0.5887 | 0.5561 | 0.6918 |
+| deemph_db | 5.75 | 5.751 | 5.815 | 5.608 |
+| preshoot_db | 3.725 | 3.706 | 3.804 | 3.637 |
+| vcc_ma | 25.17 | 31.63 | 28.49 | 30.29 |
+| rout_ohm | 55.13 | 45.99 | 46.32 | 54.74 |
+| return_loss_db | 10.47 | 11.29 | 10.78 | 11.03 |
+| rout_trim0_ohm | 64.96 | 54.12 | 54.24 | 64.61 |
+| rout_trim63_ohm | 48.01 | 39.95 | 40.48 | 47.42 |
+| lv_max_v | 1.201 | 1.201 | 1.201 | 1.26 |
+| lv_mission_v | 1.201 | 1.201 | 1.201 | 1.26 |
+| lv_short_v | 1.2 | 1.2 | 1.2 | 1.26 |
+| lv_powerup_v | 1.2 | 1.2 | 1.2 | 1.2 |
+
+## bias
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| startup_ok | 1 | 1 | 1 | 1 |
+| startup_error_a | 2.748e-05 | 5.375e-08 | 2.869e-08 | 2.063e-05 |
+| startup_error_b | 9.985e-10 | 8.719e-10 | 2.567e-10 | 1.055e-09 |
+| i_unit_ua | 90.67 | 111.5 | 108.8 | 93.1 |
+| i_unit_rppd_ratio | 0.9844 | 1.02 | 0.9953 | 1.011 |
+| ratio_short_load | 0.9804 | 1.021 | 0.9961 | 1.007 |
+| ratio_long_load | 0.9888 | 1.019 | 0.9944 | 1.015 |
+| idac_ua | 97.74 | 101 | 98.08 | 101 |
+| bias_ma | 0.1719 | 0.2095 | 0.2087 | 0.1734 |
+| nbias_v | 0.5595 | 0.4826 | 0.5828 | 0.4615 |
+| load_ohm | 634.6 | 534.5 | 534.5 | 634.6 |
+
+## pad
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| leak_ua | 1.375e-06 | 2.023e-06 | 2.023e-06 | 1.625e-06 |
+
+## ft
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| peak_ft_ghz | 299.3 | none | 243.8 | 444.6 |
+| peak_jc_ma_um2 | 37.47 | none | 34.23 | 41.97 |
+| ae_um2 | 0.063 | none | 0.063 | 0.063 |
+| peak_jc_nx2_ma_um2 | 37.18 | none | 33.92 | 41.76 |
+| peak_jc_nx4_ma_um2 | 36.88 | none | 33.59 | 41.54 |
+| peak_jc_nx8_ma_um2 | 36.58 | none | 33.25 | 41.31 |
+| nx_spread_pct | 2.373 | none | 2.856 | 1.572 |
+
+## CPU time of each run
+
+| bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+| sel8 | 144 s | 128 s | 122 s | 126 s |
+| latch | 63 s, exit 1 | 71 s | 71 s | 57 s |
+| mux2 | 90 s | 82 s, exit 1 | 106 s | 112 s, exit 1 |
+| amux | 47 s | 79 s | 55 s, exit 1 | 44 s, exit 1 |
+| onehot_ring | 103 s | 93 s | 103 s | 103 s |
+| driver_block | 36 s | 34 s | 34 s | 30 s |
+| bias | 2 s | 2 s | 2 s | 2 s |
+| pad | 1 s | 1 s | 1 s | 1 s |
+| ft | 2 s | 11 s, exit 1 | 4 s | 2 s |

@@ -1,0 +1,134 @@
+# Clock phases
+
+Every clock of the lane comes from one time base and one phase table, `benches/lane_clocks.tsv`,
+which is the same at every corner because a host's clocks do not know the corner. The lane has
+four retiming boundaries, and each must keep a phase margin of at least 20% of its bit on both
+sides of the table's phase at tt, ss and ff.
+
+| boundary | data launched by | captured by | bit | margin needed |
+|---|---|---|---|---|
+| CMOS to 2 GHz | ring and selectors on ck2c | 2 GHz mux2 on ck2 | 500 ps | 100 ps |
+| 2 to 4 GHz | 2 GHz mux2 | 4 GHz mux2 on ck4 | 250 ps | 50 ps |
+| 4 GHz to 8 GHz | 4 GHz mux2 | latches on ck8 | 125 ps | 25 ps |
+| AMUX select | latches on ck8 | AMUX select on ck8 | 62.5 ps | 12.5 ps |
+
+## Phase table
+
+| clock | period (ps) | delay (ps) | placed so that |
+|---|---|---|---|
+| clkh | 4000 | 1000 | register R and bank A load on the rising edge, bank B on the falling edge |
+| data | 4000 | 3000 | the word changes 1 ns before each rising clkh edge |
+| ck2c | 500 | 1700 | the edge at 1.7 ns samples load high, phase 0 starts near 2.0 ns |
+| load | single edge | 1950 | falls between the ck2c edges at 1.7 and 2.2 ns |
+| ck2 | 500 | 2335 | the high half sits in the middle of the 2 Gb/s level shifter outputs |
+| ck4 | 250 | 2410 | the high half sits in the middle of the a bit of the 2 GHz outputs |
+| ck8 | 125 | 2050 | both streams are captured on the falling edge, in the middle of their 125 ps bits over corners |
+
+Only ck8 moved in this cut, from 2035 ps to 2050 ps, when the 8 GHz capture was rebuilt (below).
+
+## Phase benches
+
+Each boundary has a command bench, `benches/phase_*.sh`, with the real blocks on both sides and
+their loads as the lane wires them, fed from the phase table through 50 ohm with 15 ps edges (CML)
+or through kit buffers (CMOS). The capturing clock is moved in steps from the table phase, first
+early and then late, until the eye falls below the criterion. Every clock faster than the
+capturing one moves with it, so each bench measures its own boundary and no other.
+
+The eye is the smallest signed differential voltage over a PRBS-7 pattern, taken where the next
+stage uses the data, each value against the bit that belongs there, so a wrong bit is negative.
+The criterion is 200 mV, the same opening that the mux2 bench asks of its outputs.
+
+| bench | moved | eye read at | step |
+|---|---|---|---|
+| phase_cmos | ck2 and ck4 against ck2c | 2 GHz stage output, at every ck4 crossing of the 4 GHz stage | 50 ps |
+| phase_4g | ck4 and ck8 against ck2 | the three AMUX outputs, 41 ps after each 8 GHz clock crossing (mid-UI) | 20 ps |
+| phase_latch | ck8 against ck4 | the three AMUX outputs, mid-UI | 10 ps |
+| phase_amux | the AMUX clock against the latch clock | the three AMUX outputs, mid-UI of the AMUX clock | 5 ps |
+
+`build/bin/margin` turns a scan into `early_margin_ps` and `late_margin_ps`, interpolating the
+crossing of the criterion between the last passing and the first failing step. A side that still
+passes at the end of the scan reports the scan's end, which is then a lower bound. The eye drops
+from full swing to a wrong bit within one step, so a margin is good to about half a step.
+
+In the lane one buffer drives the latches and the AMUXes. The AMUX select bench gives each its
+own buffer, each with half of the wire, so that the AMUX clock can move alone. In the latch and
+AMUX select benches the 2 GHz stage is replaced by 4 Gb/s sources launched 30 ps after each ck2
+edge, and in the 4 GHz bench the level shifters are 2 Gb/s sources centred on the high half of
+ck2. The CMOS bench holds two of the eight selectors (those of the first 2 GHz mux2), and the
+other six load the phase lines as gate capacitance.
+
+Every bench powers up first (1.2 us, clocks held), and the node voltages reached seed the
+operating point of each run of the scan. The CMOS bench also raises gmin to 1e-10 S, without which
+it found no operating point.
+
+## Margins before the repair
+
+Runs of `benches/phase_*.sh` on the design as landed (cells and lane of the last commit, ck8 at
+2035 ps), schematic with estimated wire loads, started outside `signoff` with the corner headers
+that `signoff` writes. Margins in ps, early / late. A figure with >= is the end of the scan and so
+a lower bound.
+
+| boundary | needed | tt | ss | ff |
+|---|---|---|---|---|
+| CMOS to 2 GHz | 100 | >= 150 / 106.1 | no operating point | **0 / 0** |
+| 2 to 4 GHz | 50 | 102.6 / 62.6 | 82.2 / 62.2 | 103.0 / 62.9 |
+| 4 GHz to 8 GHz | 25 | 41.4 / **11.3** | 32.6 / **11.0** | 41.5 / **11.5** |
+| AMUX select | 12.5 | >= 30 / >= 30 | not run | not run |
+
+The 8 GHz boundary misses on the late side at every corner. At ff the CMOS table phase itself
+reads wrong bits, so both margins are zero, and at ss the CMOS bench found no operating point (its
+power-up stopped during the vcc ramp). The AMUX select was scanned at tt only before the repair,
+which does not touch it.
+
+## Repair of the 8 GHz capture
+
+The even stream entered its first latch on the high phase of ck8 and the odd stream on the low
+phase, so the two were captured 62.5 ps apart inside one 125 ps bit of the 4 GHz outputs. Both
+outputs change about 12 ps after a rising ck8 edge at tt, and the odd stream was captured right at
+that edge, with about 11 ps of late margin at every corner.
+
+Both streams are now captured on the falling edge of ck8, the even stream by its first latch as
+before and the odd stream by a new master latch on the same phase. The odd stream's old first
+latch becomes the slave, so the half-UI offset that the AMUXes need is made after the capture.
+From there on the chains are unchanged: the even stream goes through a master-slave pair and the
+odd stream through master-slave-master, as in the 2:1 multiplexer with in-phase data inputs of
+Kehrer et al., "40-Gb/s 2:1 Multiplexer and 1:2 Demultiplexer in 120-nm Standard CMOS" (JSSC 2003,
+Section II). The added latch costs about 1.2 mA at 2.5 V, 0.19 pJ/bit.
+
+With both captures on one edge the late side gained at least 49 ps, and ck8 moved 15 ps later to
+share the window between the sides over corners.
+
+## Margins after the repair
+
+Runs of the same benches on the repaired lane (odd master latch, ck8 at 2050 ps, pin termination
+across the pins), schematic with estimated wire loads, outside `signoff` as above.
+
+| boundary | needed | tt | ss | ff |
+|---|---|---|---|---|
+| CMOS to 2 GHz | 100 | not run | 0 / 0 | 0 / 0 |
+| 2 to 4 GHz | 50 | 102.5 / 62.6 | 101.9 / 62.1 | 120 / 62.9 |
+| 4 GHz to 8 GHz | 25 | 55.8 / >= 60 | 50.7 / >= 60 | >= 60 / >= 60 |
+| AMUX select | 12.5 | >= 30 / >= 30 | >= 30 / >= 30 | >= 30 / >= 30 |
+
+The tt figures of the 2 to 4 GHz and 4 GHz to 8 GHz boundaries come from `signoff sim` of the
+phase_4g and phase_latch benches at tt, and the latch run gave the same scan as the run outside
+`signoff`. The CMOS boundary at ss and ff, the 2 to 4 GHz boundary at ss and ff and the AMUX
+select at ff come from `signoff sim` of each bench at that corner on the repaired lane, with the
+slower vcc ramp in the CMOS bench's power-up. The CMOS bench was not run at tt on the repaired
+lane, because the repair does not touch the CMOS boundary.
+
+![Phase scans](plots/margin_scan.png)
+
+`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from the scan tables of both sets
+of runs (solid before, dashed after).
+
+## CMOS boundary
+
+At tt the CMOS boundary holds at least 150 ps early and 106 ps late. At ff the table phase and
+ck2 50 ps late read wrong bits, while ck2 from 50 to at least 150 ps early reads every bit right,
+so the ff window lies some 50 to 100 ps earlier than the tt window. The selector output moves by about 310 ps
+from ff to ss (first lane), so a single ck2 phase cannot keep 100 ps on both sides at both
+extremes. With the slower vcc ramp the bench now reaches its operating point at ss, and there too
+the table phase reads wrong bits (0 ps on both sides). The repair, a retiming kit flip-flop per
+selector output on ck2c or a faster select path, is not built yet, and the phase table keeps ck2
+at 2335 ps.
