@@ -3,15 +3,14 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 
 # BENCHES AND CORNERS
-# The shortest bench of each block. Phase benches of the retiming boundaries go in their own
-# list once they are in the sign-off configuration and in the crossed one.
+# The shortest bench of each block, and the phase bench of each retiming boundary.
 block_benches="sel8 latch mux2 amux onehot_ring driver_block bias pad ft"
-phase_benches=""
+phase_benches="phase_cmos phase_4g phase_latch phase_amux"
 corners="ss_cold ff_hot_low ss_fast_passives ff_slow_passives"
 config=benches/crossed.toml
 report=doc/crossed.md
 out=build/crossed
-jobs=2
+jobs=${CROSSED_JOBS:-2}
 
 command -v signoff >/dev/null || { echo "crossed: signoff is missing"; exit 1; }
 [[ -f $config && -f $report ]] || { echo "crossed: $config or $report is missing"; exit 1; }

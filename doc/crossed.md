@@ -11,7 +11,11 @@ The sign-off corners pair slow process with low supplies and 105 C, and fast pro
 
 The rows are the project's block rows. The base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
 
-The benches of the retiming boundaries (phase scans) are not in the set yet. The script has a list for them beside the block benches.
+The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=4 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`, on the lane with the 8 GHz capture on one edge). Their findings:
+
+- The CMOS boundary reads wrong bits at the table phase at ss_cold and ff_slow_passives (0 ps on both sides), as at ss and ff, and its bench stops with an ngspice failure at ff_hot_low and ss_fast_passives, so it gives no figure there.
+- At ss_fast_passives the AMUX output eye at the table phase is 188 to 190 mV in the three CML phase benches, under their 200 mV criterion, so each reads 0 ps there. This is a miss of the criterion by the eye itself, not a phase window, and it goes with the AMUX density miss at the same crossing.
+- Every other CML boundary holds its margin at the other three crossings.
 
 ## Findings
 
@@ -56,6 +60,14 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | driver_block_stress | at most 1.32 V | 1.201, met on the schematic | 1.201, met on the schematic | 1.201, met on the schematic | 1.26, met on the schematic |
 | driver_block_saturation | at most 0.3 V | 0.1928, met on the schematic | 0.128, met on the schematic | 0.1028, met on the schematic | 0.1014, met on the schematic |
 | driver_block_dac_drain | at most 0.7 V | 0.4147, met on the schematic | 0.5887, met on the schematic | 0.5561, met on the schematic | 0.6918, met on the schematic |
+| phase_cmos_early | at least 100 ps | 0, missed on the schematic | no figure, not measured | no figure, not measured | 0, missed on the schematic |
+| phase_cmos_late | at least 100 ps | 0, missed on the schematic | no figure, not measured | no figure, not measured | 0, missed on the schematic |
+| phase_4g_early | at least 50 ps | 101.5, met on the schematic | 120, met on the schematic | 0, missed on the schematic | 104, met on the schematic |
+| phase_4g_late | at least 50 ps | 61.4, met on the schematic | 64.6, met on the schematic | 0, missed on the schematic | 64.1, met on the schematic |
+| phase_latch_early | at least 25 ps | 50.7, met on the schematic | 60, met on the schematic | 0, missed on the schematic | 60, met on the schematic |
+| phase_latch_late | at least 25 ps | 60, met on the schematic | 60, met on the schematic | 0, missed on the schematic | 60, met on the schematic |
+| phase_amux_early | at least 12.5 ps | 30, met on the schematic | 30, met on the schematic | 0, missed on the schematic | 30, met on the schematic |
+| phase_amux_late | at least 12.5 ps | 30, met on the schematic | 30, met on the schematic | 0, missed on the schematic | 30, met on the schematic |
 
 ## Misses
 
@@ -63,6 +75,20 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 - mux2_saturation at ff_hot_low: 0.3023 V, missed on the schematic
 - amux_density at ss_fast_passives: 0.6098 of peak, missed on the schematic
 - ft_peak_found at ff_hot_low: no figure mA/um2, not measured
+- phase_cmos_early at ss_cold: 0 ps, missed on the schematic
+- phase_cmos_early at ff_hot_low: no figure ps, not measured
+- phase_cmos_early at ss_fast_passives: no figure ps, not measured
+- phase_cmos_early at ff_slow_passives: 0 ps, missed on the schematic
+- phase_cmos_late at ss_cold: 0 ps, missed on the schematic
+- phase_cmos_late at ff_hot_low: no figure ps, not measured
+- phase_cmos_late at ss_fast_passives: no figure ps, not measured
+- phase_cmos_late at ff_slow_passives: 0 ps, missed on the schematic
+- phase_4g_early at ss_fast_passives: 0 ps, missed on the schematic
+- phase_4g_late at ss_fast_passives: 0 ps, missed on the schematic
+- phase_latch_early at ss_fast_passives: 0 ps, missed on the schematic
+- phase_latch_late at ss_fast_passives: 0 ps, missed on the schematic
+- phase_amux_early at ss_fast_passives: 0 ps, missed on the schematic
+- phase_amux_late at ss_fast_passives: 0 ps, missed on the schematic
 
 ## sel8
 
@@ -192,6 +218,26 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | peak_jc_nx8_ma_um2 | 36.58 | none | 33.25 | 41.31 |
 | nx_spread_pct | 2.373 | none | 2.856 | 1.572 |
 
+## phase_cmos
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+
+## phase_4g
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+
+## phase_latch
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+
+## phase_amux
+
+| figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|
+
 ## CPU time of each run
 
 | bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
@@ -205,3 +251,7 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | bias | 2 s | 2 s | 2 s | 2 s |
 | pad | 1 s | 1 s | 1 s | 1 s |
 | ft | 2 s | 11 s, exit 1 | 4 s | 2 s |
+| phase_cmos | 333 s, exit 1 | 158 s, exit 1 | 86 s, exit 1 | 344 s, exit 1 |
+| phase_4g | 291 s | 544 s | 231 s, exit 1 | 314 s |
+| phase_latch | 218 s | 507 s | 92 s, exit 1 | 286 s |
+| phase_amux | 302 s | 609 s | 127 s, exit 1 | 351 s |
