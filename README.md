@@ -30,7 +30,7 @@ the bits sent. A run of 140 bits proves no low error rate.
 The `lane` bench (`make lane-trained CORNER=tt`, the bench of `benches/lane.toml`) characterises
 the blocks at the corner, calibrates and trains on the model through the Verilated logic, then runs
 the whole transistor lane on both channels with the codes and mode that training chose. One run at
-tt was made, outside CI.
+tt was made, with `signoff sim` on this bench from a configuration of the same library, outside CI.
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
