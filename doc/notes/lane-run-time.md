@@ -16,3 +16,12 @@ them) rather than six, which keeps the lane bench near 30 minutes of wall time w
 channels side by side. Frame 0 is compared too, because the register holds it from the first
 rising clk_half edge at 1 ns and the CML path settles in the first nanosecond. The CI total with
 the block benches then lands near 40 minutes on 8 cores, over the 30 minutes that CI aims at.
+
+## Trained lane and the 20-minute budget
+
+The lane bench with trained codes at tt took 2945 CPU seconds on the long channel and 2667 on the
+short one while the machine ran six other simulations, and `lane_fixed` in the clean-clone CI run
+took 2591 and 2316. The budget is 20 CPU minutes (1200 s) a channel, so a lane run is still 2 to 2.5
+times over it. The larger time step, one power-up state shared by both channels and bench CMOS
+sources without the 64 kit buffers have not been tried yet, and the lane bench stays out of CI
+until the corners hold.
