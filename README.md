@@ -95,7 +95,8 @@ figures from the schematic, the model figures from the model on block runs of th
 | 4 to 8 GHz latches margin (25 ps needed) | 55.8, at least 60 ps | 50.7, at least 60 ps | at least 60, at least 60 ps |
 | AMUX select margin (12.5 ps needed) | at least 30, at least 30 ps | at least 30, at least 30 ps | at least 30, at least 30 ps |
 
-In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm, and the rcal
+The CMOS margins at tt come from the lane before the 8 GHz capture was rebuilt, which does not
+touch that boundary (`doc/phases.md`). In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm, and the rcal
 comparator's input-referred offset from 0.08 to 2.41 mV against one trim step of 2.33 mV. The error
 rate estimate assumes 0.01 UI rms random jitter and 1 mV rms noise at the far end, and the model
 counts its errors with that noise added. An estimate of 1e-694 says only that Gaussian noise and
