@@ -9,7 +9,7 @@ root=$(pwd)
 bin=$root/build/bin
 stop=${LANE_STOP:-12.5e-9} # frames 0 and 1 plus the pipeline and the long channel
 powerup=${LANE_POWERUP:-1.2e-6} # supply ramp and bias start-up, clocks held
-max_step=2e-12
+max_step=2e-12            # 5 ps moved the long-channel eye height by 1.8 to 2.1%
 first_bit=2e-9             # start of phase 0 of frame 0
 
 # Development runs may point LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
@@ -76,7 +76,7 @@ write_deck() {
     # POWER-UP DECK
     # The lane's operating point does not converge from a cold guess, because its latches are
     # bistable and the bias cell has a zero-current state. The lane is powered up instead, with
-    # every clock held, until the bias has started, and the node voltages reached there seed the
+    # every clock held, until the bias has started, and the bias voltages reached there seed the
     # operating point of the run that follows. vdd is up first and vcc ramps behind it, because a
     # ramp of vdd under a live vcc stalls ngspice in the driver pairs.
     cat > "$folder/powerup.sp" <<EOF
@@ -110,6 +110,7 @@ vvddb vddb 0 {vdd}
 .control
 save v(farp) v(farn) v(vcc_lane) v(vdd_lane) i(vvcc) i(vvdd) ${LANE_SAVE:-}
 tran 1p $stop 0 $max_step
+rusage all
 let vfar = v(farp) - v(farn)
 let vcc = v(vcc_lane)
 let vdd = v(vdd_lane)
@@ -126,7 +127,7 @@ ${LANE_WRITE:-}
 EOF
 }
 
-# The bench buffers sit on vddb so that vvcc and vvdd carry the lane alone. The lane's supply nets
+# The bench's tie cells sit on vddb so that vvcc and vvdd carry the lane alone. The lane's supply nets
 # are not called vcc and vdd because ngspice turns a node named like a parameter into {vcc} on an
 # instance line of more than 100 nodes, which leaves the lane unpowered.
 deck_body() {
@@ -148,6 +149,14 @@ EOF
 }
 
 # RUNS
+# Only the bias cell, its nbias and ndac outputs and the trim rail seed the data run. A nodeset on
+# every node of the power-up cost about 950 CPU s of operating point, because ngspice clears each
+# nodeset row against every circuit node in each iteration, and it still ended in gmin stepping at
+# the point these 253 nodes reach within 40 uV in a tenth of the time.
+seed_bias() {
+    awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|nbias\)|ndac\))/ { sub(/^\.ic/, ".nodeset"); print }'
+}
+
 # The times builtin of the subshell gives the CPU time of both of its ngspice runs.
 run_deck() {
     local folder=$SIGNOFF_DIR/$1 status=0
@@ -155,7 +164,7 @@ run_deck() {
     rm -f far.txt supply.txt state.ic state.nodeset
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
     if (( status == 0 )) && [[ -s state.ic ]]; then
-        sed 's/^\.ic /.nodeset /' state.ic > state.nodeset
+        seed_bias < state.ic > state.nodeset
         ngspice -b deck.sp > run.log 2>&1 || status=$?
     elif (( status == 0 )); then
         status=1

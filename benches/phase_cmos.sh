@@ -7,10 +7,10 @@ origin=1000                   # ps of lane time at bench time zero, on a rising 
 step=${PHASE_STEP:-50}        # ps
 limit=${PHASE_LIMIT:-150}     # ps each way
 criterion=200                 # mV, differential, at the 2 GHz stage output
-first_ps=1500                 # bench time of the first crossing read, after phase 0 of frame 0 has begun
+first_ps=2000                 # bench time of the first crossing read, after phase 0 of frame 0 has passed the retiming flip-flops
 crossings=28                  # 3.5 ns, the rest of frame 0
 latency=0                     # y0 slot of the first crossing read, frame 0 counts from slot 0
-stop=$(awk -v f=$first_ps -v n=$crossings 'BEGIN { printf "%gp", f + 125 * n + 200 }')
+stop=$(awk -v f=$first_ps -v n=$crossings -v l=$limit 'BEGIN { printf "%gp", f + 125 * n + l + 100 }')
 
 ck2c=$(awk -v d="$(table_delay ck2c)" -v o=$origin 'BEGIN { print d - o }')
 load=$(awk -v d="$(table_delay load)" -v o=$origin 'BEGIN { print d - o }')
@@ -104,15 +104,21 @@ $(register_inputs)
 xring ck2c load s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd 0 onehot_ring
 $(for p in 0 1 2 3 4 5 6 7; do echo "cw_s$p s$p 0 25f"; echo "cw_sb$p sb$p 0 25f"; done)
 
-* SELECTORS 0 AND 4 AND THEIR LEVEL SHIFTERS
+* SELECTORS 0 AND 4, THEIR RETIMING FLIP-FLOPS AND LEVEL SHIFTERS
 xsel0 q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 so0 sob0 vdd 0 sel8
 xsel4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 so4 sob4 vdd 0 sel8
-xshift0 so0 sob0 l0p l0n nbias vcc vdd 0 cmos2cml
-xshift4 so4 sob4 l4p l4n nbias vcc vdd 0 cmos2cml
-cw_l0p l0p 0 15f
-cw_l0n l0n 0 15f
-cw_l4p l4p 0 15f
-cw_l4n l4n 0 15f
+xrt0 so0 ck2c t0 tb0 vdd 0 retime
+xrt4 so4 ck2c t4 tb4 vdd 0 retime
+cw_t0 t0 0 4f
+cw_tb0 tb0 0 4f
+cw_t4 t4 0 4f
+cw_tb4 tb4 0 4f
+xshift0 t0 tb0 l0p l0n nbias vcc vdd 0 cmos2cml
+xshift4 t4 tb4 l4p l4n nbias vcc vdd 0 cmos2cml
+cw_l0p l0p 0 10f
+cw_l0n l0n 0 10f
+cw_l4p l4p 0 10f
+cw_l4n l4n 0 10f
 
 * THE OTHER SIX SELECTORS ON THE PHASE LINES
 * Each phase line carries the gates of two pass devices in every selector, 1 um each. The six
@@ -122,12 +128,27 @@ $(for p in 0 1 2 3 4 5 6 7; do
     echo "xmdsb$p vdd sb$p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u"
 done)
 
+* THE OTHER SIX RETIMING FLIP-FLOPS ON CK2C
+* Each takes a 1.5/2.25 um inverter and a 0.74 um pass gate from the clock, held here as gate
+* capacitance.
+xmdrn 0 ck2c 0 0 sg13_lv_nmos w=13.44u l=0.13u ng=1 as=4.57p ad=4.57p ps=27.56u pd=27.56u
+xmdrp vdd ck2c vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u
+
 * 2 GHZ STAGE, Y0 AND THREE MORE ON THE CLOCK
+* The sampling latches of selectors 0 and 4 feed y0, and the other six hold static inputs as
+* clock load.
 vstatic vcc lowlevel 0.28
 xck2 ck2p ck2n c2p c2n nbias vcc 0 ckbuf units=10
-cw_c2p c2p 0 40f
-cw_c2n c2n 0 40f
-xm2g0 l0p l0n l4p l4n c2p c2n y0p y0n nbias vcc vdd 0 mux2 units=16
+cw_c2p c2p 0 70f
+cw_c2n c2n 0 70f
+xl2g0 l0p l0n c2n c2p k0p k0n 0 nbias vcc vdd 0 latch
+xl2g4 l4p l4n c2n c2p k4p k4n 0 nbias vcc vdd 0 latch
+$(for j in 1 2 3 5 6 7; do echo "xl2g$j vcc lowlevel c2n c2p k${j}p k${j}n 0 nbias vcc vdd 0 latch"; done)
+cw_k0p k0p 0 15f
+cw_k0n k0n 0 15f
+cw_k4p k4p 0 15f
+cw_k4n k4n 0 15f
+xm2g0 k0p k0n k4p k4n c2p c2n y0p y0n nbias vcc vdd 0 mux2 units=16
 xm2g1 vcc lowlevel vcc lowlevel c2p c2n y1p y1n nbias vcc vdd 0 mux2 units=16
 xm2g2 vcc lowlevel vcc lowlevel c2p c2n y2p y2n nbias vcc vdd 0 mux2 units=16
 xm2g3 vcc lowlevel vcc lowlevel c2p c2n y3p y3n nbias vcc vdd 0 mux2 units=16

@@ -270,14 +270,22 @@ EOF
 # Four mux2 on ck2 as the lane wires them: y0 takes l0 and l4, y1 l2 and l6, y2 l1 and l5, y3 l3
 # and l7, so that level shifter j carries serial bits 8p + j.
 stage_2g() {
+    local j
     cat <<EOF
 xck2 ck2p ck2n c2p c2n nbias vcc 0 ckbuf units=10
-cw_c2p c2p 0 40f
-cw_c2n c2n 0 40f
-xm2g0 l0p l0n l4p l4n c2p c2n y0p y0n nbias vcc vdd 0 mux2 units=16
-xm2g1 l2p l2n l6p l6n c2p c2n y1p y1n nbias vcc vdd 0 mux2 units=16
-xm2g2 l1p l1n l5p l5n c2p c2n y2p y2n nbias vcc vdd 0 mux2 units=16
-xm2g3 l3p l3n l7p l7n c2p c2n y3p y3n nbias vcc vdd 0 mux2 units=16
+cw_c2p c2p 0 70f
+cw_c2n c2n 0 70f
+$(for j in 0 1 2 3 4 5 6 7; do
+    echo "cw_l${j}p l${j}p 0 10f"
+    echo "cw_l${j}n l${j}n 0 10f"
+    echo "xl2g$j l${j}p l${j}n c2n c2p k${j}p k${j}n 0 nbias vcc vdd 0 latch"
+    echo "cw_k${j}p k${j}p 0 15f"
+    echo "cw_k${j}n k${j}n 0 15f"
+done)
+xm2g0 k0p k0n k4p k4n c2p c2n y0p y0n nbias vcc vdd 0 mux2 units=16
+xm2g1 k2p k2n k6p k6n c2p c2n y1p y1n nbias vcc vdd 0 mux2 units=16
+xm2g2 k1p k1n k5p k5n c2p c2n y2p y2n nbias vcc vdd 0 mux2 units=16
+xm2g3 k3p k3n k7p k7n c2p c2n y3p y3n nbias vcc vdd 0 mux2 units=16
 cw_y0p y0p 0 15f
 cw_y0n y0n 0 15f
 cw_y1p y1p 0 15f
@@ -299,7 +307,25 @@ EOF
 # point.
 # power_up BODY writes state.nodeset.
 power_up() {
-    local body=$1
+    local body=$1 options
+    # A power-up that stops on a too-small time step is tried once more with a tighter relative
+    # tolerance. At ss the CMOS bench's power-up stalled at 8 ns, with vdd near 1 V and vcc at 0.
+    for options in "" "reltol=5e-4"; do
+        write_power_up "$body" "$options"
+        rm -f "$SIGNOFF_DIR/state.ic"
+        (cd "$SIGNOFF_DIR" && ngspice -b powerup.sp > powerup.log 2>&1) || true
+        if [[ -s $SIGNOFF_DIR/state.ic ]] && awk '$1 == "nbias_end" { ok = ($2 > 0.4 && $2 < 0.65) } END { exit !ok }' "$SIGNOFF_DIR/powerup.log"; then
+            grep -v 'xbias\.\|(nbias)' "$SIGNOFF_DIR/state.ic" | sed 's/^\.ic /.nodeset /' > "$SIGNOFF_DIR/state.nodeset"
+            return
+        fi
+        mv "$SIGNOFF_DIR/powerup.log" "$SIGNOFF_DIR/powerup.failed.log"
+    done
+    echo "* no seed" > "$SIGNOFF_DIR/state.nodeset"
+    echo "$bench: the power-up failed, the scan runs without a seed, see $SIGNOFF_DIR/powerup.log" >&2
+}
+
+write_power_up() {
+    local body=$1 options=$2
     cat > "$SIGNOFF_DIR/powerup.sp" <<EOF
 $bench power-up
 $(grep -v '^\.ic \|^\.nodeset ' "$body" | sed 's/ pulse(\([^ ]*\) .*/ \1/')
@@ -307,7 +333,7 @@ vvdd vdd 0 pwl(0 0 10n {vdd})
 vvcc vcc 0 pwl(0 0 10n 0 210n {vcc})
 .control
 set num_threads=1
-option method=gear
+option method=gear $options
 tran 100p 1.2u 0 5n uic
 let nbias_end = v(nbias)[length(time) - 1]
 echo "nbias_end \$&nbias_end"
@@ -315,14 +341,6 @@ wrnodev state.ic
 .endc
 .end
 EOF
-    rm -f "$SIGNOFF_DIR/state.ic"
-    echo "* no seed" > "$SIGNOFF_DIR/state.nodeset"
-    (cd "$SIGNOFF_DIR" && ngspice -b powerup.sp > powerup.log 2>&1) || true
-    if [[ -s $SIGNOFF_DIR/state.ic ]] && awk '$1 == "nbias_end" { ok = ($2 > 0.4 && $2 < 0.65) } END { exit !ok }' "$SIGNOFF_DIR/powerup.log"; then
-        grep -v 'xbias\.\|(nbias)' "$SIGNOFF_DIR/state.ic" | sed 's/^\.ic /.nodeset /' > "$SIGNOFF_DIR/state.nodeset"
-    else
-        echo "$bench: the power-up failed, the scan runs without a seed, see $SIGNOFF_DIR/powerup.log" >&2
-    fi
 }
 
 # DECK

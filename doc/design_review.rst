@@ -175,9 +175,12 @@ run was made for it. Eleven more cases were found.
      - The CMOS path from ck2c to the selector output spreads by 310 ps over corners under one
        phase table.
      - high
-     - Retiming flip-flop per selector output, or a faster select path.
-     - ``phase_cmos`` at tt, ss and ff. The boundary misses at ss and ff and the repair is not
-       built yet (``signoff/pending``).
+     - A retiming flip-flop per selector output on the falling ck2c edge (``retime``), and a
+       CML sampling latch per level shifter on the rising ck2 edge, so both inputs of every
+       2 GHz mux2 are taken at one instant. ck2c and load moved 150 ps earlier in the table.
+     - ``phase_cmos`` at tt, ss and ff: 206.1 / 206.1 ps at tt and at least 300 / 157.0 ps at ff.
+       At ss the bench's operating point does not converge after its power-up, so the rows stay
+       open there (``signoff/pending``). The flip-flops alone left about 50 ps a side.
    * - R14
      - Each CML clock pin was terminated to vcc, putting 18 mA of the clock source on the lane.
      - medium
@@ -192,8 +195,10 @@ run was made for it. Eleven more cases were found.
      - A lane run cost about 30 CPU minutes a channel.
      - medium
      - Hold a lane run to 20 CPU minutes.
-     - Not met: 44 to 49 CPU minutes a channel under load (``lane_run_time`` in
-       ``signoff/pending``).
+     - Not met: 1556 and 1607 CPU s a channel in ``lane_fixed`` at tt (from 2396 and 2697 s),
+       after the bench's CMOS pins became sources with the kit buffer's drive and only the bias
+       nodes seed the data run, eye figures within 0.03%. A 5 ps step met the time but moved the
+       long eye height by about 2% (``lane_run_time`` in ``signoff/pending``).
    * - R17
      - The short trial needed a 75 mV count that the far end did not make.
      - high

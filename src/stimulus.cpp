@@ -18,6 +18,21 @@ namespace {
 constexpr double cmos_edge_ps = 30;
 constexpr double cml_edge_ps = 15;
 
+// CMOS pins are driven as the kit buffer they replace would drive them. Edges and resistance come from
+// the typical Liberty at 1.2 V (20-80% transition at 1 fF, delay slope over the first load step / ln 2).
+// The Liberty delays came out about 10 ps late against the buffer at tt, so the delays are fitted to a
+// tt run of the buffer and this model on the same gate loads.
+struct Drive {
+    double rise_delay_ps;
+    double fall_delay_ps;
+    double rise_edge_ps;  // 0 to 100%
+    double fall_edge_ps;
+    double ohms;
+};
+
+constexpr Drive buf_2{45.9, 51.7, 24.8, 26.3, 2070};  // data pins and load
+constexpr Drive buf_4{61.8, 53.1, 31.9, 27.4, 1090};  // clkh and ck2c
+
 std::string spice_time(double picoseconds) {
     char text[40];
     std::snprintf(text, sizeof text, "%.6gp", picoseconds);
@@ -40,9 +55,33 @@ std::string pulse(const Clock& clock, const std::string& low, const std::string&
     return text.str();
 }
 
+// A CMOS clock as it leaves the buffer, rising first at its table time plus the rise delay.
+std::string buffered_pulse(const Clock& clock, const Drive& drive) {
+    const double width = clock.period_ps / 2 + drive.fall_delay_ps - drive.rise_delay_ps - (drive.rise_edge_ps + drive.fall_edge_ps) / 2;
+    if (width <= 0) throw std::runtime_error("clock " + clock.name + " is too fast for its edges");
+    const double start = first_edge(clock, cmos_edge_ps) + drive.rise_delay_ps - drive.rise_edge_ps / 2;
+    std::ostringstream text;
+    text << "PULSE(0 {vdd} " << spice_time(start) << " " << spice_time(drive.rise_edge_ps) << " " << spice_time(drive.fall_edge_ps)
+         << " " << spice_time(width) << " " << spice_time(clock.period_ps) << ")";
+    return text.str();
+}
+
+// PWL points of one buffered edge whose input crosses 50% at time_ps
+std::string buffered_edge(double time_ps, bool rising, const Drive& drive) {
+    const double middle = time_ps + (rising ? drive.rise_delay_ps : drive.fall_delay_ps);
+    const double edge = rising ? drive.rise_edge_ps : drive.fall_edge_ps;
+    const std::string from = rising ? "0" : "{vdd}";
+    const std::string to = rising ? "{vdd}" : "0";
+    return spice_time(middle - edge / 2) + " " + from + " " + spice_time(middle + edge / 2) + " " + to;
+}
+
+void drive_resistor(std::ostream& out, const std::string& pin, const Drive& drive) {
+    out << "r" << pin << " " << pin << "_src " << pin << " " << drive.ohms << "\n";
+}
+
 void write_data(std::ostream& out, const std::vector<int>& serial_bits, const BitOrder& order, const Clock& data, int frames,
                 bool still) {
-    out << "* DATA\n";
+    out << "* DATA, AS FROM SG13G2_BUF_2\n";
     std::vector<std::vector<int>> words;
     for (int frame = 0; frame < frames; ++frame) words.push_back(frame_word(serial_bits, order, frame));
     for (int word_bit = 0; word_bit < frame_bits; ++word_bit) {
@@ -52,12 +91,11 @@ void write_data(std::ostream& out, const std::vector<int>& serial_bits, const Bi
         points << "0 " << level(bit_of(0));
         for (int frame = 1; frame < frames && !still; ++frame) {
             if (bit_of(frame) == bit_of(frame - 1)) continue;
-            const double change = data.delay_ps + (frame - 1) * data.period_ps;
-            points << " " << spice_time(change - cmos_edge_ps / 2) << " " << level(bit_of(frame - 1)) << " "
-                   << spice_time(change + cmos_edge_ps / 2) << " " << level(bit_of(frame));
+            points << " " << buffered_edge(data.delay_ps + (frame - 1) * data.period_ps, bit_of(frame) != 0, buf_2);
         }
-        out << "vd" << word_bit << " d" << word_bit << "_in 0 PWL(" << points.str() << ")\n";
-        out << "xbd" << word_bit << " d" << word_bit << " d" << word_bit << "_in vddb 0 sg13g2_buf_2\n";
+        const std::string pin = "d" + std::to_string(word_bit);
+        out << "v" << pin << " " << pin << "_src 0 PWL(" << points.str() << ")\n";
+        drive_resistor(out, pin, buf_2);
     }
 }
 
@@ -68,21 +106,20 @@ std::string clock_source(const Clock& clock, const std::string& low, const std::
 }
 
 void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool still) {
-    out << "\n* CMOS CLOCKS\n";
+    out << "\n* CMOS CLOCKS, AS FROM SG13G2_BUF_4 AND LOAD FROM SG13G2_BUF_2\n";
     for (const char* name : {"clkh", "ck2c"}) {
         const Clock& clock = find_clock(clocks, name);
-        out << "v" << name << " " << name << "_in 0 " << clock_source(clock, "0", "{vdd}", cmos_edge_ps, still) << "\n";
-        out << "xb" << name << " " << name << " " << name << "_in vddb 0 sg13g2_buf_4\n";
+        out << "v" << name << " " << name << "_src 0 " << (still ? std::string("0") : buffered_pulse(clock, buf_4)) << "\n";
+        drive_resistor(out, name, buf_4);
     }
 
     const Clock& load = find_clock(clocks, "load");
     if (load.period_ps != 0 || load.delay_ps < cmos_edge_ps) throw std::runtime_error("load must be a single falling edge");
     if (still)
-        out << "vload load_in 0 {vdd}\n";
+        out << "vload load_src 0 {vdd}\n";
     else
-        out << "vload load_in 0 PWL(0 {vdd} " << spice_time(load.delay_ps - cmos_edge_ps / 2) << " {vdd} "
-            << spice_time(load.delay_ps + cmos_edge_ps / 2) << " 0)\n";
-    out << "xbload load load_in vddb 0 sg13g2_buf_2\n";
+        out << "vload load_src 0 PWL(0 {vdd} " << buffered_edge(load.delay_ps, false, buf_2) << ")\n";
+    drive_resistor(out, "load", buf_2);
 
     // Each pair swings 0.6 V differential around vcc - 0.3 V, the centre tap of the pin termination,
     // so no DC current flows between the source and the lane.

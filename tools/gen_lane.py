@@ -16,11 +16,13 @@ MUX4G = [(0, 1), (2, 3)]
 WIRE_FF = {
     "ring_select": 25,   # s and sb lines across eight selectors
     "register_q": 4,     # flop to selector
+    "retime_q": 4,       # retiming flip-flop to level shifter, placed beside it
     "clk_half": 60,      # clock spine over 96 flops
-    "cml_2g": 15,        # level shifter to 2 GHz mux2
+    "shifter_out": 10,   # level shifter to its sampling latch, placed beside it
+    "cml_2g": 15,        # sampling latch to 2 GHz mux2
     "cml_4g": 15,        # 2 GHz mux2 to 4 GHz mux2
     "cml_8g": 20,        # 4 GHz mux2 to first latches
-    "clock_2g": 40,      # 2 GHz clock to four mux2
+    "clock_2g": 70,      # 2 GHz clock to four mux2 and eight sampling latches
     "clock_4g": 25,      # 4 GHz clock to two mux2
     "clock_8g": 60,      # 8 GHz spine over six latches and three AMUXes
     "latch": 10,         # latch to latch or AMUX
@@ -106,16 +108,19 @@ def serialiser(rows):
     for p in range(8):
         out.append(wire(f"s{p}", "ring_select"))
         out.append(wire(f"sb{p}", "ring_select"))
-    out += ["", "* SELECTORS AND LEVEL SHIFTERS"]
+    out += ["", "* SELECTORS, RETIMING FLIP-FLOPS ON THE FALLING CK2C EDGE, AND LEVEL SHIFTERS"]
     source = {}
     for bit, bank, selector, phase, serial in rows:
         source[(selector, phase)] = f"r{bit}" if bank == "A" else f"b{bit}"
     for j in range(8):
         inputs = " ".join(source[(j, p)] for p in range(8))
         out.append(f"xsel{j} {inputs} {sel} {selb} so{j} sob{j} vdd vss sel8")
-        out.append(f"xshift{j} so{j} sob{j} l{j}p l{j}n nbias vcc vdd vss cmos2cml")
-        out.append(wire(f"l{j}p", "cml_2g"))
-        out.append(wire(f"l{j}n", "cml_2g"))
+        out.append(f"xrt{j} so{j} ck2c t{j} tb{j} vdd vss retime")
+        out.append(wire(f"t{j}", "retime_q"))
+        out.append(wire(f"tb{j}", "retime_q"))
+        out.append(f"xshift{j} t{j} tb{j} l{j}p l{j}n nbias vcc vdd vss cmos2cml")
+        out.append(wire(f"l{j}p", "shifter_out"))
+        out.append(wire(f"l{j}n", "shifter_out"))
     for net in sorted(set(source.values()), key=lambda n: (n[0], int(n[1:]))):
         out.append(wire(net, "register_q"))
     out += [
@@ -128,10 +133,21 @@ def serialiser(rows):
         wire("c4p", "clock_4g"),
         wire("c4n", "clock_4g"),
         "",
+        "* SAMPLING LATCHES, 2 GHZ",
+        "* Every level shifter output is sampled on the rising ck2 edge, so both inputs of a 2 GHz mux2",
+        "* are taken at one instant and the CMOS delay may move by most of a 500 ps bit over corners. Fed",
+        "* directly, the a input passed through the whole high half and left a window of half a bit.",
+    ]
+    for j in range(8):
+        out.append(f"xl2g{j} l{j}p l{j}n c2n c2p k{j}p k{j}n vss nbias vcc vdd vss latch")
+        out.append(wire(f"k{j}p", "cml_2g"))
+        out.append(wire(f"k{j}n", "cml_2g"))
+    out += [
+        "",
         "* 8:4 AT 2 GHZ",
     ]
     for k, (a, b) in enumerate(MUX2G):
-        out.append(f"xm2g{k} l{a}p l{a}n l{b}p l{b}n c2p c2n y{k}p y{k}n nbias vcc vdd vss mux2 units=16")
+        out.append(f"xm2g{k} k{a}p k{a}n k{b}p k{b}n c2p c2n y{k}p y{k}n nbias vcc vdd vss mux2 units=16")
         out.append(wire(f"y{k}p", "cml_4g"))
         out.append(wire(f"y{k}n", "cml_4g"))
     out += ["", "* 4:2 AT 4 GHZ, EVEN AND ODD STREAMS"]

@@ -9,9 +9,9 @@ driver's impedance against a replica and trains the preset and the mode against 
 error counts. Every block is hand-written SPICE on the kit's devices.
 
 ```
- 64 x D @250M   sg13g2_dfrbpq_1 x 96         8 x sel8 + cmos2cml        4 x mux2 @2G   2 x mux2 @4G
- ----------->  R (bank A rising, bank B  ==> one-hot ring @2G (CMOS) ==> (8:4)      ==> (4:2)  ==> even, odd
-               falling copy of R's high)                                                         8 Gb/s
+ 64 x D @250M   sg13g2_dfrbpq_1 x 96         8 x sel8, retime,          4 x mux2 @2G   2 x mux2 @4G
+ ----------->  R (bank A rising, bank B  ==> cmos2cml, latch     ==> (8:4)      ==> (4:2)  ==> even, odd
+               falling copy of R's high)     one-hot ring @2G (CMOS)                             8 Gb/s
                                                                                                    |
   far end <== channel <== pads + ESD <== load_trim <== driver <== 3 x predriver <== 3 x amux <== 7 x latch @8G
   50 ohm to a              (4 or 14 dB                  (3 pairs,      (pre, main, post,      (pre, main,
@@ -25,28 +25,40 @@ block runs of that schematic, as each line says. Nothing is extracted yet. Bits 
 serial order through the whole transistor lane, the channel and the far-end model, compared with
 the bits sent. A run of 140 bits proves no low error rate.
 
-### Trained lane at tt
+### Trained lane over corners
 
 The `lane` bench (`make lane-trained CORNER=tt`, the bench of `benches/lane.toml`) characterises
 the blocks at the corner, calibrates and trains on the model through the Verilated logic, then runs
-the whole transistor lane on both channels with the codes and mode that training chose. One run at
-tt was made, with `signoff sim` on this bench from a configuration of the same library, outside CI.
+the whole transistor lane on both channels with the codes and mode that training chose. It was run
+once at each corner with `signoff sim` from a configuration of the same library, outside CI, on
+the lane with the retiming flip-flops and 2 GHz sampling latches. Training chose preset 3 (pre 0,
+main 44, post 63) on the long channel and short mode (main 32, taps off and powered down) on the
+short channel at every corner, with trim 30, 56 and 8 at tt, ss and ff.
 
-| figure | long channel (14 dB) | short channel (4 dB) |
-|---|---|---|
-| trained mode and codes | long mode, preset 3 (pre 0, main 44, post 63), trim 30 | short mode (main 32, taps off and powered down), trim 30 |
-| bit errors, transistors | 0 | 0 |
-| bits compared | 140 | 151 |
-| far-end eye height, transistors | 162.9 mV | 320.9 mV |
-| far-end eye width, transistors | 0.77 UI | 0.88 UI |
-| model eye over the same 127-bit sequence and codes | 184.1 mV (12.97% high) | 307.6 mV |
-| energy per bit of the whole lane with clock buffers | 10.72 pJ/bit (171.5 mW) | 7.37 pJ/bit (118.0 mW) |
-| CPU time of the lane run | 2945 s | 2667 s |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| bit errors, long and short channel | 0, 0 | 0, no run | 0, 0 |
+| bits compared on each channel | 132 | 132, no run | 132 |
+| long channel eye, transistors | 160.9 mV, 0.77 UI | 127.1 mV, 0.73 UI | 176.7 mV, 0.77 UI |
+| long channel eye, model over the same 127-bit sequence | 184.1 mV (14.41% high) | 163.8 mV (28.9% high) | 195.8 mV (10.81% high) |
+| short channel eye in short mode, transistors | 319.6 mV, 0.88 UI | no run | 329.2 mV, 0.88 UI |
+| energy per bit, long and short mode | 12.10, 8.78 pJ/bit | 10.62 pJ/bit, no run | 14.22, 10.36 pJ/bit |
+| CPU time of the lane run, long and short channel | 2087, 2024 s | 1936 s, no run | 2656, 2272 s |
 
-The long-mode energy is under the specification's 24 pJ/bit, its 14 pJ/bit stretch row and our
-own 11 pJ/bit target, and short mode is under 14 pJ/bit and our 7.5 pJ/bit. The lane bench is not in
-CI yet, because the CMOS boundary misses its phase margin at ss and ff (below), so every row it
-carries stands in `signoff/pending` with this run's figure.
+At ss the short channel's data run did not reach its operating point (the bias cell's xq1, as in
+the CMOS phase bench at ss), so the bench failed and printed nothing. The long channel's run
+finished, and its figures above come from `build/bin/measure eye` and `energy` on that run's
+waveforms with the bench's own settings, outside the bench. The model reads 28.9% high there,
+over the 20% that `model_agreement` allows, so the model misses some of the CML tree's loss at
+ss.
+
+The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
+its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
+11 and 7.5 pJ/bit. The eight 2 GHz sampling latches added about 1.4 pJ/bit: the same lane before the
+repair gave 10.72 and 7.37 pJ/bit, 162.9 mV and 0.77 UI on the long channel (12.97% under the model)
+and 320.9 mV on the short one. The lane bench is not in CI yet (`signoff/pending`), so its rows stand
+there with these figures. The CPU times were taken with up to nine simulations sharing the eight
+cores.
 
 ![Far-end eyes at tt](doc/plots/lane_eyes.png)
 
@@ -56,8 +68,8 @@ carries stands in `signoff/pending` with this run's figure.
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of this landing
-(`signoff run signoff/jabrio.toml` inside `.ci/run`) it gave:
+14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of the landing before
+the CMOS boundary repair (`signoff run signoff/jabrio.toml` inside `.ci/run`) it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
@@ -90,13 +102,15 @@ figures from the schematic, the model figures from the model on block runs of th
 | model, training word clocks (each channel) | 19,093 | 19,093 | 19,093 |
 | model, errors in 1,048,697 bits a channel | 0 | 0 | 0 |
 | model, long-channel error rate estimate (log10) | -694 | -554 | -753 |
-| CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, 106.1 ps | 0, 0 ps | 0, 0 ps |
-| 2 to 4 GHz margin (50 ps needed) | 102.5, 62.6 ps | 101.9, 62.1 ps | 120, 62.9 ps |
+| CMOS to 2 GHz margin, early and late (100 ps needed) | 206.1, 206.1 ps | not reached (see below) | at least 300, 157.0 ps |
+| 2 to 4 GHz margin (50 ps needed) | 102.5, 82.5 ps | 82.1, 82.1 ps | 102.9, 62.9 ps |
 | 4 to 8 GHz latches margin (25 ps needed) | 55.8, at least 60 ps | 50.7, at least 60 ps | at least 60, at least 60 ps |
 | AMUX select margin (12.5 ps needed) | at least 30, at least 30 ps | at least 30, at least 30 ps | at least 30, at least 30 ps |
 
-The CMOS margins at tt come from the lane before the 8 GHz capture was rebuilt, which does not
-touch that boundary (`doc/phases.md`). In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm, and the rcal
+The CMOS and 2 to 4 GHz margins come from the lane with the retiming flip-flops and the 2 GHz
+sampling latches, the CMOS scan run to 300 ps each way. At ss the CMOS bench does not reach its
+operating point after its power-up, so its rows stay open there; a run of the same circuit seeded
+by hand read 243 mV at the table phase and 104.1 ps of early margin (`doc/phases.md`). In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm, and the rcal
 comparator's input-referred offset from 0.08 to 2.41 mV against one trim step of 2.33 mV. The error
 rate estimate assumes 0.01 UI rms random jitter and 1 mV rms noise at the far end, and the model
 counts its errors with that noise added. An estimate of 1e-694 says only that Gaussian noise and

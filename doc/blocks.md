@@ -34,8 +34,11 @@ The ring and selector benches were cut to about two CPU minutes a corner (one in
 or m=7 for the identical load selectors, shorter runs for the start states that only test
 self-correction, a 5 ps maximum step in the selector bench), and their figures at tt, ss and ff
 came out as in the table within 0.5 ps and 0.5 mV. From a ck2_cmos edge at the ring to the
-selector output is about 450 ps at tt, 640 ps at ss and 330 ps at ff. The clock phases of the
-2 GHz mux2 stage are set on the tt figure, so this spread is what the corners must absorb.
+selector output is about 450 ps at tt, 640 ps at ss and 330 ps at ff, more than the 2 GHz stage
+can absorb under one phase table. Each selector output therefore goes through a retiming flip-flop
+(`retime`) on the falling ck2c edge, and each level shifter output through a CML sampling latch on
+the rising ck2 edge. Neither has a bench of its own: the CMOS phase bench runs both with the
+ring, two selectors and the 2 GHz stage, and its figures are in the notes on clock phases.
 
 ## CML tree
 

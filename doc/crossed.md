@@ -11,7 +11,7 @@ The sign-off corners pair slow process with low supplies and 105 C, and fast pro
 
 The rows are the project's block rows. The base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
 
-The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=4 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`, on the lane with the 8 GHz capture on one edge). Their findings:
+The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=4 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`, on the lane with the 8 GHz capture on one edge, before the CMOS boundary got its retiming flip-flops and 2 GHz sampling latches). The phase_cmos and phase_4g figures below are of that design and were not run again after the repair. Their findings:
 
 - The CMOS boundary reads wrong bits at the table phase at ss_cold and ff_slow_passives (0 ps on both sides), as at ss and ff, and its bench stops with an ngspice failure at ff_hot_low and ss_fast_passives, so it gives no figure there.
 - At ss_fast_passives the AMUX output eye at the table phase is 188 to 190 mV in the three CML phase benches, under their 200 mV criterion, so each reads 0 ps there. This is a miss of the criterion by the eye itself, not a phase window, and it goes with the AMUX density miss at the same crossing.

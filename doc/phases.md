@@ -7,7 +7,7 @@ sides of the table's phase at tt, ss and ff.
 
 | boundary | data launched by | captured by | bit | margin needed |
 |---|---|---|---|---|
-| CMOS to 2 GHz | ring and selectors on ck2c | 2 GHz mux2 on ck2 | 500 ps | 100 ps |
+| CMOS to 2 GHz | retiming flip-flops on the falling ck2c edge | 2 GHz sampling latches on the rising ck2 edge | 500 ps | 100 ps |
 | 2 to 4 GHz | 2 GHz mux2 | 4 GHz mux2 on ck4 | 250 ps | 50 ps |
 | 4 GHz to 8 GHz | 4 GHz mux2 | latches on ck8 | 125 ps | 25 ps |
 | AMUX select | latches on ck8 | AMUX select on ck8 | 62.5 ps | 12.5 ps |
@@ -18,13 +18,14 @@ sides of the table's phase at tt, ss and ff.
 |---|---|---|---|
 | clkh | 4000 | 1000 | register R and bank A load on the rising edge, bank B on the falling edge |
 | data | 4000 | 3000 | the word changes 1 ns before each rising clkh edge |
-| ck2c | 500 | 1700 | the edge at 1.7 ns samples load high, phase 0 starts near 2.0 ns |
-| load | single edge | 1950 | falls between the ck2c edges at 1.7 and 2.2 ns |
-| ck2 | 500 | 2335 | the high half sits in the middle of the 2 Gb/s level shifter outputs |
+| ck2c | 500 | 1550 | the edge at 1.55 ns samples load high, phase 0 starts near 1.85 ns |
+| load | single edge | 1800 | falls midway between the ck2c edges at 1.55 and 2.05 ns |
+| ck2 | 500 | 2335 | the rising edge samples the level shifter outputs near the middle of their bits over corners |
 | ck4 | 250 | 2410 | the high half sits in the middle of the a bit of the 2 GHz outputs |
 | ck8 | 125 | 2050 | both streams are captured on the falling edge, in the middle of their 125 ps bits over corners |
 
-Only ck8 moved in this cut, from 2035 ps to 2050 ps, when the 8 GHz capture was rebuilt (below).
+ck8 moved from 2035 ps to 2050 ps when the 8 GHz capture was rebuilt, and ck2c moved from 1700 ps
+to 1550 ps and load from 1950 ps to 1800 ps when the CMOS boundary was rebuilt (both below).
 
 ## Phase benches
 
@@ -53,13 +54,16 @@ from full swing to a wrong bit within one step, so a margin is good to about hal
 In the lane one buffer drives the latches and the AMUXes. The AMUX select bench gives each its
 own buffer, each with half of the wire, so that the AMUX clock can move alone. In the latch and
 AMUX select benches the 2 GHz stage is replaced by 4 Gb/s sources launched 30 ps after each ck2
-edge, and in the 4 GHz bench the level shifters are 2 Gb/s sources centred on the high half of
-ck2. The CMOS bench holds two of the eight selectors (those of the first 2 GHz mux2), and the
-other six load the phase lines as gate capacitance.
+edge, and in the 4 GHz bench the level shifters are 2 Gb/s sources that change 115 ps before a
+rising ck2 edge, ahead of the sampling latches. The CMOS bench holds two of the eight selectors
+with their retiming flip-flops (those of the first 2 GHz mux2). The other six selectors load the
+phase lines and the other six flip-flops load ck2c as gate capacitance, and the other six
+sampling latches run with static inputs as clock load.
 
 Every bench powers up first (1.2 us, clocks held), and the node voltages reached seed the
-operating point of each run of the scan. The CMOS bench also raises gmin to 1e-10 S, without which
-it found no operating point.
+operating point of each run of the scan. A power-up that stops on a too-small time step is run
+once more with reltol at 5e-4 (the CMOS bench at ss stalled at 8 ns of its vdd ramp). The CMOS
+bench also raises gmin to 1e-10 S, without which it found no operating point.
 
 ## Margins before the repair
 
@@ -119,16 +123,53 @@ lane, because the repair does not touch the CMOS boundary.
 
 ![Phase scans](plots/margin_scan.png)
 
-`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from the scan tables of both sets
-of runs (solid before, dashed after).
+`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from the scan tables of three sets
+of runs: solid before the repairs, dashed after the 8 GHz repair, dotted after the CMOS repair
+(phase_cmos at tt and ff, phase_4g at tt, ss and ff).
 
-## CMOS boundary
+## Repair of the CMOS boundary
 
-At tt the CMOS boundary holds at least 150 ps early and 106 ps late. At ff the table phase and
-ck2 50 ps late read wrong bits, while ck2 from 50 to at least 150 ps early reads every bit right,
-so the ff window lies some 50 to 100 ps earlier than the tt window. The selector output moves by about 310 ps
-from ff to ss (first lane), so a single ck2 phase cannot keep 100 ps on both sides at both
-extremes. With the slower vcc ramp the bench now reaches its operating point at ss, and there too
-the table phase reads wrong bits (0 ps on both sides). The repair, a retiming kit flip-flop per
-selector output on ck2c or a faster select path, is not built yet, and the phase table keeps ck2
-at 2335 ps.
+The selector output reaches its level shifter about 400 ps after a ck2c edge at tt, 600 to 640 ps
+at ss and 310 ps at ff. The 2 GHz mux2 passes its a input through the whole high half of ck2, so a
+level shifter bit had to cover 250 ps of a 500 ps bit, and one ck2 phase could not keep 100 ps on
+both sides at ss and ff. The repair has two parts, both needed:
+
+- A retiming flip-flop (`cells/retime.sp`) after each selector captures its bit on the falling
+  ck2c edge and drives the level shifter, so the level shifter sees one flip-flop delay instead of
+  the ring and selector path. On its own it left a window of about 260 ps that moved by about
+  155 ps from ff to ss (45.2 / 205.8 ps at ss, 207.7 / 56.8 ps at ff).
+- A CML sampling latch after each level shifter, transparent while ck2 is low, takes both inputs
+  of every 2 GHz mux2 on the rising ck2 edge. The window is then most of the bit.
+
+ck2c moved 150 ps earlier and load 150 ps earlier with it, which puts the rising ck2 edge near the
+middle of the level shifter bit over corners. The CML clocks kept their phases. The eight latches
+draw about 9 mA from vcc. The design notes on the CMOS boundary give the flip-flop's own timing
+and the versions that failed.
+
+## Margins after the CMOS repair
+
+`signoff sim` of phase_cmos and phase_4g with the flip-flops, the sampling latches and the new
+table, schematic with estimated wire loads, PHASE_LIMIT 300 for phase_cmos (so a figure of 300
+is the end of the scan). Margins in ps, early / late.
+
+| boundary | needed | tt | ss | ff |
+|---|---|---|---|---|
+| CMOS to 2 GHz | 100 | 206.1 / 206.1 | see below | >= 300 / 157.0 |
+| 2 to 4 GHz | 50 | 102.5 / 82.5 | 82.1 / 82.1 | 102.9 / 62.9 |
+
+The 4 GHz to 8 GHz and AMUX select boundaries do not see the change, because the latch and AMUX
+benches feed the 4:2 stage from sources on ck2 and the CML clocks did not move.
+
+At ss the CMOS bench does not reach its operating point. Its power-up stalls at 8 ns of the vdd
+ramp and passes with the tighter tolerance, but the operating point of the scan, seeded from that
+state, fails in the bias cell with every variant tried (tighter tolerance, larger gmin, seeds
+without the flip-flops or without the bias cell, no .ic). A run of the same circuit seeded from
+the power-up state of an earlier flip-flop version converges, and its waveforms at the table phase
+show every bit captured, with the level shifter bit changing 156 ps before the sampling edge. Its
+scan (outside `signoff`, the bench's deck with that seed) read 243.3 mV at the table phase and an
+early margin of 104.1 ps, and the late side held to the end of its 300 ps scan. That run is not
+the bench, so `phase_cmos_early` and `phase_cmos_late` stay open at ss.
+
+The table leaves ss 104 ps early and ff 157 ps late. Moving ck2c and load about 25 ps later would
+share that as about 130 ps a side. It was not done here, because the lane runs of this repair were
+made on the table as it stands.

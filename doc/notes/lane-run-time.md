@@ -1,27 +1,89 @@
 # Run time of the transistor lane
 
-The plan put a lane run at about 300 bit times and 5 CPU minutes. The first transistor lane at tt
-took 1817 CPU seconds on the long channel and 1670 s on the short one, for a 12.5 ns data run (140
-and 151 compared bits) and a 1.2 us power-up that costs about 100 s of it. That is about 2 CPU
-minutes a nanosecond, six times the plan's rate.
+A lane run is a 1.2 us power-up with every clock held, then 12.5 ns of data (frames 0 and 1 plus
+what the far end holds past them, 140 and 151 compared bits). The budget is 20 CPU minutes (1200 s)
+a channel. The first transistor lane took 1817 and 1670 CPU s, and `lane_fixed` in the clean-clone
+CI run of the trained lane took 2697 and 2396 s on the long and short channel.
 
-Almost all of it is device evaluation. The 96 kit flip-flops of the register and bank B, with the
-selectors, the ring and the bench's own buffers, hold about 3,000 PSP transistors, and each costs
-about 9 us an iteration (a CMOS-only run took 28 ms an iteration in matrix load). They switch at
-250 MHz and 2 GHz, yet every time step of the 8 GHz CML path evaluates them. The maximum step is
-not the limit (a 5 ps step saved a quarter), and the matrix factor is a tenth of the load time.
+## Where the time went
 
-We cut the data run to two frames (frames 0 and 1, 128 bits plus what the far end holds past
-them) rather than six, which keeps the lane bench near 30 minutes of wall time with its two
-channels side by side. Frame 0 is compared too, because the register holds it from the first
-rising clk_half edge at 1 ns and the CML path settles in the first nanosecond. The CI total with
-the block benches then lands near 40 minutes on 8 cores, over the 30 minutes that CI aims at.
+We profiled the long channel at tt with ngspice's `rusage all` on a data run cut to 2 ns, started
+from the power-up state of that CI run.
 
-## Trained lane and the 20-minute budget
+| part | CPU s | detail |
+|---|---|---|
+| power-up | 70 to 95 | about 300 steps up to the 5 ns limit |
+| netlist parsing | about 23 a deck | 600,000 lines, most of them the channel ladder |
+| operating point of the data run | 950 | 732 iterations at 1.3 s, ending in gmin stepping |
+| data run | 100 a ns (first 2 ns) | 1303 points, 3.5 iterations a point, 34 ms an iteration |
 
-The lane bench with trained codes at tt took 2945 CPU seconds on the long channel and 2667 on the
-short one while the machine ran six other simulations, and `lane_fixed` in the clean-clone CI run
-took 2591 and 2316. The budget is 20 CPU minutes (1200 s) a channel, so a lane run is still 2 to 2.5
-times over it. The larger time step, one power-up state shared by both channels and bench CMOS
-sources without the 64 kit buffers have not been tried yet, and the lane bench stays out of CI
-until the corners hold.
+The operating point was over a third of the run. The data deck seeded it with a `.nodeset` on all
+4,800 nodes of the power-up state. In every iteration that applies nodesets, ngspice clears the
+matrix row of each nodeset node by looking up every circuit node in it, and with about 22,500
+equations that made such an iteration about 40 times dearer than a transient one. The point still
+fell back to gmin stepping. A `.nodeset` on the 253 nodes of the bias cell, its nbias and ndac
+outputs and the trim rail alone reaches the same operating point within 40 uV (every node
+compared) in 95 s. Two other starts were worse:
+
+- An `.ic` on every node holds the same rows in every iteration. It had not converged after 11
+  minutes, when we stopped it.
+- A `uic` start sets every internal device node to zero, the HBT thermal nodes among them, and
+  those settle over several nanoseconds.
+
+Note that this operating point is not the power-up state. The CML path settles balanced there (the
+thermal nodes of both driver halves at 24 K, where the power-up held 42 K and 0 K), so every lane
+run starts with the same thermal settling as before.
+
+## Changes
+
+- The data run is seeded from the bias nodes only, as above.
+- The 64 data pins, clkh, ck2c and load are driven by PWL and PULSE sources behind the drive
+  resistance of the kit buffer each one replaced. This removes 67 kit buffers (268 PSP devices).
+  The tie cells stay on vddb.
+- The data deck prints ngspice's `rusage all` statistics into its log.
+
+| bench pin | buffer replaced | rise, fall delay (ps) | rise, fall edge 0 to 100% (ps) | resistance |
+|---|---|---|---|---|
+| d0 to d63, load | sg13g2_buf_2 | 45.9, 51.7 | 24.8, 26.3 | 2070 ohm |
+| clkh, ck2c | sg13g2_buf_4 | 61.8, 53.1 | 31.9, 27.4 | 1090 ohm |
+
+The edges are the 20-80% output transitions of the typical Liberty at 1.2 V and 1 fF, scaled to
+0-100%. The resistance is the Liberty delay slope over the first load step (1 to 47 fF for buf_2, 1
+to 94 fF for buf_4) divided by ln 2, averaged over both edges. The Liberty delays put the pins
+about 10 ps late against the kit buffer in a tt run, so the delays come from that run instead,
+with each buffer and its model driving the same gate loads (a sg13g2_dfrbpq_1 D input, and the
+sg13g2_buf_8 and sg13g2_inv_8 inputs that clkh drives in the serialiser). The model then crosses
+50% within 0.1 ps of the buffer on both edges.
+
+The maximum step stays at 2 ps. A 5 ps step brings a run under the budget, but it moved the
+long-channel eye height by 1.8 to 2.1% and the short-channel eye width by 1.5 to 1.6% against run 3. A 20 ps
+step stopped at 0.55 ns with a time step too small in the bias core (xbias.xq1).
+
+## Results
+
+Every run is `lane_fixed` at tt on the schematic as it stood before the CMOS boundary repair, the
+two channels side by side on two cores, with other simulations on the rest of the machine. CPU times moved by up to 20% between runs of the same
+deck with the load of the machine (runs 1 and 2 differ only in four source delays).
+
+| run | sources | seed | max step | long CPU s | short CPU s | long eye | short eye | errors | energy (pJ/bit) |
+|---|---|---|---|---|---|---|---|---|---|
+| CI, clean clone | kit buffers | all nodes | 2 ps | 2697 | 2396 | 133.84 mV, 0.6744 UI | 366.30 mV, 0.8731 UI | 0, 0 | 10.738 |
+| 1 | Liberty delays | bias | 5 ps | 1022 | 1001 | 136.29 mV, 0.6851 UI | 364.03 mV, 0.8604 UI | 0, 0 | 10.738 |
+| 2 | fitted delays | bias | 5 ps | 1229 | 1218 | 136.62 mV, 0.6844 UI | 364.28 mV, 0.8592 UI | 0, 0 | 10.738 |
+| 3 | fitted delays | bias | 2 ps | 1607 | 1556 | 133.85 mV, 0.6743 UI | 366.39 mV, 0.8733 UI | 0, 0 | 10.738 |
+
+Run 3 matches the CI run within 0.03% on both channels, so the new seed and sources leave the eye
+where it was, and the step alone accounts for the changes of runs 1 and 2. The long channel of run
+3 was stopped from outside at 11.8 ns in the bench run and was run again alone from the same deck.
+The short channel's data run took 122 s for the operating point and 1345 s for the transient
+(8464 points, 30,162 iterations), of which 1038 s was device load and 257 s matrix factor and
+solve.
+
+At 2 ps a lane run is still about 30% over the budget, though 40% under the CI run. What is left
+to try, in this order:
+
+- A 3 or 4 ps step, checked against run 3 on both channels.
+- KLU for the factor and solve, which took a fifth of the transient. With `.option klu` the data
+  deck stopped at once, because KLU cannot add the diagonal element that a nodeset on a node
+  without one needs, so the seed would have to skip such nodes.
+- One power-up for both channels, which saves 70 to 95 s on one of them.
