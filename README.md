@@ -68,21 +68,23 @@ cores.
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of the landing before
-the CMOS boundary repair (`signoff run signoff/jabrio.toml` inside `.ci/run`) it gave:
+14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of the CMOS boundary
+repair (`signoff run signoff/jabrio.toml` inside `.ci/run`, commit c6432d1) it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
 | bit errors | 0 | 0 |
-| bits compared | 140 | 151 |
-| far-end eye height | 133.8 mV | 366.3 mV |
+| bits compared | 132 | 132 |
+| far-end eye height | 131.6 mV | 366.8 mV |
 | far-end eye width | 0.67 UI | 0.87 UI |
-| CPU time of the lane run (power-up and data) | 2591 s | 2316 s |
+| CPU time of the lane run (power-up and data) | 1578 s | 1520 s |
 
-The energy per bit at that preset is 10.74 pJ/bit. The first lane gave 13.15 pJ/bit before the
-clock pins were terminated across the pins, and 119.9 mV on the long channel before the pad strap
-was removed and the 8 GHz capture moved to one edge. The whole of `.ci/run` took 58 minutes of wall
-time on 8 cores, most of it the two lane runs.
+The energy per bit at that preset is 12.12 pJ/bit. Before the repair the same bench gave 133.8 and
+366.3 mV on 140 and 151 bits and 10.74 pJ/bit, with 2591 and 2316 CPU s. The first lane gave
+13.15 pJ/bit before the clock pins were terminated across the pins, and 119.9 mV on the long
+channel before the pad strap was removed and the 8 GHz capture moved to one edge. The whole of
+`.ci/run` took 42 minutes of wall time on 8 cores (58 before the repair, when a lane run cost
+about 2500 CPU s a channel).
 
 ### Over corners
 

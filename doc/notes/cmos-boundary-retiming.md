@@ -27,14 +27,14 @@ Centred, that is about 50 ps a side.
 
 Each level shifter output now goes through a CML latch that is transparent while ck2 is low, so
 both inputs of every 2 GHz mux2 are sampled on the same rising ck2 edge. A level shifter bit then
-has to hold only around that edge, and the window grows to most of the bit (about 460 ps at tt
-and ff). The flip-flops stay, because the select path alone moves by about 330 ps over corners,
+has to hold only around that edge, and the window grows to most of the bit (412 ps at tt and at
+least 457 ps at ff). The flip-flops stay, because the select path alone moves by about 330 ps over corners,
 more than that window leaves for 100 ps a side.
 
 ck2_cmos moved 150 ps earlier in the table, so that the rising ck2 edge sits near the middle of
 the level shifter bit over corners, and load moved to 1.8 ns to stay midway between two ck2_cmos
-edges. With load at its old 1.95 ns, only 100 ps ahead of the next edge, the ring loaded two
-phases at ss and the selectors read garbage. The CML clocks did not move.
+edges. With load at its old 1.95 ns, only 100 ps ahead of the next edge, the selectors read
+garbage at ss, and with load at 1.8 ns the ring came up one-hot there. The CML clocks did not move.
 
 ## The flip-flop's own window
 
