@@ -9,13 +9,13 @@ root=$(pwd)
 bin=$root/build/bin
 stop=${LANE_STOP:-12.5e-9} # frames 0 and 1 plus the pipeline and the long channel
 powerup=${LANE_POWERUP:-1.2e-6} # supply ramp and bias start-up, clocks held
-max_step=2e-12            # 5 ps moved the long-channel eye height by 1.8 to 2.1%
+max_step=${LANE_MAX_STEP:-2e-12} # 5 ps moved the long-channel eye height by 1.8 to 2.1%
 first_bit=2e-9             # start of phase 0 of frame 0
 
 # Development runs may point LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
 # CHANNELS at a folder of lighter channel models, LANE_STOP at a shorter run, LANE_POWERUP at a
-# shorter power-up (a stand-in has no bias to start), and LANE_SAVE and LANE_WRITE at more vectors
-# to keep and write for a look inside.
+# shorter power-up (a stand-in has no bias to start), LANE_MAX_STEP at another time step, and
+# LANE_SAVE and LANE_WRITE at more vectors to keep and write for a look inside.
 channels=$(realpath "${CHANNELS:-channels}")
 if [[ -n ${LANE_NETLIST:-} ]]; then
     lane_includes=".include \"$(realpath "$LANE_NETLIST")\""
@@ -97,10 +97,14 @@ wrnodev state.ic
 EOF
 
     # DATA DECK
+    # 100 Mohm from every node to ground (about 60 uA from the supplies in all) lets the operating point
+    # settle the blocks that short mode powers down. Without it the short channel at ss found no
+    # operating point.
     cat > "$folder/deck.sp" <<EOF
 $bench, $channel channel
 $(deck_body "$channel" "$folder/stimulus0.sp")
 .include "$folder/state.nodeset"
+.option rshunt=1e8
 
 * SUPPLIES
 vvcc vcc_lane 0 {vcc}

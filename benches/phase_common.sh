@@ -84,8 +84,7 @@ cml_clock() {
 }
 
 # BIAS
-# As in the block benches, the operating point holds nbias and the core's gate line at the bias
-# cell's own values for the corner's vdd, and the transient releases them. The operating points
+# The bias cell starts from the power-up like the rest of the bench. The operating points
 # converged only with 100 Mohm from every node to ground, 25 nA at vcc.
 bias_block() {
     cat <<'EOF'
@@ -93,12 +92,6 @@ bias_block() {
 iiref vcc iref 100u
 rhost iref 0 10meg
 xbias iref nbias ndac vcc vdd 0 bias
-.param nbias_start={vdd < 1.17 ? 0.55387 : vdd > 1.23 ? 0.48271 : 0.51836}
-.param pgate_start={vdd < 1.17 ? 0.48967 : vdd > 1.23 ? 0.67237 : 0.57473}
-.ic v(nbias)={nbias_start} v(xbias.pgate)={pgate_start}
-.nodeset v(xbias.core_a)=0.723 v(xbias.core_b)=0.723 v(xbias.core_q2)=0.668
-.nodeset v(xbias.amp_bias)=0.452 v(xbias.amp_tail)=0.386 v(xbias.amp_mirror)=0.573
-.nodeset v(xbias.sense)=0.669 v(xbias.kick)=1.177
 .option rshunt=1e8
 EOF
 }
@@ -302,10 +295,11 @@ EOF
 # The latches are bistable and the operating point of a larger bench may not converge from a cold
 # guess. Each bench therefore powers up first, as the lane bench does: vdd ramps up in 10 ns and
 # vcc over the next 200 ns, every clock is held at its level at time zero, and the node voltages
-# after 1.2 us seed the operating point of every run of the scan, the bias cell's nodes aside.
-# A power-up that fails leaves no seed, and the scan then stands or falls by its own operating
-# point.
-# power_up BODY writes state.nodeset.
+# after 1.2 us are held as .ic in the operating point of every run of the scan. The transient
+# releases them. A nodeset seed left the operating point to gmin stepping, which failed at ss
+# with NaN in the bias core, and a uic start from the same voltages kicked nbias down by 0.3 V
+# through the devices' internal nodes, which uic sets to zero.
+# power_up BODY writes state.ic.
 power_up() {
     local body=$1 options
     # A power-up that stops on a too-small time step is tried once more with a tighter relative
@@ -315,13 +309,11 @@ power_up() {
         rm -f "$SIGNOFF_DIR/state.ic"
         (cd "$SIGNOFF_DIR" && ngspice -b powerup.sp > powerup.log 2>&1) || true
         if [[ -s $SIGNOFF_DIR/state.ic ]] && awk '$1 == "nbias_end" { ok = ($2 > 0.4 && $2 < 0.65) } END { exit !ok }' "$SIGNOFF_DIR/powerup.log"; then
-            grep -v 'xbias\.\|(nbias)' "$SIGNOFF_DIR/state.ic" | sed 's/^\.ic /.nodeset /' > "$SIGNOFF_DIR/state.nodeset"
             return
         fi
         mv "$SIGNOFF_DIR/powerup.log" "$SIGNOFF_DIR/powerup.failed.log"
     done
-    echo "* no seed" > "$SIGNOFF_DIR/state.nodeset"
-    echo "$bench: the power-up failed, the scan runs without a seed, see $SIGNOFF_DIR/powerup.log" >&2
+    fail "the power-up failed twice, see $SIGNOFF_DIR/powerup.failed.log"
 }
 
 write_power_up() {
@@ -350,7 +342,7 @@ write_deck() {
     cat > "$SIGNOFF_DIR/deck.sp" <<EOF
 $title
 .include "$body"
-.include "$SIGNOFF_DIR/state.nodeset"
+.include "$SIGNOFF_DIR/state.ic"
 
 * SUPPLIES
 vvcc vcc 0 {vcc}

@@ -178,9 +178,9 @@ run was made for it. Eleven more cases were found.
      - A retiming flip-flop per selector output on the falling ck2c edge (``retime``), and a
        CML sampling latch per level shifter on the rising ck2 edge, so both inputs of every
        2 GHz mux2 are taken at one instant. ck2c and load moved 150 ps earlier in the table.
-     - ``phase_cmos`` at tt, ss and ff: 206.1 / 206.1 ps at tt and at least 300 / 157.0 ps at ff.
-       At ss the bench's operating point does not converge after its power-up, so the rows stay
-       open there (``signoff/pending``). The flip-flops alone left about 50 ps a side.
+     - ``phase_cmos`` at tt, ss and ff: at least 150 ps a side at tt and ff and 104.3 / at
+       least 150 ps at ss, to the end of a 150 ps scan. The flip-flops alone left about 50 ps a
+       side.
    * - R14
      - Each CML clock pin was terminated to vcc, putting 18 mA of the clock source on the lane.
      - medium

@@ -60,10 +60,11 @@ with their retiming flip-flops (those of the first 2 GHz mux2). The other six se
 phase lines and the other six flip-flops load ck2c as gate capacitance, and the other six
 sampling latches run with static inputs as clock load.
 
-Every bench powers up first (1.2 us, clocks held), and the node voltages reached seed the
-operating point of each run of the scan. A power-up that stops on a too-small time step is run
-once more with reltol at 5e-4 (the CMOS bench at ss stalled at 8 ns of its vdd ramp). The CMOS
-bench also raises gmin to 1e-10 S, without which it found no operating point.
+Every bench powers up first (1.2 us, clocks held), and the node voltages reached are held as
+`.ic` in the operating point of each run of the scan, then released by the transient. A power-up
+that stops on a too-small time step is run once more with reltol at 5e-4 (the CMOS bench at ss
+stalled at 8 ns of its vdd ramp), and a bench whose power-up fails twice fails. The CMOS bench
+also raises gmin to 1e-10 S, without which it found no operating point.
 
 ## Margins before the repair
 
@@ -148,28 +149,22 @@ and the versions that failed.
 
 ## Margins after the CMOS repair
 
-`signoff sim` of phase_cmos and phase_4g with the flip-flops, the sampling latches and the new
-table, schematic with estimated wire loads, PHASE_LIMIT 300 for phase_cmos (so a figure of 300
-is the end of the scan). Margins in ps, early / late.
+`signoff sim` of each phase bench at each corner with the flip-flops, the sampling latches, the
+new table and the power-up start described above, schematic with estimated wire loads, scans of
+150 ps a side for the CMOS bench, 120 ps for the 2 to 4 GHz bench and 60 and 30 ps for the latch
+and AMUX select benches (the CI settings, so a figure equal to the limit is the end of the scan).
+Margins in ps, early / late.
 
 | boundary | needed | tt | ss | ff |
 |---|---|---|---|---|
-| CMOS to 2 GHz | 100 | 206.1 / 206.1 | see below | >= 300 / 157.0 |
-| 2 to 4 GHz | 50 | 102.5 / 82.5 | 82.1 / 82.1 | 102.9 / 62.9 |
+| CMOS to 2 GHz | 100 | 150 / 150 | 104.3 / 150 | 150 / 150 |
+| 2 to 4 GHz | 50 | 102.6 / 82.6 | 82.1 / 82.1 | 103.0 / 63.0 |
+| 4 GHz to 8 GHz latches | 25 | 51.3 / 60 | 50.8 / 60 | 60 / 60 |
+| latches to AMUX select | 12.5 | 30 / 30 | 30 / 30 | 30 / 30 |
 
-The 4 GHz to 8 GHz and AMUX select boundaries do not see the change, because the latch and AMUX
-benches feed the 4:2 stage from sources on ck2 and the CML clocks did not move.
+Earlier scans of the CMOS bench to 300 ps a side read 206.1 / 206.1 ps at tt and at least
+300 / 157.0 ps at ff, with the bias start values that the bench then picked by vdd.
 
-At ss the CMOS bench does not reach its operating point. Its power-up stalls at 8 ns of the vdd
-ramp and passes with the tighter tolerance, but the operating point of the scan, seeded from that
-state, fails in the bias cell with every variant tried (tighter tolerance, larger gmin, seeds
-without the flip-flops or without the bias cell, no .ic). A run of the same circuit seeded from
-the power-up state of an earlier flip-flop version converges, and its waveforms at the table phase
-show every bit captured, with the level shifter bit changing 156 ps before the sampling edge. Its
-scan (outside `signoff`, the bench's deck with that seed) read 243.3 mV at the table phase and an
-early margin of 104.1 ps, and the late side held to the end of its 300 ps scan. That run is not
-the bench, so `phase_cmos_early` and `phase_cmos_late` stay open at ss.
-
-The table leaves ss 104 ps early and ff 157 ps late. Moving ck2c and load about 25 ps later would
-share that as about 130 ps a side. It was not done here, because the lane runs of this repair were
-made on the table as it stands.
+The table leaves ss 104 ps early and ff 157 ps late at the CMOS boundary. Moving ck2c and load
+about 25 ps later would share that as about 130 ps a side. It was not done, because every lane
+run of this repair was made on the table as it stands.

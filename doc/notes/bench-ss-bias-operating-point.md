@@ -7,12 +7,44 @@ operating point before their transients, each with "timestep too small" on the b
   had itself stalled at 8 ns of the vdd ramp and passed on a second try at reltol 5e-4;
 - the short channel of the lane bench at ss, seeded with the bias cell's nodes only.
 
-In the phase bench these did not help: reltol 5e-4 or a larger gmin in the scan, a seed with every
-node, with no flip-flop nodes or with the bias nodes only, and no `.ic` on nbias and pgate. The
-same phase bench deck converged when seeded from the power-up of the previous flip-flop version,
-and the lane's long channel at ss converged from its own seed, so the circuit has an operating
-point there and the failure lies in reaching it. The cause is not found yet.
+## Cause
 
-Both runs need no operating point at all if the data run continues the power-up transient (the
-clocks start once the bias has settled), which would also drop the seeding. That is the next step,
-and until then the ss rows of both benches stay open.
+Every operating point of these benches starts with a Newton iteration that returns NaN. ngspice
+prints "The temperature limiting function received NaN" from the npn13G2 model once a run, and
+it does so at tt too. Even the bias cell alone at ss needs gmin stepping, and the bias cell with
+one latch, one mux2, one level shifter or one clock buffer prints the warning. The operating
+point then stands or falls by gmin stepping. At tt it recovers, while at ss dynamic and true gmin
+stepping, source stepping and the transient operating point all failed in the CMOS phase bench,
+whatever the seed:
+
+| run (CMOS phase bench at ss, operating point only) | result |
+|---|---|
+| bench as it was (nodeset from the power-up without the bias cell, bias `.ic` by vdd) | failed |
+| nodeset on every power-up node, no bias `.ic` | failed |
+| nodeset without the thermal and substrate nodes | failed |
+| nodeset on the top-level nets only, or no seed | failed |
+| `noopiter`, then gmin stepping | failed |
+| transient operating point (`optran`) from zero with supply ramping | failed at its first point |
+| transient operating point from the power-up voltages (`uic`) | failed at its first point |
+| `.ic` on every power-up node, held in the operating point | converged by dynamic gmin stepping |
+
+A start with `uic` from the power-up voltages is no way round it. At tt it ran, but it set every
+internal node of the devices to zero, which pulled nbias from 0.520 V to 0.187 V at the first
+step, and the 2 GHz stage output still swung 0.49 V instead of 0.27 V at 5.9 ns.
+
+## Fix
+
+- The phase benches hold every power-up node as `.ic` in the operating point of each run of a
+  scan, and the transient releases them. The bias cell starts from its own power-up state, so the
+  start values that the benches picked by vdd are gone. At tt the CMOS bench's table eye moved
+  from 267.7 to 270.5 mV, because nbias is 0.520 V after the power-up where the bench had held
+  0.518 V.
+- The lane's data deck keeps its bias-cell nodeset and adds 100 Mohm from every node to ground
+  (`rshunt`, about 60 uA from the supplies in all), as the phase benches have had since the first
+  lane. The short channel at ss, in short mode with the pre and post paths powered down, then
+  found its operating point in 162 s by dynamic gmin stepping. A nodeset on the 813 nodes of the
+  bias cell and the analog back end also converged, in 318 s. Holding every node of the lane as
+  `.ic` was still in gmin stepping after 13 CPU minutes, when we stopped it, because each such
+  iteration costs over a second on the lane's 22,500 equations.
+
+Each run above is one `ngspice` deck cut from the bench's own run folder at ss, schematic.
