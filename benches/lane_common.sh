@@ -11,11 +11,13 @@ stop=${LANE_STOP:-12.5e-9} # frames 0 and 1 plus the pipeline and the long chann
 powerup=${LANE_POWERUP:-1.2e-6} # supply ramp and bias start-up, clocks held
 max_step=${LANE_MAX_STEP:-2e-12} # 5 ps moved the long-channel eye height by 1.8 to 2.1%
 first_bit=2e-9             # start of phase 0 of frame 0
+powerup_order=${LANE_POWERUP_ORDER:-vdd} # the supply that comes up first, vdd or vcc
 
 # Development runs may point LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
 # CHANNELS at a folder of lighter channel models, LANE_STOP at a shorter run, LANE_POWERUP at a
 # shorter power-up (a stand-in has no bias to start), LANE_MAX_STEP at another time step, and
 # LANE_SAVE and LANE_WRITE at more vectors to keep and write for a look inside.
+# LANE_POWERUP_ORDER=vcc ramps vdd under a live vcc.
 channels=$(realpath "${CHANNELS:-channels}")
 if [[ -n ${LANE_NETLIST:-} ]]; then
     lane_includes=".include \"$(realpath "$LANE_NETLIST")\""
@@ -28,6 +30,8 @@ fail() {
     echo "$bench: $*" >&2
     exit 1
 }
+
+[[ $powerup_order == vdd || $powerup_order == vcc ]] || fail "LANE_POWERUP_ORDER must be vdd or vcc, not $powerup_order"
 
 check_tools() {
     local tool
@@ -77,16 +81,12 @@ write_deck() {
     # The lane's operating point does not converge from a cold guess, because its latches are
     # bistable and the bias cell has a zero-current state. The lane is powered up instead, with
     # every clock held, until the bias has started, and the bias voltages reached there seed the
-    # operating point of the run that follows. vdd is up first and vcc ramps behind it, because a
-    # ramp of vdd under a live vcc stalls ngspice in the driver pairs.
+    # operating point of the run that follows.
     cat > "$folder/powerup.sp" <<EOF
 $bench power-up, $channel channel
 $(deck_body "$channel" "$folder/stimulus1.sp")
 
-* SUPPLIES, VDD FIRST
-vvcc vcc_lane 0 PWL(0 0 20n {vcc})
-vvdd vdd_lane 0 {vdd}
-vvddb vddb 0 {vdd}
+$(powerup_supplies)
 
 .control
 save v(padp) v(padn) i(vvcc) i(vvdd)
@@ -129,6 +129,31 @@ ${LANE_WRITE:-}
 .endc
 .end
 EOF
+}
+
+# POWER-UP SUPPLIES
+# With vcc first, vdd ramps from 40 to 60 ns with a corner every 200 ps. Each corner is a
+# breakpoint, so the step stays within 200 ps while the serialiser's flip-flops and latches come
+# alive. With 1 ns corners or more, Newton overshot there by volts until a model returned NaN, and
+# the run stopped on a too-small time step.
+powerup_supplies() {
+    if [[ $powerup_order == vcc ]]; then
+        echo "* SUPPLIES, VCC FIRST"
+        echo "vvcc vcc_lane 0 PWL(0 0 20n {vcc})"
+        awk 'BEGIN {
+            printf "vvdd vdd_lane 0 PWL(0 0 40n 0"
+            for (i = 1; i <= 100; i++) {
+                if (i % 10 == 1) printf "\n+"
+                printf " %.1fn {vdd*%g}", 40 + 0.2 * i, i / 100
+            }
+            print ")"
+        }'
+    else
+        echo "* SUPPLIES, VDD FIRST"
+        echo "vvcc vcc_lane 0 PWL(0 0 20n {vcc})"
+        echo "vvdd vdd_lane 0 {vdd}"
+    fi
+    echo "vvddb vddb 0 {vdd}"
 }
 
 # The bench's tie cells sit on vddb so that vvcc and vvdd carry the lane alone. The lane's supply nets

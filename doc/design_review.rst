@@ -219,8 +219,11 @@ run was made for it. Eleven more cases were found.
      - medium
      - Each power-up order is also covered by a stepped DC sweep.
      - ``lv_stress`` of the driver bench at every corner, with DC sweeps in both orders. The
-       driver circuit's transient runs in both orders, so the stall lies in the lane's other
-       blocks, and its cause is not found yet (``powerup_stall``).
+       stall is a simulator artefact in the serialiser's CMOS, whose flip-flops become bistable
+       inside a 2 to 5 ns step of the vdd ramp until Newton's overshoot makes a PSP evaluation
+       return NaN. With the vdd ramp's corners 200 ps apart the lane's vcc-first power-up runs
+       at tt, ss and ff (``LANE_POWERUP_ORDER=vcc``, outside CI) and reaches the vdd-first bias
+       within 0.94 mV.
    * - R21
      - The model's eye came from a million bits and the lane's from about 140.
      - medium

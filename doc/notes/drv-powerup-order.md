@@ -10,6 +10,6 @@ We also ran both orders as transients on the driver bench circuit at tt (predriv
 | vdd | first cut, NMOS and PMOS pass | ran through | 46 s |
 | vcc | NMOS pass only | ran through | 45 s |
 
-The stall does not occur in the driver path alone, with or without the DAC's PMOS pass, so its cause lies in the blocks that the lane adds (AMUXes, latches, clock buffers and the CMOS serialiser). We have not found it. The first lane saw the stall move from the post pair to the pre pair and then to the 8 GHz clock buffer as self-heating was turned off in each, which points at the npn13G2 thermal node when many tails switch on at once. Every DC run here also prints the model's warning that its temperature limiting function received NaN, once a run.
+The stall does not occur in the driver path alone, with or without the DAC's PMOS pass. Its cause lies in the serialiser's CMOS, whose flip-flops and latches become bistable while vdd rises through about 0.4 to 0.9 V inside a long time step. Newton then overshoots by volts until a PSP evaluation returns NaN. The design note on power-up with vdd ramping under vcc gives the runs and the bench's fix. Every DC run here also prints the model's warning that its temperature limiting function received NaN, once a run.
 
 The transients are not part of the driver bench, to keep its CPU time down. Their highest lv voltage was not read.

@@ -79,11 +79,25 @@ The short channel's data run took 122 s for the operating point and 1345 s for t
 (8464 points, 30,162 iterations), of which 1038 s was device load and 257 s matrix factor and
 solve.
 
-At 2 ps a lane run is still about 30% over the budget, though 40% under the CI run. What is left
-to try, in this order:
+At 2 ps a lane run is still about 30% over the budget, though 40% under the CI run.
 
-- A 3 or 4 ps step, checked against run 3 on both channels.
-- KLU for the factor and solve, which took a fifth of the transient. With `.option klu` the data
-  deck stopped at once, because KLU cannot add the diagonal element that a nodeset on a node
-  without one needs, so the seed would have to skip such nodes.
-- One power-up for both channels, which saves 70 to 95 s on one of them.
+## After the CMOS repair
+
+The retiming flip-flops and the 2 GHz sampling latches added devices, and the clean-clone CI run
+of that repair gave 1578 and 1520 CPU s for `lane_fixed` at tt (131.6 mV, 0.67 UI long, 366.8 mV
+short). The data deck now also has `rshunt` (the design note on the operating point at ss). Two
+more things were tried against the budget:
+
+- KLU. With `rshunt` every node has a diagonal element, so the nodeset no longer stops KLU, but
+  the operating point of the long channel at tt then failed at its first time point, in the bias
+  cell, where the default solver converges. A 2.5 ns data run without KLU spent 59 of its 373 s
+  in factor and solve, so KLU could have saved at most about a seventh.
+- A 4 ps step (`LANE_MAX_STEP=4e-12`, `lane_fixed` at tt by `signoff sim`, with three other lane
+  runs and the phase benches on the machine): 134.63 mV and 0.6775 UI on the long channel,
+  363.62 mV and 0.867 UI on the short one, 0 errors in 132 bits on each, 1671 and 1663 CPU s. The
+  long eye height moved 2.3% from the CI run, over the 2% that we hold a step change to, and the
+  CPU time did not fall under that load.
+
+The device load is about three quarters of the transient, and the serialiser's CMOS carries most
+of the devices, so a step within the 2% rule cannot bring a run to 1200 s. The budget stays
+unmet, at 1520 to 1578 CPU s a channel at tt in CI, and the step stays at 2 ps.
