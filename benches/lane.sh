@@ -46,6 +46,7 @@ run_channels
 for channel in long short; do
     measure_eye $channel
     measure_energy $channel
+    measure_groups $channel
 done
 "$bin/measure" trained --long "$SIGNOFF_DIR/long/eye.txt" --short "$SIGNOFF_DIR/short/eye.txt" \
     --long-model "$SIGNOFF_DIR/model_long.txt" --short-model "$SIGNOFF_DIR/model_short.txt" \
@@ -58,3 +59,4 @@ for channel in long short; do
         echo "${channel}_$name = $(code $channel $name)"
     done
 done
+for channel in long short; do print_groups $channel; done

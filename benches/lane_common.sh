@@ -13,6 +13,10 @@ max_step=${LANE_MAX_STEP:-2e-12} # 5 ps moved the long-channel eye height by 1.8
 first_bit=2e-9             # start of phase 0 of frame 0
 powerup_order=${LANE_POWERUP_ORDER:-vdd} # the supply that comes up first, vdd or vcc
 
+# Supply nets of the lane's block groups, each behind a 0 V source vm_<net> in the lane
+supply_groups="vdd_bias vcc_serialiser vdd_serialiser vcc_clock8 vcc_streams vdd_streams vcc_predrivers vdd_predrivers
+    vdd_dacs vcc_trim vdd_trim vcc_driver"
+
 # Development runs may point LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
 # CHANNELS at a folder of lighter channel models, LANE_STOP at a shorter run, LANE_POWERUP at a
 # shorter power-up (a stand-in has no bias to start), LANE_MAX_STEP at another time step, and
@@ -68,8 +72,13 @@ lane_pins() {
 
 # DECKS
 write_deck() {
-    local channel=$1 folder=$SIGNOFF_DIR/$1
+    local channel=$1 folder=$SIGNOFF_DIR/$1 net group_saves="" group_lets="" group_columns=""
     mkdir -p "$folder"
+    for net in $supply_groups; do
+        group_saves+=" i(v.xlane.vm_$net)"
+        group_lets+="let i$net = i(v.xlane.vm_$net)"$'\n'
+        group_columns+=" i$net"
+    done
     {
         echo "set num_threads=1"
         for model in psp103 psp103_nqs r3_cmc mosvar; do
@@ -112,7 +121,7 @@ vvdd vdd_lane 0 {vdd}
 vvddb vddb 0 {vdd}
 
 .control
-save v(farp) v(farn) v(vcc_lane) v(vdd_lane) i(vvcc) i(vvdd) ${LANE_SAVE:-}
+save v(farp) v(farn) v(vcc_lane) v(vdd_lane) i(vvcc) i(vvdd)$group_saves ${LANE_SAVE:-}
 tran 1p $stop 0 $max_step
 rusage all
 let vfar = v(farp) - v(farn)
@@ -120,11 +129,13 @@ let vcc = v(vcc_lane)
 let vdd = v(vdd_lane)
 let ivcc = i(vvcc)
 let ivdd = i(vvdd)
-linearize vfar vcc ivcc vdd ivdd
+$group_lets
+linearize vfar vcc ivcc vdd ivdd$group_columns
 set wr_singlescale
 set wr_vecnames
 wrdata far.txt vfar
 wrdata supply.txt vcc ivcc vdd ivdd
+wrdata groups.txt vcc ivcc vdd ivdd$group_columns
 ${LANE_WRITE:-}
 .endc
 .end
@@ -190,7 +201,7 @@ seed_bias() {
 run_deck() {
     local folder=$SIGNOFF_DIR/$1 status=0
     cd "$folder"
-    rm -f far.txt supply.txt state.ic state.nodeset
+    rm -f far.txt supply.txt groups.txt state.ic state.nodeset
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
     if (( status == 0 )) && [[ -s state.ic ]]; then
         seed_bias < state.ic > state.nodeset
@@ -235,8 +246,21 @@ measure_eye() {
 }
 
 # Energy over whole frames after the first data frame.
+energy_from=$(awk "BEGIN { print $first_bit + 4e-9 }")
 measure_energy() {
     local channel=$1
-    "$bin/measure" energy --wave "$SIGNOFF_DIR/$channel/supply.txt" --from "$(awk "BEGIN { print $first_bit + 4e-9 }")" \
+    "$bin/measure" energy --wave "$SIGNOFF_DIR/$channel/supply.txt" --from "$energy_from" \
         --stop $stop > "$SIGNOFF_DIR/$channel/energy.txt" || fail "no energy on the $channel channel"
+}
+
+# Current and energy of each block group over the same frames, checked against the bench sources.
+measure_groups() {
+    local channel=$1
+    "$bin/measure" supply --wave "$SIGNOFF_DIR/$channel/groups.txt" --from "$energy_from" \
+        --stop $stop > "$SIGNOFF_DIR/$channel/split.txt" || fail "no supply split on the $channel channel"
+}
+
+print_groups() {
+    local channel=$1
+    sed "s/^/${channel}_/" "$SIGNOFF_DIR/$channel/split.txt"
 }

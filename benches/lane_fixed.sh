@@ -12,9 +12,13 @@ for channel in long short; do write_stimulus $channel $pre $main $post $trim 0; 
 run_channels
 
 # MEASUREMENTS
-for channel in long short; do measure_eye $channel; done
+for channel in long short; do
+    measure_eye $channel
+    measure_groups $channel
+done
 measure_energy long
 "$bin/measure" report --long "$SIGNOFF_DIR/long/eye.txt" --short "$SIGNOFF_DIR/short/eye.txt" \
     --energy "$SIGNOFF_DIR/long/energy.txt" --long-cpu "$SIGNOFF_DIR/long/cpu.txt" --short-cpu "$SIGNOFF_DIR/short/cpu.txt" \
     > "$SIGNOFF_DIR/figures.txt" || fail "the report could not be made"
 cat "$SIGNOFF_DIR/figures.txt"
+for channel in long short; do print_groups $channel; done

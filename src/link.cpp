@@ -5,6 +5,7 @@
 #include <algorithm>
 #include <cmath>
 #include <fstream>
+#include <functional>
 #include <limits>
 #include <regex>
 #include <stdexcept>
@@ -125,50 +126,128 @@ EyeResult analyse_eye(const Trace& wave, const std::vector<int>& sent, const Eye
     return result;
 }
 
-double average_power(const Columns& columns, const std::vector<Supply>& supplies, double from, double to) {
-    const auto& time = columns.time();
-    if (!(to > from) || from < time.front() || to > time.back())
+namespace {
+
+// Trapezoids on the record's own points, with the window ends interpolated
+double mean_over(const std::vector<double>& time, const Window& window, const std::function<double(double)>& value) {
+    if (!(window.to > window.from) || window.from < time.front() || window.to > time.back())
         throw std::runtime_error("energy window lies outside the record");
+    std::vector<double> points{window.from};
+    for (double when : time)
+        if (when > window.from && when < window.to) points.push_back(when);
+    points.push_back(window.to);
+    double area = 0;
+    double previous = value(points[0]);
+    for (std::size_t index = 1; index < points.size(); ++index) {
+        const double present = value(points[index]);
+        area += 0.5 * (previous + present) * (points[index] - points[index - 1]);
+        previous = present;
+    }
+    return area / (window.to - window.from);
+}
+
+}  // namespace
+
+Window whole_frames(const Columns& columns, double from, double frame) {
+    const double span = columns.time().back() - from;
+    const long frames = static_cast<long>(std::floor(span / frame + 1e-9));
+    if (frames < 1) throw std::runtime_error("the record holds no whole frame after the energy start");
+    return {from, from + static_cast<double>(frames) * frame};
+}
+
+double time_average(const Trace& wave, const Window& window) {
+    return mean_over(wave.time, window, [&](double when) { return wave.at(when); });
+}
+
+double average_power(const Columns& columns, const std::vector<Supply>& supplies, double from, double to) {
     std::vector<Trace> volts;
     std::vector<Trace> amps;
     for (const auto& supply : supplies) {
         volts.push_back(trace(columns, supply.voltage));
         amps.push_back(trace(columns, supply.current));
     }
-    const auto power = [&](double when) {
+    return mean_over(columns.time(), {from, to}, [&](double when) {
         double total = 0;
         for (std::size_t index = 0; index < supplies.size(); ++index) total -= volts[index].at(when) * amps[index].at(when);
         return total;
-    };
-
-    // trapezoids on the record's own points, with the window ends interpolated
-    std::vector<double> points{from};
-    for (double when : time)
-        if (when > from && when < to) points.push_back(when);
-    points.push_back(to);
-    double energy = 0;
-    double previous = power(points[0]);
-    for (std::size_t index = 1; index < points.size(); ++index) {
-        const double present = power(points[index]);
-        energy += 0.5 * (previous + present) * (points[index] - points[index - 1]);
-        previous = present;
-    }
-    return energy / (to - from);
+    });
 }
 
 double energy_per_bit(const Columns& columns, const std::vector<Supply>& supplies, double from, double frame,
                       double bit_rate) {
-    const double span = columns.time().back() - from;
-    const long frames = static_cast<long>(std::floor(span / frame + 1e-9));
-    if (frames < 1) throw std::runtime_error("the record holds no whole frame after the energy start");
+    const Window window = whole_frames(columns, from, frame);
     // A supply that draws nothing means a lane left unconnected, and one that delivers power a sign error
     double watts = 0;
     for (const auto& supply : supplies) {
-        const double share = average_power(columns, {supply}, from, from + static_cast<double>(frames) * frame);
+        const double share = average_power(columns, {supply}, window.from, window.to);
         if (!(share > 0)) throw std::runtime_error("supply " + supply.voltage + " draws no power from the bench");
         watts += share;
     }
     return watts / bit_rate;
+}
+
+// I_s = sum over g of I_g,s for every supply s, and E_g = sum over s of mean(V_s I_g,s) / bit rate
+SupplySplit split_supply(const Columns& columns, const std::vector<Supply>& supplies, double from, double frame,
+                         double bit_rate) {
+    SupplySplit split;
+    split.window = whole_frames(columns, from, frame);
+    split.total_joules = energy_per_bit(columns, supplies, from, frame, bit_rate);
+
+    // group columns
+    for (const auto& name : columns.names) {
+        for (const auto& supply : supplies) {
+            const std::string prefix = supply.current + "_";
+            if (name.size() <= prefix.size() || name.compare(0, prefix.size(), prefix) != 0) continue;
+            GroupDraw draw{name.substr(prefix.size()), supply.voltage};
+            if (draw.group == "total" || draw.group == "residual")
+                throw std::runtime_error("column " + name + " names a group like a figure of the split");
+            const Trace volts = trace(columns, supply.voltage);
+            const Trace amps = trace(columns, name);
+            draw.amps = time_average(amps, split.window);
+            draw.joules = mean_over(columns.time(), split.window, [&](double when) { return volts.at(when) * amps.at(when); }) /
+                          bit_rate;
+            split.draws.push_back(draw);
+        }
+    }
+
+    // groups against the bench source
+    for (const auto& supply : supplies) {
+        const double total = -time_average(trace(columns, supply.current), split.window);
+        double groups = 0;
+        int count = 0;
+        for (const auto& draw : split.draws) {
+            if (draw.supply != supply.voltage) continue;
+            groups += draw.amps;
+            ++count;
+        }
+        if (count == 0) throw std::runtime_error("no group columns " + supply.current + "_* for supply " + supply.voltage);
+        const double residual = total - groups;
+        if (!(std::fabs(residual) <= split_tolerance * total))
+            throw std::runtime_error("the groups on " + supply.voltage + " draw " + std::to_string(groups * 1e3) +
+                                     " mA, the bench source " + std::to_string(total * 1e3) + " mA");
+        split.total_amps[supply.voltage] = total;
+        split.residual_amps[supply.voltage] = residual;
+    }
+    return split;
+}
+
+std::vector<std::string> group_names(const SupplySplit& split) {
+    std::vector<std::string> names;
+    for (const auto& draw : split.draws)
+        if (std::find(names.begin(), names.end(), draw.group) == names.end()) names.push_back(draw.group);
+    return names;
+}
+
+double group_joules(const SupplySplit& split, const std::string& group) {
+    double joules = 0;
+    bool found = false;
+    for (const auto& draw : split.draws) {
+        if (draw.group != group) continue;
+        joules += draw.joules;
+        found = true;
+    }
+    if (!found) throw std::runtime_error("no group " + group + " in the supply split");
+    return joules;
 }
 
 // The second line of bash's times builtin holds the children's user and system time

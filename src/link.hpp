@@ -45,9 +45,40 @@ struct Supply {
     std::string current;  // ngspice branch current, negative while the source delivers power
 };
 
+struct Window {
+    double from = 0;
+    double to = 0;
+};
+
+Window whole_frames(const Columns& columns, double from, double frame);
+double time_average(const Trace& wave, const Window& window);
 double average_power(const Columns& columns, const std::vector<Supply>& supplies, double from, double to);
 double energy_per_bit(const Columns& columns, const std::vector<Supply>& supplies, double from, double frame,
                       double bit_rate);
+
+// One block group's draw from one supply, read by a 0 V source whose current is positive into the group.
+// Its column is i<supply>_<group>, as ivcc_streams.
+struct GroupDraw {
+    std::string group;
+    std::string supply;
+    double amps = 0;     // mean over the window
+    double joules = 0;   // per bit
+};
+
+struct SupplySplit {
+    Window window;
+    std::vector<GroupDraw> draws;                // in column order
+    std::map<std::string, double> total_amps;    // drawn from each bench source
+    std::map<std::string, double> residual_amps; // total less the sum of its groups
+    double total_joules = 0;                     // per bit, from the bench sources
+};
+
+constexpr double split_tolerance = 1e-3;  // of each supply's total current
+
+SupplySplit split_supply(const Columns& columns, const std::vector<Supply>& supplies, double from, double frame,
+                         double bit_rate);
+std::vector<std::string> group_names(const SupplySplit& split);
+double group_joules(const SupplySplit& split, const std::string& group);
 
 double cpu_seconds(const std::string& times_path);
 

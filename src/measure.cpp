@@ -18,6 +18,7 @@ void usage() {
     std::cerr << "usage: measure eye --wave FILE --bits FILE [--column vfar] [--ui S] [--first S] [--skip N]\n"
                  "                   [--max-latency UI] [--phases N] [--tail S] [--stop S]\n"
                  "       measure energy --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
+                 "       measure supply --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
                  "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n"
                  "       measure trained --long FILE --short FILE --long-model FILE --short-model FILE --long-energy FILE\n"
                  "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE\n";
@@ -70,6 +71,24 @@ int energy(const Options& options) {
     const double joules = energy_per_bit(columns, supplies, options.number("from", 6e-9), options.number("frame", 4e-9),
                                          options.number("rate", 16e9));
     print("energy_pj", joules * 1e12, 3);
+    return 0;
+}
+
+// Mean current of each block group and its energy per bit, over the window of the energy figure
+int supply(const Options& options) {
+    options.check_known({"wave", "from", "frame", "rate", "stop"});
+    const std::vector<Supply> supplies = {{"vcc", "ivcc"}, {"vdd", "ivdd"}};
+    const Columns columns = read_columns(options.text("wave"), {"vcc", "ivcc", "vdd", "ivdd"});
+    check_stop(columns, options);
+    const SupplySplit split = split_supply(columns, supplies, options.number("from", 6e-9), options.number("frame", 4e-9),
+                                           options.number("rate", 16e9));
+
+    for (const auto& supply : supplies) print("supply_" + supply.voltage + "_total_ma", split.total_amps.at(supply.voltage) * 1e3, 3);
+    for (const auto& draw : split.draws) print("supply_" + draw.supply + "_" + draw.group + "_ma", draw.amps * 1e3, 3);
+    for (const auto& supply : supplies)
+        print("supply_" + supply.voltage + "_residual_ua", split.residual_amps.at(supply.voltage) * 1e6, 3);
+    for (const auto& group : group_names(split)) print("energy_" + group + "_pj", group_joules(split, group) * 1e12, 3);
+    print("energy_total_pj", split.total_joules * 1e12, 3);
     return 0;
 }
 
@@ -153,6 +172,7 @@ int main(int argc, char** argv) {
         const Options options(argc, argv, 2);
         if (command == "eye") return eye(options);
         if (command == "energy") return energy(options);
+        if (command == "supply") return supply(options);
         if (command == "report") return report(options);
         if (command == "trained") return trained(options);
         usage();

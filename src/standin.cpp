@@ -40,6 +40,15 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
 
     out << "\n.subckt lane " << ports() << "\n";
 
+    // The lane's groups, so that the bench reads the same sources. The loads sit in the driver group
+    // and the vdd draw in the serialiser, and the other groups draw nothing.
+    out << "\n* SUPPLY GROUPS\n";
+    for (const char* net : {"vdd_bias", "vcc_serialiser", "vdd_serialiser", "vcc_clock8", "vcc_streams", "vdd_streams",
+                            "vcc_predrivers", "vdd_predrivers", "vdd_dacs", "vcc_trim", "vdd_trim", "vcc_driver"}) {
+        const std::string name = net;
+        out << "vm_" << name << " " << name.substr(0, 3) << " " << name << " 0\n";
+    }
+
     out << "\n* REGISTER R ON THE RISING CLKH EDGE, BANK B COPIES ITS HIGH HALF ON THE FALLING EDGE\n";
     out << "ain [" << bus("d", frame_bits) << " clkh] [" << bus("dd", frame_bits) << " dclk] standin_adc\n";
     out << "aclkb dclk dclkb standin_inv\n";
@@ -83,8 +92,8 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
     out << "\n* OUTPUT PAIR\n";
     out << "bp padp vss i=v(imain)*(1-v(main)) + v(ipre)*v(pre) + v(ipost)*v(post)\n";
     out << "bn padn vss i=v(imain)*v(main) + v(ipre)*(1-v(pre)) + v(ipost)*(1-v(post))\n";
-    out << "rloadp vcc padp 50\n";
-    out << "rloadn vcc padn 50\n";
+    out << "rloadp vcc_driver padp 50\n";
+    out << "rloadn vcc_driver padn 50\n";
     out << "cpadp padp vss 300f\n";
     out << "cpadn padn vss 300f\n";
 
@@ -93,7 +102,7 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
     out << "rck4 ck4p ck4n 100\n";
     out << "rck8 ck8p ck8n 100\n";
     out << "riref iref vss 5k\n";
-    out << "rvdd vdd vss 1.2k\n";
+    out << "rvdd vdd_serialiser vss 1.2k\n";
 
     out << "\n.model standin_adc adc_bridge(in_low=0.55 in_high=0.65)\n";
     out << ".model standin_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)\n";

@@ -33,6 +33,21 @@ WIRE_FF = {
     "trim_gate": 10,     # translator to the gates of both loads
 }
 
+# SUPPLY GROUPS
+# Each block group of the lane draws from its own net behind a 0 V source on each supply that it
+# uses, so that the lane bench can split the supply current. The serialiser stays one group because
+# its two supplies already part its CMOS (vdd) from its CML (vcc).
+GROUPS = {
+    "bias": ("vdd",),
+    "serialiser": ("vcc", "vdd"),
+    "clock8": ("vcc",),
+    "streams": ("vcc", "vdd"),
+    "predrivers": ("vcc", "vdd"),
+    "dacs": ("vdd",),
+    "trim": ("vcc", "vdd"),
+    "driver": ("vcc",),
+}
+
 
 def read_table():
     rows = []
@@ -75,6 +90,20 @@ def check_table(rows):
 
 def wire(net, kind):
     return f"cw_{net} {net} vss {WIRE_FF[kind]}f"
+
+
+def rail(supply, group):
+    if supply not in GROUPS[group]:
+        sys.exit(f"lane generator: group {group} has no {supply} net")
+    return f"{supply}_{group}"
+
+
+def rails(group):
+    return " ".join(rail(supply, group) for supply in ("vcc", "vdd"))
+
+
+def ammeters():
+    return [f"vm_{supply}_{group} {supply} {rail(supply, group)} 0" for group, supplies in GROUPS.items() for supply in supplies]
 
 
 def pair_wires(stems, kind, join=""):
@@ -206,34 +235,40 @@ def lane():
         streams(),
         f".subckt lane {data} clkh ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref {codes} {trim} pd padp padn vcc vdd vss",
         "",
-        "xbias iref nbias ndac vcc vdd vss bias",
+        "* SUPPLY GROUPS",
+        "* 0 V sources that the lane bench reads, one for each group and supply",
+        *ammeters(),
+        "",
+        "* BIAS",
+        "* The bias cell runs from vdd alone and keeps its vcc port only for the common port order.",
+        f"xbias iref nbias ndac vcc {rail('vdd', 'bias')} vss bias",
         "",
         "* SERIALISER TO EVEN AND ODD STREAMS",
-        f"xser {data} clkh ck2c load ck2p ck2n ck4p ck4n ep en op on nbias vcc vdd vss serialiser",
+        f"xser {data} clkh ck2c load ck2p ck2n ck4p ck4n ep en op on nbias {rails('serialiser')} vss serialiser",
         "",
         "* 8 GHZ CLOCK",
-        "xck8 ck8p ck8n c8p c8n nbias vcc vss ckbuf units=30",
+        f"xck8 ck8p ck8n c8p c8n nbias {rail('vcc', 'clock8')} vss ckbuf units=30",
         wire("c8p", "clock_8g"),
         wire("c8n", "clock_8g"),
         "",
         "* LATCHES AND AMUXES",
-        "xstreams ep en op on c8p c8n c8p c8n apre_p apre_n amain_p amain_n apost_p apost_n pd nbias vcc vdd vss streams",
+        f"xstreams ep en op on c8p c8n c8p c8n apre_p apre_n amain_p amain_n apost_p apost_n pd nbias {rails('streams')} vss streams",
     ]
     out += pair_wires(("apre", "amain", "apost"), "amux_out", "_")
     out += [
         "",
         "* PREDRIVERS",
-        "xpd_pre apre_p apre_n bpre_p bpre_n pd nbias vcc vdd vss predriver units=20",
-        "xpd_main amain_p amain_n bmain_p bmain_n vss nbias vcc vdd vss predriver units=50",
-        "xpd_post apost_p apost_n bpost_p bpost_n pd nbias vcc vdd vss predriver units=20",
+        f"xpd_pre apre_p apre_n bpre_p bpre_n pd nbias {rails('predrivers')} vss predriver units=20",
+        f"xpd_main amain_p amain_n bmain_p bmain_n vss nbias {rails('predrivers')} vss predriver units=50",
+        f"xpd_post apost_p apost_n bpost_p bpost_n pd nbias {rails('predrivers')} vss predriver units=20",
     ]
     out += pair_wires(("bpre", "bmain", "bpost"), "driver_in", "_")
     out += [
         "",
         "* TAP DACS",
-        "xdac_pre " + " ".join(f"pre{i}" for i in range(6)) + " tpre ndac vdd vss tap_dac lsb=0.63492",
-        "xdac_main " + " ".join(f"main{i}" for i in range(6)) + " tmain ndac vdd vss tap_dac lsb=3.1746",
-        "xdac_post " + " ".join(f"post{i}" for i in range(6)) + " tpost ndac vdd vss tap_dac lsb=0.95238",
+        "xdac_pre " + " ".join(f"pre{i}" for i in range(6)) + f" tpre ndac {rail('vdd', 'dacs')} vss tap_dac lsb=0.63492",
+        "xdac_main " + " ".join(f"main{i}" for i in range(6)) + f" tmain ndac {rail('vdd', 'dacs')} vss tap_dac lsb=3.1746",
+        "xdac_post " + " ".join(f"post{i}" for i in range(6)) + f" tpost ndac {rail('vdd', 'dacs')} vss tap_dac lsb=0.95238",
         wire("tpre", "tail"),
         wire("tmain", "tail"),
         wire("tpost", "tail"),
@@ -241,19 +276,19 @@ def lane():
         "* LOAD TRIM GATES",
         "* trim0 to trim5 are the logic's code at vdd levels. The translator stays on in short mode,",
         "* because the loads are trimmed in both modes.",
-        f"xtrim {trim} {gates} vss vcc vdd vss trim_shift",
+        f"xtrim {trim} {gates} vss {rails('trim')} vss trim_shift",
         *[wire(f"g{i}", "trim_gate") for i in range(6)],
         "",
         "* DRIVER, LOADS AND PADS",
         "* A driver base that rises pulls its own collector down, so the pairs are fed n to p to put a one on padp.",
         "* The driver's outputs are the pad nets.",
-        "xdrv bpre_n bpre_p bmain_n bmain_p bpost_n bpost_p tpre tmain tpost padp padn vcc vss driver",
-        f"xload_p padp {gates} vcc load_trim",
-        f"xload_n padn {gates} vcc load_trim",
+        f"xdrv bpre_n bpre_p bmain_n bmain_p bpost_n bpost_p tpre tmain tpost padp padn {rail('vcc', 'driver')} vss driver",
+        f"xload_p padp {gates} {rail('vcc', 'driver')} load_trim",
+        f"xload_n padn {gates} {rail('vcc', 'driver')} load_trim",
         wire("padp", "out"),
         wire("padn", "out"),
-        "xpad_p padp vcc vss pad_esd",
-        "xpad_n padn vcc vss pad_esd",
+        f"xpad_p padp {rail('vcc', 'driver')} vss pad_esd",
+        f"xpad_n padn {rail('vcc', 'driver')} vss pad_esd",
         "",
         ".ends lane",
         "",

@@ -55,6 +55,12 @@ report(short and "short_eye_mv" in figures and "energy_short_pj" in figures, "la
 report(figures.get("energy_short_pj", 99) < figures.get("energy_long_pj", 0), "lane_short_energy_lower",
        f"energy_short_pj {figures.get('energy_short_pj')}, energy_long_pj {figures.get('energy_long_pj')}")
 
+# the split's total is the energy figure of the same channel
+split = abs(figures.get("long_energy_total_pj", -1) - figures.get("energy_long_pj", -2)) < 0.002 and \
+    abs(figures.get("short_energy_total_pj", -1) - figures.get("energy_short_pj", -2)) < 0.002 and "short_supply_vcc_driver_ma" in figures
+report(split, "lane_supply_split_printed", f"long_energy_total_pj {figures.get('long_energy_total_pj')}, "
+       f"energy_long_pj {figures.get('energy_long_pj')}, short_supply_vcc_driver_ma {figures.get('short_supply_vcc_driver_ma')}")
+
 # A CHAR FILE THAT CANNOT BE READ
 status, figures, errors = run_bench("garbled", ROOT / "tests/cases/model-garbled.char")
 report(status != 0 and not figures, "lane_fails_on_garbled_char", f"status {status}, figures {figures}")

@@ -55,6 +55,12 @@ clean = status == 0 and figures.get("long_errors") == 0 and figures.get("short_e
 report(clean, "standin_clean", f"status {status}, {figures}")
 # The stand-in draws 20 mA of tap current from vcc and 1 mA from vdd, 3.2 pJ a bit.
 report(status == 0 and abs(figures.get("energy_pj", 0) - 3.2) < 0.01, "standin_energy", f"energy_pj {figures.get('energy_pj')}")
+# Its loads sit in the driver group and its 1 mA of vdd in the serialiser, so those two carry it all.
+expected = {"supply_vcc_driver_ma": 20, "supply_vdd_serialiser_ma": 1, "supply_vcc_streams_ma": 0, "energy_driver_pj": 3.125,
+            "energy_total_pj": 3.2}
+split = {f"{channel}_{name}": figures.get(f"{channel}_{name}") for channel in ("long", "short") for name in expected}
+split_right = all(value is not None and abs(value - expected[name.split("_", 1)[1]]) < 0.01 for name, value in split.items())
+report(status == 0 and split_right, "standin_supply_split", f"{split}")
 
 # PLANTED ORDER SWAP
 swapped = WORK / "lane_swapped.sp"
