@@ -10,7 +10,12 @@ root=$(pwd)
 model=$root/build/bin/model
 out=$SIGNOFF_DIR/char
 corner=${SIGNOFF_CORNER:-tt}
-pre=21 main=46 post=42     # measurement codes, the default preset
+# Pulse runs at three sets of tap codes, pre main post. The first is the default preset and the
+# others presets 15 and 0, so that every tap is measured at its top code and at two others, with
+# about the same total current. The taps at code 0 give the feedthrough of a tap without current.
+code_sets=("21 46 42" "63 32 63" "0 63 0")
+pulse_folders=(pulse pulse_1 pulse_2)
+read -r pre main post <<< "${code_sets[0]}"
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 fail() {
@@ -24,7 +29,7 @@ command -v python3 >/dev/null || fail "python3 is missing"
 mkdir -p "$out"
 rm -f "$out/corner.char"
 
-for deck in rcal dac pulse zout; do
+for deck in rcal dac "${pulse_folders[@]}" zout; do
     mkdir -p "$out/$deck"
     {
         echo "set num_threads=1"
@@ -65,19 +70,46 @@ xbias iref nbias ndac vcc vdd 0 bias
 EOF
 }
 
+# The bias cell has a resting state with little current, so nbias must have come up.
+nbias_up() {
+    [[ -f $1 ]] && awk '$1 == "nbias_end" && $2 == "=" { ok = ($3 > 0.4 && $3 < 0.65) } END { exit !ok }' "$1"
+}
+
+# A deck with a power-up runs it first, and the times builtin of the subshell then gives the CPU
+# time of both ngspice runs.
 run_deck() {
-    local folder=$out/$1 status=0
+    local folder=$out/$1 status=0 deck
     cd "$folder"
-    ngspice -b deck.sp > run.log 2>&1 || status=$?
+    rm -f powerup*.log run.log
+    for deck in powerup.sp powerup_uic.sp; do
+        [[ -f $deck ]] || continue
+        status=0
+        rm -f state.ic
+        ngspice -b $deck > powerup.log 2>&1 || status=$?
+        if (( status == 0 )) && [[ -s state.ic ]] && nbias_up powerup.log; then
+            break
+        fi
+        (( status != 0 )) || status=1
+        mv powerup.log "${deck%.sp}.failed.log"
+    done
+    if (( status == 0 )); then
+        ngspice -b deck.sp > run.log 2>&1 || status=$?
+    fi
     echo $status > status.txt
     times > cpu.txt
 }
 
 check_deck() {
-    local folder=$out/$1
-    [[ $(cat "$folder/status.txt") == 0 ]] || fail "ngspice failed on the $1 deck, see $folder/run.log"
-    if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector|failed!' "$folder/run.log"; then
-        fail "ngspice reported an error on the $1 deck, see $folder/run.log"
+    local folder=$out/$1 log
+    [[ $(cat "$folder/status.txt") == 0 ]] || fail "ngspice failed on the $1 deck, see the logs in $folder"
+    for log in "$folder/powerup.log" "$folder/run.log"; do
+        [[ -f $log ]] || continue
+        if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector|failed!' "$log"; then
+            fail "ngspice reported an error on the $1 deck, see $log"
+        fi
+    done
+    if [[ -f $folder/powerup.sp ]]; then
+        nbias_up "$folder/powerup.log" || fail "the bias did not come up in the $1 power-up, see $folder/powerup.log"
     fi
     for file in "${@:2}"; do
         [[ -s $folder/$file ]] || fail "the $1 deck wrote no $file"
@@ -157,11 +189,12 @@ calibration_fault=$(awk '$1 == "calibration_fault" && $2 == "=" { print $3 }' "$
 # DRIVER CHAIN
 # AMUXes, predrivers, DACs, driver, trimmed loads and pads with the lane's wire estimates.
 # The driver pairs are fed n to p as in the lane, so a one on main puts padp high.
+# chain PRE MAIN POST (tap codes)
 chain() {
     cat <<EOF
-$(code_sources pre $pre)
-$(code_sources main $main)
-$(code_sources post $post)
+$(code_sources pre $1)
+$(code_sources main $2)
+$(code_sources post $3)
 $(code_sources trim "$trim")
 vpds pds 0 0
 xbpd pd pds vdd 0 sg13g2_buf_2
@@ -195,28 +228,90 @@ cw_tmain tmain 0 15f
 cw_tpost tpost 0 15f
 cw_padp padp 0 15f
 cw_padn padn 0 15f
+
+* FAR END
+rfar_p padp centre 50
+rfar_n padn centre 50
+ccentre centre 0 1n
+EOF
+}
+
+# LATCHES IN FRONT OF THE AMUXES
+# The 8 GHz clock buffer and a latch at every AMUX input, on the lane's clock phase for that
+# input, so the AMUXes see the latches' own swing, edges and clock to output delay at the
+# corner. Each latch has its own source so that every tap and slot can carry its own pulse.
+# Where a latch output also feeds the next latch of its stream in the lane, a load latch stands
+# in for that input, on a buffer of its own so that the 8 GHz buffer drives the lane's seven
+# latches and three AMUXes (xom is the odd master's clock load).
+front() {
+    cat <<EOF
+* 8 GHZ CLOCK
+xck8 ckpin_p ckpin_n ck8p ck8n nbias vcc 0 ckbuf units=30
+xckl ckload_p ckload_n ckl_p ckl_n nbias vcc 0 ckbuf units=30
+cw_ckl_p ckl_p 0 60f
+cw_ckl_n ckl_n 0 60f
+
+* LATCHES
+* An a input is selected while ck8 is high, so its latch holds then and runs on ck8n.
+xo1 prea_d_p prea_d_n ck8n ck8p prea_p prea_n 0 nbias vcc vdd 0 latch
+xe1 preb_d_p preb_d_n ck8p ck8n preb_p preb_n 0 nbias vcc vdd 0 latch
+xe2 maina_d_p maina_d_n ck8n ck8p maina_p maina_n 0 nbias vcc vdd 0 latch
+xo2 mainb_d_p mainb_d_n ck8p ck8n mainb_p mainb_n 0 nbias vcc vdd 0 latch
+xo3 posta_d_p posta_d_n ck8n ck8p posta_p posta_n pd nbias vcc vdd 0 latch
+xe3 postb_d_p postb_d_n ck8p ck8n postb_p postb_n pd nbias vcc vdd 0 latch
+vhigh high 0 {vcc}
+vlow low 0 {vcc-0.28}
+xom high low ck8p ck8n om_p om_n 0 nbias vcc vdd 0 latch
+
+* LOAD LATCHES
+xle2 preb_p preb_n ckl_n ckl_p le2_p le2_n 0 nbias vcc vdd 0 latch
+xle3 maina_p maina_n ckl_p ckl_n le3_p le3_n 0 nbias vcc vdd 0 latch
+xlo2 prea_p prea_n ckl_p ckl_n lo2_p lo2_n 0 nbias vcc vdd 0 latch
+xlo3 mainb_p mainb_n ckl_n ckl_p lo3_p lo3_n 0 nbias vcc vdd 0 latch
+$(for net in prea preb maina mainb posta postb om le2 le3 lo2 lo3; do echo "cw_${net}_p ${net}_p 0 10f"; echo "cw_${net}_n ${net}_n 0 10f"; done)
 EOF
 }
 
 # CML sources from 50 ohm: a one puts p at vcc and n 280 mV below it.
+# cml_input NAME PATTERN NET (the p and n nets are NET_p and NET_n)
 cml_input() {
-    local name=$1 pattern=$2
+    local name=$1 pattern=$2 net=$3
     cat <<EOF
 v${name}pat ${name}pat 0 $pattern
 b${name}p ${name}sp 0 v = {vcc} - 0.28*(1 - v(${name}pat))
 b${name}n ${name}sn 0 v = {vcc} - 0.28*v(${name}pat)
-r${name}p ${name}sp ${name}_p 50
-r${name}n ${name}sn ${name}_n 50
+r${name}p ${name}sp ${net}_p 50
+r${name}n ${name}sn ${net}_n 50
 EOF
 }
 
+# The buffers' pins are driven as the lane bench drives them, 0.6 V a side around vcc - 0.3 V
+# behind 50 ohm.
+clock_pins() {
+    local pattern=$1 pins
+    echo "vckpat ckpat 0 $pattern"
+    for pins in ckpin ckload; do
+        cat <<EOF
+b${pins}p ${pins}sp 0 v = {vcc} - 0.6*(1 - v(ckpat))
+b${pins}n ${pins}sn 0 v = {vcc} - 0.6*v(ckpat)
+r${pins}p ${pins}sp ${pins}_p 50
+r${pins}n ${pins}sn ${pins}_n 50
+EOF
+    done
+}
+
 # PULSE PATTERN
-# ck8 rises through its differential crossing at 107.5 ps + 125 ps k at the source. An even bit
-# of cycle k is driven from 65 ps + 125 ps k for 125 ps and an odd bit from 135 ps + 125 ps k,
-# so each is stable while its clock phase selects it. One pulse a tap and slot, 14 cycles apart,
-# then main alone: 1010 over cycles 100 to 107, zeros, and ones from cycle 116 for the edge.
+# ck8 rises through its differential crossing at 107.5 ps + 125 ps k at the buffer's pins, and
+# about buffer_ps later at the latches and AMUXes. The even bit of cycle k is selected while ck8
+# is high and the odd bit while it is low. Each latch input changes in the middle of its latch's
+# hold phase, so the latch output moves on the clock edge as it does in the lane: an even bit
+# from 13.75 ps + buffer_ps + 125 ps k for 125 ps, an odd bit 62.5 ps later. One pulse a tap
+# and slot, 14 cycles apart, then main alone: 1010 over cycles 100 to 107, zeros, and ones from
+# cycle 116 for the edge. The runs at the other code sets stop once the last pulse has died out.
 pulse_cycles=(16 30 44 58 72 86)
+buffer_ps=8
 stop=15.6e-9
+pulses_stop=12.6e-9
 pwl() {
     awk -v spans="$1" 'BEGIN {
         n = split(spans, s, " ")
@@ -227,36 +322,67 @@ pwl() {
         printf ")"
     }'
 }
-even_span() { echo "$((65 + 125 * $1)) $((190 + 125 * $2))"; }
-odd_span() { echo "$((135 + 125 * $1)) $((260 + 125 * $2))"; }
+span() {
+    awk -v start="$1" -v first="$2" -v last="$3" -v buffer="$buffer_ps" \
+        'BEGIN { print start + buffer + 125 * first, start + buffer + 125 + 125 * last }'
+}
+even_span() { span 13.75 "$1" "$2"; }
+odd_span() { span 76.25 "$1" "$2"; }
 
-cat > "$out/pulse/deck.sp" <<EOF
-characterise: tap pulse responses, UI widths and edge, $corner, trim $trim
+# POWER-UP
+# The latches are bistable, and with them and the two buffers in the circuit the operating point
+# failed at tt from the latches' start state, in gmin stepping through the bias cell. The chain is
+# powered up instead with every source held at its level at time zero (vdd and iref first, vcc
+# behind them), and the pulse run holds every node at the state reached there while it finds its
+# operating point. The power-up starts from the operating point at zero supplies. With uic its
+# first time point failed at ss in the bias cell's xq1, and with iref up at time zero the
+# operating point failed at tt, so uic is only the second try.
+# powerup_deck PRE MAIN POST [uic]
+powerup_deck() {
+    cat <<EOF
+characterise: power-up of the pulse circuit, $corner, trim $trim, codes $1 $2 $3
+$(header | sed '/^vvcc \|^vvdd \|^iiref /d')
+vvdd vdd 0 pwl(0 0 10n {vdd})
+vvcc vcc 0 pwl(0 0 10n 0 210n {vcc})
+iiref 0 iref pwl(0 0 10n 100u)
+$(clock_pins 0)
+$(for name in prea preb maina mainb posta postb; do cml_input $name 0 ${name}_d; done)
+$(front)
+$(chain $1 $2 $3)
+
+.control
+option method=gear
+tran 100p 1.2u 0 5n ${4:-}
+let nbias_end = v(nbias)[length(time) - 1]
+echo "nbias_end = \$&nbias_end"
+wrnodev state.ic
+.endc
+.end
+EOF
+}
+
+# pulse_deck PRE MAIN POST STOP
+pulse_deck() {
+    cat <<EOF
+characterise: tap pulse responses, UI widths and edge, $corner, trim $trim, codes $1 $2 $3
 $(header)
 
 * CLOCK
-vckpat ckpat 0 pulse(0 1 100p 15p 15p 47.5p 125p)
-bckp cksp 0 v = {vcc} - 0.28*(1 - v(ckpat))
-bckn cksn 0 v = {vcc} - 0.28*v(ckpat)
-rckp cksp ck8p 50
-rckn cksn ck8n 50
+$(clock_pins "pulse(0 1 100p 15p 15p 47.5p 125p)")
 
 * DATA
-$(cml_input prea "$(pwl "$(even_span 16 16)")")
-$(cml_input preb "$(pwl "$(odd_span 30 30)")")
-$(cml_input maina "$(pwl "$(even_span 44 44) $(even_span 100 107) $(even_span 116 124)")")
-$(cml_input mainb "$(pwl "$(odd_span 58 58) $(odd_span 116 124)")")
-$(cml_input posta "$(pwl "$(even_span 72 72)")")
-$(cml_input postb "$(pwl "$(odd_span 86 86)")")
-$(chain)
-
-* FAR END
-rfar_p padp centre 50
-rfar_n padn centre 50
-ccentre centre 0 1n
+$(cml_input prea "$(pwl "$(even_span 16 16)")" prea_d)
+$(cml_input preb "$(pwl "$(odd_span 30 30)")" preb_d)
+$(cml_input maina "$(pwl "$(even_span 44 44) $(even_span 100 107) $(even_span 116 124)")" maina_d)
+$(cml_input mainb "$(pwl "$(odd_span 58 58) $(odd_span 116 124)")" mainb_d)
+$(cml_input posta "$(pwl "$(even_span 72 72)")" posta_d)
+$(cml_input postb "$(pwl "$(odd_span 86 86)")" postb_d)
+$(front)
+$(chain $1 $2 $3)
+.include "state.ic"
 
 .control
-tran 1p $stop 0 2p
+tran 1p $4 0 2p
 let vdiff = v(padp) - v(padn)
 let vck = v(ck8p) - v(ck8n)
 linearize vdiff vck
@@ -265,13 +391,24 @@ wrdata pulse.txt vdiff vck
 .endc
 .end
 EOF
+}
+
+for set in 0 1 2; do
+    folder=$out/${pulse_folders[$set]}
+    run_stop=$pulses_stop
+    (( set != 0 )) || run_stop=$stop
+    powerup_deck ${code_sets[$set]} > "$folder/powerup.sp"
+    powerup_deck ${code_sets[$set]} uic > "$folder/powerup_uic.sp"
+    pulse_deck ${code_sets[$set]} $run_stop > "$folder/deck.sp"
+done
 
 # OUTPUT IMPEDANCE
-# The pulse deck's circuit and sources held at their first values (clock low, every data input
-# at zero, 50 ohm a side to the decoupled far end), with a differential current into the pads.
-# Each side then reads Zout in parallel with 50 ohm, and the 50 ohm is taken out. Without the
-# far end, or with the clock pins driven directly, the operating point failed at ff in the
-# HBTs' thermal nodes.
+# The AMUX inputs sit at zero from bench sources and the clock is held low at the AMUX pins, with
+# 50 ohm a side to the decoupled far end and a differential current into the pads. Each side
+# then reads Zout in parallel with 50 ohm, and the 50 ohm is taken out. The latches are left
+# out because the inputs are static, and the operating point converges without a power-up.
+# Without the far end, or with the clock pins driven directly, the operating point failed at ff
+# in the HBTs' thermal nodes.
 cat > "$out/zout/deck.sp" <<EOF
 characterise: odd-mode output impedance, $corner, trim $trim
 $(header)
@@ -280,16 +417,8 @@ bckp cksp 0 v = {vcc} - 0.28*(1 - v(ckpat))
 bckn cksn 0 v = {vcc} - 0.28*v(ckpat)
 rckp cksp ck8p 50
 rckn cksn ck8n 50
-$(cml_input prea 0)
-$(cml_input preb 0)
-$(cml_input maina 0)
-$(cml_input mainb 0)
-$(cml_input posta 0)
-$(cml_input postb 0)
-$(chain)
-rfar_p padp centre 50
-rfar_n padn centre 50
-ccentre centre 0 1n
+$(for name in prea preb maina mainb posta postb; do cml_input $name 0 $name; done)
+$(chain $pre $main $post)
 iprobe padn padp dc 0 ac 1
 
 .control
@@ -303,23 +432,31 @@ wrdata zout.txt resistance_ohm reactance_ohm
 .end
 EOF
 
-( run_deck pulse ) &
-pulse_job=$!
-( run_deck zout ) &
-zout_job=$!
-wait $pulse_job || fail "the pulse job failed"
-wait $zout_job || fail "the zout job failed"
-check_deck pulse pulse.txt
+( run_deck zout ) || fail "the zout job failed"
 check_deck zout zout.txt
+pulse_jobs=()
+for folder in "${pulse_folders[@]}"; do
+    ( run_deck "$folder" ) &
+    pulse_jobs+=($!)
+done
+for job in "${pulse_jobs[@]}"; do
+    wait "$job" || fail "a pulse job failed"
+done
+for folder in "${pulse_folders[@]}"; do
+    check_deck "$folder" pulse.txt
+done
 
 # CHAR FILE
-python3 - "$out" "$corner" "$trim" "$calibration_fault" "$pre" "$main" "$post" "${pulse_cycles[*]}" <<'PYTHON'
+python3 - "$out" "$corner" "$trim" "$calibration_fault" "${pulse_cycles[*]}" "$buffer_ps" \
+    "${pulse_folders[*]}" "${code_sets[@]}" <<'PYTHON'
 import sys
 import numpy as np
 
 out, corner, trim, fault = sys.argv[1:5]
-codes = dict(pre=int(sys.argv[5]), main=int(sys.argv[6]), post=int(sys.argv[7]))
-cycles = [int(c) for c in sys.argv[8].split()]
+cycles = [int(c) for c in sys.argv[5].split()]
+buffer_ps = float(sys.argv[6])
+folders = sys.argv[7].split()
+code_sets = [dict(zip(("pre", "main", "post"), map(int, codes.split()))) for codes in sys.argv[8:]]
 period = 125.0
 
 
@@ -345,19 +482,9 @@ dac = table(f"{out}/dac/dac.txt", 4)
 if len(dac) != 64:
     sys.exit("characterise: the DAC sweep did not give 64 codes")
 zout = table(f"{out}/zout/zout.txt", 3)
-wave = table(f"{out}/pulse/pulse.txt", 3)
-time_ps = wave[:, 0] * 1e12
-vdiff = wave[:, 1] * 1000
-vck = wave[:, 2]
-if np.any(np.abs(np.diff(time_ps) - 1.0) > 1e-3):
-    sys.exit("characterise: the pulse waveform is not on a 1 ps grid")
 
 
-def at(t):
-    return np.interp(t, time_ps, vdiff)
-
-
-def crossings(signal, level, rising, start, stop):
+def crossings(time_ps, signal, level, rising, start, stop):
     found = []
     for i in range(int(start), int(stop)):
         a, b = signal[i] - level, signal[i + 1] - level
@@ -366,38 +493,63 @@ def crossings(signal, level, rising, start, stop):
     return np.array(found)
 
 
-# Clock phase at the AMUX pins: the rising crossing nearest each source edge.
-edges = crossings(vck, 0.0, True, 50, len(vck) - 2)
-if len(edges) < 100:
-    sys.exit("characterise: too few ck8 edges at the AMUX pins")
-delay = np.median(edges - 107.5 - period * np.round((edges - 107.5) / period))
-zero = {k: 107.5 + period * k + delay for k in range(200)}
+class Run:
+    """One pulse run: its waveform, and cycle k's ck8 rising edge at the AMUX pins as zero[k]."""
 
-# All-zeros level, folded over one clock period from cycles 8 to 15.
-start = zero[8]
-phase = np.arange(0, period)
-base_rows = [at(start + period * n + phase) for n in range(8)]
-baseline = np.mean(base_rows, axis=0)
+    def __init__(self, folder):
+        wave = table(f"{out}/{folder}/pulse.txt", 3)
+        self.time_ps = wave[:, 0] * 1e12
+        self.vdiff = wave[:, 1] * 1000
+        vck = wave[:, 2]
+        if np.any(np.abs(np.diff(self.time_ps) - 1.0) > 1e-3):
+            sys.exit(f"characterise: the {folder} waveform is not on a 1 ps grid")
+        edges = crossings(self.time_ps, vck, 0.0, True, 50, len(vck) - 2)
+        if len(edges) < 100:
+            sys.exit(f"characterise: too few ck8 edges at the AMUX pins in {folder}")
+        delay = np.median(edges - 107.5 - period * np.round((edges - 107.5) / period))
+        # The latch inputs change in mid-hold only while the buffer delay stays near buffer_ps.
+        if abs(delay - buffer_ps) > 20:
+            sys.exit(f"characterise: ck8 reaches the AMUXes {delay:.1f} ps after the pins in {folder}, "
+                     f"{buffer_ps:g} ps was assumed")
+        self.zero = {k: 107.5 + period * k + delay for k in range(200)}
 
+        # All-zeros level, folded over one clock period from cycles 8 to 15.
+        self.start = self.zero[8]
+        self.phase = np.arange(0, period)
+        self.baseline = np.mean([self.at(self.start + period * n + self.phase) for n in range(8)], axis=0)
 
-def zeros_level(t):
-    return np.interp((t - start) % period, phase, baseline, period=period)
+    def at(self, t):
+        return np.interp(t, self.time_ps, self.vdiff)
+
+    def zeros_level(self, t):
+        return np.interp((t - self.start) % period, self.phase, self.baseline, period=period)
 
 
 names = ["pre_even", "pre_odd", "main_even", "main_odd", "post_even", "post_odd"]
 window = np.arange(-100, 1501)
-columns = []
-for name, cycle in zip(names, cycles):
-    tap = name.split("_")[0]
-    current = dac[codes[tap], {"pre": 1, "main": 2, "post": 3}[tap]]
-    t = zero[cycle] + window
-    columns.append((at(t) - zeros_level(t)) / current)
+
+
+def pulses(run, codes):
+    columns = []
+    for name, cycle in zip(names, cycles):
+        tap = name.split("_")[0]
+        current = dac[codes[tap], {"pre": 1, "main": 2, "post": 3}[tap]]
+        t = run.zero[cycle] + window
+        columns.append((run.at(t) - run.zeros_level(t)) / current)
+    return columns
+
+
+runs = [Run(folder) for folder in folders]
+sets = [pulses(run, codes) for run, codes in zip(runs, code_sets)]
+run = runs[0]
+time_ps, zero, at = run.time_ps, run.zero, run.at
+vdiff = run.vdiff
 
 # Main alone: UI widths from the 1010 run, edge from the zeros to ones step.
 level = np.mean(at(zero[102] + np.arange(0, 6 * period)))
 first, last = np.searchsorted(time_ps, zero[102]), np.searchsorted(time_ps, zero[108])
-rises = crossings(vdiff, level, True, first, last)
-falls = crossings(vdiff, level, False, first, last)
+rises = crossings(time_ps, vdiff, level, True, first, last)
+falls = crossings(time_ps, vdiff, level, False, first, last)
 if len(rises) < 4 or len(falls) < 4:
     sys.exit("characterise: the 1010 run gave too few crossings")
 even, odd = [], []
@@ -413,14 +565,14 @@ if len(even) < 3 or len(odd) < 3:
 low = np.mean(at(zero[111] + np.arange(0, 4 * period)))
 high = np.mean(at(zero[120] + np.arange(0, 4 * period)))
 first = np.searchsorted(time_ps, zero[115])
-t20 = crossings(vdiff, low + 0.2 * (high - low), True, first, first + 300)
-t80 = crossings(vdiff, low + 0.8 * (high - low), True, first, first + 300)
+t20 = crossings(time_ps, vdiff, low + 0.2 * (high - low), True, first, first + 300)
+t80 = crossings(time_ps, vdiff, low + 0.8 * (high - low), True, first, first + 300)
 if not (high - low > 50 and len(t20) and len(t80)):
     sys.exit("characterise: the main edge was not found")
 
 with open(f"{out}/corner.char.part", "w") as char:
     char.write(f"# Block runs of benches/characterise.sh at {corner}, schematic with estimated wire loads.\n")
-    char.write(f"# Pulses per mA at pre {codes['pre']}, main {codes['main']}, post {codes['post']}; DAC tails at 0.6 V.\n")
+    char.write("# Pulses per mA at the codes of [pulse_codes], [pulse] at set 0; DAC tails at 0.6 V.\n")
     char.write(f"corner {corner}\ntrim {trim}\ncalibration_fault {fault}\nunit_interval_ps 62.5\n")
     char.write(f"even_ui_ps {np.mean(even):.2f}\nodd_ui_ps {np.mean(odd):.2f}\nrise_ps {t80[0] - t20[0]:.2f}\n")
     char.write("[rcal] code high\n")
@@ -431,9 +583,13 @@ with open(f"{out}/corner.char.part", "w") as char:
     char.write("[zout] frequency_hz resistance_ohm reactance_ohm\n")
     for row in zout:
         char.write(f"{row[0]:.6g} {row[1]:.5f} {row[2]:.5f}\n")
-    char.write("[pulse] time_ps " + " ".join(names) + "\n")
-    for i, t in enumerate(window):
-        char.write(f"{t} " + " ".join(f"{c[i]:.5f}" for c in columns) + "\n")
+    for number, columns in enumerate(sets):
+        char.write(f"[{'pulse' if number == 0 else f'pulse_{number}'}] time_ps " + " ".join(names) + "\n")
+        for i, t in enumerate(window):
+            char.write(f"{t} " + " ".join(f"{c[i]:.5f}" for c in columns) + "\n")
+    char.write("[pulse_codes] set pre main post\n")
+    for number, codes in enumerate(code_sets):
+        char.write(f"{number} {codes['pre']} {codes['main']} {codes['post']}\n")
 PYTHON
 mv "$out/corner.char.part" "$out/corner.char"
 

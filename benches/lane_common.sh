@@ -106,14 +106,10 @@ wrnodev state.ic
 EOF
 
     # DATA DECK
-    # 100 Mohm from every node to ground (about 60 uA from the supplies in all) lets the operating point
-    # settle the blocks that short mode powers down. Without it the short channel at ss found no
-    # operating point.
     cat > "$folder/deck.sp" <<EOF
 $bench, $channel channel
 $(deck_body "$channel" "$folder/stimulus0.sp")
-.include "$folder/state.nodeset"
-.option rshunt=1e8
+.include "$folder/start.sp"
 
 * SUPPLIES
 vvcc vcc_lane 0 {vcc}
@@ -189,23 +185,52 @@ EOF
 }
 
 # RUNS
-# Only the bias cell, its nbias and ndac outputs and the trim rail seed the data run. A nodeset on
-# every node of the power-up cost about 950 CPU s of operating point, because ngspice clears each
-# nodeset row against every circuit node in each iteration, and it still ended in gmin stepping at
-# the point these 253 nodes reach within 40 uV in a tenth of the time.
+# The data run's operating point starts from a seed of the power-up state. Only the bias cell, its
+# nbias and ndac outputs and the trim rail seed it at first. A nodeset on every node of the
+# power-up cost about 950 CPU s of operating point, because ngspice clears each nodeset row against
+# every circuit node in each iteration, and it still ended in gmin stepping at the point these 253
+# nodes reach within 40 uV in a tenth of the time.
 seed_bias() {
     awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|nbias\)|ndac\))/ { sub(/^\.ic/, ".nodeset"); print }'
 }
 
-# The times builtin of the subshell gives the CPU time of both of its ngspice runs.
+# The analog back end too: latches, AMUXes, 8 GHz clock buffer, predrivers, DACs, loads and driver.
+seed_back_end() {
+    awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|nbias\)|ndac\)|xstreams\.|xpd_|xck8\.|xload_|xdac_|xdrv\.)/ { sub(/^\.ic/, ".nodeset"); print }'
+}
+
+# The first Newton iterations of the operating point meet NaN from a device model, and the point
+# is then left to gmin stepping, which converges or fails with small changes to the matrix. At ss
+# the short channel failed and the long one converged, and with rshunt the other way round. A data
+# run whose operating point fails is run again from the next start, and its log is kept as
+# run.failed<N>.log. Every start seeds from the same power-up state, and rshunt is 100 Mohm from
+# every node to ground, about 60 uA from the supplies in all.
+write_start() {
+    case $1 in
+        1) seed_bias < state.ic; echo ".option rshunt=1e8" ;;
+        2) seed_bias < state.ic ;;
+        3) seed_back_end < state.ic; echo ".option rshunt=1e8" ;;
+    esac > start.sp
+}
+
+op_failed() {
+    grep -q 'operating point could not be simulated\|Transient op failed' run.log
+}
+
+# The times builtin of the subshell gives the CPU time of all of its ngspice runs.
 run_deck() {
-    local folder=$SIGNOFF_DIR/$1 status=0
+    local folder=$SIGNOFF_DIR/$1 status=0 start
     cd "$folder"
-    rm -f far.txt supply.txt groups.txt state.ic state.nodeset
+    rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
     if (( status == 0 )) && [[ -s state.ic ]]; then
-        seed_bias < state.ic > state.nodeset
-        ngspice -b deck.sp > run.log 2>&1 || status=$?
+        for start in 1 2 3; do
+            status=0
+            write_start $start
+            ngspice -b deck.sp > run.log 2>&1 || status=$?
+            op_failed || break
+            cp run.log run.failed$start.log
+        done
     elif (( status == 0 )); then
         status=1
     fi

@@ -139,20 +139,71 @@ OutputImpedance output_impedance(const CharFile& file) {
     return table;
 }
 
-PulseSet pulse_set(const CharFile& file) {
-    const Section& section = file.section("pulse");
+namespace {
+
+PulseSet pulse_section(const CharFile& file, const std::string& name) {
+    const Section& section = file.section(name);
     const auto time = section.column("time_ps");
     PulseSet pulses;
     pulses.first_ps = static_cast<int>(std::lround(time.front()));
     for (std::size_t row = 0; row < time.size(); ++row)
         if (std::fabs(time[row] - pulses.first_ps - static_cast<double>(row)) > 1e-6)
-            throw std::runtime_error(file.path + " [pulse] row " + std::to_string(row) + " breaks the 1 ps grid");
+            throw std::runtime_error(file.path + " [" + name + "] row " + std::to_string(row) + " breaks the 1 ps grid");
     if (time.front() > -100 || time.back() < 1500)
-        throw std::runtime_error(file.path + " [pulse] must span -100 to 1500 ps");
+        throw std::runtime_error(file.path + " [" + name + "] must span -100 to 1500 ps");
     const char* names[3][2] = {{"pre_even", "pre_odd"}, {"main_even", "main_odd"}, {"post_even", "post_odd"}};
     for (int tap = 0; tap < 3; ++tap)
         for (int slot = 0; slot < 2; ++slot) pulses.wave[tap][slot] = section.column(names[tap][slot]);
     return pulses;
+}
+
+}  // namespace
+
+PulseSet pulse_set(const CharFile& file) { return pulse_section(file, "pulse"); }
+
+std::vector<CodedPulses> pulse_sets(const CharFile& file) {
+    if (!file.has_section("pulse_codes")) {
+        for (const auto& entry : file.sections)
+            if (entry.first.rfind("pulse_", 0) == 0)
+                throw std::runtime_error(file.path + " has [" + entry.first + "] but no [pulse_codes]");
+        CodedPulses only;
+        only.pulses = pulse_set(file);
+        return {only};
+    }
+
+    // CODE SETS
+    const Section& section = file.section("pulse_codes");
+    const auto numbers = section.column("set");
+    const std::vector<double> codes[3] = {section.column("pre"), section.column("main"), section.column("post")};
+    std::vector<CodedPulses> sets;
+    for (std::size_t row = 0; row < numbers.size(); ++row) {
+        if (numbers[row] != static_cast<double>(row))
+            throw std::runtime_error(file.path + " [pulse_codes] row " + std::to_string(row) + " must be set " +
+                                     std::to_string(row));
+        CodedPulses set;
+        for (int tap = 0; tap < 3; ++tap) {
+            const double code = codes[tap][row];
+            if (code != std::floor(code) || code < 0 || code > 63)
+                throw std::runtime_error(file.path + " [pulse_codes] set " + std::to_string(row) + " has no 6-bit code");
+            set.codes[tap] = static_cast<int>(code);
+        }
+        set.pulses = pulse_section(file, row == 0 ? "pulse" : "pulse_" + std::to_string(row));
+        if (!sets.empty() && (set.pulses.first_ps != sets.front().pulses.first_ps ||
+                              set.pulses.wave[0][0].size() != sets.front().pulses.wave[0][0].size()))
+            throw std::runtime_error(file.path + " pulse set " + std::to_string(row) + " is not on the grid of [pulse]");
+        sets.push_back(set);
+    }
+
+    // Every [pulse_N] must have its row.
+    for (const auto& entry : file.sections) {
+        const std::string& name = entry.first;
+        if (name.rfind("pulse_", 0) != 0 || name == "pulse_codes") continue;
+        const std::string number = name.substr(6);
+        if (number.empty() || number.find_first_not_of("0123456789") != std::string::npos ||
+            std::stoul(number) == 0 || std::stoul(number) >= sets.size())
+            throw std::runtime_error(file.path + " [" + name + "] has no row in [pulse_codes]");
+    }
+    return sets;
 }
 
 }  // namespace jabrio

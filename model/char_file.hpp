@@ -55,4 +55,13 @@ struct PulseSet {
 
 PulseSet pulse_set(const CharFile& file);
 
+// Pulses of one run at a set of tap codes, per mA of each tap's DAC current at its code
+struct CodedPulses {
+    int codes[3] = {-1, -1, -1};  // pre, main, post; -1 when the file names no codes
+    PulseSet pulses;
+};
+
+// [pulse] alone, or [pulse] and [pulse_N] at the codes of the [pulse_codes] rows, set 0 first
+std::vector<CodedPulses> pulse_sets(const CharFile& file);
+
 }  // namespace jabrio

@@ -92,6 +92,21 @@ FarEndCase parse_far_end(const std::string& text) {
 
 std::vector<int> read_rcal(const std::string& path) { return rcal_table(read_char_file(path)); }
 
+// Far-end pulses of every pulse set in the file, with the DAC currents of its codes
+PulseBank pulse_bank(const CharFile& file, const DacTable& dac, const DriverImpedance& driver,
+                     const ChannelResponse& response) {
+    std::vector<PulseSet> far;
+    std::vector<Currents> measured;
+    for (const auto& set : pulse_sets(file)) {
+        far.push_back(far_end_pulses(set.pulses, driver, response));
+        if (set.codes[0] >= 0)
+            measured.push_back(Currents{dac.pre_ma[static_cast<std::size_t>(set.codes[0])],
+                                        dac.main_ma[static_cast<std::size_t>(set.codes[1])],
+                                        dac.post_ma[static_cast<std::size_t>(set.codes[2])]});
+    }
+    return PulseBank(std::move(far), measured);
+}
+
 // LOGIC AND FAR END
 struct Report {
     bool valid = false;
@@ -260,8 +275,8 @@ int calibrate(const Options& options) {
 // slices each sample at plus and minus every threshold into 30 streams of 128-bit words.
 class Receiver {
 public:
-    Receiver(const PulseTable& table, double gain, std::uint64_t seed)
-        : table_(table), gain_(gain), noise_(seed) {}
+    Receiver(const PulseBank& bank, double unit_interval, double gain, std::uint64_t seed)
+        : bank_(bank), unit_interval_(unit_interval), gain_(gain), noise_(seed) {}
 
     Currents currents_for(const DacTable& dac, int pre, int main, int post, bool taps_pd) const {
         Currents currents;
@@ -273,14 +288,21 @@ public:
         return currents;
     }
 
-    // The samplers are placed on the eye of the 127-bit PRBS-7 sequence with the present codes.
+    // The pulses are taken at the present codes, and the samplers are placed on the eye of the
+    // 127-bit PRBS-7 sequence.
     void adapt(const Currents& currents) {
-        scan_ = scan_phases(table_, currents, prbs7(127), side_phase_ui);
+        table_ = std::make_unique<PulseTable>(bank_.at(currents), unit_interval_, currents);
+        scan_ = scan_phases(*table_, currents, prbs7(127), side_phase_ui);
         best_delay_ = scan_.centre_delay;
-        const double side = side_phase_ui * table_.unit_interval();
+        const double side = side_phase_ui * unit_interval_;
         const std::vector<double> delays = {best_delay_ - side, best_delay_, best_delay_ + side};
-        if (!sampler_) sampler_ = std::make_unique<Sampler>(table_, delays, sampler_reach());
-        else sampler_->set_delays(table_, delays);
+        if (!sampler_) sampler_ = std::make_unique<Sampler>(*table_, delays, sampler_reach());
+        else sampler_->set_delays(*table_, delays);
+    }
+
+    const PulseTable& table() const {
+        if (!table_) throw std::runtime_error("the receiver has no codes yet");
+        return *table_;
     }
 
     double eye_mv() const { return gain_ * scan_.height[scan_.best]; }
@@ -289,10 +311,10 @@ public:
     // Smallest eye of the three samplers over one period of the pattern being sent
     double pattern_margin_mv(const Currents& currents, bool long_pattern) const {
         const std::vector<int> sequence = long_pattern ? prbs13(8191) : prbs7(127);
-        const double side = side_phase_ui * table_.unit_interval();
+        const double side = side_phase_ui * unit_interval_;
         double margin = std::numeric_limits<double>::infinity();
         for (double delay : {best_delay_ - side, best_delay_, best_delay_ + side})
-            margin = std::min(margin, eye_height(periodic_samples(table_, currents, delay, sequence), sequence));
+            margin = std::min(margin, eye_height(periodic_samples(table(), currents, delay, sequence), sequence));
         return gain_ * margin;
     }
     double width_ui() const { return scan_.width_ui; }
@@ -343,8 +365,8 @@ public:
 
 private:
     std::pair<double, double> sampler_reach() const {
-        const double reach = 2 * table_.unit_interval();
-        return {table_.peak_delay() - reach, table_.peak_delay() + reach};
+        const double reach = 2 * unit_interval_;
+        return {table().peak_delay() - reach, table().peak_delay() + reach};
     }
 
     void put(int stream, bool one) {
@@ -353,7 +375,9 @@ private:
         pending_[static_cast<std::size_t>(bit / 32)] |= 1u << (bit % 32);
     }
 
-    const PulseTable& table_;
+    const PulseBank& bank_;
+    double unit_interval_;
+    std::unique_ptr<PulseTable> table_;
     double gain_;
     Gaussian noise_;
     PhaseScan scan_;
@@ -391,15 +415,14 @@ int train(const Options& options) {
     const int char_trim = static_cast<int>(char_file.scalar("trim"));
     const DacTable dac = dac_table(char_file);
     const DriverImpedance driver(output_impedance(char_file));
-    const PulseSet near = pulse_set(char_file);
     const std::string responses = options.text("responses", "channels");
     const ChannelResponse response = read_channel_response(responses + "/" + channel + "_response.tsv");
-    const PulseTable table(far_end_pulses(near, driver, response), unit_interval);
+    const PulseBank bank = pulse_bank(char_file, dac, driver, response);
     const bool rcal_override = options.has("rcal");
     std::vector<int> rcal = rcal_override ? read_rcal(options.text("rcal")) : rcal_table(char_file);
 
     Bench bench(rcal, comparator);
-    Receiver receiver(table, gain, static_cast<std::uint64_t>(seed));
+    Receiver receiver(bank, unit_interval, gain, static_cast<std::uint64_t>(seed));
     Vjabrio_logic& logic = bench.logic();
     bench.reset();
 
@@ -493,6 +516,7 @@ int train(const Options& options) {
             bench.word_clock(far_case, receiver.next_word(), send);
         }
     }
+    const PulseTable& table = receiver.table();
     const double ber = ber_log10(table, currents, delay, prbs7(127), noise_mv / gain, jitter_ui * unit_interval);
 
     // FIGURES
@@ -589,8 +613,7 @@ int eye(const Options& options) {
     const DacTable dac = dac_table(char_file);
     const ChannelResponse response =
         read_channel_response(options.text("responses", "channels") + "/" + channel + "_response.tsv");
-    const PulseTable table(far_end_pulses(pulse_set(char_file), DriverImpedance(output_impedance(char_file)), response),
-                           char_file.scalar("unit_interval_ps"));
+    const PulseBank bank = pulse_bank(char_file, dac, DriverImpedance(output_impedance(char_file)), response);
     const auto code = [&](const char* name) {
         const double value = options.number(name);
         if (value != std::floor(value) || value < 0 || value > 63) throw std::runtime_error(std::string("--") + name + " must be a code from 0 to 63");
@@ -599,6 +622,7 @@ int eye(const Options& options) {
     const double taps_pd = options.number("taps-pd", 0);
     if (taps_pd != 0 && taps_pd != 1) throw std::runtime_error("--taps-pd must be 0 or 1");
     Currents currents{taps_pd ? 0 : dac.pre_ma[code("pre")], dac.main_ma[code("main")], taps_pd ? 0 : dac.post_ma[code("post")]};
+    const PulseTable table(bank.at(currents), char_file.scalar("unit_interval_ps"), currents);
     const PhaseScan scan = scan_phases(table, currents, prbs7(127), side_phase_ui);
     print("eye_mv", scan.height[scan.best], 2);
     print("eye_ui", scan.width_ui, 4);

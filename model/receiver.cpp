@@ -17,8 +17,67 @@ double symbol(int bit) { return bit ? 0.5 : -0.5; }
 
 }  // namespace
 
+double tap_current(const Currents& currents, Tap tap) {
+    return tap == pre_tap ? currents.pre : tap == main_tap ? currents.main : currents.post;
+}
+
+// PULSE BANK
+PulseBank::PulseBank(std::vector<PulseSet> far, const std::vector<Currents>& measured) : far_(std::move(far)) {
+    if (far_.empty()) throw std::runtime_error("a pulse bank needs a pulse set");
+    if (far_.size() > 1 && measured.size() != far_.size())
+        throw std::runtime_error("every pulse set needs the currents it was measured at");
+    for (const auto& set : far_)
+        for (int tap = 0; tap < 3; ++tap)
+            for (int slot = 0; slot < 2; ++slot)
+                if (set.first_ps != far_[0].first_ps || set.wave[tap][slot].size() != far_[0].wave[0][0].size())
+                    throw std::runtime_error("pulse sets differ in their time grid");
+    if (far_.size() == 1) return;
+    for (int tap = 0; tap < 3; ++tap) {
+        auto& points = points_[tap];
+        for (std::size_t set = 0; set < far_.size(); ++set) {
+            const double current = tap_current(measured[set], static_cast<Tap>(tap));
+            if (!(current > 0)) throw std::runtime_error("a pulse set was measured at no current");
+            points.emplace_back(current, set);
+        }
+        std::stable_sort(points.begin(), points.end(),
+                         [](const auto& a, const auto& b) { return a.first < b.first; });
+        // A tap measured twice at one current keeps the first set
+        points.erase(std::unique(points.begin(), points.end(),
+                                 [](const auto& a, const auto& b) { return a.first == b.first; }),
+                     points.end());
+    }
+}
+
+PulseSet PulseBank::at(const Currents& currents) const {
+    if (far_.size() == 1) return far_[0];
+    PulseSet result;
+    result.first_ps = far_[0].first_ps;
+    for (int tap = 0; tap < 3; ++tap) {
+        const auto& points = points_[tap];
+        const double current = tap_current(currents, static_cast<Tap>(tap));
+        if (points.size() == 1 || !(current > 0)) {
+            for (int slot = 0; slot < 2; ++slot) result.wave[tap][slot] = far_[points.front().second].wave[tap][slot];
+            continue;
+        }
+        std::size_t lower = 0;
+        while (lower + 2 < points.size() && points[lower + 1].first <= current) ++lower;
+        const auto [low_current, low_set] = points[lower];
+        const auto [high_current, high_set] = points[lower + 1];
+        const double share = (current - low_current) / (high_current - low_current);
+        for (int slot = 0; slot < 2; ++slot) {
+            const auto& low = far_[low_set].wave[tap][slot];
+            const auto& high = far_[high_set].wave[tap][slot];
+            auto& wave = result.wave[tap][slot];
+            wave.resize(low.size());
+            for (std::size_t index = 0; index < low.size(); ++index)
+                wave[index] = (low_current * low[index] * (1 - share) + high_current * high[index] * share) / current;
+        }
+    }
+    return result;
+}
+
 // PULSE TABLE
-PulseTable::PulseTable(const PulseSet& far, double unit_interval_ps)
+PulseTable::PulseTable(const PulseSet& far, double unit_interval_ps, const Currents& currents)
     : first_ps_(far.first_ps), unit_interval_(unit_interval_ps) {
     if (!(unit_interval_ps > 10 && unit_interval_ps < 1000)) throw std::runtime_error("unit interval out of range");
     std::size_t length = far.wave[0][0].size();
@@ -33,7 +92,7 @@ PulseTable::PulseTable(const PulseSet& far, double unit_interval_ps)
     std::size_t peak = 0;
     for (std::size_t index = 0; index < length; ++index)
         if (std::fabs(main[index]) > std::fabs(main[peak])) peak = index;
-    const double height = std::fabs(main[peak]);
+    const double height = std::fabs(main[peak]) * std::fabs(currents.main);
     if (!(height > 0)) throw std::runtime_error("the main pulse is zero");
     peak_delay_ = first_ps_ + static_cast<double>(peak);
 
@@ -41,7 +100,8 @@ PulseTable::PulseTable(const PulseSet& far, double unit_interval_ps)
     for (std::size_t index = 0; index < length; ++index)
         for (int tap = 0; tap < 3; ++tap)
             for (int slot = 0; slot < 2; ++slot)
-                envelope[index] = std::max(envelope[index], std::fabs(wave_[tap][slot][index]));
+                envelope[index] = std::max(envelope[index], std::fabs(wave_[tap][slot][index] *
+                                                                      tap_current(currents, static_cast<Tap>(tap))));
     const double limit = tail_fraction * height * unit_interval_;
     double sum = 0;
     std::size_t start = 0;
@@ -205,10 +265,14 @@ Sampler::Sampler(const PulseTable& table, const std::vector<double>& delays, std
 
 void Sampler::set_delays(const PulseTable& table, const std::vector<double>& delays) {
     if (delays.empty()) throw std::runtime_error("a sampler needs a delay");
+    // A wider reach only delays the next sample, and slots older than the history kept count as
+    // absent, which touches only the samples just after a code change.
+    for (double delay : delays) {
+        first_k_ = std::min(first_k_, table.earliest_slot(delay));
+        last_k_ = std::max(last_k_, table.latest_slot(delay));
+    }
     sets_.clear();
     for (double delay : delays) {
-        if (table.earliest_slot(delay) < first_k_ || table.latest_slot(delay) > last_k_)
-            throw std::runtime_error("sampler delay outside its reach");
         Set set;
         set.first_k = first_k_;
         for (int parity = 0; parity < 2; ++parity)

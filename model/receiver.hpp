@@ -14,12 +14,30 @@ struct Currents {
     double post = 0;
 };
 
+double tap_current(const Currents& currents, Tap tap);
+
+// Far-end pulses per mA from runs at several sets of tap codes. A tap's absolute pulse (per mA
+// times current) is interpolated linearly in its own current between the two nearest measured
+// currents, and extended from the end pair beyond them, so a tap that compresses or leaks at
+// some codes is followed there. With a single set the pulses per mA hold at every current.
+class PulseBank {
+public:
+    PulseBank(std::vector<PulseSet> far, const std::vector<Currents>& measured);
+    PulseSet at(const Currents& currents) const;  // per mA at these currents
+    std::size_t sets() const { return far_.size(); }
+
+private:
+    std::vector<PulseSet> far_;
+    std::vector<std::pair<double, std::size_t>> points_[3];  // measured current and set, rising, per tap
+};
+
 // Far-end voltage of serial bit n sampled at n T + delay, where serial bits 2m and 2m + 1 share
 // the ck8 cycle that starts at 2m T. Bit j reaches sample n through its main tap, through the
 // pre tap of slot j - 1 and through the post tap of slot j + 1.
 class PulseTable {
 public:
-    PulseTable(const PulseSet& far, double unit_interval_ps);
+    // The significant span is found on the pulses times the currents they will carry.
+    PulseTable(const PulseSet& far, double unit_interval_ps, const Currents& currents = Currents{1, 1, 1});
     double unit_interval() const { return unit_interval_; }
     double first() const { return first_; }
     double last() const { return last_; }
@@ -75,7 +93,7 @@ double log10_q(double x);
 // Streaming sampler at a few fixed delays
 class Sampler {
 public:
-    // reach bounds every delay that set_delays will be given
+    // reach bounds the delays; set_delays widens the sampler where a later table needs more slots
     Sampler(const PulseTable& table, const std::vector<double>& delays, std::pair<double, double> reach);
     void set_delays(const PulseTable& table, const std::vector<double>& delays);
     void send(int bit, const Currents& currents);

@@ -219,6 +219,21 @@ def check_eye_matches_training():
                     f"{trained['eye_mv']:.2f} mV, {trained['eye_ui']:.4f} UI from training")
 
 
+# The second set of model-pulse-sets.char holds the synthetic pulses with main halved per mA at
+# main 32. The synthetic DACs are linear, so at that set's codes the model must see the synthetic
+# file at main 16, and at set 0's codes the synthetic file itself.
+def check_pulse_sets():
+    sets = CASES / "model-pulse-sets.char"
+    eye = lambda char, pre, main, post: run_model("eye", "--char", char, "--channel", "long", "--pre", pre,
+                                                  "--main", main, "--post", post)["eye_mv"]
+    first, first_reference = eye(sets, 21, 46, 42), eye(SYNTHETIC, 21, 46, 42)
+    second, second_reference = eye(sets, 63, 32, 63), eye(SYNTHETIC, 63, 16, 63)
+    unscaled = eye(SYNTHETIC, 63, 32, 63)
+    passed = abs(first - first_reference) < 0.01 and abs(second - second_reference) < 0.01 and abs(second - unscaled) > 1
+    return passed, (f"set 0 codes {first:.2f} mV against {first_reference:.2f}, set 1 codes {second:.2f} mV against "
+                    f"{second_reference:.2f} at main 16 and {unscaled:.2f} unscaled")
+
+
 def check_silent():
     figures = run_model("train", "--char", SYNTHETIC, "--channel", "long", "--bits", 0, "--far-end", "silent")
     return expect(figures, {"train_word_clocks": 512 + 17 * (64 + 1024 + 128), "training_fault": 1, "preset": 6,
@@ -289,6 +304,7 @@ def main():
         "trim": 32, "calibration_fault": 1}))
     guarded("model_train_long", lambda: check_training(workdir))
     guarded("model_eye_matches_training", check_eye_matches_training)
+    guarded("model_pulse_sets", check_pulse_sets)
     guarded("model_train_silent", check_silent)
     guarded("model_train_short_gain", check_short_gain)
     guarded("model_check_counts", check_counts_errors)

@@ -111,6 +111,30 @@ TEST_CASE(char_rejects_pulse_gap) {
     check::throws([&] { pulse_set(file); }, "pulse grid with a missing row");
 }
 
+TEST_CASE(char_reads_pulse_sets) {
+    const auto single = pulse_sets(read_char_file(cases + "model-synthetic.char"));
+    check::expect(single.size() == 1 && single[0].codes[1] == -1, "a file without [pulse_codes] holds one set without codes");
+
+    const auto sets = pulse_sets(read_char_file(cases + "model-pulse-sets.char"));
+    check::expect(sets.size() == 2, "two pulse sets");
+    check::expect(sets[0].codes[0] == 21 && sets[0].codes[1] == 46 && sets[0].codes[2] == 42, "codes of set 0");
+    check::expect(sets[1].codes[0] == 63 && sets[1].codes[1] == 32 && sets[1].codes[2] == 63, "codes of set 1");
+    const std::size_t peak = peak_index(sets[0].pulses.wave[main_tap][0]);
+    check::near(sets[1].pulses.wave[main_tap][0][peak], sets[0].pulses.wave[main_tap][0][peak] / 2, 1e-5,
+                "set 1 main peak is half of set 0");
+    check::near(sets[1].pulses.wave[pre_tap][1][peak], sets[0].pulses.wave[pre_tap][1][peak], 1e-9, "pre as set 0");
+}
+
+TEST_CASE(char_rejects_pulse_set_without_codes) {
+    const CharFile file = read_char_file(cases + "model-pulse-set-uncoded.char");
+    check::throws([&] { pulse_sets(file); }, "[pulse_1] without [pulse_codes]");
+}
+
+TEST_CASE(char_rejects_pulse_code_range) {
+    const CharFile file = read_char_file(cases + "model-pulse-codes-range.char");
+    check::throws([&] { pulse_sets(file); }, "main code 64 in [pulse_codes]");
+}
+
 TEST_CASE(char_rejects_missing_file) {
     check::throws([] { read_char_file(cases + "model-absent.char"); }, "missing CHAR file");
 }
@@ -192,6 +216,61 @@ TEST_CASE(eye_known_answer) {
                 "eye height half a UI late, mV");
 }
 
+// PULSE BANK
+// Set A at pre 1, main 10, post 2 mA with triangles of -2, 10 and -2 mV/mA, set B at 3, 20 and
+// 4 mA with -1, 6 and -3 mV/mA. Between them each tap's absolute pulse runs linearly in its own
+// current.
+namespace {
+
+PulseSet scaled(double pre, double main, double post) {
+    PulseSet pulses = triangles();
+    const double factor[3] = {pre / -2, main / 10, post / -2};
+    for (int tap = 0; tap < 3; ++tap)
+        for (int slot = 0; slot < 2; ++slot)
+            for (double& value : pulses.wave[tap][slot]) value *= factor[tap];
+    return pulses;
+}
+
+double peak(const PulseSet& pulses, Tap tap) {
+    const auto& wave = pulses.wave[tap][0];
+    return wave[300];  // 200 ps, the even peak
+}
+
+}  // namespace
+
+TEST_CASE(bank_measured_points) {
+    const Currents low{1, 10, 2}, high{3, 20, 4};
+    for (bool swapped : {false, true}) {
+        const PulseBank bank = swapped ? PulseBank({scaled(-1, 6, -3), scaled(-2, 10, -2)}, {high, low})
+                                       : PulseBank({scaled(-2, 10, -2), scaled(-1, 6, -3)}, {low, high});
+        const std::string order = swapped ? " (sets swapped)" : "";
+        check::near(peak(bank.at(low), main_tap), 10, 1e-9, "main at set A's current" + order);
+        check::near(peak(bank.at(high), main_tap), 6, 1e-9, "main at set B's current" + order);
+        check::near(peak(bank.at(high), post_tap), -3, 1e-9, "post at set B's current" + order);
+        check::near(peak(bank.at(low), pre_tap), -2, 1e-9, "pre at set A's current" + order);
+    }
+}
+
+TEST_CASE(bank_interpolates_each_tap) {
+    const PulseBank bank({scaled(-2, 10, -2), scaled(-1, 6, -3)}, {Currents{1, 10, 2}, Currents{3, 20, 4}});
+    // main at 15 mA: (10 x 10 + 20 x 6) / 2 = 110 mV, 7.333 mV/mA; pre at 2 mA: (-2 - 3) / 2 / 2
+    const PulseSet middle = bank.at(Currents{2, 15, 2});
+    check::near(peak(middle, main_tap), 110.0 / 15, 1e-9, "main halfway, mV/mA");
+    check::near(peak(middle, pre_tap), -1.25, 1e-9, "pre halfway, mV/mA");
+    check::near(peak(middle, post_tap), -2, 1e-9, "post at set A's current, mV/mA");
+    // main at 25 mA: beyond set B, 10 x 10 x -0.5 + 20 x 6 x 1.5 = 130 mV
+    check::near(peak(bank.at(Currents{1, 25, 2}), main_tap), 130.0 / 25, 1e-9, "main beyond set B, mV/mA");
+    check::near(peak(bank.at(Currents{3, 10, 2}), pre_tap), -1, 1e-9, "pre follows its own current");
+}
+
+TEST_CASE(bank_single_set) {
+    const PulseBank bank({triangles()}, {});
+    check::near(peak(bank.at(Currents{3, 17, 5}), main_tap), 10, 1e-9, "one set holds per mA at any current");
+    check::throws([] { PulseBank({triangles(), triangles()}, {Currents{1, 10, 2}}); }, "two sets and one current");
+    check::throws([] { PulseBank({triangles(), triangles()}, {Currents{1, 10, 2}, Currents{0, 10, 2}}); },
+                  "a set measured at no current");
+}
+
 // Bit 1 is a zero after a one: main -50, pre carries bit 2 (a zero, -2 x -0.5 = +1), post carries
 // bit 0 (a one, -4 x 0.5 = -2), so -51 mV. Pre and post swapped would give -49 mV.
 TEST_CASE(eye_tap_direction) {
@@ -227,6 +306,33 @@ TEST_CASE(sampler_matches_periodic) {
     }
     check::expect(sampler.taken() > 254 * 3, "sampler fell behind");
     check::near(worst, 0, 1e-4, "largest streaming error, mV");
+}
+
+// Delays set after the sampler was made may need more slots than its first reach, as a new table
+// after a code change can. The sampler widens and still matches the periodic sum.
+TEST_CASE(sampler_widens_reach) {
+    PulseTable table(triangles(), unit);
+    const Currents currents{1, 10, 2};
+    const auto sequence = prbs7(127);
+    Sampler sampler(table, {200}, {195, 205});
+    const std::vector<double> delays = {150, 330};
+    sampler.set_delays(table, delays);
+    std::vector<std::vector<double>> expected;
+    for (double delay : delays) expected.push_back(periodic_samples(table, currents, delay, sequence));
+    std::vector<double> volts;
+    double worst = 0;
+    for (int n = 0; n < 254 * 4; ++n) {
+        sampler.send(sequence[static_cast<std::size_t>(n % 127)], currents);
+        while (sampler.ready()) {
+            const long long index = sampler.taken();
+            sampler.take(volts);
+            if (index < 254) continue;
+            for (std::size_t set = 0; set < delays.size(); ++set)
+                worst = std::max(worst, std::fabs(volts[set] - expected[set][static_cast<std::size_t>(index % 254)]));
+        }
+    }
+    check::expect(sampler.taken() > 254 * 3, "sampler fell behind");
+    check::near(worst, 0, 1e-4, "largest streaming error after widening, mV");
 }
 
 // A pulse that rises slowly and falls fast leaves more room early, and its mirror image late. The

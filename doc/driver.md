@@ -132,8 +132,8 @@ Power-up is read from DC sweeps. Transients of both orders on the same circuit r
 
 ## Block runs for the model
 
-`benches/characterise.sh` makes the corner's characterisation file, `$SIGNOFF_DIR/char/corner.char`, in the format that the model reads. It runs the replica table and the DAC currents of all 64 codes (tails held at 0.6 V) as two DC sweeps, calls the logic's calibration for the trim code, then runs two decks at that code: a transient of the AMUXes, predrivers, DACs, driver, loads and pads into 50 ohm a side to a decoupled centre, and an AC run of the odd-mode impedance into one pad from 10 MHz to 40 GHz with the taps on. ck8 and the AMUX data come from CML sources through 50 ohm with 15 ps edges, and the bias from the bias cell.
+`benches/characterise.sh` makes the corner's characterisation file, `$SIGNOFF_DIR/char/corner.char`, in the format that the model reads. It runs the replica table and the DAC currents of all 64 codes (tails held at 0.6 V) as two DC sweeps, calls the logic's calibration for the trim code, then runs at that code an AC run of the odd-mode impedance into one pad from 10 MHz to 40 GHz with the taps on, and a transient of the lane's 8 GHz end into 50 ohm a side to a decoupled centre at each of three sets of tap codes. The transient holds the 8 GHz clock buffer, a latch at every AMUX input on the lane's clock phase for that input, the AMUXes, predrivers, DACs, driver, loads and pads, with the lane's wire loads, and load latches where a latch output also feeds the next latch of its stream in the lane. The buffer's pins and the latch inputs come from CML sources through 50 ohm with 15 ps edges, and the bias from the bias cell. The impedance run keeps the AMUX inputs and ck8 on bench sources, since they are static there.
 
-The transient holds one pulse a tap and slot (a one on the a input, even, or on the b input, odd, for exactly one 125 ps half-rate bit), 14 clock cycles apart, then a 1010 run and a step on the main tap alone. Each pulse is taken less the all-zeros level, folded over one clock period before the first pulse, and divided by the tap's DAC current at its measurement code (pre 21, main 46, post 42). Time zero is the rising ck8 crossing at the AMUX clock pins that selects the even bit. The UI widths come from the crossings of the 1010 run at its mean level and the rise time from 20 to 80 % of the step.
+The transient holds one pulse a tap and slot (a one into the latch before the a input, even, or the b input, odd, for exactly one 125 ps half-rate bit, changed in the middle of the latch's hold phase), 14 clock cycles apart, then a 1010 run and a step on the main tap alone. Each pulse is taken less the all-zeros level, folded over one clock period before the first pulse, and divided by the tap's DAC current at the run's code. The code sets are pre 21, main 46, post 42 (the default preset), 63, 32, 63 and 0, 63, 0, and the model interpolates between them (`doc/model.md`). Time zero is the rising ck8 crossing at the AMUX clock pins that selects the even bit. The UI widths come from the crossings of the 1010 run at its mean level and the rise time from 20 to 80 % of the step, in the run at the default preset. Every transient follows a power-up of its own circuit, because the latches are bistable (`doc/notes/model-latch-front.md`).
 
-The tt file from `signoff sim signoff/dev-driver.toml char --corner tt` (schematic, 136 CPU seconds) has trim 30, even and odd UI widths of 61.1 and 63.9 ps, and a rise time of 13.2 ps. The main pulse peaks at 49.1 mV per mA, 49 ps after time zero. The ss and ff files were not made here.
+The tt file from `signoff sim signoff/dev-driver.toml char --corner tt` (schematic, 136 CPU seconds), made before the latches and the further code sets went in, has trim 30, even and odd UI widths of 61.1 and 63.9 ps, and a rise time of 13.2 ps. The main pulse peaks at 49.1 mV per mA, 49 ps after time zero. The tt file of the model bench with the latches in front (544 CPU seconds) has UI widths of 60.6 and 64.4 ps and a rise time of 13.7 ps.

@@ -12,7 +12,19 @@ where Zin is the channel's odd-mode input impedance per side with the far end at
 
 Zout comes from the CHAR file's [zout] rows (10 MHz to 40 GHz, pads included) and is interpolated linearly in admittance. Below the first row it runs linearly from the first row's conductance at 0 Hz. Above the last row it is extended as a conductance in parallel with a capacitance, fitted by least squares to the rows from half the top frequency upwards, where the pads dominate.
 
-Each far-end pulse is kept from where the part left out at its start falls below 2e-4 of the main peak, summed over UI-spaced samples, to where the same holds for its tail.
+Each far-end pulse is kept from where the part left out at its start falls below 2e-4 of the main peak, summed over UI-spaced samples, to where the same holds for its tail. Both are taken on the pulses times the currents they carry at the present codes.
+
+## Pulse sets
+
+`benches/characterise.sh` measures the pulses at three sets of tap codes, listed in the CHAR file's [pulse_codes] rows and held in [pulse], [pulse_1] and [pulse_2]:
+
+| set | pre | main | post | preset |
+|---|---|---|---|---|
+| 0 | 21 | 46 | 42 | 6, the default |
+| 1 | 63 | 32 | 63 | 15 |
+| 2 | 0 | 63 | 0 | 0 |
+
+Each tap is then measured at its top code and at two others, with about 20 mA in all in every run, as in every preset. At the present codes the model takes each tap's absolute pulse (mV per mA times the tap's DAC current) and interpolates it linearly in that tap's own current between the two nearest measured currents, and beyond the end pair along it. A tap that gives less per mA near its top code, or that passes its predriver's edges at code 0, is followed in this way. A CHAR file with [pulse] alone is used per mA at every code.
 
 ## Bits and taps
 
@@ -20,7 +32,7 @@ Serial bit j leaves in slot j mod 2 of the ck8 cycle that starts at 2T floor(j/2
 
     v(n) = sum over slots j and taps k of  I_k(j) * (b_k(j) - 1/2) * q_k,(j mod 2)((n - j + (j mod 2)) T + delay)
 
-with b_main(j) = d(j), b_pre(j) = d(j + 1), b_post(j) = d(j - 1), I_k(j) the DAC current of tap k at the codes applied when slot j left, and q the far-end pulse. The factor b - 1/2 takes the all-zeros level as minus half the sum of all pulses, which holds for a driver whose two data states are symmetric. Currents come from the CHAR file's [dac] rows at the code, and the pulses scale linearly with them. The pulses are measured at one set of codes (pre 21, main 46, post 42 in `benches/characterise.sh`), so a driver that compresses or changes its edges at other codes is not seen by the model. With taps_pd set, the pre and post currents are zero.
+with b_main(j) = d(j), b_pre(j) = d(j + 1), b_post(j) = d(j - 1), I_k(j) the DAC current of tap k at the codes applied when slot j left, and q the far-end pulse. The factor b - 1/2 takes the all-zeros level as minus half the sum of all pulses, which holds for a driver whose two data states are symmetric. Currents come from the CHAR file's [dac] rows at the code, and the pulses q are those of the pulse sets at the codes applied. Within a trial the codes are fixed, so one set of pulses serves the whole trial. With taps_pd set, the pre and post currents are zero.
 
 ## Far end
 
@@ -71,20 +83,22 @@ The figures below come from one run of the model bench (`benches/model.sh`) at t
 | trim code (calibration fault) | 30 (0) | 30 (0) |
 | mode, preset | long, preset 3 | short |
 | pre, main, post codes | 0, 44, 63 | 0, 32, 0, taps off |
-| score of the chosen trial | 2 (error-free at 40 mV) | 5 (error-free at 75 mV) |
-| model eye, 127-bit PRBS-7 | 184.7 mV, 0.81 UI | 308.1 mV, 0.90 UI |
+| score of the chosen trial | 1 (error-free at 32 mV) | 5 (error-free at 75 mV) |
+| model eye, 127-bit PRBS-7 | 167.9 mV, 0.80 UI | 319.3 mV, 0.89 UI |
 | word clocks from reset release to training_done | 19,093 | 19,093 |
-| errors in the check run | 0 in 1,048,697 bits | 0 in 1,048,697 bits |
-| log10 of the estimated error rate | -701.5 | -2803.8 |
-| CPU time of the model run | 7.9 s | 5.7 s |
+| errors in the check run | 0 in 1,048,697 bits | 0 in 1,048,698 bits |
+| log10 of the estimated error rate | -582.6 | -3266.8 |
+| CPU time of the model run | 7.2 s | 5.8 s |
 
-The block runs took 202 CPU seconds and the whole bench 217. On the long channel the estimate stays below 1e-12 from 0.31 UI before the centre sampler to 0.34 UI after it. The long channel's scores are limited by PRBS-13, which the logic sends while it trains: at preset 3 the smallest eye of the three samplers is 110 mV over PRBS-7 but 84 mV over PRBS-13, so the trial is error-free at 40 mV and not at 48 mV.
+The block runs took 544 CPU seconds, the three pulse runs side by side, and the whole bench 3.6 minutes of wall time. On the long channel the estimate stays below 1e-12 from 0.33 UI before the centre sampler to 0.31 UI after it. The long channel's scores are limited by PRBS-13, which the logic sends while it trains: at preset 3 the smallest eye of the three samplers is 103 mV over PRBS-7 but 79 mV over PRBS-13, so the trial is error-free at 32 mV and not at 40 mV. Presets 3 and 7 both scored 1, and preset 3 had the smaller sum of counts.
 
-The same bench at ss (vcc 2.375 V, 105 C) calibrated to trim 56, trained the long channel to preset 3 with a 164.7 mV, 0.80 UI model eye and an estimate of 10^-555.6, chose short mode on the short channel with a 284.6 mV, 0.89 UI eye, and counted no errors in 1,048,697 bits on each channel, in 19,093 word clocks. At ff the bench stopped in its block runs, because the output impedance deck of `benches/characterise.sh` found no operating point, so the model did not run there.
+The same bench at ss (vcc 2.375 V, 105 C) calibrated to trim 56, trained the long channel to preset 3 with a 143.1 mV, 0.78 UI model eye and an estimate of 10^-544.5, and chose short mode on the short channel with a 302.6 mV, 0.89 UI eye. At ff (trim 8) it gave preset 3 with 184.2 mV and 0.80 UI (10^-653.1) and short mode with 334.1 mV and 0.89 UI. At both corners the check run counted no errors in at least 1,048,697 bits a channel, training took 19,093 word clocks, and the block runs took 704 and 586 CPU seconds.
 
 ## Against the fixed-preset lane
 
-`model eye` on the tt CHAR file above, at the fixed preset of the `lane_fixed` bench (pre 32, main 44, post 42), gives 145.0 mV and 0.71 UI on the long channel and 335.1 mV and 0.88 UI on the short one. The `lane_fixed` run on transistors measured 119.9 mV and 0.66 UI, and 338.4 mV and 0.87 UI. The short channel agrees within 1 %, and the model is 21 % high on the long channel. That comparison is not the agreement row: the lane run is from the first lane, before the changes to the pads and the clock inputs, at trim 32 where the CHAR file is at trim 30, and its eye comes from about 140 bits. In the model the pre and post pulses come from AMUXes driven through 50 ohm by bench sources with 15 ps ramps, while in the lane the AMUX inputs come from the 8 GHz latches, whose edges and timing the model does not see.
+`model eye` on the tt CHAR file above, at the fixed preset of the `lane_fixed` bench (pre 32, main 44, post 42), gives 139.0 mV and 0.69 UI on the long channel and 339.4 mV and 0.87 UI on the short one. The `lane_fixed` run of the clean-clone CI run at commit c6432d1 measured 131.6 mV and 0.67 UI, and 366.8 mV and 0.87 UI, on transistors. That comparison is not the agreement row: the lane run is at trim 32 where the CHAR file is at trim 30, and its eye is taken from the start of the data run, which the model's periodic PRBS-7 eye does not see.
+
+The agreement row itself, and what the block runs needed for it (the latches and clock buffer in front of the AMUXes, and pulses at more than one set of codes), are in `doc/notes/model-latch-front.md`.
 
 ![Training at tt](plots/training_trace.png)
 
@@ -94,4 +108,4 @@ The same bench at ss (vcc 2.375 V, 105 C) calibrated to trim 56, trained the lon
 
 ## Tests
 
-`tests/unit/test_model_link.cpp` checks the CHAR reader (and its rejection of a garbled number, a missing [pulse], a short [rcal], a broken time grid and a missing file), the far-end transfer (identity when matched, 4/3 for 50 ohm into 100 ohm, the sign of a 100 ps delay), the Zout fit above its table, hand-computed eyes and samples that tell the pre tap from the post tap, the streaming sampler against the periodic sum, the sampler placement on pulses skewed both ways, the PRBS-13 sequence, and the error-rate estimate on a flat-topped pulse. `tests/model/check_model.py` compares the response tables with ngspice AC runs of the channel and far end (and the pad-free table with the channel tests' own transient pulse), rejects a doubled, inverted, swapped, garbled or missing table, and runs the model on the synthetic CHAR file: calibration, `model eye` against the eye that training prints at the same codes, training in 19,093 word clocks, a silent far end (21,184 clocks, default preset, training_fault), short mode refused at a 134 mV eye, and an error count on a 2.9 mV eye that agrees with the estimate within 15 %.
+`tests/unit/test_model_link.cpp` checks the CHAR reader (and its rejection of a garbled number, a missing [pulse], a short [rcal], a broken time grid, a pulse set without [pulse_codes], a code of 64 and a missing file), the pulse sets (each tap exact at its measured currents with the sets in both orders, halfway and beyond the end pair in its own current only, one set per mA at any current), the far-end transfer (identity when matched, 4/3 for 50 ohm into 100 ohm, the sign of a 100 ps delay), the Zout fit above its table, hand-computed eyes and samples that tell the pre tap from the post tap, the streaming sampler against the periodic sum (also after later delays widen its reach), the sampler placement on pulses skewed both ways, the PRBS-13 sequence, and the error-rate estimate on a flat-topped pulse. `tests/model/check_model.py` compares the response tables with ngspice AC runs of the channel and far end (and the pad-free table with the channel tests' own transient pulse), rejects a doubled, inverted, swapped, garbled or missing table, and runs the model on the synthetic CHAR file: calibration, `model eye` against the eye that training prints at the same codes, the second pulse set of `tests/cases/model-pulse-sets.char` against the synthetic file at half the main current, training in 19,093 word clocks, a silent far end (21,184 clocks, default preset, training_fault), short mode refused at a 134 mV eye, and an error count on a 2.9 mV eye that agrees with the estimate within 15 %.

@@ -39,12 +39,17 @@ step, and the 2 GHz stage output still swung 0.49 V instead of 0.27 V at 5.9 ns.
   start values that the benches picked by vdd are gone. At tt the CMOS bench's table eye moved
   from 267.7 to 270.5 mV, because nbias is 0.520 V after the power-up where the bench had held
   0.518 V.
-- The lane's data deck keeps its bias-cell nodeset and adds 100 Mohm from every node to ground
-  (`rshunt`, about 60 uA from the supplies in all), as the phase benches have had since the first
-  lane. The short channel at ss, in short mode with the pre and post paths powered down, then
-  found its operating point in 162 s by dynamic gmin stepping. A nodeset on the 813 nodes of the
-  bias cell and the analog back end also converged, in 318 s. Holding every node of the lane as
-  `.ic` was still in gmin stepping after 13 CPU minutes, when we stopped it, because each such
-  iteration costs over a second on the lane's 22,500 equations.
+- The lane's data run could not take the same way. Holding every node of the lane as `.ic` was
+  still in gmin stepping after 13 CPU minutes, when we stopped it, because each such iteration
+  costs over a second on the lane's 22,500 equations. Its bias-cell nodeset works at most corners,
+  but whether gmin stepping converges from it changes with small changes to the matrix. With
+  100 Mohm from every node to ground (`rshunt`, about 60 uA from the supplies in all) the short
+  channel at ss found its operating point in 162 s, but in the next bench run at ss the long
+  channel, which had converged without `rshunt`, failed with it. A nodeset on the 813 nodes of
+  the bias cell and the analog back end converged on the short channel (318 s, and 479 s with
+  `rshunt`) and was still failing on the long one after 18 CPU minutes. The bench therefore tries
+  up to three starts from the same power-up state, in this order: the bias nodeset with `rshunt`,
+  the bias nodeset alone, and the back-end nodeset with `rshunt`. A failed start costs about 17
+  CPU minutes at ss.
 
 Each run above is one `ngspice` deck cut from the bench's own run folder at ss, schematic.
