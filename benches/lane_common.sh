@@ -58,6 +58,7 @@ write_stimulus() {
             --spice "$folder/stimulus$still.sp" --bits "$folder/serial.txt" ||
             fail "the stimulus writer failed on the $channel channel"
     done
+    echo "$pd" > "$folder/taps_pd.txt"
 }
 
 lane_pins() {
@@ -204,7 +205,9 @@ seed_back_end() {
 # the short channel failed and the long one converged, and with rshunt the other way round. A data
 # run whose operating point fails is run again from the next start, and its log is kept as
 # run.failed<N>.log. Every start seeds from the same power-up state, and rshunt is 100 Mohm from
-# every node to ground, about 60 uA from the supplies in all.
+# every node to ground, about 60 uA from the supplies in all. A channel in short mode, with the pre
+# and post paths powered down, starts with the back-end seed, which converged there at tt, ss and
+# ff where the bias seed failed at ss.
 write_start() {
     case $1 in
         1) seed_bias < state.ic; echo ".option rshunt=1e8" ;;
@@ -219,12 +222,13 @@ op_failed() {
 
 # The times builtin of the subshell gives the CPU time of all of its ngspice runs.
 run_deck() {
-    local folder=$SIGNOFF_DIR/$1 status=0 start
+    local folder=$SIGNOFF_DIR/$1 status=0 start starts="1 2 3"
     cd "$folder"
+    [[ $(cat taps_pd.txt) == 1 ]] && starts="3 1 2"
     rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
     if (( status == 0 )) && [[ -s state.ic ]]; then
-        for start in 1 2 3; do
+        for start in $starts; do
             status=0
             write_start $start
             ngspice -b deck.sp > run.log 2>&1 || status=$?

@@ -134,7 +134,7 @@ Each held for the plan as written.
        short-mode figures only from a run at 10 mA with both taps off.
      - The lane bench prints short_eye_mv and energy_short_pj only from a short-channel run at
        main code 32 with both taps at zero and powered down, so the rows find no figure otherwise
-       (tested on the stand-in lane). The lane bench is not in CI yet.
+       (tested on the stand-in lane). The lane bench runs in CI at tt, ss and ff.
    * - S4
      - The calibration check retests the code next to the comparator threshold, so comparator
        noise rejects good parts and leaves the trim at 32.
@@ -185,7 +185,9 @@ run was made for it. Eleven more cases were found.
      - Each CML clock pin was terminated to vcc, putting 18 mA of the clock source on the lane.
      - medium
      - 100 ohm across the pins in ``ckbuf`` with a decoupled centre tap held at 0.88 vcc.
-     - Lane bench energy at tt (10.72 pJ/bit against 13.15 before), outside CI.
+     - Lane bench energy at tt in CI: 12.17 pJ/bit in long mode (10.72 before the CMOS repair's
+       2 GHz sampling latches, 13.15 before this fix), under the 24 pJ/bit row and over our
+       11 pJ/bit target.
    * - R15
      - The pad cell's 1 ohm strap added 36 fF a side for a netlisting reason.
      - medium
@@ -198,7 +200,8 @@ run was made for it. Eleven more cases were found.
      - Not met: 1556 and 1607 CPU s a channel in ``lane_fixed`` at tt (from 2396 and 2697 s),
        after the bench's CMOS pins became sources with the kit buffer's drive and only the bias
        nodes seed the data run, eye figures within 0.03%. A 5 ps step met the time but moved the
-       long eye height by about 2% (``lane_run_time`` in ``signoff/pending``).
+       long eye height by about 2%, a 4 ps step moved it 2.3%, and KLU lost the operating point,
+       so the step stays at 2 ps (``lane_run_time`` in ``signoff/pending``).
    * - R17
      - The short trial needed a 75 mV count that the far end did not make.
      - high
@@ -229,9 +232,13 @@ run was made for it. Eleven more cases were found.
      - medium
      - The model's eye for the agreement row is taken over the same 127-bit sequence, codes and
        slicing as the lane.
-     - ``model_eye_error_pct`` of the lane bench (12.97% at tt, outside CI).
+     - ``model_eye_error_pct`` of the lane bench in CI at every corner (4.32% at tt). The model's
+       characterisation now has the lane's latches and 8 GHz clock buffer in front of the AMUXes
+       and pulses at three code sets.
    * - R22
      - ``lane_fixed`` was stopped at its 40-minute time-out under full CI load.
      - high
      - Lane time-outs at twice the slowest run under load, and the ring and selector benches cut.
-     - ``lane_fixed`` at 90 minutes; ring and selector benches at about 2 CPU minutes a corner.
+     - ``lane_fixed`` at 90 minutes and ``lane`` at 150 minutes a corner (an ss channel may run
+       its operating point from a second or third start); ring and selector benches at about
+       2 CPU minutes a corner.

@@ -27,69 +27,81 @@ the bits sent. A run of 140 bits proves no low error rate.
 
 ### Trained lane over corners
 
-The `lane` bench (`make lane-trained CORNER=tt`, the bench of `benches/lane.toml`) characterises
-the blocks at the corner, calibrates and trains on the model through the Verilated logic, then runs
-the whole transistor lane on both channels with the codes and mode that training chose. It was run
-once at each corner with `signoff sim` from a configuration of the same library, outside CI, on
-the lane with the retiming flip-flops and 2 GHz sampling latches. Training chose preset 3 (pre 0,
-main 44, post 63) on the long channel and short mode (main 32, taps off and powered down) on the
-short channel at every corner, with trim 30, 56 and 8 at tt, ss and ff.
+The `lane` bench runs in CI at tt, ss and ff. It characterises the blocks at the corner (the
+driver chain with the lane's 8 GHz clock buffer and latches in front of the AMUXes), calibrates
+and trains on the model through the Verilated logic, then runs the whole transistor lane on both
+channels with the codes and mode that training chose. Training chose preset 3 (pre 0, main 44,
+post 63) on the long channel and short mode (main 32, taps off and powered down) on the short
+channel at every corner, with trim 30, 56 and 8 at tt, ss and ff. The figures below are from the
+clean-clone CI run of commit 1c3ec65 (`signoff run signoff/jabrio.toml` inside `.ci/run`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors, long and short channel | 0, 0 | 0, no run | 0, 0 |
-| bits compared on each channel | 132 | 132, no run | 132 |
-| long channel eye, transistors | 160.9 mV, 0.77 UI | 127.1 mV, 0.73 UI | 176.7 mV, 0.77 UI |
-| long channel eye, model over the same 127-bit sequence | 184.1 mV (14.41% high) | 163.8 mV (28.9% high) | 195.8 mV (10.81% high) |
-| short channel eye in short mode, transistors | 319.6 mV, 0.88 UI | no run | 329.2 mV, 0.88 UI |
-| energy per bit, long and short mode | 12.10, 8.78 pJ/bit | 10.62 pJ/bit, no run | 14.22, 10.36 pJ/bit |
-| CPU time of the lane run, long and short channel | 2087, 2024 s | 1936 s, no run | 2656, 2272 s |
+| bit errors, long and short channel | 0, 0 | 0, see below | 0, 0 |
+| bits compared on each channel | 132 | 132, see below | 132 |
+| long channel eye, transistors | 160.99 mV, 0.77 UI | 127.74 mV, 0.74 UI | 176.32 mV, 0.77 UI |
+| long channel eye, model over the same 127-bit sequence | 167.94 mV (4.32% high) | 143.12 mV (12.04% high) | 184.20 mV (4.47% high) |
+| short channel eye in short mode, transistors | 319.70 mV, 0.88 UI | see below | 329.12 mV, 0.88 UI |
+| energy per bit, long and short mode | 12.17, 8.85 pJ/bit | 10.66 pJ/bit, see below | 14.31, 10.44 pJ/bit |
+| CPU time of the lane run, long and short channel | 2071, 2003 s | 2289 s, see below | 2334, 2263 s |
 
-At ss the short channel's data run did not reach its operating point (the bias cell's xq1, as in
-the CMOS phase bench at ss), so the bench failed and printed nothing. The long channel's run
-finished, and its figures above come from `build/bin/measure eye` and `energy` on that run's
-waveforms with the bench's own settings, outside the bench. The model reads 28.9% high there,
-over the 20% that `model_agreement` allows, so the model misses some of the CML tree's loss at
-ss.
+At ss the short channel's operating point failed in that run from its first two starts (the bias
+nodeset with and without rshunt) and its third start (the back-end nodeset) was still running when this table was written. That
+start converged in a separate run of the same deck. The ss figures of the long channel above come from that run's
+long-channel waveforms and supply record, measured with `build/bin/measure eye` and `energy` and the
+bench's own settings, outside the bench. The bench now starts a channel in short mode from the
+back-end nodeset, which converged at tt, ss and ff in separate runs of the same decks.
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
-11 and 7.5 pJ/bit. The eight 2 GHz sampling latches added about 1.4 pJ/bit: the same lane before the
-repair gave 10.72 and 7.37 pJ/bit, 162.9 mV and 0.77 UI on the long channel (12.97% under the model)
-and 320.9 mV on the short one. The lane bench is not in CI yet (`signoff/pending`), so its rows stand
-there with these figures. The CPU times were taken with up to nine simulations sharing the eight
-cores.
+11 and 7.5 pJ/bit. The split by block group at tt, from the same run (mean over frame 1):
+
+| block group | long mode, vcc / vdd (mA) | long mode (pJ/bit) | short mode (pJ/bit) |
+|---|---|---|---|
+| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 26.93 / 3.11 | 4.44 | 4.45 |
+| driver, loads and pads (with the tap currents) | 19.86 / - | 3.10 | 1.62 |
+| latches and AMUXes | 17.38 / 0.00 | 2.72 | 1.47 |
+| predrivers | 9.23 / 0.00 | 1.44 | 0.83 |
+| 8 GHz clock buffer | 2.87 / - | 0.45 | 0.45 |
+| bias cell, trim translator, tap DACs | 0.06 / 0.19 | 0.02 | 0.02 |
+| whole lane | 76.32 / 3.31 | 12.17 | 8.85 |
+
+The serialiser's CML half takes the largest share, more than the taps themselves. The eight 2 GHz
+sampling latches of the CMOS repair added about 1.4 pJ/bit: the same lane before that repair gave
+10.72 and 7.37 pJ/bit. The CPU times were taken with up to twelve simulations sharing the eight
+cores of the CI run.
 
 ![Far-end eyes at tt](doc/plots/lane_eyes.png)
 
-`doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from that run's far-end waveforms, and
-`doc/plots/channel_loss.png` shows the two channels' loss.
+`doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from the far-end waveforms of the tt lane
+run of the same CI run, and `doc/plots/channel_loss.png` shows the two channels' loss.
 
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of the CMOS boundary
-repair (`signoff run signoff/jabrio.toml` inside `.ci/run`, commit c6432d1) it gave:
+14 and 4 mA) and trim code 32 on both channels. In the same CI run it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
 | bit errors | 0 | 0 |
 | bits compared | 132 | 132 |
-| far-end eye height | 131.6 mV | 366.8 mV |
+| far-end eye height | 131.49 mV | 366.35 mV |
 | far-end eye width | 0.67 UI | 0.87 UI |
-| CPU time of the lane run (power-up and data) | 1578 s | 1520 s |
+| CPU time of the lane run (power-up and data) | 2201 s | 2141 s |
 
-The energy per bit at that preset is 12.12 pJ/bit. Before the repair the same bench gave 133.8 and
-366.3 mV on 140 and 151 bits and 10.74 pJ/bit, with 2591 and 2316 CPU s. The first lane gave
-13.15 pJ/bit before the clock pins were terminated across the pins, and 119.9 mV on the long
-channel before the pad strap was removed and the 8 GHz capture moved to one edge. The whole of
-`.ci/run` took 42 minutes of wall time on 8 cores (58 before the repair, when a lane run cost
-about 2500 CPU s a channel).
+The energy per bit at that preset is 12.19 pJ/bit. Before the CMOS repair the same bench gave 133.8
+and 366.3 mV on 140 and 151 bits and 10.74 pJ/bit. The first lane gave 13.15 pJ/bit before the
+clock pins were terminated across the pins, and 119.9 mV on the long channel before the pad strap
+was removed and the 8 GHz capture moved to one edge. A lane run costs over the 20 CPU minutes held
+as our target (`lane_run_time` in `signoff/pending`, and the design note on lane run time). That CI
+run had taken over 80 minutes of wall time on 8 cores when this was written, most of it the ss lane.
 
 ### Over corners
 
-Driver bench, model bench and phase benches, each run by `signoff sim` at the corner (the driver
-figures from the schematic, the model figures from the model on block runs of the schematic).
+Driver bench, model bench and phase benches at each corner in the same CI run (the driver and
+phase figures from the schematic, the model figures from the model on block runs of the
+schematic). The phase figures are the same as those of `signoff sim` of each phase bench at each
+corner on commit 0b6df81.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -99,27 +111,25 @@ figures from the schematic, the model figures from the model on block runs of th
 | de-emphasis range and largest step | 7.75 and 0.32 dB | 7.71 and 0.31 dB | 7.76 and 0.32 dB |
 | preshoot range and largest step | 4.44 and 0.16 dB | 4.48 and 0.16 dB | 4.42 and 0.16 dB |
 | highest lv device voltage, driver bench | 1.200 V | 1.147 V | 1.261 V |
-| model, long channel: choice and eye | preset 3, 184.1 mV, 0.81 UI | preset 3, 163.8 mV, 0.79 UI | preset 3, 195.8 mV, 0.81 UI |
-| model, short channel: choice and eye | short mode, 307.6 mV, 0.90 UI | short mode, 284.1 mV, 0.89 UI | short mode, 327.3 mV, 0.90 UI |
+| model, long channel: choice and eye | preset 3, 167.9 mV, 0.80 UI | preset 3, 143.1 mV, 0.78 UI | preset 3, 184.2 mV, 0.80 UI |
+| model, short channel: choice and eye | short mode, 319.3 mV, 0.89 UI | short mode, 302.6 mV, 0.89 UI | short mode, 334.1 mV, 0.89 UI |
 | model, training word clocks (each channel) | 19,093 | 19,093 | 19,093 |
 | model, errors in 1,048,697 bits a channel | 0 | 0 | 0 |
-| model, long-channel error rate estimate (log10) | -694 | -554 | -753 |
-| CMOS to 2 GHz margin, early and late (100 ps needed) | 206.1, 206.1 ps | not reached (see below) | at least 300, 157.0 ps |
-| 2 to 4 GHz margin (50 ps needed) | 102.5, 82.5 ps | 82.1, 82.1 ps | 102.9, 62.9 ps |
-| 4 to 8 GHz latches margin (25 ps needed) | 55.8, at least 60 ps | 50.7, at least 60 ps | at least 60, at least 60 ps |
+| model, long-channel error rate estimate (log10) | -583 | -544 | -653 |
+| CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | 104.3, at least 150 ps | at least 150, at least 150 ps |
+| 2 to 4 GHz margin (50 ps needed) | 102.6, 82.6 ps | 82.1, 82.1 ps | 103.0, 63.0 ps |
+| 4 to 8 GHz latches margin (25 ps needed) | 51.3, at least 60 ps | 50.8, at least 60 ps | at least 60, at least 60 ps |
 | AMUX select margin (12.5 ps needed) | at least 30, at least 30 ps | at least 30, at least 30 ps | at least 30, at least 30 ps |
 
-The CMOS and 2 to 4 GHz margins come from the lane with the retiming flip-flops and the 2 GHz
-sampling latches, the CMOS scan run to 300 ps each way. At ss the CMOS bench does not reach its
-operating point after its power-up, so its rows stay open there; a run of the same circuit seeded
-by hand read 243 mV at the table phase and 104.1 ps of early margin (`doc/phases.md`). In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm, and the rcal
-comparator's input-referred offset from 0.08 to 2.41 mV against one trim step of 2.33 mV. The error
-rate estimate assumes 0.01 UI rms random jitter and 1 mV rms noise at the far end, and the model
-counts its errors with that noise added. An estimate of 1e-694 says only that Gaussian noise and
-jitter of that size cannot close an eye of 184 mV; it leaves out every mechanism that the model
-does not carry. The design notes behind these figures are in
-`doc/driver.md`, `doc/model.md`, `doc/logic.md` and `doc/phases.md`, the block benches at each
-corner in `doc/blocks.md`, and the block benches at the crossed corners in `doc/crossed.md`.
+A figure given as "at least" is the end of the bench's scan. Every boundary also holds its margin
+at the four crossed corners (`doc/crossed.md`). In 6 mismatch samples at tt the output resistance
+lies from 50.52 to 51.97 ohm, and the rcal comparator's input-referred offset from 0.08 to 2.41 mV
+against one trim step of 2.33 mV. The error rate estimate assumes 0.01 UI rms random jitter and
+1 mV rms noise at the far end, and the model counts its errors with that noise added. An estimate
+of 1e-583 says only that Gaussian noise and jitter of that size cannot close an eye of 168 mV. It
+leaves out every mechanism that the model does not carry. The design notes behind these figures
+are in `doc/driver.md`, `doc/model.md`, `doc/logic.md` and `doc/phases.md`, the block benches at
+each corner in `doc/blocks.md`, and the block benches at the crossed corners in `doc/crossed.md`.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with
 their reasons in `signoff/pending`.

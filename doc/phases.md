@@ -124,9 +124,9 @@ lane, because the repair does not touch the CMOS boundary.
 
 ![Phase scans](plots/margin_scan.png)
 
-`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from the scan tables of three sets
-of runs: solid before the repairs, dashed after the 8 GHz repair, dotted after the CMOS repair
-(phase_cmos at tt and ff, phase_4g at tt, ss and ff).
+`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from the scan tables of the
+`signoff sim` runs of each phase bench at tt, ss and ff on commit 0b6df81, after the CMOS repair
+and with the held power-up start (the table under "Margins after the CMOS repair").
 
 ## Repair of the CMOS boundary
 

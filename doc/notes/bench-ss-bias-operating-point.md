@@ -51,5 +51,11 @@ step, and the 2 GHz stage output still swung 0.49 V instead of 0.27 V at 5.9 ns.
   up to three starts from the same power-up state, in this order: the bias nodeset with `rshunt`,
   the bias nodeset alone, and the back-end nodeset with `rshunt`. A failed start costs about 17
   CPU minutes at ss.
+- In the clean-clone CI run of that bench (commit 1c3ec65) every channel at tt and ff and the long
+  channel at ss converged from the first start, and the short channel at ss failed from the first
+  two. From the back-end nodeset with `rshunt`, the operating point of the short channel's data
+  deck of that run converged at tt (295 s), ss (1136 s, under the CI load) and ff (171 s), each an
+  operating point alone. A channel in short mode, with the pre and post paths powered down, now
+  starts from the back-end nodeset and falls back to the other two.
 
 Each run above is one `ngspice` deck cut from the bench's own run folder at ss, schematic.
