@@ -85,7 +85,7 @@ At 2 ps a lane run is still about 30% over the budget, though 40% under the CI r
 
 The retiming flip-flops and the 2 GHz sampling latches added devices, and the clean-clone CI run
 of that repair gave 1578 and 1520 CPU s for `lane_fixed` at tt (131.6 mV, 0.67 UI long, 366.8 mV
-short). The data deck now also has `rshunt` (the design note on the operating point at ss). Two
+short). The data deck now starts its operating point from up to three seeds, two of them with `rshunt` (the design note on the operating point at ss). Two
 more things were tried against the budget:
 
 - KLU. With `rshunt` every node has a diagonal element, so the nodeset no longer stops KLU, but
