@@ -37,20 +37,18 @@ clean-clone CI run of commit 1c3ec65 (`signoff run signoff/jabrio.toml` inside `
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| bit errors, long and short channel | 0, 0 | 0, see below | 0, 0 |
-| bits compared on each channel | 132 | 132, see below | 132 |
+| bit errors, long and short channel | 0, 0 | 0, 0 | 0, 0 |
+| bits compared on each channel | 132 | 132 | 132 |
 | long channel eye, transistors | 160.99 mV, 0.77 UI | 127.74 mV, 0.74 UI | 176.32 mV, 0.77 UI |
 | long channel eye, model over the same 127-bit sequence | 167.94 mV (4.32% high) | 143.12 mV (12.04% high) | 184.20 mV (4.47% high) |
-| short channel eye in short mode, transistors | 319.70 mV, 0.88 UI | see below | 329.12 mV, 0.88 UI |
-| energy per bit, long and short mode | 12.17, 8.85 pJ/bit | 10.66 pJ/bit, see below | 14.31, 10.44 pJ/bit |
-| CPU time of the lane run, long and short channel | 2071, 2003 s | 2289 s, see below | 2334, 2263 s |
+| short channel eye in short mode, transistors | 319.70 mV, 0.88 UI | 297.11 mV, 0.86 UI | 329.12 mV, 0.88 UI |
+| energy per bit, long and short mode | 12.17, 8.85 pJ/bit | 10.66, 7.70 pJ/bit | 14.31, 10.44 pJ/bit |
+| CPU time of the lane run, long and short channel | 2071, 2003 s | 2291, 3955 s | 2334, 2263 s |
 
 At ss the short channel's operating point failed in that run from its first two starts (the bias
-nodeset with and without rshunt) and its third start (the back-end nodeset) was still running when this table was written. That
-start converged in a separate run of the same deck. The ss figures of the long channel above come from that run's
-long-channel waveforms and supply record, measured with `build/bin/measure eye` and `energy` and the
-bench's own settings, outside the bench. The bench now starts a channel in short mode from the
-back-end nodeset, which converged at tt, ss and ff in separate runs of the same decks.
+nodeset with and without rshunt) and converged from the third (the back-end nodeset), which is why
+its CPU time is the highest. The bench now starts a channel in short mode from the back-end
+nodeset, which converged at tt, ss and ff in separate runs of the same decks.
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
@@ -94,7 +92,7 @@ and 366.3 mV on 140 and 151 bits and 10.74 pJ/bit. The first lane gave 13.15 pJ/
 clock pins were terminated across the pins, and 119.9 mV on the long channel before the pad strap
 was removed and the 8 GHz capture moved to one edge. A lane run costs over the 20 CPU minutes held
 as our target (`lane_run_time` in `signoff/pending`, and the design note on lane run time). That CI
-run had taken over 80 minutes of wall time on 8 cores when this was written, most of it the ss lane.
+run took 112 minutes of wall time on 8 cores, most of it the ss lane's failed starts.
 
 ### Over corners
 
