@@ -44,7 +44,7 @@ lane: all
 # at one corner (CORNER=tt, ss or ff), outside CI. About 100 CPU minutes.
 CORNER ?= tt
 lane-trained: all
-	signoff sim benches/lane.toml lane --corner $(CORNER)
+	signoff sim signoff/jabrio.toml lane --corner $(CORNER)
 
 # CROSSED CORNERS
 # Every block bench at the four crossings of benches/crossed.toml, outside CI. Writes the
