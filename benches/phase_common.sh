@@ -121,39 +121,86 @@ run_scan() {
 }
 
 # SCAN CONTROL
-# The table phase first, then outward in steps on the early side and then on the late side, each
-# until the eye falls below the criterion or the limit is reached. The bench's eye block reads
-# the run and leaves the smallest signed eye in mV in eye. For a look inside, PHASE_WRITE may hold
-# a wrdata line that runs after each step, and PHASE_STEP and PHASE_LIMIT may change the scan.
+# The table phase first, then each side on a grid of STEP out to LIMIT: the far end first, and
+# where it fails, a bisection of the grid between the table phase and the far end for the last
+# passing step. The margin tool interpolates between that step and the next, as it would on a
+# full scan, since the eye falls monotonically away from the table phase. A table phase that
+# fails is followed by one step on each side only. The bench's eye block reads the run and leaves
+# the smallest signed eye in mV in eye. For a look inside, PHASE_WRITE may hold a wrdata line
+# that runs after each step, and PHASE_STEP and PHASE_LIMIT may change the scan.
 scan_control() {
-    local step=$1 limit=$2 criterion=$3 stop=$4 eye_block=$5
+    local step=$1 limit=$2 criterion=$3 stop=$4 eye_block=$5 count
+    count=$(( limit / step ))
+    (( count >= 1 && count * step == limit )) || fail "the scan limit $limit ps is no whole number of $step ps steps"
     cat <<EOF
 .control
 set num_threads=1
 option method=gear
 ${control_setup:-}
 let offset = 0
-let state = 0
-while state < 3
+let mode = 0
+let side = -1
+let low = 0
+let high = $count
+let middle = 0
+let running = 1
+while running > 0
   alterparam shift=\$&offset
   reset
   tran 1p $stop 0 2p
 $eye_block
   ${PHASE_WRITE:-}
   echo "scan \$&offset \$&eye"
-  if state eq 0
-    let state = 1
-    let offset = -$step
-  else
-    if (eye < $criterion) | (abs(offset) > $limit - 0.5)
-      let state = state + 1
-      let offset = $step
+  let pass = eye ge $criterion
+  let side_done = 0
+  if mode eq 0
+    if pass
+      let mode = 2
+      let offset = side*$count*$step
     else
-      if state eq 1
-        let offset = offset - $step
+      let mode = 1
+      let offset = side*$step
+    end
+  else
+    if mode eq 1
+      let side_done = 1
+    else
+      if mode eq 2
+        if pass
+          let side_done = 1
+        else
+          let low = 0
+          let high = $count
+        end
       else
-        let offset = offset + $step
+        if pass
+          let low = middle
+        else
+          let high = middle
+        end
       end
+      if side_done eq 0
+        if high - low > 1
+          let mode = 3
+          let middle = floor((low + high)/2)
+          let offset = side*middle*$step
+        else
+          let side_done = 1
+        end
+      end
+    end
+  end
+  if side_done
+    if side < 0
+      let side = 1
+      if mode eq 1
+        let offset = $step
+      else
+        let mode = 2
+        let offset = $count*$step
+      end
+    else
+      let running = 0
     end
   end
 end

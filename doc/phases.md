@@ -31,9 +31,14 @@ to 1550 ps and load from 1950 ps to 1800 ps when the CMOS boundary was rebuilt (
 
 Each boundary has a command bench, `benches/phase_*.sh`, with the real blocks on both sides and
 their loads as the lane wires them, fed from the phase table through 50 ohm with 15 ps edges (CML)
-or through kit buffers (CMOS). The capturing clock is moved in steps from the table phase, first
-early and then late, until the eye falls below the criterion. Every clock faster than the
-capturing one moves with it, so each bench measures its own boundary and no other.
+or through kit buffers (CMOS). The capturing clock is moved on a grid of steps from the table
+phase out to the scan's end, first early and then late. Each side is run at its end first, and
+where the eye falls below the criterion there, the grid between the table phase and the end is
+bisected for the last passing step. Within a scan's end the capture only gets later or earlier
+against the data, and a wrong bit reads negative, so the passing steps of a side run unbroken from
+the table phase and the bisection finds the pair of steps that a walk outward would find, in one
+to four runs a side instead of up to six. Every clock faster than the capturing one moves
+with it, so each bench measures its own boundary and no other.
 
 The eye is the smallest signed differential voltage over a PRBS-7 pattern, taken where the next
 stage uses the data, each value against the bit that belongs there, so a wrong bit is negative.
