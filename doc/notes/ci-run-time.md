@@ -38,18 +38,42 @@ Two causes put the run over its time-out:
   least 150 / at least 150 ps, phase_4g 102.6 / 82.6 ps, phase_latch 51.3 / at least 60 ps,
   phase_amux at least 30 / at least 30 ps) in 1609 CPU s against 2934 s, run by `signoff sim` with
   four benches side by side.
-- The configuration lists the benches longest first, so that the phase benches start with the
-  lanes and the short block benches fill the end of the run.
-- Every time-out of a command bench is now twice its slowest run in that CI run: `lane_fixed` 150
-  minutes (71 minutes), phase_4g and phase_cmos 80, phase_latch and phase_amux 40, driver and
-  model 30, logic 20.
+- Every time-out of a command bench is now at least twice its slowest run in that CI run:
+  phase_4g and phase_cmos 80 minutes, phase_latch and phase_amux 40, driver and model 30, logic
+  20. `lane_fixed` has 180, twice its 85 minutes in the second run below, and `lane` keeps 240
+  (102 minutes at ss in the first run, and the second run's ss lane was still running after 91
+  minutes when this note was written).
+
+Listing the phase benches first in the configuration did not change the order in which signoff
+started the runs (lane_fixed, lane and driver first, as before), so the configuration keeps its
+order.
 
 We tried cheaper seeds for the short channel's operating point, each run as the data deck of that
 CI run cut to 4 ps, from its power-up state, with seven runs side by side. The back-end seed
 without the latches and AMUXes (413 nodes) converged at tt (434 iterations, 360 CPU s with the
 netlist parsing) and at ff (879 iterations, 287 s). The bias cell with the predrivers and DACs
-(356 nodes) converged at tt and ff too. At ss both left dynamic gmin stepping for true gmin
-stepping and had not converged after 16 minutes, when we stopped them, so the back-end seed stays.
+(356 nodes) converged at tt and ff too. At ss dynamic gmin stepping failed from both, and neither
+had converged after 16 minutes, when we stopped them, so the back-end seed stays.
 
-The lasting fix is to begin the lane decks at the register's outputs, which removes 3,072 of the
-lane's 4,720 MOSFETs from every lane run.
+## Why these changes are not enough
+
+A second clean-clone run, of commit 63e3712 with the bisected scans, gave the same margins as
+the full scans at every corner that it reached before this note was written: phase_cmos at tt,
+ss and ff (595, 1368 and 594 CPU s against 982, 1547 and 1007), phase_4g at tt and ff (911 and 781
+against 974 and 989), phase_latch at tt and ff (213 and 116 against 460 and 495) and phase_amux at
+tt (121 against 518). Its `lane_fixed` took 85 minutes of wall time and 3025 and 2960 CPU s, with
+the same eyes as before.
+
+That run started with the same benches first (lane_fixed, lane and driver). Once the three
+model benches started, seventeen ngspice runs shared the eight cores, and each lane run got 52 to
+63% of a core (CPU seconds over wall seconds, read from the running processes). The short channels spent over 1000 CPU s in their
+operating points. At that rate the ss short channel alone needs about 105 minutes of wall time
+from its start, 19 minutes into the run, before the faults' 16 minutes, so the run would not end
+within 120 minutes on this machine.
+
+The sign-off benches need about 680 CPU minutes after the phase cut, which is 85 minutes on eight
+fully loaded cores before the build and the faults, and the lane runs are more than half of it.
+No order of the runs brings that under 120 minutes with a margin. The fix is to begin the lane
+decks at the register's outputs, which removes 3,072 of the lane's 4,720 MOSFETs from every lane
+run. In the review of the trained lane, a 3 ns data run at tt fell from 615.8 to 239.5 CPU s
+with each flip-flop replaced by an RC stand-in.
