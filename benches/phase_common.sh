@@ -124,10 +124,11 @@ run_scan() {
 # The table phase first, then each side on a grid of STEP out to LIMIT: the far end first, and
 # where it fails, a bisection of the grid between the table phase and the far end for the last
 # passing step. The margin tool interpolates between that step and the next, as it would on a
-# full scan, since the eye falls monotonically away from the table phase. A table phase that
-# fails is followed by one step on each side only. The bench's eye block reads the run and leaves
-# the smallest signed eye in mV in eye. For a look inside, PHASE_WRITE may hold a wrdata line
-# that runs after each step, and PHASE_STEP and PHASE_LIMIT may change the scan.
+# full scan, because the passing steps of a side run unbroken from the table phase. A table phase
+# that fails is followed by one step on each side only. In the deck, mode is 0 at the table phase,
+# 1 for that single step, 2 at a far end and 3 while bisecting. The bench's eye block reads the run
+# and leaves the smallest signed eye in mV in eye. For a look inside, PHASE_WRITE may hold a
+# wrdata line that runs after each step, and PHASE_STEP and PHASE_LIMIT may change the scan.
 scan_control() {
     local step=$1 limit=$2 criterion=$3 stop=$4 eye_block=$5 count
     count=$(( limit / step ))
