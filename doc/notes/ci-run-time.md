@@ -60,8 +60,8 @@ had converged after 16 minutes, when we stopped them, so the back-end seed stays
 A second clean-clone run, of commit 63e3712 with the bisected scans, gave the same margins as
 the full scans at every corner that it reached before this note was written: phase_cmos at tt,
 ss and ff (595, 1368 and 594 CPU s against 982, 1547 and 1007), phase_4g at tt and ff (911 and 781
-against 974 and 989), phase_latch at tt and ff (213 and 116 against 460 and 495) and phase_amux at
-tt (121 against 518). Its `lane_fixed` took 85 minutes of wall time and 3025 and 2960 CPU s, with
+against 974 and 989), phase_latch at tt, ss and ff (213, 343 and 116 against 460, 754 and 495) and
+phase_amux at tt, ss and ff (121, 181 and 128 against 518, 877 and 593). Its `lane_fixed` took 85 minutes of wall time and 3025 and 2960 CPU s, with
 the same eyes as before.
 
 That run started with the same benches first (lane_fixed, lane and driver). Once the three
