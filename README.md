@@ -93,10 +93,10 @@ clock pins were terminated across the pins, and 119.9 mV on the long channel bef
 was removed and the 8 GHz capture moved to one edge. A lane run costs over the 20 CPU minutes held
 as our target (`lane_run_time` in `signoff/pending`, and the design note on lane run time). That CI
 run took 112 minutes of wall time on 8 cores, most of it the ss lane's failed starts. A clean-clone
-run of commit 2235b06 on another 8-core machine, which ran the long-channel lane 25 to 27% slower,
-gave the same figures, except a short-channel eye
-of 319.32 mV at tt now that short mode starts from the back-end seed, and took 129 minutes, over
-the 120 that CI is given (the design note on CI run time).
+run of commit 2235b06 on another 8-core machine, which ran the long-channel lane 25 to 27%
+slower, gave the same figures, except a short-channel eye of 319.32 mV at tt now that short mode
+starts from the back-end seed, and took 129 minutes, over the 120 that CI is given (the design
+note on CI run time).
 
 ### Over corners
 
