@@ -3,8 +3,8 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
 BUILD := build
 OBJ := $(BUILD)/obj
 
-LIBRARY := tables options waveform link
-TOOLS := measure stimulus standin margin driver
+LIBRARY := tables options waveform link pin_drive
+TOOLS := measure stimulus standin margin driver drives
 MODEL_LIBRARY := char_file channel receiver
 UNIT_TESTS := $(basename $(notdir $(wildcard tests/unit/test_*.cpp)))
 

@@ -8,9 +8,12 @@ seed=${MODEL_SEED:-1}
 check_tools stimulus measure model
 [[ -f $root/benches/characterise.sh ]] || fail "benches/characterise.sh is missing"
 
-# BLOCK CHARACTERISATION
+# BLOCK CHARACTERISATION AND PIN DRIVES
 # A development run on a stand-in lane may point LANE_CHAR at a CHAR file in place of the block runs.
+# The pin drives run beside the block runs.
 mkdir -p "$SIGNOFF_DIR"
+( characterise_drives ) &
+drives_job=$!
 char=$SIGNOFF_DIR/char/corner.char
 rm -f "$char"
 if [[ -n ${LANE_CHAR:-} ]]; then
@@ -21,6 +24,7 @@ else
         fail "benches/characterise.sh failed, see $SIGNOFF_DIR/characterise.log"
 fi
 [[ -s $char ]] || fail "no block characterisation in $char"
+wait $drives_job || fail "the pin drives could not be measured"
 
 # TRAINING ON THE MODEL
 # Training alone, without the model's long check run, which the model bench makes.
@@ -60,3 +64,4 @@ for channel in long short; do
     done
 done
 for channel in long short; do print_groups $channel; done
+for channel in long short; do print_cpu $channel; done

@@ -11,13 +11,16 @@ stop=${LANE_STOP:-12.5e-9} # frames 0 and 1 plus the pipeline and the long chann
 powerup=${LANE_POWERUP:-1.2e-6} # supply ramp and bias start-up, clocks held
 max_step=${LANE_MAX_STEP:-2e-12} # 5 ps moved the long-channel eye height by 1.8 to 2.1%
 first_bit=2e-9             # start of phase 0 of frame 0
+drives=${LANE_DRIVES:-$SIGNOFF_DIR/drives/drives.tsv}       # CMOS pin drives at the corner
+register=${LANE_REGISTER:-$SIGNOFF_DIR/drives/register.txt} # the register's charge per frame
 powerup_order=${LANE_POWERUP_ORDER:-vdd} # the supply that comes up first, vdd or vcc
 
 # Supply nets of the lane's block groups, each behind a 0 V source vm_<net> in the lane
 supply_groups="vdd_bias vcc_serialiser vdd_serialiser vcc_clock8 vcc_streams vdd_streams vcc_predrivers vdd_predrivers
     vdd_dacs vcc_trim vdd_trim vcc_driver"
 
-# Development runs may point LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
+# Development runs may point LANE_DRIVES and LANE_REGISTER at fixed drive and register files in
+# place of the kit cells' run, LANE_NETLIST at a stand-in, which replaces the serialiser and the lane,
 # CHANNELS at a folder of lighter channel models, LANE_STOP at a shorter run, LANE_POWERUP at a
 # shorter power-up (a stand-in has no bias to start), LANE_MAX_STEP at another time step, and
 # LANE_SAVE and LANE_WRITE at more vectors to keep and write for a look inside.
@@ -44,6 +47,18 @@ check_tools() {
     done
 }
 
+# CMOS PIN DRIVES
+# The register's outputs, ck2c and load are driven as the kit cells drive them at the corner.
+characterise_drives() {
+    if [[ -n ${LANE_DRIVES:-} || -n ${LANE_REGISTER:-} ]]; then
+        [[ -s $drives && -s $register ]] || fail "LANE_DRIVES and LANE_REGISTER must both name files"
+        return
+    fi
+    bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 ||
+        fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
+    [[ -s $drives && -s $register ]] || fail "benches/drives.sh wrote no drive table"
+}
+
 # STIMULUS
 # Writes the data and power-up stimulus of one channel with its own codes. The data runs a frame
 # past the stop time so that the last compared bits see real neighbours.
@@ -53,7 +68,7 @@ write_stimulus() {
     frames=$(awk "BEGIN { print int($stop / 4e-9) + 2 }")
     mkdir -p "$folder"
     for still in 0 1; do
-        "$bin/stimulus" --order lane/bit_order.tsv --clocks benches/lane_clocks.tsv --frames "$frames" \
+        "$bin/stimulus" --order lane/bit_order.tsv --clocks benches/lane_clocks.tsv --drives "$drives" --frames "$frames" \
             --pre "$pre" --main "$main" --post "$post" --trim "$trim" --pd "$pd" --still $still \
             --spice "$folder/stimulus$still.sp" --bits "$folder/serial.txt" ||
             fail "the stimulus writer failed on the $channel channel"
@@ -63,8 +78,9 @@ write_stimulus() {
 
 lane_pins() {
     local pins="" bit bus
-    for bit in $(seq 0 63); do pins+="d$bit "; done
-    pins+="clkh ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref"
+    for bit in $(seq 0 31); do pins+="r$bit "; done
+    for bit in $(seq 32 63); do pins+="b$bit "; done
+    pins+="ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref"
     for bus in pre main post trim; do
         for bit in 0 1 2 3 4 5; do pins+=" $bus$bit"; done
     done
@@ -204,36 +220,44 @@ seed_back_end() {
 # is then left to gmin stepping, which converges or fails with small changes to the matrix. At ss
 # the short channel failed and the long one converged, and with rshunt the other way round. A data
 # run whose operating point fails is run again from the next start, and its log is kept as
-# run.failed<N>.log. Every start seeds from the same power-up state, and rshunt is 100 Mohm from
+# run.failed_<solver>_<N>.log. Every start seeds from the same power-up state, and rshunt is 100 Mohm from
 # every node to ground, about 60 uA from the supplies in all. A channel in short mode, with the pre
 # and post paths powered down, starts with the back-end seed, which converged there at tt, ss and
 # ff where the bias seed failed at ss.
+# Every start is tried with KLU first, which took a fifth off the data run at tt with the same
+# eye to the printed digit, and then with the default solver, whose operating point converged
+# where KLU's once failed in the bias cell.
 write_start() {
     case $1 in
         1) seed_bias < state.ic; echo ".option rshunt=1e8" ;;
         2) seed_bias < state.ic ;;
         3) seed_back_end < state.ic; echo ".option rshunt=1e8" ;;
     esac > start.sp
+    [[ $2 == klu ]] && echo ".option klu" >> start.sp
+    return 0
 }
 
-op_failed() {
-    grep -q 'operating point could not be simulated\|Transient op failed' run.log
+run_failed() {
+    grep -q 'operating point could not be simulated\|Transient op failed\|timestep too small\|simulation(s) aborted' run.log
 }
 
 # The times builtin of the subshell gives the CPU time of all of its ngspice runs.
 run_deck() {
-    local folder=$SIGNOFF_DIR/$1 status=0 start starts="1 2 3"
+    local folder=$SIGNOFF_DIR/$1 status=0 start starts="1 2 3" solver
     cd "$folder"
     [[ $(cat taps_pd.txt) == 1 ]] && starts="3 1 2"
     rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
+    times > cpu_powerup.txt
     if (( status == 0 )) && [[ -s state.ic ]]; then
-        for start in $starts; do
-            status=0
-            write_start $start
-            ngspice -b deck.sp > run.log 2>&1 || status=$?
-            op_failed || break
-            cp run.log run.failed$start.log
+        for solver in klu sparse; do
+            for start in $starts; do
+                status=0
+                write_start $start $solver
+                ngspice -b deck.sp > run.log 2>&1 || status=$?
+                (( status != 0 )) || run_failed || break 2
+                cp run.log run.failed_${solver}_$start.log
+            done
         done
     elif (( status == 0 )); then
         status=1
@@ -278,15 +302,25 @@ measure_eye() {
 energy_from=$(awk "BEGIN { print $first_bit + 4e-9 }")
 measure_energy() {
     local channel=$1
-    "$bin/measure" energy --wave "$SIGNOFF_DIR/$channel/supply.txt" --from "$energy_from" \
+    "$bin/measure" energy --wave "$SIGNOFF_DIR/$channel/supply.txt" --register "$register" --from "$energy_from" \
         --stop $stop > "$SIGNOFF_DIR/$channel/energy.txt" || fail "no energy on the $channel channel"
 }
 
 # Current and energy of each block group over the same frames, checked against the bench sources.
 measure_groups() {
     local channel=$1
-    "$bin/measure" supply --wave "$SIGNOFF_DIR/$channel/groups.txt" --from "$energy_from" \
+    "$bin/measure" supply --wave "$SIGNOFF_DIR/$channel/groups.txt" --register "$register" --from "$energy_from" \
         --stop $stop > "$SIGNOFF_DIR/$channel/split.txt" || fail "no supply split on the $channel channel"
+}
+
+# CPU seconds of each channel's power-up, of its data run alone (operating point and transient), and
+# the operating point's share of the data run's wall time from ngspice's own statistics
+print_cpu() {
+    local channel=$1 folder=$SIGNOFF_DIR/$1
+    "$bin/measure" cpu --times "$folder/cpu_powerup.txt" --name "${channel}_powerup_cpu_s" || fail "no power-up CPU time"
+    awk -v name="${channel}_op_wall_s" '/^Total analysis time/ { total = $NF } /^Transient analysis time/ { transient = $NF }
+        END { if (total == "" || transient == "") exit 1; printf "%s = %.1f\n", name, total - transient }' "$folder/run.log" ||
+        fail "no ngspice statistics in $folder/run.log"
 }
 
 print_groups() {

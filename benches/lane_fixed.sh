@@ -8,6 +8,7 @@ pre=32 main=44 post=42 trim=32
 check_tools stimulus measure
 
 # RUNS
+characterise_drives
 for channel in long short; do write_stimulus $channel $pre $main $post $trim 0; done
 run_channels
 
@@ -22,3 +23,4 @@ measure_energy long
     > "$SIGNOFF_DIR/figures.txt" || fail "the report could not be made"
 cat "$SIGNOFF_DIR/figures.txt"
 for channel in long short; do print_groups $channel; done
+for channel in long short; do print_cpu $channel; done

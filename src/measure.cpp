@@ -17,11 +17,12 @@ namespace {
 void usage() {
     std::cerr << "usage: measure eye --wave FILE --bits FILE [--column vfar] [--ui S] [--first S] [--skip N]\n"
                  "                   [--max-latency UI] [--phases N] [--tail S] [--stop S]\n"
-                 "       measure energy --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
-                 "       measure supply --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
+                 "       measure energy --wave FILE --register FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
+                 "       measure supply --wave FILE --register FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
                  "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n"
                  "       measure trained --long FILE --short FILE --long-model FILE --short-model FILE --long-energy FILE\n"
-                 "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE\n";
+                 "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE\n"
+                 "       measure cpu --times FILE --name NAME\n";
 }
 
 // A run that stopped early leaves a short record, which must fail rather than give fewer bits
@@ -63,32 +64,54 @@ int eye(const Options& options) {
     return 0;
 }
 
+// The register is not in the lane deck. Its charge per frame, measured on the kit cells at the
+// corner, is drawn once a frame from vdd.
+struct RegisterDraw {
+    double joules_per_frame;
+    double amps;
+};
+
+RegisterDraw register_draw(const std::string& path, double frame) {
+    const auto figures = read_figures(path);
+    const double charge = figure(figures, "register_charge_pc", path) * 1e-12;
+    const double vdd = figure(figures, "register_vdd", path);
+    if (!(charge > 0 && vdd > 0)) throw std::runtime_error(path + ": the register's charge and vdd must be positive");
+    return {charge * vdd, charge / frame};
+}
+
 int energy(const Options& options) {
-    options.check_known({"wave", "from", "frame", "rate", "stop"});
+    options.check_known({"wave", "register", "from", "frame", "rate", "stop"});
     const std::vector<Supply> supplies = {{"vcc", "ivcc"}, {"vdd", "ivdd"}};
     const Columns columns = read_columns(options.text("wave"), {"vcc", "ivcc", "vdd", "ivdd"});
     check_stop(columns, options);
-    const double joules = energy_per_bit(columns, supplies, options.number("from", 6e-9), options.number("frame", 4e-9),
-                                         options.number("rate", 16e9));
-    print("energy_pj", joules * 1e12, 3);
+    const double frame = options.number("frame", 4e-9);
+    const double rate = options.number("rate", 16e9);
+    const double joules = energy_per_bit(columns, supplies, options.number("from", 6e-9), frame, rate);
+    const RegisterDraw reg = register_draw(options.text("register"), frame);
+    print("energy_pj", (joules + reg.joules_per_frame / (frame * rate)) * 1e12, 3);
     return 0;
 }
 
 // Mean current of each block group and its energy per bit, over the window of the energy figure
 int supply(const Options& options) {
-    options.check_known({"wave", "from", "frame", "rate", "stop"});
+    options.check_known({"wave", "register", "from", "frame", "rate", "stop"});
     const std::vector<Supply> supplies = {{"vcc", "ivcc"}, {"vdd", "ivdd"}};
     const Columns columns = read_columns(options.text("wave"), {"vcc", "ivcc", "vdd", "ivdd"});
     check_stop(columns, options);
-    const SupplySplit split = split_supply(columns, supplies, options.number("from", 6e-9), options.number("frame", 4e-9),
-                                           options.number("rate", 16e9));
+    const double frame = options.number("frame", 4e-9);
+    const double rate = options.number("rate", 16e9);
+    const SupplySplit split = split_supply(columns, supplies, options.number("from", 6e-9), frame, rate);
+    const RegisterDraw reg = register_draw(options.text("register"), frame);
+    const double register_joules = reg.joules_per_frame / (frame * rate);
 
     for (const auto& supply : supplies) print("supply_" + supply.voltage + "_total_ma", split.total_amps.at(supply.voltage) * 1e3, 3);
     for (const auto& draw : split.draws) print("supply_" + draw.supply + "_" + draw.group + "_ma", draw.amps * 1e3, 3);
+    print("supply_vdd_register_ma", reg.amps * 1e3, 3);
     for (const auto& supply : supplies)
         print("supply_" + supply.voltage + "_residual_ua", split.residual_amps.at(supply.voltage) * 1e6, 3);
     for (const auto& group : group_names(split)) print("energy_" + group + "_pj", group_joules(split, group) * 1e12, 3);
-    print("energy_total_pj", split.total_joules * 1e12, 3);
+    print("energy_register_pj", register_joules * 1e12, 3);
+    print("energy_total_pj", (split.total_joules + register_joules) * 1e12, 3);
     return 0;
 }
 
@@ -162,6 +185,13 @@ int trained(const Options& options) {
 
 }  // namespace
 
+// CPU seconds of the child processes in a file written by the times builtin
+int cpu(const Options& options) {
+    options.check_known({"times", "name"});
+    print(options.text("name"), cpu_seconds(options.text("times")), 2);
+    return 0;
+}
+
 int main(int argc, char** argv) {
     if (argc < 2) {
         usage();
@@ -175,6 +205,7 @@ int main(int argc, char** argv) {
         if (command == "supply") return supply(options);
         if (command == "report") return report(options);
         if (command == "trained") return trained(options);
+        if (command == "cpu") return cpu(options);
         usage();
         return 2;
     } catch (const std::exception& failure) {

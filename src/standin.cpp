@@ -17,8 +17,8 @@ namespace {
 
 std::string ports() {
     std::ostringstream text;
-    for (int bit = 0; bit < frame_bits; ++bit) text << "d" << bit << " ";
-    text << "clkh ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref";
+    for (int bit = 0; bit < frame_bits; ++bit) text << (bit < frame_bits / 2 ? "r" : "b") << bit << " ";
+    text << "ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref";
     for (const char* bus : {"pre", "main", "post", "trim"})
         for (int bit = 0; bit < 6; ++bit) text << " " << bus << bit;
     text << " pd padp padn vcc vdd vss";
@@ -49,16 +49,11 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
         out << "vm_" << name << " " << name.substr(0, 3) << " " << name << " 0\n";
     }
 
-    out << "\n* REGISTER R ON THE RISING CLKH EDGE, BANK B COPIES ITS HIGH HALF ON THE FALLING EDGE\n";
-    out << "ain [" << bus("d", frame_bits) << " clkh] [" << bus("dd", frame_bits) << " dclk] standin_adc\n";
-    out << "aclkb dclk dclkb standin_inv\n";
-    for (int bit = 0; bit < frame_bits; ++bit) {
-        out << "ar" << bit << " dd" << bit << " dclk null null r" << bit << " null standin_dff\n";
-        if (order.bank[bit] == 'B') out << "ab" << bit << " r" << bit << " dclkb null null b" << bit << " null standin_dff\n";
-    }
-    out << "aout [";
+    out << "\n* REGISTER OUTPUTS, R FOR BANK A AND BANK B FOR THE REST\n";
+    out << "ain [";
     for (int bit = 0; bit < frame_bits; ++bit) out << (bit ? " " : "") << (order.bank[bit] == 'B' ? "b" : "r") << bit;
-    out << "] [" << bus("q", frame_bits) << "] standin_dac\n";
+    out << "] [" << bus("dd", frame_bits) << "] standin_adc\n";
+    out << "aout [" << bus("dd", frame_bits) << "] [" << bus("q", frame_bits) << "] standin_dac\n";
 
     out << "\n* ONE WINDOW PER SERIAL POSITION\n";
     for (int position = 0; position < frame_bits; ++position) {
@@ -106,8 +101,6 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
 
     out << "\n.model standin_adc adc_bridge(in_low=0.55 in_high=0.65)\n";
     out << ".model standin_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)\n";
-    out << ".model standin_inv d_inverter(rise_delay=10p fall_delay=10p)\n";
-    out << ".model standin_dff d_dff(clk_delay=20p set_delay=20p reset_delay=20p rise_delay=10p fall_delay=10p)\n";
     out << ".ends lane\n";
 }
 

@@ -1,11 +1,13 @@
 #include "options.hpp"
 #include "tables.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -18,10 +20,10 @@ namespace {
 constexpr double cmos_edge_ps = 30;
 constexpr double cml_edge_ps = 15;
 
-// CMOS pins are driven as the kit buffer they replace would drive them. Edges and resistance come from
-// the typical Liberty at 1.2 V (20-80% transition at 1 fF, delay slope over the first load step / ln 2).
-// The Liberty delays came out about 10 ps late against the buffer at tt, so the delays are fitted to a
-// tt run of the buffer and this model on the same gate loads.
+// A CMOS pin is driven by a ramp behind a resistor, as its kit cell drives it at the bench's corner.
+// The drive table holds, for each pin, the ramp's 50% time after its table edge and its 0 to 100%
+// width for each edge, and the resistance, all fitted so that the ramp behind the resistor puts
+// the kit cell's measured delay and 20-80% edge on the pin's own load.
 struct Drive {
     double rise_delay_ps;
     double fall_delay_ps;
@@ -30,8 +32,43 @@ struct Drive {
     double ohms;
 };
 
-constexpr Drive buf_2{45.9, 51.7, 24.8, 26.3, 2070};  // data pins and load
-constexpr Drive buf_4{61.8, 53.1, 31.9, 27.4, 1090};  // clkh and ck2c
+using Drives = std::map<std::string, Drive>;
+
+// register_a follows the rising clkh edge and register_b the falling one.
+const std::vector<std::string> driven_pins = {"register_a", "register_b", "ck2c", "load"};
+
+Drives read_drives(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("cannot open " + path);
+    const std::vector<std::string> wanted = {"pin", "rise_delay_ps", "fall_delay_ps", "rise_edge_ps", "fall_edge_ps", "ohms"};
+    Drives drives;
+    bool header_seen = false;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = path + ":" + std::to_string(number);
+        if (line.empty() || line[0] == '#') continue;
+        const auto fields = split_fields(line, '\t');
+        if (!header_seen) {
+            if (fields != wanted) throw std::runtime_error(where + ": header must be " + "pin rise_delay_ps fall_delay_ps rise_edge_ps fall_edge_ps ohms");
+            header_seen = true;
+            continue;
+        }
+        if (fields.size() != wanted.size()) throw std::runtime_error(where + ": expected " + std::to_string(wanted.size()) + " fields");
+        if (std::find(driven_pins.begin(), driven_pins.end(), fields[0]) == driven_pins.end())
+            throw std::runtime_error(where + ": no pin " + fields[0]);
+        if (drives.count(fields[0])) throw std::runtime_error(where + ": pin " + fields[0] + " given twice");
+        const Drive drive{parse_number(fields[1], where), parse_number(fields[2], where), parse_number(fields[3], where),
+                          parse_number(fields[4], where), parse_number(fields[5], where)};
+        if (drive.rise_edge_ps <= 0 || drive.fall_edge_ps <= 0 || drive.ohms <= 0)
+            throw std::runtime_error(where + ": edges and resistance must be positive");
+        drives[fields[0]] = drive;
+    }
+    for (const auto& pin : driven_pins)
+        if (!drives.count(pin)) throw std::runtime_error(path + ": no drive for " + pin);
+    return drives;
+}
 
 std::string spice_time(double picoseconds) {
     char text[40];
@@ -79,24 +116,57 @@ void drive_resistor(std::ostream& out, const std::string& pin, const Drive& driv
     out << "r" << pin << " " << pin << "_src " << pin << " " << drive.ohms << "\n";
 }
 
-void write_data(std::ostream& out, const std::vector<int>& serial_bits, const BitOrder& order, const Clock& data, int frames,
-                bool still) {
-    out << "* DATA, AS FROM SG13G2_BUF_2\n";
+// Each selector input follows its register bank's clkh edge: R takes word f on the rising edge of
+// frame f and bank B copies R's high half on the falling edge after it. Both hold word 0 at time zero.
+void write_register(std::ostream& out, const std::vector<int>& serial_bits, const BitOrder& order, const Clock& clkh, int frames,
+                    bool still, const Drives& drives) {
+    out << "* REGISTER OUTPUTS, AS FROM SG13G2_DFRBPQ_1 BEHIND ITS CLKH BUFFER\n";
     std::vector<std::vector<int>> words;
     for (int frame = 0; frame < frames; ++frame) words.push_back(frame_word(serial_bits, order, frame));
     for (int word_bit = 0; word_bit < frame_bits; ++word_bit) {
+        const bool bank_a = order.bank[static_cast<std::size_t>(word_bit)] == 'A';
+        const Drive& drive = drives.at(bank_a ? "register_a" : "register_b");
+        const double edge_ps = clkh.delay_ps + (bank_a ? 0 : clkh.period_ps / 2);
         const auto level = [](int bit) { return bit ? std::string("{vdd}") : std::string("0"); };
         const auto bit_of = [&](int frame) { return words[static_cast<std::size_t>(frame)][static_cast<std::size_t>(word_bit)]; };
         std::ostringstream points;
         points << "0 " << level(bit_of(0));
         for (int frame = 1; frame < frames && !still; ++frame) {
             if (bit_of(frame) == bit_of(frame - 1)) continue;
-            points << " " << buffered_edge(data.delay_ps + (frame - 1) * data.period_ps, bit_of(frame) != 0, buf_2);
+            points << " " << buffered_edge(edge_ps + frame * clkh.period_ps, bit_of(frame) != 0, drive);
         }
-        const std::string pin = "d" + std::to_string(word_bit);
+        const std::string pin = (bank_a ? "r" : "b") + std::to_string(word_bit);
         out << "v" << pin << " " << pin << "_src 0 PWL(" << points.str() << ")\n";
-        drive_resistor(out, pin, buf_2);
+        drive_resistor(out, pin, drive);
     }
+}
+
+// Inputs of the kit cells that the drive bench measures: each data pin of the register, clkh, ck2c
+// and load as ideal 30 ps ramps at their table times, for the kit buffers in the bench deck.
+void write_kit_inputs(std::ostream& out, const std::vector<int>& serial_bits, const BitOrder& order, const std::vector<Clock>& clocks,
+                      int frames) {
+    out << "* REGISTER DATA, CLKH, CK2C AND LOAD AT THE KIT BUFFERS' INPUTS\n";
+    const Clock& data = find_clock(clocks, "data");
+    std::vector<std::vector<int>> words;
+    for (int frame = 0; frame < frames; ++frame) words.push_back(frame_word(serial_bits, order, frame));
+    const auto level = [](int bit) { return bit ? std::string("{vdd}") : std::string("0"); };
+    for (int word_bit = 0; word_bit < frame_bits; ++word_bit) {
+        std::ostringstream points;
+        points << "0 " << level(words[0][static_cast<std::size_t>(word_bit)]);
+        for (int frame = 1; frame < frames; ++frame) {
+            const int bit = words[static_cast<std::size_t>(frame)][static_cast<std::size_t>(word_bit)];
+            if (bit == words[static_cast<std::size_t>(frame - 1)][static_cast<std::size_t>(word_bit)]) continue;
+            const double middle = data.delay_ps + (frame - 1) * data.period_ps;
+            points << " " << spice_time(middle - cmos_edge_ps / 2) << " " << level(!bit) << " " << spice_time(middle + cmos_edge_ps / 2)
+                   << " " << level(bit);
+        }
+        out << "vd" << word_bit << " d" << word_bit << "_in 0 PWL(" << points.str() << ")\n";
+    }
+    for (const char* name : {"clkh", "ck2c"})
+        out << "v" << name << " " << name << "_in 0 " << pulse(find_clock(clocks, name), "0", "{vdd}", cmos_edge_ps) << "\n";
+    const Clock& load = find_clock(clocks, "load");
+    out << "vload load_in 0 PWL(0 {vdd} " << spice_time(load.delay_ps - cmos_edge_ps / 2) << " {vdd} "
+        << spice_time(load.delay_ps + cmos_edge_ps / 2) << " 0)\n";
 }
 
 // A still source holds the level that its clock has at time zero.
@@ -105,21 +175,19 @@ std::string clock_source(const Clock& clock, const std::string& low, const std::
     return still ? low : wave;
 }
 
-void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool still) {
-    out << "\n* CMOS CLOCKS, AS FROM SG13G2_BUF_4 AND LOAD FROM SG13G2_BUF_2\n";
-    for (const char* name : {"clkh", "ck2c"}) {
-        const Clock& clock = find_clock(clocks, name);
-        out << "v" << name << " " << name << "_src 0 " << (still ? std::string("0") : buffered_pulse(clock, buf_4)) << "\n";
-        drive_resistor(out, name, buf_4);
-    }
+void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool still, const Drives& drives) {
+    out << "\n* CK2C AS FROM SG13G2_BUF_4 AND LOAD AS FROM SG13G2_BUF_2\n";
+    const Clock& ck2c = find_clock(clocks, "ck2c");
+    out << "vck2c ck2c_src 0 " << (still ? std::string("0") : buffered_pulse(ck2c, drives.at("ck2c"))) << "\n";
+    drive_resistor(out, "ck2c", drives.at("ck2c"));
 
     const Clock& load = find_clock(clocks, "load");
     if (load.period_ps != 0 || load.delay_ps < cmos_edge_ps) throw std::runtime_error("load must be a single falling edge");
     if (still)
         out << "vload load_src 0 {vdd}\n";
     else
-        out << "vload load_src 0 PWL(0 {vdd} " << buffered_edge(load.delay_ps, false, buf_2) << ")\n";
-    drive_resistor(out, "load", buf_2);
+        out << "vload load_src 0 PWL(0 {vdd} " << buffered_edge(load.delay_ps, false, drives.at("load")) << ")\n";
+    drive_resistor(out, "load", drives.at("load"));
 
     // Each pair swings 0.6 V differential around vcc - 0.3 V, the centre tap of the pin termination,
     // so no DC current flows between the source and the lane.
@@ -162,7 +230,7 @@ void write_controls(std::ostream& out, const Options& options) {
 int main(int argc, char** argv) {
     try {
         const Options options(argc, argv, 1);
-        options.check_known({"order", "clocks", "frames", "pre", "main", "post", "trim", "pd", "spice", "bits", "still"});
+        options.check_known({"order", "clocks", "drives", "frames", "pre", "main", "post", "trim", "pd", "spice", "bits", "still", "kit"});
         const bool still = options.number("still", 0) != 0;
         const BitOrder order = read_bit_order(options.text("order"));
         const std::vector<Clock> clocks = read_clocks(options.text("clocks"));
@@ -170,14 +238,27 @@ int main(int argc, char** argv) {
         if (frames < 2 || frames > 1000) throw std::runtime_error("--frames must lie between 2 and 1000");
         const std::vector<int> serial_bits = prbs7(static_cast<std::size_t>(frames) * frame_bits);
 
+        if (options.number("kit", 0) != 0) {
+            const std::string spice_path = options.text("spice");
+            std::ofstream out(spice_path);
+            out << "* Generated by build/bin/stimulus from " << options.text("order") << " and " << options.text("clocks") << "; PRBS-7 in serial order, "
+                << frames << " frames, ideal inputs of the kit cells.\n\n";
+            write_kit_inputs(out, serial_bits, order, clocks, frames);
+            out.close();
+            if (!out) throw std::runtime_error("cannot write " + spice_path);
+            return 0;
+        }
+        const Drives drives = read_drives(options.text("drives"));
+
         const std::string spice_path = options.text("spice");
         std::ofstream out(spice_path);
         if (!out) throw std::runtime_error("cannot write " + spice_path);
-        out << "* Generated by build/bin/stimulus from " << options.text("order") << " and " << options.text("clocks")
+        out << "* Generated by build/bin/stimulus from " << options.text("order") << ", " << options.text("clocks") << " and "
+            << options.text("drives")
             << "; PRBS-7 in serial order, " << frames << " frames" << (still ? ", every source held at its level at time zero" : "")
             << ".\n\n";
-        write_data(out, serial_bits, order, find_clock(clocks, "data"), frames, still);
-        write_clocks(out, clocks, still);
+        write_register(out, serial_bits, order, find_clock(clocks, "clkh"), frames, still, drives);
+        write_clocks(out, clocks, still, drives);
         write_controls(out, options);
         out.close();
         if (!out) throw std::runtime_error("cannot write " + spice_path);

@@ -31,7 +31,8 @@ def run_bench(name, char):
     cells.write_text("* no cells, the stand-in is behavioural\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
                        LANE_NETLIST=str(ROOT / "tests/standin/lane.sp"), CHANNELS="tests/standin", LANE_STOP="14e-9",
-                       LANE_POWERUP="40e-9", LANE_CHAR=str(char))
+                       LANE_POWERUP="40e-9", LANE_CHAR=str(char), LANE_DRIVES="tests/cases/lane-drives.tsv",
+                       LANE_REGISTER="tests/cases/lane-register.txt")
     done = subprocess.run(["bash", "benches/lane.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     return done.returncode, figures, done.stderr

@@ -57,7 +57,7 @@ if lane is None:
     sys.exit(1)
 
 # PORTS
-wanted = [f"d{bit}" for bit in range(64)] + "clkh ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref".split()
+wanted = [f"r{bit}" for bit in range(32)] + [f"b{bit}" for bit in range(32, 64)] + "ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref".split()
 wanted += [f"{bus}{bit}" for bus in ("pre", "main", "post", "trim") for bit in range(6)] + "pd padp padn vcc vdd vss".split()
 report(lane["ports"] == wanted, "lane_ports_unchanged", f"{len(lane['ports'])} ports")
 

@@ -20,9 +20,9 @@ def picoseconds(text):
     return 0.0 if text == "0" else float(text.removesuffix("p"))
 
 
-def write(name, clocks="benches/lane_clocks.tsv", still=0):
+def write(name, clocks="benches/lane_clocks.tsv", still=0, drives="tests/cases/lane-drives.tsv"):
     spice = WORK / f"{name}.sp"
-    done = subprocess.run([str(STIMULUS), "--order", "lane/bit_order.tsv", "--clocks", clocks, "--frames", "4", "--pre", "32",
+    done = subprocess.run([str(STIMULUS), "--order", "lane/bit_order.tsv", "--clocks", clocks, "--drives", drives, "--frames", "4", "--pre", "32",
                            "--main", "44", "--post", "42", "--trim", "32", "--pd", "0", "--still", str(still), "--spice", str(spice),
                            "--bits", str(WORK / f"{name}.txt")], cwd=ROOT, capture_output=True, text=True)
     return done.returncode, spice.read_text() if done.returncode == 0 else ""
@@ -43,35 +43,58 @@ WORK.mkdir(parents=True, exist_ok=True)
 status, deck = write("running")
 report(status == 0, "stimulus_writes", f"status {status}")
 
-# CLOCK EDGES AT THE PIN
-# clkh rises at 1000 ps at the source of the table, so its pin crosses 50% at 1061.8 ps (sg13g2_buf_4
-# rise delay) and falls at 3053.1 ps.
-match = re.search(r"^vclkh clkh_src 0 PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", deck, re.M)
+# CK2C EDGES AT THE PIN
+# ck2c rises at 1550 ps at its table time, every 500 ps, so with the drive table's 61.8 ps rise and
+# 53.1 ps fall the ramp's middle is at 111.8 ps and its fall at 353.1 ps within each period.
+match = re.search(r"^vck2c ck2c_src 0 PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", deck, re.M)
 if match:
     start, rise, fall, width, period = map(picoseconds, match.groups())
     rising = start + rise / 2
     falling = start + rise + width + fall / 2
-    report(abs(rising - 1061.8) < 0.05 and abs(falling - 3053.1) < 0.05 and period == 4000, "stimulus_clkh_edges",
-           f"rising {rising:.2f} ps, falling {falling:.2f} ps, period {period}")
+    report(abs(rising - 111.8) < 0.05 and abs(falling - 353.1) < 0.05 and period == 500 and rise == 31.9 and fall == 27.4,
+           "stimulus_ck2c_edges", f"rising {rising:.2f} ps, falling {falling:.2f} ps, edges {rise} {fall}, period {period}")
 else:
-    report(False, "stimulus_clkh_edges", "no clkh pulse")
+    report(False, "stimulus_ck2c_edges", "no ck2c pulse")
 
-# DATA EDGES AND DRIVE
-# Every data pin changes at 3000 ps plus a multiple of 4000 ps, delayed by 45.9 ps rising or 51.7 ps falling.
-edges = []
-for pin, points in re.findall(r"^vd(\d+) d\d+_src 0 PWL\((.*)\)$", deck, re.M):
-    edges += crossings(points)
-rising = {round((time - 3000) % 4000, 2) for time, up in edges if time > 0 and up}
-falling = {round((time - 3000) % 4000, 2) for time, up in edges if time > 0 and not up}
-# The writer prints six digits, so a crossing late in the run is good to 0.05 ps.
-matched = rising and falling and all(abs(delay - 45.9) < 0.06 for delay in rising) and all(abs(delay - 51.7) < 0.06 for delay in falling)
-report(matched, "stimulus_data_edges", f"{len(edges)} edges, rising {rising}, falling {falling}")
-resistors = re.findall(r"^rd\d+ d\d+_src d\d+ (\S+)$", deck, re.M)
-report(len(resistors) == 64 and set(resistors) == {"2070"}, "stimulus_data_drive", f"{len(resistors)} resistors {set(resistors)}")
-report("sg13g2_buf" not in deck, "stimulus_no_bench_buffers", "no kit buffer in the deck")
+# REGISTER OUTPUTS AND THEIR DRIVE
+# Bank A follows the rising clkh edge at 1000 ps plus a multiple of 4000 ps, and bank B the falling
+# edge 2000 ps later. The table in tests/cases delays bank A by 250 ps both ways and bank B by 250 ps.
+def pin_edges(prefix):
+    found = []
+    for _, points in re.findall(rf"^v{prefix}(\d+) {prefix}\d+_src 0 PWL\((.*)\)$", deck, re.M):
+        found += crossings(points)
+    return found
+
+
+bank_a = pin_edges("r")
+bank_b = pin_edges("b")
+delays_a = {round((time - 1000) % 4000, 2) for time, _ in bank_a}
+delays_b = {round((time - 3000) % 4000, 2) for time, _ in bank_b}
+report(bank_a and bank_b and all(abs(delay - 250) < 0.06 for delay in delays_a | delays_b), "stimulus_register_edges",
+       f"{len(bank_a)} bank A and {len(bank_b)} bank B edges, delays {delays_a} and {delays_b}")
+report(any(up for _, up in bank_a) and any(not up for _, up in bank_a), "stimulus_register_both_edges", "bank A rises and falls")
+pins = re.findall(r"^v([rb])(\d+) ", deck, re.M)
+right_banks = len(pins) == 64 and all((bank == "r") == (int(bit) < 32) for bank, bit in pins)
+report(right_banks, "stimulus_register_banks", f"{len(pins)} pins, r0 to r31 and b32 to b63")
+resistors = re.findall(r"^r[rb]\d+ [rb]\d+_src [rb]\d+ (\S+)$", deck, re.M)
+report(len(resistors) == 64 and set(resistors) == {"3000"}, "stimulus_register_drive", f"{len(resistors)} resistors {set(resistors)}")
+report("sg13g2_" not in deck.replace("sg13g2_tie", ""), "stimulus_no_bench_cells", "no kit cell in the deck but the code ties")
+
+# A FRAME REACHES ITS PIN
+# Word bit 0 of frame 1 is serial bit 64, and r0 takes it at 5250 ps.
+serial = [int(bit) for line in (WORK / "running.txt").read_text().splitlines() if not line.startswith("#") for bit in line.strip()]
+r0 = re.search(r"^vr0 r0_src 0 PWL\((.*)\)$", deck, re.M)
+level_after = None
+if r0:
+    values = r0[1].split()
+    level_after = values[1]
+    for when, level in zip(values[0::2], values[1::2]):
+        if picoseconds(when) <= 5300:
+            level_after = level
+report(level_after == ("{vdd}" if serial[64] else "0"), "stimulus_frame_one_on_r0", f"r0 holds {level_after} after 5.3 ns, bit {serial[64]}")
 
 # LOAD FALLS ONCE
-# At the table's load delay plus the 51.7 ps fall delay of sg13g2_buf_2.
+# At the table's load delay plus the drive table's 51.7 ps fall delay.
 table = {line.split("\t")[0]: line.split("\t") for line in (ROOT / "benches" / "lane_clocks.tsv").read_text().splitlines()
          if line and not line.startswith("#")}
 load_at = float(table["load"][2]) + 51.7
@@ -82,11 +105,17 @@ report(len(load_edges) == 1 and not load_edges[0][1] and abs(load_edges[0][0] - 
 
 # POWER-UP SOURCES HOLD
 status, still = write("still", still=1)
-held = re.search(r"^vclkh clkh_src 0 0$", still, re.M) and re.search(r"^vload load_src 0 \{vdd\}$", still, re.M)
+held = re.search(r"^vck2c ck2c_src 0 0$", still, re.M) and re.search(r"^vload load_src 0 \{vdd\}$", still, re.M)
 report(status == 0 and held and "PULSE(0 {vdd}" not in still, "stimulus_still_holds", f"status {status}")
 
 # A GARBLED CLOCK TABLE
 status, _ = write("garbled", clocks="tests/cases/bench-clocks-garbled.tsv")
 report(status != 0, "stimulus_fails_on_garbled_clocks", f"status {status}")
+
+# A GARBLED OR MISSING DRIVE TABLE
+status, _ = write("garbled_drives", drives="tests/cases/lane-drives-garbled.tsv")
+report(status != 0, "stimulus_fails_on_garbled_drives", f"status {status}")
+status, _ = write("missing_drives", drives="tests/cases/no-such-drives.tsv")
+report(status != 0, "stimulus_fails_without_drives", f"status {status}")
 
 sys.exit(1 if failures else 0)

@@ -31,6 +31,7 @@ def run_bench(name, lane, stop="14e-9"):
     cells.write_text("* no cells, the stand-in is behavioural\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
                        LANE_NETLIST=str(lane), CHANNELS="tests/standin", LANE_STOP=stop,
+                       LANE_DRIVES="tests/cases/lane-drives.tsv", LANE_REGISTER="tests/cases/lane-register.txt",
                        LANE_POWERUP="40e-9")
     done = subprocess.run(["bash", "benches/lane_fixed.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
@@ -53,11 +54,12 @@ report(same, "standin_current", "tests/standin/lane.sp equals a fresh build/bin/
 status, figures, output = run_bench("clean", ROOT / "tests/standin/lane.sp")
 clean = status == 0 and figures.get("long_errors") == 0 and figures.get("short_errors") == 0 and figures.get("bits", 0) >= 100
 report(clean, "standin_clean", f"status {status}, {figures}")
-# The stand-in draws 20 mA of tap current from vcc and 1 mA from vdd, 3.2 pJ a bit.
-report(status == 0 and abs(figures.get("energy_pj", 0) - 3.2) < 0.01, "standin_energy", f"energy_pj {figures.get('energy_pj')}")
+# The stand-in draws 20 mA of tap current from vcc and 1 mA from vdd, 3.2 pJ a bit, and the register
+# file adds 3.2 pC a 4 ns frame at 1.2 V, 0.8 mA and 0.06 pJ a bit.
+report(status == 0 and abs(figures.get("energy_pj", 0) - 3.26) < 0.01, "standin_energy", f"energy_pj {figures.get('energy_pj')}")
 # Its loads sit in the driver group and its 1 mA of vdd in the serialiser, so those two carry it all.
 expected = {"supply_vcc_driver_ma": 20, "supply_vdd_serialiser_ma": 1, "supply_vcc_streams_ma": 0, "energy_driver_pj": 3.125,
-            "energy_total_pj": 3.2}
+            "supply_vdd_register_ma": 0.8, "energy_register_pj": 0.06, "energy_total_pj": 3.26}
 split = {f"{channel}_{name}": figures.get(f"{channel}_{name}") for channel in ("long", "short") for name in expected}
 split_right = all(value is not None and abs(value - expected[name.split("_", 1)[1]]) < 0.01 for name, value in split.items())
 report(status == 0 and split_right, "standin_supply_split", f"{split}")

@@ -144,7 +144,9 @@ TEST_CASE(short_record_fails) {
 
 TEST_CASE(tool_prints_known_split) {
     const std::string out = "build/tests/scratch-supply-split.txt";
-    check::expect(status_of("build/bin/measure supply --wave " + cases + "supply-groups-constant.txt --stop 10e-9", out) == 0,
+    check::expect(status_of("build/bin/measure supply --wave " + cases + "supply-groups-constant.txt --register " + cases +
+                                "lane-register.txt --stop 10e-9",
+                            out) == 0,
                   "measure supply on the constant record");
     const auto figures = read_figures(out);
     check::near(figure(figures, "supply_vcc_total_ma", out), 80, 1e-9, "vcc total");
@@ -156,7 +158,20 @@ TEST_CASE(tool_prints_known_split) {
     check::near(figure(figures, "energy_serialiser_pj", out), 5.0625, 0.001, "serialiser pJ");
     check::near(figure(figures, "energy_driver_pj", out), 7.8125, 0.001, "driver pJ");
     check::near(figure(figures, "energy_dacs_pj", out), 0.075, 1e-9, "dacs pJ");
-    check::near(figure(figures, "energy_total_pj", out), 12.95, 1e-9, "total pJ");
+    // The register file adds 3.2 pC a 4 ns frame at 1.2 V: 0.8 mA and 0.06 pJ a bit.
+    check::near(figure(figures, "supply_vdd_register_ma", out), 0.8, 1e-9, "register vdd");
+    check::near(figure(figures, "energy_register_pj", out), 0.06, 1e-9, "register pJ");
+    check::near(figure(figures, "energy_total_pj", out), 13.01, 1e-9, "total pJ");
+}
+
+TEST_CASE(tool_fails_without_register) {
+    const std::string out = "build/tests/scratch-supply-no-register.txt";
+    check::expect(status_of("build/bin/measure supply --wave " + cases + "supply-groups-constant.txt --stop 10e-9", out) != 0,
+                  "no register file");
+    check::expect(status_of("build/bin/measure supply --wave " + cases + "supply-groups-constant.txt --register " + cases +
+                                "lane-drives-garbled.tsv --stop 10e-9",
+                            out) != 0,
+                  "a garbled register file");
 }
 
 TEST_CASE(tool_fails_on_bad_records) {
