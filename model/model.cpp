@@ -50,7 +50,7 @@ void usage() {
                  "                   [--far-end normal|silent|late:N] [--gain X] [--report FILE]\n"
                  "                   [--trace FILE] [--bathtub FILE] [--responses DIR]\n"
                  "       model eye --char FILE --channel long|short --pre N --main N --post N [--taps-pd 0|1]\n"
-                 "                 [--responses DIR]\n";
+                 "                 [--responses DIR] [--sequence FILE --count N]\n";
 }
 
 void print(const std::string& name, double value, int digits) {
@@ -606,7 +606,8 @@ int train(const Options& options) {
 
 // EYE AT FIXED CODES
 int eye(const Options& options) {
-    options.check_known({"char", "channel", "pre", "main", "post", "taps-pd", "responses"});
+    options.check_known({"char", "channel", "pre", "main", "post", "taps-pd", "responses", "sequence", "count"});
+    if (options.has("sequence") != options.has("count")) throw std::runtime_error("--sequence and --count go together");
     const std::string channel = options.text("channel");
     if (channel != "long" && channel != "short") throw std::runtime_error("--channel must be long or short");
     const CharFile char_file = read_char_file(options.text("char"));
@@ -630,6 +631,20 @@ int eye(const Options& options) {
     print("margin_mv", scan.centre_margin, 2);
     print("ber_log10", ber_log10(table, currents, scan.centre_delay, prbs7(127), noise_mv,
                                  jitter_ui * char_file.scalar("unit_interval_ps")), 2);
+
+    // SEQUENCE SENT ONCE
+    // The lane's data run, zeros and then its bits, so that the model's eye covers the bits the
+    // lane's eye covers.
+    if (options.has("sequence")) {
+        const std::vector<int> bits = read_bits(options.text("sequence"));
+        const double count = options.number("count");
+        if (count < 1 || count != std::floor(count)) throw std::runtime_error("--count must be a whole number of bits");
+        const PhaseScan sequence = scan_sequence(table, currents, bits, static_cast<std::size_t>(count));
+        print("sequence_eye_mv", sequence.height[sequence.best], 2);
+        print("sequence_eye_ui", sequence.width_ui, 4);
+        print("sequence_eye_delay_ps", sequence.delay[sequence.best], 2);
+        print("sequence_bits", count, 0);
+    }
     return 0;
 }
 

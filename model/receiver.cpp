@@ -219,6 +219,52 @@ PhaseScan scan_phases(const PulseTable& table, const Currents& currents, const s
     return scan;
 }
 
+// SEQUENCE SENT ONCE
+// Slots before the first bit carry zeros. A sample that still needs a bit past the end of the
+// sequence fails, so the caller must leave enough bits after the compared ones.
+std::vector<double> sequence_samples(const PulseTable& table, const Currents& currents, double delay,
+                                     const std::vector<int>& bits, std::size_t count) {
+    if (count == 0 || count > bits.size()) throw std::runtime_error("compared bits must lie within the sequence");
+    const Cursors cursors = combine(table, currents, delay);
+    const auto bit_at = [&](long index) -> int {
+        if (index < 0) return 0;
+        if (index >= static_cast<long>(bits.size()))
+            throw std::runtime_error("the sequence ends before the last compared bit's later neighbours");
+        return bits[static_cast<std::size_t>(index)];
+    };
+    std::vector<double> samples(count, 0);
+    for (std::size_t n = 0; n < count; ++n) {
+        const auto& weight = cursors.weight[n & 1];
+        double volts = 0;
+        for (std::size_t m = 0; m < weight.size(); ++m)
+            volts += weight[m] * symbol(bit_at(static_cast<long>(n) - (cursors.first_k + static_cast<long>(m))));
+        samples[n] = volts;
+    }
+    return samples;
+}
+
+PhaseScan scan_sequence(const PulseTable& table, const Currents& currents, const std::vector<int>& bits,
+                        std::size_t count, int phases_per_ui) {
+    const std::vector<int> compared(bits.begin(), bits.begin() + static_cast<long>(std::min(count, bits.size())));
+    PhaseScan scan;
+    const double step = table.unit_interval() / phases_per_ui;
+    const int reach = phases_per_ui * 3 / 2;
+    for (int index = -reach; index <= reach; ++index) {
+        const double delay = table.peak_delay() + index * step;
+        scan.delay.push_back(delay);
+        scan.height.push_back(eye_height(sequence_samples(table, currents, delay, bits, count), compared));
+    }
+    const std::size_t from = static_cast<std::size_t>(reach - phases_per_ui);
+    const std::size_t to = static_cast<std::size_t>(reach + phases_per_ui);
+    scan.best = from;
+    for (std::size_t index = from; index <= to; ++index)
+        if (scan.height[index] > scan.height[scan.best]) scan.best = index;
+    scan.width_ui = open_width(scan.height, scan.best, phases_per_ui);
+    scan.centre_delay = scan.delay[scan.best];
+    scan.centre_margin = scan.height[scan.best];
+    return scan;
+}
+
 std::vector<int> prbs13(std::size_t count) {
     std::vector<int> bits(13, 1);
     while (bits.size() < count + 13) {

@@ -82,6 +82,15 @@ double eye_height(const std::vector<double>& samples, const std::vector<int>& se
 PhaseScan scan_phases(const PulseTable& table, const Currents& currents, const std::vector<int>& sequence,
                       double side_ui, int phases_per_ui = 64);
 
+// Samples of the first count bits of a sequence sent once, after zeros without end, as the lane's
+// data run sends it. Bits past count only reach the samples as later neighbours.
+std::vector<double> sequence_samples(const PulseTable& table, const Currents& currents, double delay,
+                                     const std::vector<int>& bits, std::size_t count);
+
+// Eye of those count bits, scanned as scan_phases does, without the side samplers
+PhaseScan scan_sequence(const PulseTable& table, const Currents& currents, const std::vector<int>& bits,
+                        std::size_t count, int phases_per_ui = 64);
+
 // PRBS-13 in time order as the logic sends it, b(n) = b(n-13) ^ b(n-12) ^ b(n-2) ^ b(n-1), from all ones
 std::vector<int> prbs13(std::size_t count);
 

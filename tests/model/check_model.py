@@ -260,6 +260,21 @@ def check_counts_errors():
                     f"log10 rates {clean['ber_log10']:.1f} and {closed['ber_log10']:.2f}, counted over estimated {ratio:.3f}")
 
 
+# The lane's data run: zeros, then PRBS-7. Its first one after the zeros closes the eye below the
+# periodic one, by less than half.
+def check_sequence(workdir):
+    prbs = [1] * 7
+    while len(prbs) < 7 + 3 * 127:
+        prbs.append(prbs[-7] ^ prbs[-6])
+    lane_run = workdir / "sequence_lane.txt"
+    lane_run.write_text("# zeros then PRBS-7\n" + "".join(map(str, [0] * 60 + prbs[7:])) + "\n")
+    figures = run_model("eye", "--char", SYNTHETIC, "--channel", "long", "--pre", 21, "--main", 46, "--post", 42,
+                        "--sequence", lane_run, "--count", 300)
+    passed = (figures["sequence_bits"] == 300 and figures["sequence_eye_mv"] < figures["eye_mv"] - 1
+              and figures["sequence_eye_mv"] > figures["eye_mv"] / 2)
+    return passed, f"periodic {figures['eye_mv']:.2f} mV, after zeros {figures['sequence_eye_mv']:.2f} mV"
+
+
 def check_rejects(*arguments):
     result = run_model(*arguments, expect_failure=True)
     return result.returncode != 0, f"exit {result.returncode}: {result.stderr.strip()}"
@@ -313,6 +328,16 @@ def main():
     guarded("model_rejects_unknown_case", lambda: check_rejects(
         "train", "--char", SYNTHETIC, "--channel", "long", "--far-end", "sleepy"))
     guarded("model_rejects_missing_rcal", lambda: check_rejects("calibrate", "--rcal", CASES / "model-absent.txt"))
+
+    guarded("model_eye_sequence", lambda: check_sequence(workdir))
+    fixed = ("eye", "--char", SYNTHETIC, "--channel", "long", "--pre", 21, "--main", 46, "--post", 42)
+    guarded("model_sequence_rejects_missing", lambda: check_rejects(
+        *fixed, "--sequence", CASES / "model-absent.txt", "--count", 10))
+    guarded("model_sequence_rejects_garbled", lambda: check_rejects(
+        *fixed, "--sequence", CASES / "model-garbled.char", "--count", 10))
+    guarded("model_sequence_needs_count", lambda: check_rejects(*fixed, "--sequence", workdir / "sequence_lane.txt"))
+    guarded("model_sequence_rejects_long_count", lambda: check_rejects(
+        *fixed, "--sequence", workdir / "sequence_lane.txt", "--count", 441))
 
     failed = results.count(False)
     print(f"{len(results) - failed} passed, {failed} failed")

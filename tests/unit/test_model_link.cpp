@@ -283,6 +283,60 @@ TEST_CASE(eye_tap_direction) {
     check::near(samples[15], -50 - 1 + 2, 1e-6, "zero before the one, mV");
 }
 
+// SEQUENCE SENT ONCE
+// A lone one after zeros, at the peak: 50 + 1 (pre, next bit a zero) + 2 (post, last bit a zero) =
+// 53 mV. The zero before it reads -50 - 1 + 2 = -49, the zero after it -50 + 1 - 2 = -51 and every
+// other zero -47, so the eye is 100 mV.
+TEST_CASE(sequence_lone_one) {
+    PulseTable table(triangles(), unit);
+    const Currents currents{1, 10, 2};
+    std::vector<int> bits(16, 0);
+    bits[4] = 1;
+    const auto samples = sequence_samples(table, currents, 200, bits, 8);
+    check::expect(samples.size() == 8, "one sample a compared bit");
+    check::near(samples[4], 53, 1e-6, "the lone one, mV");
+    check::near(samples[3], -49, 1e-6, "zero before the one, mV");
+    check::near(samples[5], -51, 1e-6, "zero after the one, mV");
+    check::near(samples[0], -47, 1e-6, "first bit, mV");
+    const PhaseScan scan = scan_sequence(table, currents, bits, 8);
+    check::near(scan.height[scan.best], 100, 1e-6, "eye, mV");
+    check::near(scan.delay[scan.best], 200, 1e-9, "delay of the eye, ps");
+}
+
+// Zeros come before the first bit: a one first reads 50 + 1 + 2 = 53 mV, and 49 mV if the
+// slot before it carried a one.
+TEST_CASE(sequence_starts_after_zeros) {
+    PulseTable table(triangles(), unit);
+    std::vector<int> bits(16, 0);
+    bits[0] = 1;
+    check::near(sequence_samples(table, Currents{1, 10, 2}, 200, bits, 4)[0], 53, 1e-6, "first bit a one, mV");
+}
+
+// With zeros at the end of a periodic sequence, the two agree wherever the periodic sum does not
+// wrap around onto ones.
+TEST_CASE(sequence_matches_periodic_after_zeros) {
+    PulseTable table(triangles(), unit);
+    const Currents currents{1, 10, 2};
+    std::vector<int> bits(64, 0);
+    const auto prbs = prbs7(127);
+    std::copy(prbs.begin(), prbs.begin() + 40, bits.begin() + 8);
+    const auto once = sequence_samples(table, currents, 213, bits, 56);
+    const auto periodic = periodic_samples(table, currents, 213, bits);
+    double worst = 0;
+    for (std::size_t n = 0; n < once.size(); ++n) worst = std::max(worst, std::fabs(once[n] - periodic[n]));
+    check::near(worst, 0, 1e-6, "largest difference, mV");
+}
+
+TEST_CASE(sequence_needs_its_neighbours) {
+    PulseTable table(triangles(), unit);
+    const Currents currents{1, 10, 2};
+    const std::vector<int> bits(16, 1);
+    check::throws([&] { sequence_samples(table, currents, 200, bits, 16); }, "the last bit without the next one");
+    check::throws([&] { sequence_samples(table, currents, 200, bits, 17); }, "more compared bits than sent");
+    check::throws([&] { sequence_samples(table, currents, 200, bits, 0); }, "no compared bits");
+    check::throws([&] { scan_sequence(table, currents, std::vector<int>(16, 1), 8); }, "no zeros among the compared bits");
+}
+
 TEST_CASE(sampler_matches_periodic) {
     PulseTable table(triangles(), unit);
     const Currents currents{1, 10, 2};
