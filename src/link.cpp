@@ -299,4 +299,12 @@ double eye_error_percent(double model_volts, double lane_volts) {
     return 100 * std::fabs(model_volts - lane_volts) / lane_volts;
 }
 
+double sequence_eye_mv(const std::map<std::string, double>& figures, long lane_bits, const std::string& path) {
+    const double bits = figure(figures, "sequence_bits", path);
+    if (bits != static_cast<double>(lane_bits))
+        throw std::runtime_error(path + ": the model's eye covers " + std::to_string(std::lround(bits)) + " bits, the lane's " +
+                                 std::to_string(lane_bits));
+    return figure(figures, "sequence_eye_mv", path);
+}
+
 }  // namespace jabrio

@@ -98,4 +98,8 @@ TrainedCodes trained_codes(const std::map<std::string, double>& figures, const s
 bool is_short_mode_run(const TrainedCodes& codes);
 double eye_error_percent(double model_volts, double lane_volts);
 
+// The model's eye over the lane's own data run, in mV, from the figures of `model eye --sequence`.
+// It must cover exactly the bits that the lane's eye covers.
+double sequence_eye_mv(const std::map<std::string, double>& figures, long lane_bits, const std::string& path);
+
 }  // namespace jabrio

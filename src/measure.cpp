@@ -21,7 +21,7 @@ void usage() {
                  "       measure supply --wave FILE [--from S] [--frame S] [--rate BPS] [--stop S]\n"
                  "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n"
                  "       measure trained --long FILE --short FILE --long-model FILE --short-model FILE --long-energy FILE\n"
-                 "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE\n";
+                 "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE [--long-model-sequence FILE]\n";
 }
 
 // A run that stopped early leaves a short record, which must fail rather than give fewer bits
@@ -120,7 +120,8 @@ int report(const Options& options) {
 // model's agreement come from the long channel; the short-mode figures only from a short channel
 // that trained into short mode, so a long-mode run never stands in for them.
 int trained(const Options& options) {
-    options.check_known({"long", "short", "long-model", "short-model", "long-energy", "short-energy", "long-cpu", "short-cpu"});
+    options.check_known({"long", "short", "long-model", "short-model", "long-energy", "short-energy", "long-cpu", "short-cpu",
+                         "long-model-sequence"});
     const std::string long_path = options.text("long");
     const std::string short_path = options.text("short");
     const std::string long_model_path = options.text("long-model");
@@ -138,13 +139,20 @@ int trained(const Options& options) {
     const long long_bits = std::lround(figure(long_eye, "bits", long_path));
     const long short_bits = std::lround(figure(short_eye, "bits", short_path));
     const double lane_eye = figure(long_eye, "eye_mv", long_path);
-    const double model_eye = figure(long_model, "eye_mv", long_model_path);
+    // The agreement compares the model over the lane's own data run where that figure is given
+    const double periodic_eye = figure(long_model, "eye_mv", long_model_path);
+    double model_eye = periodic_eye;
+    if (options.has("long-model-sequence")) {
+        const std::string sequence_path = options.text("long-model-sequence");
+        model_eye = sequence_eye_mv(read_figures(sequence_path), long_bits, sequence_path);
+    }
     print("long_errors", figure(long_eye, "errors", long_path), 0);
     print("short_errors", figure(short_eye, "errors", short_path), 0);
     print("bits", static_cast<double>(smaller_count(long_bits, short_bits)), 0);
     print("long_eye_mv", lane_eye, 2);
     print("long_eye_ui", figure(long_eye, "eye_ui", long_path), 4);
     print("long_model_eye_mv", model_eye, 2);
+    print("long_model_periodic_eye_mv", periodic_eye, 2);
     print("model_eye_error_pct", eye_error_percent(model_eye * 1e-3, lane_eye * 1e-3), 2);
     print("energy_long_pj", figure(long_energy, "energy_pj", long_energy_path), 3);
     print("short_channel_eye_mv", figure(short_eye, "eye_mv", short_path), 2);

@@ -53,4 +53,17 @@ TEST_CASE(closed_eye_fails) {
     check::throws([] { eye_error_percent(0.1, -0.02); }, "a negative transistor eye");
 }
 
+TEST_CASE(sequence_eye_read_back) {
+    const std::map<std::string, double> figures = {{"sequence_eye_mv", 125.43}, {"sequence_bits", 132}, {"eye_mv", 143.12}};
+    check::near(sequence_eye_mv(figures, 132, "model"), 125.43, 1e-9, "the sequence eye, not the periodic one");
+}
+
+TEST_CASE(sequence_eye_needs_the_lane_bits) {
+    const std::map<std::string, double> figures = {{"sequence_eye_mv", 125.43}, {"sequence_bits", 132}};
+    check::throws([&] { sequence_eye_mv(figures, 131, "model"); }, "one bit fewer on the lane");
+    check::throws([&] { sequence_eye_mv(figures, 264, "model"); }, "twice the bits on the lane");
+    check::throws([] { sequence_eye_mv({{"sequence_bits", 132}}, 132, "model"); }, "no sequence eye");
+    check::throws([] { sequence_eye_mv({{"sequence_eye_mv", 125.43}}, 132, "model"); }, "no bit count");
+}
+
 int main() { return check::run("trained"); }
