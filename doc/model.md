@@ -52,6 +52,8 @@ The error rate is an estimate over the 127-bit PRBS-7 sequence at the centre sam
 
 The model eye is measured as the lane bench measures the transistor lane's: over the 127-bit PRBS-7 sequence, the lowest one less the highest zero at each delay on a grid of UI/64, the highest of those within a UI of the main pulse's peak, and the open width around it (`open_width` in `src/link.cpp`).
 
+The lane's data run is no periodic sequence. It starts from the register's all-zeros state, so its first one follows about 45 UI of zeros, and at every corner that bit sets the lane's eye. With `--sequence` the model takes the same eye over the bits the lane sent (its `serial.txt`), sent once with zeros in every slot before the first bit, and `--count` names the bits compared. A sample that still needs a later bit than the file holds fails. `measure trained --long-model-sequence FILE` then sets that figure against the lane's eye in place of the periodic one, and fails unless both cover the same number of bits. The note on the model eye against the lane at ss gives the figures.
+
 ## Commands
 
 | command | prints |
@@ -59,6 +61,7 @@ The model eye is measured as the lane bench measures the transistor lane's: over
 | `model calibrate --rcal FILE [--comparator MODE] [--trace FILE]` | trim, calibration_fault, calibration_clocks |
 | `model train --char FILE --channel long\|short [--bits N] [--seed N] [options]` | train_word_clocks, trim, calibration_fault, training_fault, short_mode, preset (-1 in short mode), pre_code, main_code, post_code, taps_pd, eye_mv, eye_ui, delay_ps, errors, bits, ber_log10, cpu_s and others |
 | `model eye --char FILE --channel long\|short --pre N --main N --post N [--taps-pd 0\|1]` | eye_mv, eye_ui, eye_delay_ps, margin_mv, ber_log10 at fixed codes, without the logic |
+| `model eye ... --sequence FILE --count N` | the same, and sequence_eye_mv, sequence_eye_ui, sequence_eye_delay_ps and sequence_bits over the first N bits of FILE sent once after zeros |
 
 `calibrate` reads the comparator output against trim code from the [rcal] section of FILE, which may be a CHAR file or a file holding only that section, and runs the logic from reset until rcal_enable falls. `train` fails if the logic calibrates to another trim than the one at which the CHAR file was measured, unless the comparator is overridden. `--bits 0` leaves out the check run.
 
@@ -108,4 +111,4 @@ The agreement row itself, and what the block runs needed for it (the latches and
 
 ## Tests
 
-`tests/unit/test_model_link.cpp` checks the CHAR reader (and its rejection of a garbled number, a missing [pulse], a short [rcal], a broken time grid, a pulse set without [pulse_codes], a code of 64 and a missing file), the pulse sets (each tap exact at its measured currents with the sets in both orders, halfway and beyond the end pair in its own current only, one set per mA at any current), the far-end transfer (identity when matched, 4/3 for 50 ohm into 100 ohm, the sign of a 100 ps delay), the Zout fit above its table, hand-computed eyes and samples that tell the pre tap from the post tap, the streaming sampler against the periodic sum (also after later delays widen its reach), the sampler placement on pulses skewed both ways, the PRBS-13 sequence, and the error-rate estimate on a flat-topped pulse. `tests/model/check_model.py` compares the response tables with ngspice AC runs of the channel and far end (and the pad-free table with the channel tests' own transient pulse), rejects a doubled, inverted, swapped, garbled or missing table, and runs the model on the synthetic CHAR file: calibration, `model eye` against the eye that training prints at the same codes, the second pulse set of `tests/cases/model-pulse-sets.char` against the synthetic file at half the main current, training in 19,093 word clocks, a silent far end (21,184 clocks, default preset, training_fault), short mode refused at a 134 mV eye, and an error count on a 2.9 mV eye that agrees with the estimate within 15 %.
+`tests/unit/test_model_link.cpp` checks the CHAR reader (and its rejection of a garbled number, a missing [pulse], a short [rcal], a broken time grid, a pulse set without [pulse_codes], a code of 64 and a missing file), the pulse sets (each tap exact at its measured currents with the sets in both orders, halfway and beyond the end pair in its own current only, one set per mA at any current), the far-end transfer (identity when matched, 4/3 for 50 ohm into 100 ohm, the sign of a 100 ps delay), the Zout fit above its table, hand-computed eyes and samples that tell the pre tap from the post tap, the streaming sampler against the periodic sum (also after later delays widen its reach), the sampler placement on pulses skewed both ways, a sequence sent once (a lone one with hand-computed neighbours, the zeros before its first bit, agreement with the periodic sum where that does not wrap, and the failures for missing later bits or no compared bits), the PRBS-13 sequence, and the error-rate estimate on a flat-topped pulse. `tests/model/check_model.py` compares the response tables with ngspice AC runs of the channel and far end (and the pad-free table with the channel tests' own transient pulse), rejects a doubled, inverted, swapped, garbled or missing table, and runs the model on the synthetic CHAR file: calibration, `model eye` against the eye that training prints at the same codes, the second pulse set of `tests/cases/model-pulse-sets.char` against the synthetic file at half the main current, training in 19,093 word clocks, a silent far end (21,184 clocks, default preset, training_fault), short mode refused at a 134 mV eye, and an error count on a 2.9 mV eye that agrees with the estimate within 15 %.
