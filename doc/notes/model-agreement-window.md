@@ -12,7 +12,7 @@ The lane's data run starts from the register's all-zeros state, so the far end s
 | bit 6 at the lane's sampling point | 63.1 mV | 43.6 mV | 69.8 mV |
 | lane eye, bits 40 to 131 | 204.2 mV | 172.5 mV | 224.2 mV |
 
-`model eye` now takes the lane's own sequence (`--sequence`, with `--count` for the compared bits) and gives the model's eye over that data run, with zeros before the first bit. Laid on the lane's bits, the model's waveform matches the lane's with a residual of 3.8 mV rms at ss after one gain of 1.09.
+`model eye` now takes the lane's own sequence (`--sequence`, with `--count` for the compared bits) and gives the model's eye over that data run, with zeros before the first bit. Laid on the lane's bits and aligned to the lane's far-end waveform by least squares (a comparison made by hand, not by a bench), the model's waveform matches the lane's within 3.8 mV rms at ss after one gain of 1.09.
 
 | long channel, pre 0, main 44, post 63 | tt | ss | ff |
 |---|---|---|---|
