@@ -4,7 +4,7 @@ In the clean-clone CI run of commit 6558476 the lane bench (schematic, estimated
 
 ## The bits behind each eye
 
-The lane's data run starts from the register's all-zeros state, so the far end sits at the all-zeros level for about 45 UI before the first one arrives. At tt and ff a lone pulse that is not among the sent bits reaches the far end 8 UI before bit 6, and the model leaves it out. The lane's eye over its 132 compared bits is set by that one, bit 6, at every corner. The model's figure is its eye over the periodic 127-bit PRBS-7 sequence, whose longest run of zeros is 6, so it never sees a lone one after a long run. Over bits 40 to 131 the lane opens far wider.
+The lane's data run starts from the register's all-zeros state, so the far end sits at the all-zeros level for about 45 UI before the first one arrives. The lane's eye over its 132 compared bits is set by that one, bit 6, at every corner. At tt and ff a lone pulse that is not among the sent bits reaches the far end 8 UI before bit 6, and the model leaves it out. The model's figure is its eye over the periodic 127-bit PRBS-7 sequence, whose longest run of zeros is 6, so it never sees a lone one after a long run. Over bits 40 to 131 the lane opens far wider.
 
 | lane bench, CI run | tt | ss | ff |
 |---|---|---|---|
@@ -21,7 +21,7 @@ The lane's data run starts from the register's all-zeros state, so the far end s
 
 These are model figures on the CI run's CHAR files, set against that run's saved lane eyes. No lane was run for this note.
 
-The long zero run costs the model's eye 15.9 mV at tt, 17.7 mV at ss and 17.6 mV at ff. That is about the same in millivolts, but it is 12.4 % of the ss eye against 9.5 % at tt and ff. The model also reads the lane's swing about 9 % low at every corner (below), which offsets part of the window at tt and ff. At ss it offsets less, because there the lane's bit 6 reads 9 % below the model's on the same bits, against 1 % at tt and ff. So ss alone comes near the 20 % that `model_agreement` allows.
+The long zero run costs the model's eye 15.9 mV at tt, 17.7 mV at ss and 17.6 mV at ff. That is about the same in millivolts, but it is 12.4 % of the ss eye against 9.5 % at tt and ff. The model also reads the lane's swing about 9 % low at every corner (below), which offsets part of the window at tt and ff. At ss it offsets less, because there the lane's bit 6 reads 9 % below the model's on the same bits, against 1 % at tt and ff. Measured from the all-zeros level, the lane's bit 6 rises 6.5 % higher than the model's at ss and 10 % higher at tt and ff, while the lane's all-zeros level lies 10.7 % deeper at ss and 14 % deeper at tt and ff. That leaves 12 % at ss against about 4 % at tt and ff.
 
 ## DAC tail voltage
 
