@@ -52,11 +52,19 @@ for channel in long short; do
     measure_energy $channel
     measure_groups $channel
 done
+
+# MODEL OVER THE LANE'S DATA RUN
+# The model's eye for the agreement covers exactly the bits that the lane's eye covers.
+"$bin/model" eye --char "$char" --channel long --pre "$(code long pre_code)" --main "$(code long main_code)" \
+    --post "$(code long post_code)" --taps-pd "$(code long taps_pd)" --sequence "$SIGNOFF_DIR/long/serial.txt" \
+    --count "$(awk '$1 == "bits" && $2 == "=" { print $3 }' "$SIGNOFF_DIR/long/eye.txt")" \
+    > "$SIGNOFF_DIR/model_sequence_long.txt" || fail "the model's eye over the long channel's data run failed"
+
 "$bin/measure" trained --long "$SIGNOFF_DIR/long/eye.txt" --short "$SIGNOFF_DIR/short/eye.txt" \
     --long-model "$SIGNOFF_DIR/model_long.txt" --short-model "$SIGNOFF_DIR/model_short.txt" \
     --long-energy "$SIGNOFF_DIR/long/energy.txt" --short-energy "$SIGNOFF_DIR/short/energy.txt" \
     --long-cpu "$SIGNOFF_DIR/long/cpu.txt" --short-cpu "$SIGNOFF_DIR/short/cpu.txt" \
-    > "$SIGNOFF_DIR/figures.txt" || fail "the lane figures could not be made"
+    --long-model-sequence "$SIGNOFF_DIR/model_sequence_long.txt" > "$SIGNOFF_DIR/figures.txt" || fail "the lane figures could not be made"
 cat "$SIGNOFF_DIR/figures.txt"
 for channel in long short; do
     for name in trim pre_code main_code post_code taps_pd short_mode train_word_clocks; do
