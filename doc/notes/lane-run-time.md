@@ -101,3 +101,29 @@ more things were tried against the budget:
 The device load is about three quarters of the transient, and the serialiser's CMOS carries most
 of the devices, so a step within the 2% rule cannot bring a run to 1200 s. The budget stays
 unmet, at 1520 to 1578 CPU s a channel at tt in CI, and the step stays at 2 ps.
+
+## After the register boundary
+
+The lane decks now begin at the register's outputs (the design note on the register boundary).
+Every run below is the long channel of `lane_fixed` at tt on the schematic, started from the same
+power-up state by hand, with four to six other lane runs and the helpers' block benches on the
+8-core machine (a load of 10 to 14). Under that load a run's CPU time reads high, so the runs are
+compared with each other.
+
+| run | solver | max step | data run CPU s | points | iterations | long eye | against the flip-flop lane |
+|---|---|---|---|---|---|---|---|
+| flip-flops, CI of 6558476 | default | 2 ps | 2828 with the power-up | 8341 | 29530 | 131.49 mV, 0.6698 UI | |
+| sources, guessed register delay | default | 2 ps | 1024 | 8245 | 30107 | not compared | |
+| sources | default | 2 ps | 897 | 8242 | 30204 | 133.56 mV, 0.6744 UI | +1.57%, +0.69% |
+| sources | KLU | 2 ps | 740 | 8242 | 32065 | 133.56 mV, 0.6744 UI | +1.57%, +0.69% |
+| sources | KLU | 3 ps | 553 | 6370 | 26512 | 134.89 mV, 0.6788 UI | +2.59%, +1.34% |
+| sources | KLU | 4 ps | 500 | 5405 | 23670 | 136.60 mV, 0.6819 UI | +3.89%, +1.81% |
+
+The short channel of the default-solver run gave 366.59 mV and 0.8724 UI against 366.35 mV and
+0.8724 UI with the flip-flops, and the power-up cost 37 to 40 CPU s a channel. Without the
+flip-flops the data run costs about a third of what it did, and KLU takes a fifth off that with
+the same eye to the printed digit (KLU's factor and solve took 123 s of 1429 s of wall time,
+against 320 s of 1298 s without it). A 3 ps step moves the long eye height by more than the 2%
+we hold a step change to, so the step stays at 2 ps and the data deck tries KLU first, falling
+back to the default solver where KLU fails. The device load is now about 85% of the transient,
+and the ring, selectors and retiming flip-flops carry 1,076 of the lane's 1,400 or so MOSFETs.
