@@ -77,8 +77,15 @@ eye_block() {
 EOF
 }
 
-body=$SIGNOFF_DIR/body.sp
-cat > "$body" <<EOF
+# BODY
+# The ring and the retiming flip-flops take ck2c from kit buffers of their own, each loaded with
+# the other's clock gates, so that at zero shift both see the edge of the lane's one ck2c net. The
+# CMOS boundary scan moves ck2 and ck4 against both. The retiming scan moves the flip-flops' clock
+# against the ring's, and ck2 and ck4 with it, so that it measures the flip-flops' capture alone.
+# body SHIFT_OF_CK2R
+body() {
+    local retime_shift=$1
+    cat <<EOF
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -86,14 +93,16 @@ cat > "$body" <<EOF
 $(bias_block)
 .option gmin=1e-10
 
-* CMOS CLOCK AND LOAD THROUGH KIT BUFFERS
+* CMOS CLOCKS AND LOAD THROUGH KIT BUFFERS, SHIFT IN PS
+.param shift=0
 vck2c ck2c_src 0 pulse(0 {vdd} $((ck2c - 15))p 30p 30p 220p 500p)
 xbck2c ck2c ck2c_src vdd 0 sg13g2_buf_4
+vck2r ck2r_src 0 pulse(0 {vdd} {$((ck2c - 15))p$retime_shift} 30p 30p 220p 500p)
+xbck2r ck2r ck2r_src vdd 0 sg13g2_buf_4
 vload load_src 0 pwl(0 {vdd} $((load - 15))p {vdd} $((load + 15))p 0)
 xbload load load_src vdd 0 sg13g2_buf_2
 
-* CML CLOCKS FROM THE TABLE, SHIFT MOVES CK2 AND CK4 IN PS
-.param shift=0
+* CML CLOCKS FROM THE TABLE, SHIFT MOVES CK2 AND CK4
 $(cml_clock ck2 500 "${ck2}p + shift*1p")
 $(cml_clock ck4 250 "${ck4}p + shift*1p")
 
@@ -107,8 +116,8 @@ $(for p in 0 1 2 3 4 5 6 7; do echo "cw_s$p s$p 0 25f"; echo "cw_sb$p sb$p 0 25f
 * SELECTORS 0 AND 4, THEIR RETIMING FLIP-FLOPS AND LEVEL SHIFTERS
 xsel0 q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6 q0_7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 so0 sob0 vdd 0 sel8
 xsel4 q4_0 q4_1 q4_2 q4_3 q4_4 q4_5 q4_6 q4_7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 so4 sob4 vdd 0 sel8
-xrt0 so0 ck2c t0 tb0 vdd 0 retime
-xrt4 so4 ck2c t4 tb4 vdd 0 retime
+xrt0 so0 ck2r t0 tb0 vdd 0 retime
+xrt4 so4 ck2r t4 tb4 vdd 0 retime
 cw_t0 t0 0 4f
 cw_tb0 tb0 0 4f
 cw_t4 t4 0 4f
@@ -128,11 +137,19 @@ $(for p in 0 1 2 3 4 5 6 7; do
     echo "xmdsb$p vdd sb$p vdd vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u"
 done)
 
-* THE OTHER SIX RETIMING FLIP-FLOPS ON CK2C
+* THE OTHER SIX RETIMING FLIP-FLOPS ON CK2R
 * Each takes a 1.5/2.25 um inverter and a 0.74 um pass gate from the clock, held here as gate
 * capacitance.
-xmdrn 0 ck2c 0 0 sg13_lv_nmos w=13.44u l=0.13u ng=1 as=4.57p ad=4.57p ps=27.56u pd=27.56u
-xmdrp vdd ck2c vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u
+xmdrn 0 ck2r 0 0 sg13_lv_nmos w=13.44u l=0.13u ng=1 as=4.57p ad=4.57p ps=27.56u pd=27.56u
+xmdrp vdd ck2r vdd vdd sg13_lv_pmos w=13.5u l=0.13u ng=1 as=4.59p ad=4.59p ps=27.68u pd=27.68u
+
+* EACH CMOS CLOCK BUFFER CARRIES THE OTHER'S GATES
+* The eight flip-flops on ck2c (eight times 2.24/2.25 um) and the ring's eight clock inverters on
+* ck2r (eight times 0.74/1.12 um).
+xmdfn 0 ck2c 0 0 sg13_lv_nmos w=17.92u l=0.13u ng=1 as=6.09p ad=6.09p ps=36.52u pd=36.52u
+xmdfp vdd ck2c vdd vdd sg13_lv_pmos w=18u l=0.13u ng=1 as=6.12p ad=6.12p ps=36.68u pd=36.68u
+xmdgn 0 ck2r 0 0 sg13_lv_nmos w=5.92u l=0.13u ng=1 as=2.01p ad=2.01p ps=12.52u pd=12.52u
+xmdgp vdd ck2r vdd vdd sg13_lv_pmos w=8.96u l=0.13u ng=1 as=3.05p ad=3.05p ps=18.64u pd=18.64u
 
 * 2 GHZ STAGE, Y0 AND THREE MORE ON THE CLOCK
 * The sampling latches of selectors 0 and 4 feed y0, and the other six hold static inputs as
@@ -163,7 +180,28 @@ xm4g0 y0p y0n vcc lowlevel c4p c4n ep en nbias vcc vdd 0 mux2 units=24
 xm4g1 vcc lowlevel vcc lowlevel c4p c4n op on nbias vcc vdd 0 mux2 units=24
 
 EOF
+}
 
+# SCANS
+# One power-up, then both scans side by side, two ngspice runs at once. The retiming scan runs in
+# a folder of its own and its figures are named retime_*.
+body=$SIGNOFF_DIR/body.sp
+body "" > "$body"
 power_up "$body"
-write_deck "phase bench, CMOS to 2 GHz" "$body" "$(scan_control $step $limit $criterion "$stop" "$(eye_block)")"
+control=$(scan_control $step $limit $criterion "$stop" "$(eye_block)")
+write_deck "phase bench, CMOS to 2 GHz" "$body" "$control"
+
+retime=$SIGNOFF_DIR/retime
+mkdir -p "$retime"
+cp "$SIGNOFF_DIR/.spiceinit" "$SIGNOFF_DIR/state.ic" "$retime/"
+body "+shift*1p" > "$retime/body.sp"
+(
+    SIGNOFF_DIR=$retime
+    write_deck "phase bench, retiming flip-flops' capture" "$retime/body.sp" "$control"
+    run_scan "$retime/deck.sp" $criterion
+) > "$retime/figures.txt" 2> "$retime/errors.txt" &
+retime_job=$!
+
 run_scan "$SIGNOFF_DIR/deck.sp" $criterion
+wait $retime_job || { cat "$retime/errors.txt" >&2; fail "the retiming scan failed"; }
+sed 's/^/retime_/' "$retime/figures.txt"
