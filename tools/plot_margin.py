@@ -9,10 +9,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOUNDARIES = [
-    ("phase_cmos", "CMOS to 2 GHz (ck2)", 100),
-    ("phase_4g", "2 to 4 GHz (ck4)", 50),
-    ("phase_latch", "4 GHz to 8 GHz latches (ck8)", 25),
-    ("phase_amux", "latches to AMUX select", 12.5),
+    ("phase_cmos", "scan.tsv", "CMOS to 2 GHz (ck2)", 100),
+    ("phase_cmos", "retime/scan.tsv", "ring to retiming flip-flops (their clock)", 100),
+    ("phase_4g", "scan.tsv", "2 to 4 GHz (ck4)", 50),
+    ("phase_latch", "scan.tsv", "4 GHz to 8 GHz latches (ck8)", 25),
+    ("phase_amux", "scan.tsv", "latches to AMUX select", 12.5),
 ]
 CRITERION_MV = 200
 
@@ -26,7 +27,7 @@ def read_scan(path):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a folder holding BENCH/CORNER/scan.tsv")
+    parser.add_argument("runs", nargs="+", help="LABEL=FOLDER, a folder holding BENCH/CORNER/scan.tsv and phase_cmos/CORNER/retime/scan.tsv")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "margin_scan.png"))
     arguments = parser.parse_args()
 
@@ -34,15 +35,16 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(2, 2, figsize=(11, 7.5))
+    figure, axes = plt.subplots(2, 3, figsize=(15, 7.5))
+    axes.flat[-1].axis("off")
     styles = ["-", "--", ":"]
     colours = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
     drawn = 0
-    for axis, (bench, title, row_ps) in zip(axes.flat, BOUNDARIES):
+    for axis, (bench, table, title, row_ps) in zip(axes.flat, BOUNDARIES):
         for style, run in zip(styles, arguments.runs):
             label, _, folder = run.partition("=")
             for corner, colour in colours.items():
-                path = pathlib.Path(folder) / bench / corner / "scan.tsv"
+                path = pathlib.Path(folder) / bench / corner / table
                 if not path.exists():
                     continue
                 scan = read_scan(path)

@@ -2,11 +2,12 @@
 
 Every clock of the lane comes from one time base and one phase table, `benches/lane_clocks.tsv`,
 which is the same at every corner because a host's clocks do not know the corner. The lane has
-four retiming boundaries, and each must keep a phase margin of at least 20% of its bit on both
+five retiming boundaries, and each must keep a phase margin of at least 20% of its bit on both
 sides of the table's phase at tt, ss and ff.
 
 | boundary | data launched by | captured by | bit | margin needed |
 |---|---|---|---|---|
+| ring to retiming flip-flops | ring and selectors on the rising ck2c edge | retiming flip-flops on the falling ck2c edge | 500 ps | 100 ps |
 | CMOS to 2 GHz | retiming flip-flops on the falling ck2c edge | 2 GHz sampling latches on the rising ck2 edge | 500 ps | 100 ps |
 | 2 to 4 GHz | 2 GHz mux2 | 4 GHz mux2 on ck4 | 250 ps | 50 ps |
 | 4 GHz to 8 GHz | 4 GHz mux2 | latches on ck8 | 125 ps | 25 ps |
@@ -47,6 +48,7 @@ The criterion is 200 mV, the same opening that the mux2 bench asks of its output
 | bench | moved | eye read at | step |
 |---|---|---|---|
 | phase_cmos | ck2 and ck4 against ck2c | 2 GHz stage output, at every ck4 crossing of the 4 GHz stage | 50 ps |
+| phase_cmos, retiming scan | the flip-flops' ck2c, with ck2 and ck4, against the ring's ck2c | as above | 50 ps |
 | phase_4g | ck4 and ck8 against ck2 | the three AMUX outputs, 41 ps after each 8 GHz clock crossing (mid-UI) | 20 ps |
 | phase_latch | ck8 against ck4 | the three AMUX outputs, mid-UI | 10 ps |
 | phase_amux | the AMUX clock against the latch clock | the three AMUX outputs, mid-UI of the AMUX clock | 5 ps |
@@ -62,8 +64,16 @@ AMUX select benches the 2 GHz stage is replaced by 4 Gb/s sources launched 30 ps
 edge, and in the 4 GHz bench the level shifters are 2 Gb/s sources that change 115 ps before a
 rising ck2 edge, ahead of the sampling latches. The CMOS bench holds two of the eight selectors
 with their retiming flip-flops (those of the first 2 GHz mux2). The other six selectors load the
-phase lines and the other six flip-flops load ck2c as gate capacitance, and the other six
+phase lines and the other six flip-flops load their clock as gate capacitance, and the other six
 sampling latches run with static inputs as clock load.
+
+The CMOS bench runs two scans side by side from one power-up. In the lane one ck2c net drives the
+ring and the flip-flops. In the bench each has a kit buffer of its own that also carries the
+other's clock gates, so at zero shift both see the lane's edge. The first scan moves ck2 and ck4
+against both buffers and measures the CMOS to 2 GHz boundary. The retiming scan moves the
+flip-flops' buffer against the ring's, with ck2 and ck4 following, so that it measures the
+flip-flops' capture of the selector bits and no other boundary. Its figures are printed as
+`retime_early_margin_ps` and `retime_late_margin_ps`.
 
 Every bench powers up first (1.2 us, clocks held), and the node voltages reached are held as
 `.ic` in the operating point of each run of the scan, then released by the transient. A power-up
@@ -129,9 +139,10 @@ lane, because the repair does not touch the CMOS boundary.
 
 ![Phase scans](plots/margin_scan.png)
 
-`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from the scan tables of the
-`signoff sim` runs of each phase bench at tt, ss and ff on commit 0b6df81, after the CMOS repair
-and with the held power-up start (the table under "Margins after the CMOS repair").
+`doc/plots/margin_scan.png` is drawn by `tools/plot_margin.py` from scan tables of `signoff`
+runs at tt, ss and ff. Both scans of the CMOS bench come from the runs under "Retiming capture"
+below, and the other three benches from a `signoff run` of commit 6558476 on this machine, whose
+margins are those under "Margins after the CMOS repair".
 
 ## Repair of the CMOS boundary
 
@@ -171,5 +182,26 @@ Earlier scans of the CMOS bench to 300 ps a side read 206.1 / 206.1 ps at tt and
 300 / 157.0 ps at ff, with the bias start values that the bench then picked by vdd.
 
 The table leaves ss 104 ps early and ff 157 ps late at the CMOS boundary. Moving ck2c and load
-about 25 ps later would share that as about 130 ps a side. It was not done, because every lane
+about 25 ps earlier would share that as about 130 ps a side. It was not done, because every lane
 run of this repair was made on the table as it stands.
+
+## Retiming capture
+
+The retiming scan of the CMOS bench (see the phase benches above) moves the flip-flops' clock
+against the ring's. These are `signoff sim` runs of phase_cmos at each corner on commit 8f54ec0,
+schematic with estimated wire loads, 150 ps a side in 50 ps steps, with both scans of each run.
+Margins in ps, early / late.
+
+| boundary | needed | tt | ss | ff |
+|---|---|---|---|---|
+| ring to retiming flip-flops | 100 | 150 / 150 | **54.3** / 150 | 150 / **7.2** |
+| CMOS to 2 GHz | 100 | 150 / 150 | 104.3 / 150 | 150 / 150 |
+
+The CMOS to 2 GHz boundary reads as it did with one ck2c buffer for the ring and the flip-flops. The retiming capture misses
+its row at ss on the early side (the scan passes at 50 ps and fails at 100 ps) and at ff on the
+late side (it fails at 50 ps). The capture edge sits 732 ps after the launching edge at every
+corner, while the selector bit arrives about 100 ps before it at ss and the next bit about 82 ps
+after it at ff. A clock that follows the select path would move the flip-flops' output by as much,
+and the 2 GHz boundary has less than 50 ps of room for that at ss. The design notes on the
+retiming capture give the timing behind these figures and what a fix needs. The flip-flops stay
+on ck2c in the lane.
