@@ -17,16 +17,30 @@ load=$(awk -v d="$(table_delay load)" -v o=$origin 'BEGIN { print d - o }')
 ck2=$(awk -v d="$(table_delay ck2)" -v o=$origin 'BEGIN { print d - o }')
 ck4=$(awk -v d="$(table_delay ck4)" -v o=$origin 'BEGIN { print d - o }')
 
+# CMOS PIN DRIVES
+# The register's outputs, ck2c and load are driven as in the lane decks: ramps behind resistors
+# from the kit cells' run at this corner (benches/drives.sh).
+drives=$SIGNOFF_DIR/drives/drives.tsv
+bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 || fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
+
+# drive PIN FIELD, with FIELD one of rise_delay_ps fall_delay_ps rise_edge_ps fall_edge_ps ohms
+drive() {
+    awk -F'\t' -v pin="$1" -v field="$2" '
+        $1 == "pin" { for (i = 1; i <= NF; i++) column[$i] = i; next }
+        $1 == pin && column[field] { print $column[field]; found = 1 }
+        END { if (!found) exit 1 }' "$drives" || fail "no $2 for $1 in $drives"
+}
+
 # PATTERN
 # Three frames, -1, 0 and 1. Selector j reads serial bit 64 (f + 1) + 8p + j on input p. Inputs
-# 0 to 3 (bank A) change at the rising clkh edges at 0 and 4 ns, inputs 4 to 7 (bank B) at the
-# falling edge at 2 ns. The kit buffer in front of each input stands in for the register's
-# clock-to-output delay and drive.
+# 0 to 3 (bank A) follow the rising clkh edges at 0 and 4 ns, inputs 4 to 7 (bank B) the falling
+# edges at 2 and 6 ns, by the register's delay at the corner.
 read -r -a serial <<< "$(prbs7 192)"
 register_inputs() {
-    local j p frame bit level previous points change
+    local j p frame bit level previous points change pin middle width
     for j in 0 4; do
         for p in 0 1 2 3 4 5 6 7; do
+            pin=$([[ $p -lt 4 ]] && echo register_a || echo register_b)
             previous=""
             for frame in -1 0 1; do
                 bit=${serial[64 * (frame + 1) + 8 * p + j]}
@@ -35,17 +49,39 @@ register_inputs() {
                 if [[ -z $previous ]]; then
                     points="0 $level"
                 elif (( change > 0 )); then
-                    points+=" $((change - 15))p $previous $((change + 15))p $level"
+                    if [[ $level != "$previous" ]]; then
+                        edge=$([[ $bit == 1 ]] && echo rise || echo fall)
+                        middle=$(awk -v c=$change -v d="$(drive $pin ${edge}_delay_ps)" 'BEGIN { print c + d }')
+                        width=$(drive $pin ${edge}_edge_ps)
+                        points+=" $(awk -v m="$middle" -v w="$width" 'BEGIN { printf "%gp", m - w / 2 }') $previous"
+                        points+=" $(awk -v m="$middle" -v w="$width" 'BEGIN { printf "%gp", m + w / 2 }') $level"
+                    fi
                 else
                     points="0 $level"
                 fi
                 previous=$level
             done
             echo "vq${j}_$p q${j}_${p}_src 0 pwl($points)"
-            echo "xbq${j}_$p q${j}_$p q${j}_${p}_src vdd 0 sg13g2_buf_2"
+            echo "rq${j}_$p q${j}_${p}_src q${j}_$p $(drive $pin ohms)"
             echo "cw_q${j}_$p q${j}_$p 0 4f"
         done
     done
+}
+
+# A CMOS clock with its first rising edge at START ps in the table, as the drive table puts it on
+# its pin, and its shift
+# cmos_clock NAME START SHIFT
+cmos_clock() {
+    local name=$1 start=$2 shift=$3 rise fall
+    rise=$(drive ck2c rise_edge_ps)
+    fall=$(drive ck2c fall_edge_ps)
+    awk -v name="$name" -v start="$start" -v shift="$shift" -v rd="$(drive ck2c rise_delay_ps)" -v fd="$(drive ck2c fall_delay_ps)" \
+        -v re="$rise" -v fe="$fall" -v ohms="$(drive ck2c ohms)" 'BEGIN {
+            first = start + rd - re / 2
+            width = 250 + fd - rd - (re + fe) / 2
+            printf "v%s %s_src 0 pulse(0 {vdd} {%gp%s} %gp %gp %gp 500p)\n", name, name, first, shift, re, fe, width
+            printf "r%s %s_src %s %g\n", name, name, name, ohms
+        }'
 }
 
 # EYE
@@ -78,7 +114,7 @@ EOF
 }
 
 # BODY
-# The ring and the retiming flip-flops take ck2c from kit buffers of their own, each loaded with
+# The ring and the retiming flip-flops take ck2c from sources of their own, each loaded with
 # the other's clock gates, so that at zero shift both see the edge of the lane's one ck2c net. The
 # CMOS boundary scan moves ck2 and ck4 against both. The retiming scan moves the flip-flops' clock
 # against the ring's, and ck2 and ck4 with it, so that it measures the flip-flops' capture alone.
@@ -93,14 +129,13 @@ body() {
 $(bias_block)
 .option gmin=1e-10
 
-* CMOS CLOCKS AND LOAD THROUGH KIT BUFFERS, SHIFT IN PS
+* CMOS CLOCKS AND LOAD AS THE KIT CELLS DRIVE THEM, SHIFT IN PS
 .param shift=0
-vck2c ck2c_src 0 pulse(0 {vdd} $((ck2c - 15))p 30p 30p 220p 500p)
-xbck2c ck2c ck2c_src vdd 0 sg13g2_buf_4
-vck2r ck2r_src 0 pulse(0 {vdd} {$((ck2c - 15))p$retime_shift} 30p 30p 220p 500p)
-xbck2r ck2r ck2r_src vdd 0 sg13g2_buf_4
-vload load_src 0 pwl(0 {vdd} $((load - 15))p {vdd} $((load + 15))p 0)
-xbload load load_src vdd 0 sg13g2_buf_2
+$(cmos_clock ck2c $ck2c "")
+$(cmos_clock ck2r $ck2c "$retime_shift")
+$(awk -v l=$load -v d="$(drive load fall_delay_ps)" -v w="$(drive load fall_edge_ps)" \
+    'BEGIN { printf "vload load_src 0 pwl(0 {vdd} %gp {vdd} %gp 0)\n", l + d - w / 2, l + d + w / 2 }')
+rload load_src load $(drive load ohms)
 
 * CML CLOCKS FROM THE TABLE, SHIFT MOVES CK2 AND CK4
 $(cml_clock ck2 500 "${ck2}p + shift*1p")
