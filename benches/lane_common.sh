@@ -220,13 +220,13 @@ seed_back_end() {
 # is then left to gmin stepping, which converges or fails with small changes to the matrix. At ss
 # the short channel failed and the long one converged, and with rshunt the other way round. A data
 # run whose operating point fails is run again from the next start, and its log is kept as
-# run.failed_<solver>_<N>.log. Every start seeds from the same power-up state, and rshunt is 100 Mohm from
-# every node to ground, about 60 uA from the supplies in all. A channel in short mode, with the pre
-# and post paths powered down, starts with the back-end seed, which converged there at tt, ss and
-# ff where the bias seed failed at ss.
-# Every start is tried with KLU first, which took a fifth off the data run at tt with the same
-# eye to the printed digit, and then with the default solver, whose operating point converged
-# where KLU's once failed in the bias cell.
+# run.failed_<start>_<solver>.log. Every start seeds from the same power-up state, and rshunt is
+# 100 Mohm from every node to ground, about 60 uA from the supplies in all. The back-end seed (3)
+# converged with KLU on both channels of the trained lane at tt, where the bias seed (1) failed with
+# KLU on the long channel, and it converged with the default solver at tt, ss and ff on a channel
+# in short mode, where the bias seed failed at ss. KLU took a fifth off the data run at tt with the
+# same eye to the printed digit. Each channel tries the back-end seed with KLU first, then the start
+# that the default solver has always taken in CI for its mode, then the rest.
 write_start() {
     case $1 in
         1) seed_bias < state.ic; echo ".option rshunt=1e8" ;;
@@ -243,21 +243,19 @@ run_failed() {
 
 # The times builtin of the subshell gives the CPU time of all of its ngspice runs.
 run_deck() {
-    local folder=$SIGNOFF_DIR/$1 status=0 start starts="1 2 3" solver
+    local folder=$SIGNOFF_DIR/$1 status=0 attempt attempts="3:klu 1:sparse 1:klu 2:klu 2:sparse 3:sparse"
     cd "$folder"
-    [[ $(cat taps_pd.txt) == 1 ]] && starts="3 1 2"
+    [[ $(cat taps_pd.txt) == 1 ]] && attempts="3:klu 3:sparse 1:klu 1:sparse 2:klu 2:sparse"
     rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
     times > cpu_powerup.txt
     if (( status == 0 )) && [[ -s state.ic ]]; then
-        for solver in klu sparse; do
-            for start in $starts; do
-                status=0
-                write_start $start $solver
-                ngspice -b deck.sp > run.log 2>&1 || status=$?
-                (( status != 0 )) || run_failed || break 2
-                cp run.log run.failed_${solver}_$start.log
-            done
+        for attempt in $attempts; do
+            status=0
+            write_start ${attempt%:*} ${attempt#*:}
+            ngspice -b deck.sp > run.log 2>&1 || status=$?
+            (( status != 0 )) || run_failed || break
+            cp run.log run.failed_${attempt/:/_}.log
         done
     elif (( status == 0 )); then
         status=1

@@ -242,3 +242,59 @@ run was made for it. Eleven more cases were found.
      - ``lane_fixed`` at 90 minutes and ``lane`` at 150 minutes a corner (an ss channel may run
        its operating point from a second or third start); ring and selector benches at about
        2 CPU minutes a corner.
+
+Review of the trained lane
+--------------------------
+
+The trained lane at tt, ss and ff was read at review with its cells, benches, pending list and the
+block-bench logs of a clean-clone CI run, and a short cost trial was run on the lane deck. Five
+more cases were found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - The lane decks simulated the logic's register (96 kit flip-flops, 3,072 of the lane's
+       4,720 MOSFETs) at every 2 ps step, and a lane run cost 2,213 to 3,892 CPU s a channel.
+     - high
+     - The lane decks begin at the register's outputs, driven by sources measured on the kit
+       flip-flop and its clkh buffer at the corner, and the register's charge per clock is its
+       own energy group.
+     - CPU seconds printed by every lane run, the eye against the flip-flop lane at tt (the design
+       notes on the register boundary and on lane run time), and ``energy_register_pj`` in the
+       lane bench's supply split.
+   * - R24
+     - ck2c, clkh and load were driven from sources fitted to the kit buffers at tt and used at
+       ss and ff, while the CMOS phase bench drove ck2c through the kit buffer at its corner.
+     - high
+     - Every CMOS pin of a lane or phase deck takes its delay, edges and resistance from a run of
+       its kit cells at that bench's corner, into the pin's own load (``benches/drives.sh``).
+     - ``lane``, ``lane_fixed`` and ``phase_cmos`` at tt, ss and ff, each with its own drive run.
+   * - R25
+     - The retiming flip-flops shared ck2c with the ring, and their capture was never scanned.
+     - high
+     - The retiming capture is a boundary of its own, scanned with its clock moved against the
+       ring's, with rows at 100 ps a side.
+     - ``phase_retime_early`` and ``phase_retime_late`` at tt, ss and ff. The capture does not
+       hold 100 ps a side at ss and ff yet (the design note on the retiming capture), so both rows
+       are in ``signoff/pending``.
+   * - R26
+     - The saturation rows of latch, mux2 and AMUX were judged at ss alone, while the forward
+       base-collector voltage is the swing, largest at ff.
+     - medium
+     - The rows hold at every corner and crossing.
+     - ``latch_saturation``, ``mux2_saturation`` and ``amux_saturation`` at tt, ss and ff, and
+       the crossed corners in ``doc/crossed.md``.
+   * - R27
+     - Output resistance and return loss were measured in long mode only, while training puts
+       the short channel in short mode.
+     - medium
+     - The driver bench measures both in short mode too, with rows at the specification's
+       limits.
+     - The driver bench's short-mode rows at tt, ss and ff.
