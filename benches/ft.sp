@@ -29,6 +29,10 @@ vref ref 0 {vdd}
 rref ref 0 1meg
 
 .control
+* Every operating point goes straight to gmin stepping. A direct Newton start from the last
+* solution can leave NaN in a thermal node, and at ff_hot_low that spoilt every later start.
+option noopiter
+
 let points = 41
 let jmin = 1
 let jmax = 60
