@@ -1,13 +1,13 @@
 .subckt amux ap an bp bn ckp ckn outp outn pd nbias vcc vdd vss
 
 * LOADS
-xrlp vcc outp vss rppd w=8u l=3.2u        $ 112 ohm, 2.5 mA tail x 112 ohm = 280 mV, 8 um wide for the current
+xrlp vcc outp vss rppd w=8u l=3.2u        $ 112 ohm, 2.4 mA tail x 112 ohm = 270 mV, 8 um wide for the current
 xrln vcc outn vss rppd w=8u l=3.2u        $ same as xrlp
 
 * DATA PAIRS
-* Every switching npn is Nx=1 (Ae = 0.07 x 0.90 = 0.063 um2). At the 2.5 mA tail a
-* balanced device carries 1.25 mA, 19.8 mA/um2, half the 39.8 mA/um2 of peak fT at tt.
-xqap outn ap ea vss npn13G2 Nx=1          $ Ae = 2.5 mA / J_peak at tt
+* Every switching npn is Nx=1 (Ae = 0.07 x 0.90 = 0.063 um2). At the 2.4 mA tail a
+* balanced device carries 1.2 mA, 19.0 mA/um2, 0.48 of the 39.9 mA/um2 of peak fT at tt.
+xqap outn ap ea vss npn13G2 Nx=1          $ Ae about I_tail / J_peak at tt
 xqan outp an ea vss npn13G2 Nx=1          $ as xqap
 xqbp outn bp eb vss npn13G2 Nx=1          $ as xqap
 xqbn outp bn eb vss npn13G2 Nx=1          $ as xqap
@@ -19,7 +19,7 @@ xqckn eb xn tail vss npn13G2 Nx=1         $ as xqckp
 * CLOCK STAGE
 * The followers shift the clock one Vbe plus 0.24 V down. The extra drop keeps the
 * clock pair out of forward base-collector bias while a data pair is balanced at
-* 2.5 mA, and still leaves the tail drain above 0.4 V.
+* 2.4 mA, and still leaves the tail drain above 0.4 V.
 xqfp vcc ckp efp vss npn13G2 Nx=1         $ 0.22 mA (sink and bleed), 3.5 mA/um2
 xqfn vcc ckn efn vss npn13G2 Nx=1         $ as xqfp
 xrsp efp xp vss rppd w=1u l=4u            $ 1.1 kohm x 0.22 mA = 0.24 V shift
@@ -45,7 +45,9 @@ xrc2 vcas vss vss rppd w=0.5u l=158u      $ 80 kohm, 16 uA, stiff against 1 uA o
 xccas vcas vss cap_cmim w=6u l=6u         $ 55 fF, holds vcas against the cascode Cbc
 
 * TAIL
-xmtail tail ng vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=25 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 25 x unit = 2.5 mA
+* One unit under 2.5 mA. The swing, which is the data pairs' base-collector forward bias,
+* peaks at ff and vcc = 2.625 V, and the balanced density peaks at ss with fast passives.
+xmtail tail ng vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=24 as=1.7p ad=1.7p ps=10.68u pd=10.68u   $ 24 x unit = 2.4 mA
 * With the tail off the clock pair lets the tail float towards 1.6 V at ff. This
 * bleed and the follower bleeds hold it near 1.05 V.
 xrbt tail vss vss rppd w=0.5u l=96u       $ 50 kohm bleed, 10 uA in operation

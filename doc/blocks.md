@@ -76,13 +76,17 @@ current gain at 10 GHz. The table and plot are `doc/ft_table.tsv` and `doc/plots
 |---|---|---|---|---|
 | peak fT (GHz) | 343 | 244 | 445 | |
 | collector density at peak fT (mA/um2) | 39.9 | 34.2 | 42.0 | found inside the sweep |
-| AMUX balanced density over peak density | 0.49 | 0.52 | 0.53 | 0.4 to 0.6 |
-| AMUX eye at 16 Gb/s into its load (mV) | 441 | 405 | 479 | at least 300 |
-| AMUX swing (mV) | 278 | 272 | 289 | |
-| AMUX cell current (mA) | 2.92 | 2.64 | 3.33 | |
+| AMUX balanced density over peak density | 0.47 | 0.50 | 0.51 | 0.4 to 0.6 |
+| AMUX eye at 16 Gb/s into its load (mV) | 425 | 391 | 461 | at least 300 |
+| AMUX swing (mV) | 268 | 263 | 278 | |
+| AMUX cell current (mA) | 2.82 | 2.55 | 3.22 | |
 | lv stress, powered down (V) | 0.98 | 1.02 | 1.04 | at most 1.32 |
 | lv stress, vcc up and no bias (V) | 0.98 | 1.04 | 1.00 | at most 1.32 |
-| base-collector forward bias (V) | 0.29 | 0.28 | 0.30 | at most 0.3 at ss |
+| base-collector forward bias (V) | 0.280 | 0.274 | 0.293 | at most 0.3 |
+
+The AMUX tail is 24 units, one under the 2.5 mA that Ae = I_tail / J_peak gives at tt, so that
+the base-collector row holds at ff and the density row at ss with fast passives (note "AMUX tail,
+swing and density over corners").
 
 ## Driver, pads and bias
 

@@ -9,23 +9,23 @@ The sign-off corners pair slow process with low supplies and 105 C, and fast pro
 | ss_fast_passives | ss | 1.14 | 2.375 | 105 | bcs | wcs |
 | ff_slow_passives | ff | 1.26 | 2.625 | 0 | wcs | bcs |
 
-The rows are the project's block rows. The base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
+The rows are the project's block rows. The latch and mux2 base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. The AMUX row is judged at all four, because its forward bias is the output swing, which is largest at high vcc. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
 
-The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=2 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`), on the lane with the CMOS boundary's retiming flip-flops and 2 GHz sampling latches, each bench starting its scans from its own power-up state held as `.ic`. Every boundary holds its margin at every crossing. The CMOS boundary has its least early margin at ss_cold (104.0 ps) and ss_fast_passives (105.5 ps) against the 100 ps needed, and holds the whole 150 ps scan on the late side everywhere.
+The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=2 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`), on the lane with the CMOS boundary's retiming flip-flops and 2 GHz sampling latches, each bench starting its scans from its own power-up state held as `.ic`. Every boundary holds its margin at every crossing. The CMOS boundary has its least early margin at ss_cold (104.0 ps) and ss_fast_passives (105.5 ps) against the 100 ps needed, and holds the whole 150 ps scan on the late side everywhere. These phase runs used the AMUX with its tail at 25 units, and they have not been run again since the tail went to 24 units (about 4% less swing).
 
 Before the repair the CMOS boundary read wrong bits at the table phase at ss_cold and ff_slow_passives, and its bench stopped on an ngspice failure at the other two crossings. The three CML phase benches read 0 ps at ss_fast_passives then, because the AMUX output eye at the table phase was 188 to 190 mV, under their 200 mV criterion. They now read 232 to 234 mV there and hold their whole scans. The likely cause is the old start. Those benches held nbias at a start value picked by vdd, 0.554 V, where the power-up of the crossing settles at 0.584 V with its low rppd, and a scan of a few nanoseconds is far shorter than the bias loop's settling.
 
 ## Findings
 
-The block figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone), and the phase figures from the later run named above. Every bench ran at every crossing except the fT bench at ff_hot_low. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. Three rows of the blocks miss at one crossing each, and each is a property of the cells, not of the benches:
+The block figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone), and the phase figures from the later run named above. The AMUX and fT figures come from a still later run, `CROSSED_JOBS=1 bash tools/crossed.sh amux ft` (8 runs, 5 CPU minutes), with the AMUX tail at 24 units and the fT bench starting every operating point with gmin stepping. The other benches keep the results of the first run. Every bench now runs at every crossing. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. Two rows of the blocks miss at one crossing each, and each is a property of the cells, not of the benches:
 
 - Latch swing at ss_cold is 254.4 mV against 260 to 300 mV. The bias cell holds unit current times rppd within 1.6% of tt there, but the latch tail carries 11.2 unit currents against 12.0 at tt, and the 8 GHz clock buffer draws 2.34 mA against 2.85 mA at tt, so its clock reaches the latch with 224 mV in place of 254 mV. At 0 C every junction above the lv tails takes more of the 2.375 V. A probe of the same deck read the tail drains (averaged over 2 to 4 ns) at 0.34 V in the latch and 0.19 V in the clock buffer, against 0.49 V and 0.34 V at tt, and the AMUX tail drain is at 0.32 V against 0.43 to 0.59 V at the other crossings. The tails run short of headroom, the clock buffer's first. The cells have not been changed.
 - mux2 base-collector forward bias at ff_hot_low is 0.302 V against 0.3 V. It holds at ss by 1.3 mV, and the hot fast process at low vcc takes the rest.
-- AMUX balanced density at ss_fast_passives is 0.610 of peak against 0.4 to 0.6. Low rppd raises the tail to 2.63 mA, while the slow HBT's peak-fT density is only 34.2 mA/um2.
+With its tail at 25 units the AMUX missed two rows. Its balanced density at ss_fast_passives was 0.610 of peak against 0.4 to 0.6, because low rppd raised the tail to 2.63 mA while the slow HBT's peak-fT density is only 34.2 mA/um2. Its base-collector forward bias was 0.309 V at ff_slow_passives, where the row was not judged then. With 24 units the density spans 0.422 (ss_cold) to 0.587 (ss_fast_passives), and the forward bias is at most 0.298 V (ff_slow_passives).
 
-The fT bench stops at ff_hot_low in its Nx=8 sweep. An operating point near Vbe = 0.77 V fails with NaN in the self-heating nodes of the devices, and it also failed with the sweep started at 0.8 V and with 20 mV steps. The peak density at that crossing is therefore not measured, and the AMUX bench, which finds its own peak, holds its rows there.
+The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating point near Vbe = 0.77 V failed with NaN in the self-heating nodes. It now starts every operating point with gmin stepping, and it finds the peak there at 41.5 mA/um2 and 363 GHz.
 
-The base-collector rows are printed as not judged at ff_slow_passives, where vcc is 2.625 V. `signoff sim --corner` judges every row at the named corner, so those runs end with exit 1 (mux2 0.309 V, AMUX 0.309 V), which the table of CPU times shows.
+The latch and mux2 base-collector rows are printed as not judged at ff_slow_passives, where vcc is 2.625 V. `signoff sim --corner` judges every row at the named corner, so the mux2 run there ends with exit 1 (0.309 V), which the table of CPU times shows.
 
 <!-- Written by tools/crossed.sh from here on. -->
 
@@ -45,12 +45,12 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | mux2_eye_2g | at least 200 mV | 250.6, met on the schematic | 275.5, met on the schematic | 264.1, met on the schematic | 283.8, met on the schematic |
 | mux2_eye_4g | at least 200 mV | 246.1, met on the schematic | 274, met on the schematic | 260.2, met on the schematic | 282, met on the schematic |
 | mux2_saturation | at most 0.3 V | 0.2771, met on the schematic | 0.3023, missed on the schematic | 0.2928, met on the schematic | not judged |
-| amux_density | 0.4 to 0.6 of peak | 0.439, met on the schematic | 0.5292, met on the schematic | 0.6098, missed on the schematic | 0.4524, met on the schematic |
-| amux_eye | at least 300 mV | 390.8, met on the schematic | 461.2, met on the schematic | 414.2, met on the schematic | 453, met on the schematic |
-| amux_off_stress | at most 1.32 V | 0.7991, met on the schematic | 1.031, met on the schematic | 1.004, met on the schematic | 1.053, met on the schematic |
-| amux_nobias_stress | at most 1.32 V | 0.7833, met on the schematic | 1.053, met on the schematic | 1.026, met on the schematic | 0.9964, met on the schematic |
-| amux_saturation | at most 0.3 V | 0.2661, met on the schematic | 0.2993, met on the schematic | 0.2769, met on the schematic | not judged |
-| ft_peak_found | at least 10 mA/um2 | 37.47, met | no figure, not measured | 34.23, met | 41.97, met |
+| amux_density | 0.4 to 0.6 of peak | 0.4223, met on the schematic | 0.5088, met on the schematic | 0.5865, met on the schematic | 0.4349, met on the schematic |
+| amux_eye | at least 300 mV | 376.9, met on the schematic | 445.1, met on the schematic | 402.1, met on the schematic | 435.9, met on the schematic |
+| amux_off_stress | at most 1.32 V | 0.7992, met on the schematic | 1.031, met on the schematic | 1.004, met on the schematic | 1.053, met on the schematic |
+| amux_nobias_stress | at most 1.32 V | 0.7841, met on the schematic | 1.053, met on the schematic | 1.026, met on the schematic | 0.9989, met on the schematic |
+| amux_saturation | at most 0.3 V | 0.2565, met on the schematic | 0.2882, met on the schematic | 0.2669, met on the schematic | 0.2977, met on the schematic |
+| ft_peak_found | at least 10 mA/um2 | 37.47, met | 41.51, met | 34.23, met | 41.97, met |
 | pad_capacitance | at most 200 fF | 143.3, met on the schematic | 147.7, met on the schematic | 147.7, met on the schematic | 142.1, met on the schematic |
 | bias_tracking | 0.97 to 1.03 of tt | 0.9844, met on the schematic | 1.02, met on the schematic | 0.9953, met on the schematic | 1.011, met on the schematic |
 | bias_startup | at least 1 flag | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic |
@@ -71,8 +71,6 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 
 - latch_swing at ss_cold: 254.4 mV, missed on the schematic
 - mux2_saturation at ff_hot_low: 0.3023 V, missed on the schematic
-- amux_density at ss_fast_passives: 0.6098 of peak, missed on the schematic
-- ft_peak_found at ff_hot_low: no figure mA/um2, not measured
 
 ## sel8
 
@@ -123,18 +121,18 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| eye_mv | 390.8 | 461.2 | 414.2 | 453 |
-| swing_mv | 255.3 | 283.3 | 263 | 294.9 |
-| rise_ps | 29.02 | 24.71 | 26.5 | 27.95 |
-| tail_ma | 2.073 | 2.77 | 2.626 | 2.391 |
-| vcc_ma | 2.454 | 3.273 | 3.111 | 2.818 |
-| density_ratio | 0.439 | 0.5292 | 0.6098 | 0.4524 |
+| eye_mv | 376.9 | 445.1 | 402.1 | 435.9 |
+| swing_mv | 246 | 272.8 | 253.8 | 283.8 |
+| rise_ps | 28.93 | 24.61 | 26.37 | 27.91 |
+| tail_ma | 1.995 | 2.663 | 2.526 | 2.299 |
+| vcc_ma | 2.375 | 3.166 | 3.01 | 2.726 |
+| density_ratio | 0.4223 | 0.5088 | 0.5865 | 0.4349 |
 | peak_jc_ma_um2 | 37.48 | 41.55 | 34.18 | 41.94 |
-| tail_vds_v | 0.3159 | 0.4947 | 0.4343 | 0.5869 |
-| hbt_vbc_max_v | 0.2661 | 0.2993 | 0.2769 | 0.3094 |
-| pd_lv_max_v | 0.7991 | 1.031 | 1.004 | 1.053 |
-| pd_vcc_ma | 0.06349 | 0.1006 | 0.09306 | 0.08347 |
-| nobias_lv_max_v | 0.7833 | 1.053 | 1.026 | 0.9964 |
+| tail_vds_v | 0.3198 | 0.4983 | 0.4392 | 0.5898 |
+| hbt_vbc_max_v | 0.2565 | 0.2882 | 0.2669 | 0.2977 |
+| pd_lv_max_v | 0.7992 | 1.031 | 1.004 | 1.053 |
+| pd_vcc_ma | 0.06355 | 0.1004 | 0.0931 | 0.08349 |
+| nobias_lv_max_v | 0.7841 | 1.053 | 1.026 | 0.9989 |
 
 ## onehot_ring
 
@@ -194,13 +192,13 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| peak_ft_ghz | 299.3 | none | 243.8 | 444.6 |
-| peak_jc_ma_um2 | 37.47 | none | 34.23 | 41.97 |
-| ae_um2 | 0.063 | none | 0.063 | 0.063 |
-| peak_jc_nx2_ma_um2 | 37.18 | none | 33.92 | 41.76 |
-| peak_jc_nx4_ma_um2 | 36.88 | none | 33.59 | 41.54 |
-| peak_jc_nx8_ma_um2 | 36.58 | none | 33.25 | 41.31 |
-| nx_spread_pct | 2.373 | none | 2.856 | 1.572 |
+| peak_ft_ghz | 299.3 | 363.1 | 243.8 | 444.6 |
+| peak_jc_ma_um2 | 37.47 | 41.51 | 34.23 | 41.97 |
+| ae_um2 | 0.063 | 0.063 | 0.063 | 0.063 |
+| peak_jc_nx2_ma_um2 | 37.18 | 41.22 | 33.92 | 41.76 |
+| peak_jc_nx4_ma_um2 | 36.88 | 40.93 | 33.59 | 41.54 |
+| peak_jc_nx8_ma_um2 | 36.58 | 40.63 | 33.25 | 41.31 |
+| nx_spread_pct | 2.376 | 2.105 | 2.856 | 1.576 |
 
 ## phase_cmos
 
@@ -229,12 +227,12 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | sel8 | 144 s | 128 s | 122 s | 126 s |
 | latch | 63 s, exit 1 | 71 s | 71 s | 57 s |
 | mux2 | 90 s | 82 s, exit 1 | 106 s | 112 s, exit 1 |
-| amux | 47 s | 79 s | 55 s, exit 1 | 44 s, exit 1 |
+| amux | 67 s | 86 s | 68 s | 65 s |
 | onehot_ring | 103 s | 93 s | 103 s | 103 s |
 | driver_block | 36 s | 34 s | 34 s | 30 s |
 | bias | 2 s | 2 s | 2 s | 2 s |
 | pad | 1 s | 1 s | 1 s | 1 s |
-| ft | 2 s | 11 s, exit 1 | 4 s | 2 s |
+| ft | 3 s | 4 s | 5 s | 3 s |
 | phase_cmos | 775 s | 1089 s | 1180 s | 825 s |
 | phase_4g | 490 s | 1145 s | 1253 s | 573 s |
 | phase_latch | 270 s | 464 s | 457 s | 267 s |

@@ -16,9 +16,9 @@ The AMUX is a half-rate Gilbert cell. The 8 GHz clock pair sits at the bottom on
 
 ## Sizing
 
-Every switching npn13G2 (both data pairs and the clock pair) is Nx=1. The model file gives the emitter mask as Nx x (0.07 x 0.90) um, so Ae is 0.063 um2 per Nx. The `le` and `we` parameters of the subcircuit are not used by the model. The fT bench puts peak fT at 39.9 mA/um2 at tt (Vce = 0.95 V), so the rule Ae = I_tail / J_peak asks for a 2.5 mA tail with Nx=1. A balanced device then carries 1.25 mA (19.8 mA/um2, half the peak density), and a fully switched one sits at peak fT. Nx=1 is the smallest device, so the tail cannot shrink without leaving the rule.
+Every switching npn13G2 (both data pairs and the clock pair) is Nx=1. The model file gives the emitter mask as Nx x (0.07 x 0.90) um, so Ae is 0.063 um2 per Nx. The `le` and `we` parameters of the subcircuit are not used by the model. The fT bench puts peak fT at 39.9 mA/um2 at tt (Vce = 0.95 V), so the rule Ae = I_tail / J_peak asks for a 2.5 mA tail with Nx=1. A balanced device then carries 1.25 mA (19.8 mA/um2, half the peak density), and a fully switched one sits at peak fT. Nx=1 is the smallest device, so the tail cannot shrink far without leaving the rule. The tail is one unit under that, 2.4 mA, so that the swing holds the base-collector bound at ff and the density stays under 0.6 of peak at ss with fast passives (note "AMUX tail, swing and density over corners").
 
-The tail is 25 unit devices (sg13_lv_nmos w=5u l=0.5u, m=25) on a local copy of nbias. The loads are 112 ohm (w=8u l=3.2u), which gives 280 mV at 2.5 mA. The output load in the bench is 120 fF of predriver input and 30 fF of route per side, so the output time constant is about 20 ps.
+The tail is 24 unit devices (sg13_lv_nmos w=5u l=0.5u, m=24) on a local copy of nbias. The loads are 112 ohm (w=8u l=3.2u), which gives 270 mV at 2.4 mA. The output load in the bench is 120 fF of predriver input and 30 fF of route per side, so the output time constant is about 20 ps.
 
 The clock followers (Nx=1) carry 0.22 mA each, 0.2 mA from two unit sinks and the rest in a 20 kohm bleed. Each follower drops an extra 0.24 V across a 1.1 kohm rppd, bypassed by a 150 fF MIM capacitor so that the edges pass. Without the extra drop the clock base would sit one Vbe below the clock input, and because an Nx=1 device at 2.5 mA needs about 0.1 V more Vbe than the follower, the clock pair would see up to 0.28 V of forward base-collector bias while a data pair is balanced (hand estimate). With it the tail drain averages 0.46 to 0.57 V over the corners.
 
@@ -35,15 +35,15 @@ In power down the cell draws 76 to 101 uA from vcc, most of it in these bleeds a
 
 ## Results
 
-Figures from `benches/amux.sp`, run with `signoff sim` at each corner with the `bias` cell driven by a 100 uA host current. The bench drives a and b from 8 Gb/s CML sources (different patterns, 50 ohm, 15 ps edges) and the clock from a 50 ohm, 15 ps source in place of `ckbuf`. The eye is the smallest differential opening over 32 UI, sampled at the centre between the mean output crossings. The density ratio divides the balanced density of a switching device (half of the load current over 0.063 um2) by the peak-fT density that the same deck finds at that corner. The two stress figures are the highest voltage on the tail drain and on the two sink drains, against vss, with pd high (clock running, data parked high) and with vcc alone.
+Figures from `benches/amux.sp` on the schematic with its estimated wire loads, run with `signoff sim` at each corner with the `bias` cell driven by a 100 uA host current. The bench drives a and b from 8 Gb/s CML sources (different patterns, 50 ohm, 15 ps edges) and the clock from a 50 ohm, 15 ps source in place of `ckbuf`. The eye is the smallest differential opening over 32 UI, sampled at the centre between the mean output crossings. The density ratio divides the balanced density of a switching device (half of the load current over 0.063 um2) by the peak-fT density that the same deck finds at that corner. The two stress figures are the highest voltage on the tail drain and on the two sink drains, against vss, with pd high (clock running, data parked high) and with vcc alone.
 
 | corner | eye_mv | swing_mv | rise_ps | tail_ma | vcc_ma | density_ratio | tail_vds_v | hbt_vbc_max_v | pd_lv_max_v | pd_vcc_ma | nobias_lv_max_v |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 441 | 278 | 26.6 | 2.47 | 2.92 | 0.49 | 0.48 | 0.29 | 0.98 | 0.085 | 0.98 |
-| ss | 405 | 272 | 30.3 | 2.23 | 2.64 | 0.52 | 0.46 | 0.28 | 1.02 | 0.076 | 1.04 |
-| ff | 479 | 289 | 23.4 | 2.82 | 3.33 | 0.53 | 0.57 | 0.30 | 1.04 | 0.101 | 0.99 |
+| tt | 425 | 268 | 26.6 | 2.37 | 2.82 | 0.47 | 0.48 | 0.280 | 0.98 | 0.085 | 0.98 |
+| ss | 391 | 263 | 30.2 | 2.14 | 2.55 | 0.50 | 0.46 | 0.274 | 1.02 | 0.076 | 1.04 |
+| ff | 461 | 278 | 23.3 | 2.71 | 3.22 | 0.51 | 0.57 | 0.293 | 1.04 | 0.101 | 1.00 |
 
-The budget of 3 mA (typical, clock stage included) is met with 2.92 mA. The tail reads 2.47 mA rather than 2.5 mA, mostly because its drain sits lower than that of the diode in `bias`, so the density ratio at tt is 0.49. hbt_vbc_max_v is the largest forward base-collector voltage of any npn in the cell and comes from the data pairs (the swing). The limit of 0.3 V applies at vcc = 2.375 V, where it is 0.28 V. At ff the swing is 289 mV and the figure 0.30 V.
+The budget of 3 mA (typical, clock stage included) is met with 2.82 mA. The tail reads 2.37 mA rather than 2.4 mA, mostly because its drain sits lower than that of the diode in `bias`, so the density ratio at tt is 0.47. hbt_vbc_max_v is the largest forward base-collector voltage of any npn in the cell and comes from the data pairs (the swing). Its row holds at every corner, 0.293 V at ff, and at every crossing, 0.298 V at ff_slow_passives ("Block benches at crossed corners").
 
 Note that pd_lv_max_v covers the nodes that float when the cell is off. The pd inverter and the pulldown on ng see vdd (1.26 V at ff), which is above the tail figure at every corner.
 
@@ -63,4 +63,4 @@ The peak density per um2 falls by under 3 % from Nx=1 to Nx=8, so a density take
 
 - The wire estimates in the cell (4 to 8 fF a node) stand until the cell is drawn. The bottom plates of the bypass capacitors will add load on the clock bases.
 - The bench loads the output with capacitors, not with a predriver. The 60 fF light load was not run.
-- The density ratio at ss and ff (0.52 and 0.53) follows the bias current, which tracks 1/R of rppd rather than the peak-fT density.
+- The density ratio at ss and ff (0.50 and 0.51) follows the bias current, which tracks 1/R of rppd rather than the peak-fT density.
