@@ -6,6 +6,6 @@ The base is now driven by a voltage source, and Vbe is corrected along the secan
 
 ## Nx=8 at ff_hot_low
 
-At ff_hot_low (ff process, 105 C, low supplies, bcs passives and HBT) the fT bench stopped in its Nx=8 sweep near Vbe = 0.767 V. The operating point under the AC analysis failed with NaN in the thermal nodes, and every operating point after it failed too, also with a 0.8 V start and 20 mV steps. In that sweep the direct Newton iteration, which starts from the last solution with the junctions set back to their initial values, failed at almost every point, and ngspice went on to gmin stepping. Once a failed direct iteration had left NaN in a thermal node, gmin stepping, source stepping and the transient start all began from it.
+At ff_hot_low (ff process, 105 C, low supplies, bcs passives and HBT) the fT bench stopped in its Nx=8 sweep near Vbe = 0.767 V. The operating point under the AC analysis failed with NaN in the thermal nodes, and every operating point after it failed too, also with a 0.8 V start and 20 mV steps. In that sweep the direct Newton iteration from the last solution failed at every point, and ngspice went on to gmin stepping. The likely cause of the stop is NaN left in a thermal node by a failed direct iteration, from which gmin stepping, source stepping and the transient start then began.
 
-The fT deck now sets `noopiter`, so every operating point starts with gmin stepping. The bench then runs at every corner and crossing without an error. At tt and ss every point already went through gmin stepping, and every printed figure is unchanged. At ff the direct iteration had converged at every point, and the peak moves within the operating point's tolerance, from 41.968 to 41.971 mA/um2 and from 444.58 to 444.57 GHz. `doc/ft_table.tsv` comes out the same to its printed digits. The AMUX bench keeps its own sweep as it was, since it ran at every crossing.
+The fT deck now sets `noopiter`, so every operating point starts with gmin stepping. The bench then runs at every corner and crossing without an error. At tt and ss every point already went through gmin stepping, and every printed figure is unchanged. At ff the direct iteration had converged at every point, and the peak moves within the operating point's tolerance, from 41.968 to 41.971 mA/um2 and from 444.58 to 444.57 GHz, and the same holds at ss_cold and ff_slow_passives. `doc/ft_table.tsv` comes out the same to its printed digits. The AMUX bench keeps its own sweep as it was, since it ran at every crossing.
