@@ -32,3 +32,13 @@ Schematic with estimated wire loads. Corners from `signoff sim` of the AMUX benc
 | ff_slow_passives | 295 to 284 | 0.309 to 0.298 | 0.452 to 0.435 | 453 to 436 |
 
 The stress rows moved by under 3 mV. The cell current at tt fell from 2.92 to 2.82 mA. The lowest density, 0.422 at ss_cold, keeps 5% from its bound, and the highest forward bias, 0.298 V at ff_slow_passives, keeps 2 mV.
+
+The phase benches that judge the AMUX outputs were run again at tt, ss and ff with the 24-unit tail (`signoff sim`, schematic, CI scan settings). Every margin stays within 0.3 ps of the earlier figures of "Clock phases", section "Margins after the CMOS repair", given here in brackets (ps, early / late):
+
+| boundary | tt | ss | ff |
+|---|---|---|---|
+| 2 to 4 GHz | 102.4 / 82.4 (102.6 / 82.6) | 81.9 / 81.9 (82.1 / 82.1) | 102.7 / 62.7 (103.0 / 63.0) |
+| 4 GHz to 8 GHz latches | 51.2 / 60 (51.3 / 60) | 50.7 / 60 (50.8 / 60) | 60 / 60 (60 / 60) |
+| latches to AMUX select | 30 / 30 (30 / 30) | 30 / 30 (30 / 30) | 30 / 30 (30 / 30) |
+
+The AMUX output eye at the table phase in these benches is 262 to 264 mV at tt, 250 to 252 mV at ss and 275 to 277 mV at ff, against their 200 mV criterion. The lane and model benches were not run again.
