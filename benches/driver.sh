@@ -55,9 +55,14 @@ check_deck() {
     done
 }
 
-# Two decks at a time.
+# Two decks at a time, or one after the other with DRIVER_JOBS=1 on a busy machine.
 run_pair() {
     local first=$1 second=$2 first_job second_job
+    if [[ ${DRIVER_JOBS:-2} == 1 ]]; then
+        ( run_deck "$first" ) || fail "the $first job failed"
+        ( run_deck "$second" ) || fail "the $second job failed"
+        return
+    fi
     ( run_deck "$first" ) &
     first_job=$!
     ( run_deck "$second" ) &
