@@ -13,7 +13,7 @@ using namespace jabrio;
 namespace {
 
 void usage() {
-    std::cerr << "usage: driver impedance --states FILE[,FILE...] [--reference OHM] [--highest HZ]\n"
+    std::cerr << "usage: driver impedance --states FILE,FILE [--mode long|short] [--reference OHM] [--highest HZ]\n"
                  "       driver ffe --levels FILE --name NAME [--limit DB]\n"
                  "       driver lv-stress --pairs FILE --waves FILE[,FILE...] --name NAME\n"
                  "       driver lv-nodes --pairs FILE\n"
@@ -25,13 +25,13 @@ void print(const std::string& name, double value, int digits) {
 }
 
 int impedance(const Options& options) {
-    options.check_known({"states", "reference", "highest"});
+    options.check_known({"states", "mode", "reference", "highest"});
     const double reference = options.number("reference", 50);
     const double highest = options.number("highest", 8e9);
     std::vector<std::vector<ImpedancePoint>> states;
     for (const auto& path : split_fields(options.text("states"), ',')) states.push_back(read_impedance(path));
-    print("rout_ohm", worst_resistance(states, reference), 3);
-    print("return_loss_db", worst_return_loss_db(states, reference, highest), 3);
+    for (const auto& figure : impedance_figures(states, options.text("mode", "long"), reference, highest))
+        print(figure.name, figure.value, 3);
     return 0;
 }
 

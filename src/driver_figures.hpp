@@ -90,6 +90,23 @@ inline double worst_resistance(const std::vector<std::vector<ImpedancePoint>>& s
     return worst;
 }
 
+struct NamedFigure {
+    std::string name;
+    double value = 0;
+};
+
+// Resistance and return loss of one mode from both of its data states. Long mode keeps the plain
+// names, and short mode puts short_ in front of them.
+inline std::vector<NamedFigure> impedance_figures(const std::vector<std::vector<ImpedancePoint>>& states,
+                                                  const std::string& mode, double reference, double highest) {
+    if (mode != "long" && mode != "short") throw std::runtime_error("mode " + mode + " is neither long nor short");
+    if (states.size() != 2)
+        throw std::runtime_error(mode + " mode needs two data states, not " + std::to_string(states.size()));
+    const std::string prefix = mode == "long" ? "" : mode + "_";
+    return {{prefix + "rout_ohm", worst_resistance(states, reference)},
+            {prefix + "return_loss_db", worst_return_loss_db(states, reference, highest)}};
+}
+
 // FFE SCAN
 struct ScanResult {
     double range_db = 0;  // highest figure reached from 0 dB in steps of at most the limit

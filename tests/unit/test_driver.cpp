@@ -94,6 +94,34 @@ TEST_CASE(impedance_file_read_and_refused) {
     check::throws([&] { read_impedance(backwards); }, "falling frequencies");
 }
 
+TEST_CASE(short_mode_figures_known_and_either_order) {
+    // 47 ohm with 300 fF is worse than 52 ohm with 200 fF on both counts
+    const auto worse = parallel_rc(47, 300e-15), better = parallel_rc(52, 200e-15);
+    const double wanted_loss = rc_return_loss(47, 300e-15, 8e9);
+    for (const auto& states : {std::vector<std::vector<ImpedancePoint>>{worse, better},
+                               std::vector<std::vector<ImpedancePoint>>{better, worse}}) {
+        const auto figures = impedance_figures(states, "short", 50, 8e9);
+        check::expect(figures.size() == 2, "two short-mode figures");
+        check::expect(figures[0].name == "short_rout_ohm", "short-mode resistance name");
+        check::expect(figures[1].name == "short_return_loss_db", "short-mode return loss name");
+        check::near(figures[0].value, 47, 0.01, "short-mode resistance");
+        check::near(figures[1].value, wanted_loss, 0.01, "short-mode return loss");
+    }
+    const auto long_figures = impedance_figures({better, parallel_rc(54, 300e-15)}, "long", 50, 8e9);
+    check::expect(long_figures[0].name == "rout_ohm" && long_figures[1].name == "return_loss_db", "long-mode names");
+    check::near(long_figures[0].value, 54, 0.01, "long-mode resistance");
+}
+
+TEST_CASE(short_mode_figures_refused) {
+    const auto state = parallel_rc(50, 300e-15);
+    check::throws([&] { impedance_figures({state}, "short", 50, 8e9); }, "one data state");
+    check::throws([&] { impedance_figures({state, state, state}, "short", 50, 8e9); }, "three data states");
+    check::throws([&] { impedance_figures({state, state}, "Short", 50, 8e9); }, "an unknown mode");
+    check::throws([&] { impedance_figures({state, parallel_rc(50, 300e-15, 4e9)}, "short", 50, 8e9); },
+                  "a state ending at 4 GHz");
+    check::throws([] { read_impedance("tests/cases/driver-garbled-impedance.txt"); }, "a garbled impedance file");
+}
+
 // FFE SCAN
 
 TEST_CASE(ffe_ideal_scan) {
