@@ -23,6 +23,12 @@ for tool in model driver; do
     [[ -x $bin/$tool ]] || fail "build/bin/$tool is missing, run make first"
 done
 command -v ngspice >/dev/null || fail "ngspice is missing"
+
+# Short-mode codes as the training sequencer sets them, {taps_pd, pre, main, post}
+read -r short_pd short_pre short_main short_post < <(
+    sed -n "s/^ *localparam logic \[18:0\] SHORT_CODES = {1'b\([01]\), 6'd\([0-9]*\), 6'd\([0-9]*\), 6'd\([0-9]*\)};.*/\1 \2 \3 \4/p" \
+        rtl/training_sequencer.sv) || true
+[[ ${short_post:-} =~ ^[0-9]+$ ]] || fail "no short-mode codes in rtl/training_sequencer.sv"
 rm -rf "$out"
 mkdir -p "$out"
 
@@ -265,13 +271,45 @@ calibration_fault=$(awk '$1 == "calibration_fault" && $2 == "=" { print $3 }' "$
 [[ $trim =~ ^[0-9]+$ ]] && (( trim <= 63 )) || fail "no trim code in $out/calibrate.txt"
 [[ $calibration_fault =~ ^[01]$ ]] || fail "no calibration_fault in $out/calibrate.txt"
 
-# MISSION MODE IMPEDANCE
-# Two data states at the default preset: a long run (main and both taps at one, 14 and 6 mA a
-# side) and the bit before a transition (taps at zero, 20 and 0 mA). A differential current into
-# the pads with no far end reads half of the P to N impedance on each side.
+# Controls of short mode, and back to long mode at the default preset
+short_mode() {
+    cat <<EOF
+alter vpd_level dc=$short_pd
+alter vmain_auto dc=0
+alter vmain_set dc=$short_main
+alter vpre_code dc=$short_pre
+alter vpost_code dc=$short_post
+EOF
+}
+
+long_mode() {
+    cat <<EOF
+alter vpd_level dc=0
+alter vmain_auto dc=1
+alter vmain_set dc=0
+alter vpre_code dc=$pre
+alter vpost_code dc=$post
+EOF
+}
+
+# OUTPUT IMPEDANCE
+# Long mode in two data states at the default preset: a long run (main and both taps at one, 14
+# and 6 mA a side) and the bit before a transition (taps at zero, 20 and 0 mA). Short mode at the
+# training's codes with main at one and at zero. The trim stays at the calibrated code, so the
+# short-mode loads drop about half of the 0.5 V that the replica is calibrated at. A differential
+# current into the pads with no far end reads half of the P to N impedance on each side.
+impedance_run() {
+    cat <<EOF
+ac dec 40 10e6 8e9
+let resistance = real(v(padp) - v(padn))/2
+let reactance = imag(v(padp) - v(padn))/2
+wrdata $1.txt resistance reactance
+EOF
+}
+
 spiceinit impedance
 cat > "$out/impedance/deck.sp" <<EOF
-driver: output impedance in mission mode, $corner, trim $trim
+driver: output impedance in long and short mode, $corner, trim $trim
 $(header)
 $(circuit "$trim" without_rcal)
 iprobe padn padp dc 0 ac 1
@@ -280,16 +318,14 @@ iprobe padn padp dc 0 ac 1
 set wr_singlescale
 alter vpre_state dc=1
 alter vpost_state dc=1
-ac dec 40 10e6 8e9
-let resistance = real(v(padp) - v(padn))/2
-let reactance = imag(v(padp) - v(padn))/2
-wrdata long_run.txt resistance reactance
+$(impedance_run long_run)
 alter vpre_state dc=0
 alter vpost_state dc=0
-ac dec 40 10e6 8e9
-let resistance = real(v(padp) - v(padn))/2
-let reactance = imag(v(padp) - v(padn))/2
-wrdata transition.txt resistance reactance
+$(impedance_run transition)
+$(short_mode)
+$(impedance_run short_1)
+alter vmain_state dc=0
+$(impedance_run short_0)
 .endc
 .end
 EOF
@@ -355,22 +391,14 @@ ccentre centre 0 1n
 .control
 set wr_singlescale
 set wr_vecnames
-alter vpd_level dc=1
-alter vmain_auto dc=0
-alter vmain_set dc=32
-alter vpre_code dc=0
-alter vpost_code dc=0
+$(short_mode)
 alter vmain_state dc=1
 dc vdummy 0 1 1
 wrdata lv_short_1.txt $lv_nodes
 alter vmain_state dc=0
 dc vdummy 0 1 1
 wrdata lv_short_0.txt $lv_nodes
-alter vpd_level dc=0
-alter vmain_auto dc=1
-alter vmain_set dc=0
-alter vpre_code dc=$pre
-alter vpost_code dc=$post
+$(long_mode)
 alter vmain_state dc=1
 dc vtrim_code 0 63 63
 wrdata lv_trim_ends.txt $lv_nodes
@@ -385,7 +413,7 @@ wrdata lv_vdd_first.txt $lv_nodes
 EOF
 run_pair ffe stress
 ( run_deck impedance ) || fail "the impedance job failed"
-check_deck impedance long_run.txt transition.txt
+check_deck impedance long_run.txt transition.txt short_1.txt short_0.txt
 check_deck ffe post_1.txt post_0.txt pre_1.txt pre_0.txt
 check_deck stress lv_short_1.txt lv_short_0.txt lv_trim_ends.txt lv_vcc_first.txt lv_vdd_first.txt
 
@@ -402,7 +430,8 @@ core=$out/lv_pairs_without_rcal.txt
 figure() {
     "$bin/driver" "$@" >> "$out/figures.txt" 2>> "$out/figures.log" || fail "driver $1 failed, see $out/figures.log"
 }
-figure impedance --states "$out/impedance/long_run.txt,$out/impedance/transition.txt" --reference 50 --highest 8e9
+figure impedance --mode long --states "$out/impedance/long_run.txt,$out/impedance/transition.txt" --reference 50 --highest 8e9
+figure impedance --mode short --states "$out/impedance/short_1.txt,$out/impedance/short_0.txt" --reference 50 --highest 8e9
 figure ffe --levels "$out/post_levels.txt" --name deemphasis
 figure ffe --levels "$out/pre_levels.txt" --name preshoot
 figure lv-stress --pairs "$core" --name lv_long_v --waves "$long_waves"

@@ -66,18 +66,21 @@ The bench runs, at the corner or mismatch sample:
 1. the replica table, the comparator output over the 64 trim codes in one DC sweep,
 2. the logic's calibration on that table (`build/bin/model calibrate`), which gives the trim code,
 3. at that code, in parallel, the FFE level scans and the short mode and power-up sweeps,
-4. the mission impedance in two data states.
+4. the output impedance in long mode and in short mode, two data states each.
 
 | figure | how it is taken |
 |---|---|
 | rout_ohm | real part at 10 MHz of half the P to N impedance, taps on at the default preset (pre 21, main 46, post 42), in a long-run state (main and taps at one) and a transition state (taps at zero), printing the state farther from 50 ohm |
 | return_loss_db | worst over 10 MHz to 8 GHz and over both states, against 50 ohm a side, pads included |
+| short_rout_ohm, short_return_loss_db | the same in short mode at the calibrated trim, main at one and at zero |
 | deemphasis_range_db, deemphasis_step_db | post scanned from 0 to 63 with main at round(63 (1 - post/210)) as the presets set it, static levels into 50 ohm a side, 20 log10 of the bit after a transition over a long run |
 | preshoot_range_db, preshoot_step_db | pre scanned the same way with main at round(63 (1 - pre/315)), the bit before a transition over a long run |
 | lv_stress_v | highest voltage between any two terminals of any lv device, over the cases below |
 | trim, calibration_fault | from the logic's calibration |
 
 A range is the highest figure reached from 0 dB with every step between neighbouring codes at most 1 dB. A step is the largest step between neighbouring codes from 0 dB up to the highest figure of the scan. `build/bin/driver` computes both, the impedance figures and the stress, and `tests/unit/test_driver.cpp` tests them.
+
+Short mode takes its codes from the training sequencer's short-mode constant (main 32, pre and post 0, taps powered down), and the bench fails if it cannot read them. Training keeps the trim that the calibration found in long mode, so in short mode each load drops about 0.25 V against the 0.5 V at which the replica sets the trim.
 
 The lv pairs are listed by `driver lv-pairs`, which expands the bench circuit through the cell netlist to every terminal of every sg13_lv device (the bench's kit buffers excepted). The stress cases are:
 
@@ -123,6 +126,24 @@ In six mismatch samples at tt (`signoff sim signoff/dev-driver.toml driver --cor
 | lv_stress_v | 1.201 | 1.210 | at most 1.32 |
 
 Each sample run took 168 to 221 CPU seconds.
+
+### Short mode
+
+Training puts the short channel in short mode at every corner, so the bench reads output resistance and return loss there too, at the trim that its own calibration found. Schematic with estimated wire loads, from `signoff sim signoff/jabrio.toml driver --corner C --samples 0` with `DRIVER_JOBS=1`:
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| trim code | 30 | 56 | 8 | |
+| rout_ohm | 50.88 | 50.46 | 51.23 | 45 to 55 |
+| short_rout_ohm | 50.57 | 50.10 | 50.92 | 45 to 55 |
+| return_loss_db | 10.41 | 10.35 | 10.18 | at least 8 |
+| short_return_loss_db | 10.79 | 10.99 | 10.43 | at least 8 |
+
+Short mode reads 0.3 to 0.4 ohm below long mode, and its return loss is 0.2 to 0.6 dB better, so both rows keep the margin that they have in long mode. We have not split the difference into its causes (trim switches at a lower drain voltage, tap pairs without current). The two short-mode data states agree to within a milliohm at tt.
+
+The impedance deck has no far end, so the whole tail current flows in one load: at tt the pads sit at vcc and vcc - 1.0 V in long mode and at vcc and vcc - 0.52 V in short mode. The mean drop over the two loads is then the lane's (0.5 V and 0.25 V), and the odd-mode figure is the mean of the two sides.
+
+The short-mode runs add two AC sweeps to the impedance deck, which took 6.6 CPU seconds at tt against 4.2 before. The whole bench took 311.2 CPU seconds at tt against 307.6 for the same bench without them, run one deck at a time on a shared machine, where the FFE deck (about 280 s) varies by more than the difference.
 
 Power-up is read from DC sweeps. Transients of both orders on the same circuit ran through at tt and are described in `doc/notes/drv-powerup-order.md`, but they are not part of the bench.
 
