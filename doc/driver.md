@@ -68,6 +68,8 @@ The bench runs, at the corner or mismatch sample:
 3. at that code, in parallel, the FFE level scans and the short mode and power-up sweeps,
 4. the output impedance in long mode and in short mode, two data states each.
 
+With `DRIVER_JOBS=1` in the environment the two decks of step 3 run one after the other, for a machine that is shared with other runs.
+
 | figure | how it is taken |
 |---|---|
 | rout_ohm | real part at 10 MHz of half the P to N impedance, taps on at the default preset (pre 21, main 46, post 42), in a long-run state (main and taps at one) and a transition state (taps at zero), printing the state farther from 50 ohm |
@@ -139,11 +141,18 @@ Training puts the short channel in short mode at every corner, so the bench read
 | return_loss_db | 10.41 | 10.35 | 10.18 | at least 8 |
 | short_return_loss_db | 10.79 | 10.99 | 10.43 | at least 8 |
 
-Short mode reads 0.3 to 0.4 ohm below long mode, and its return loss is 0.2 to 0.6 dB better, so both rows keep the margin that they have in long mode. We have not split the difference into its causes (trim switches at a lower drain voltage, tap pairs without current). The two short-mode data states agree to within a milliohm at tt.
+Short mode reads 0.31 to 0.37 ohm below long mode, and its return loss is 0.25 to 0.64 dB better, so both rows keep the margin that they have in long mode. We have not split the difference into its causes (trim switches at a lower drain voltage, tap pairs without current). The two short-mode data states agree to within a milliohm at tt.
+
+In six mismatch samples at tt (`signoff sim -j 1 signoff/jabrio.toml driver --corner tt --samples 6` with `DRIVER_JOBS=1`, schematic) the calibrated code ranged from 26 to 32, as before, and short mode read 0.29 to 0.34 ohm below long mode in every sample:
+
+| figure | lowest | highest | row |
+|---|---|---|---|
+| short_rout_ohm | 50.21 | 51.68 | 45 to 55 |
+| short_return_loss_db | 10.55 | 10.79 | at least 8 |
 
 The impedance deck has no far end, so the whole tail current flows in one load: at tt the pads sit at vcc and vcc - 1.0 V in long mode and at vcc and vcc - 0.52 V in short mode. The mean drop over the two loads is then the lane's (0.5 V and 0.25 V), and the odd-mode figure is the mean of the two sides.
 
-The short-mode runs add two AC sweeps to the impedance deck, which took 6.6 CPU seconds at tt against 4.2 before. The whole bench took 311.2 CPU seconds at tt against 307.6 for the same bench without them, run one deck at a time on a shared machine, where the FFE deck (about 280 s) varies by more than the difference.
+The short-mode runs add two AC sweeps to the impedance deck. In two pairs of runs at tt, one deck at a time on a shared machine, the impedance deck took 6.6 and 4.1 CPU seconds against 4.2 and 2.5 without them, and the whole bench 311.2 and 192.6 against 307.6 and 236.2. The FFE deck (175 to 280 s) varies with the machine's load by far more than the short-mode runs cost.
 
 Power-up is read from DC sweeps. Transients of both orders on the same circuit ran through at tt and are described in `doc/notes/drv-powerup-order.md`, but they are not part of the bench.
 
