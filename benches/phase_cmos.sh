@@ -19,9 +19,13 @@ ck4=$(awk -v d="$(table_delay ck4)" -v o=$origin 'BEGIN { print d - o }')
 
 # CMOS PIN DRIVES
 # The register's outputs, ck2c and load are driven as in the lane decks: ramps behind resistors
-# from the kit cells' run at this corner (benches/drives.sh).
-drives=$SIGNOFF_DIR/drives/drives.tsv
-bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 || fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
+# from the kit cells' run at this corner (benches/drives.sh). A development run may point
+# PHASE_DRIVES at a fixed drive table in place of that run.
+drives=${PHASE_DRIVES:-$SIGNOFF_DIR/drives/drives.tsv}
+if [[ -z ${PHASE_DRIVES:-} ]]; then
+    bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 || fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
+fi
+[[ -s $drives ]] || fail "no drive table in $drives"
 
 # drive PIN FIELD, with FIELD one of rise_delay_ps fall_delay_ps rise_edge_ps fall_edge_ps ohms
 drive() {

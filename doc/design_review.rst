@@ -286,15 +286,21 @@ more cases were found.
        are in ``signoff/pending``.
    * - R26
      - The saturation rows of latch, mux2 and AMUX were judged at ss alone, while the forward
-       base-collector voltage is the swing, largest at ff.
+       base-collector voltage is the swing, largest at ff (0.304 V in the AMUX and 0.3025 V in
+       mux2 at ff, 0.309 V in both at ff_slow_passives).
      - medium
-     - The rows hold at every corner and crossing.
-     - ``latch_saturation``, ``mux2_saturation`` and ``amux_saturation`` at tt, ss and ff, and
-       the crossed corners in ``doc/crossed.md``.
+     - The rows are judged at every corner and crossing. The AMUX tail is 24 units (2.4 mA) in
+       place of 25.
+     - ``amux_saturation`` at tt, ss and ff (0.280, 0.274 and 0.293 V by ``signoff sim``) and at
+       the four crossings (at most 0.298 V, ff_slow_passives), ``amux_density`` 0.422 to 0.587
+       over the crossings; ``latch_saturation`` and ``mux2_saturation`` as in ``doc/crossed.md``.
    * - R27
      - Output resistance and return loss were measured in long mode only, while training puts
-       the short channel in short mode.
+       the short channel in short mode at every corner, where the load drop is about 0.25 V
+       against the 0.5 V at which the replica calibrates.
      - medium
-     - The driver bench measures both in short mode too, with rows at the specification's
-       limits.
-     - The driver bench's short-mode rows at tt, ss and ff.
+     - The driver bench also reads both in short mode, at the training sequencer's short-mode
+       codes and the bench's own calibrated trim, in both data states.
+     - ``output_resistance_short``, ``output_resistance_short_mismatch`` and
+       ``return_loss_short`` of the driver bench at tt, ss and ff (50.57, 50.10 and 50.92 ohm;
+       10.79, 10.99 and 10.43 dB by ``signoff sim``, schematic).

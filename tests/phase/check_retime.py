@@ -56,7 +56,8 @@ def bench(folder, garble=""):
     run.mkdir()
     environment = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_DIR=str(run),
                        SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), FAKE_GARBLE=garble)
+                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), FAKE_GARBLE=garble,
+                       PHASE_DRIVES=str(ROOT / "tests/cases/lane-drives.tsv"))
     done = subprocess.run(["bash", "benches/phase_cmos.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     return done.returncode, figures, done.stderr.strip().splitlines()[-1:] if done.stderr else []
