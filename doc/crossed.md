@@ -11,13 +11,13 @@ The sign-off corners pair slow process with low supplies and 105 C, and fast pro
 
 The rows are the project's block rows. The base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
 
-The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=2 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`), on the lane with the CMOS boundary's retiming flip-flops and 2 GHz sampling latches, each bench starting its scans from its own power-up state held as `.ic`. Every boundary holds its margin at every crossing. The CMOS boundary has its least early margin at ss_cold (104.0 ps) and ss_fast_passives (105.5 ps) against the 100 ps needed, and holds the whole 150 ps scan on the late side everywhere.
+The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=2 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`), on the lane with the CMOS boundary's retiming flip-flops and 2 GHz sampling latches, each bench starting its scans from its own power-up state held as `.ic`. Each of those boundaries held its margin at every crossing. The CMOS bench was run again once it also scanned the retiming flip-flops' capture (`CROSSED_JOBS=1 bash tools/crossed.sh phase_cmos` on commit 8f54ec0), and its rows, misses and CPU times below come from that run. The CMOS to 2 GHz boundary has its least early margin at ss_cold (104.0 ps against the 100 ps needed, where the first run read 105.5 ps at ss_fast_passives and this one the whole scan) and holds the whole 150 ps scan on the late side everywhere. The retiming capture misses its 100 ps row on the early side at ss_cold (54.0 ps) and ss_fast_passives (55.5 ps) and on the late side at ff_slow_passives (7.4 ps), as it does at ss and ff. Each of these lies between two 50 ps steps of the scan, and the design notes on the retiming capture give the cause.
 
 Before the repair the CMOS boundary read wrong bits at the table phase at ss_cold and ff_slow_passives, and its bench stopped on an ngspice failure at the other two crossings. The three CML phase benches read 0 ps at ss_fast_passives then, because the AMUX output eye at the table phase was 188 to 190 mV, under their 200 mV criterion. They now read 232 to 234 mV there and hold their whole scans. The likely cause is the old start. Those benches held nbias at a start value picked by vdd, 0.554 V, where the power-up of the crossing settles at 0.584 V with its low rppd, and a scan of a few nanoseconds is far shorter than the bias loop's settling.
 
 ## Findings
 
-The block figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone), and the phase figures from the later run named above. Every bench ran at every crossing except the fT bench at ff_hot_low. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. Three rows of the blocks miss at one crossing each, and each is a property of the cells, not of the benches:
+The block figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone), and the phase figures from the later runs named above. Every bench ran at every crossing except the fT bench at ff_hot_low. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. Three rows of the blocks miss at one crossing each, and each is a property of the cells, not of the benches:
 
 - Latch swing at ss_cold is 254.4 mV against 260 to 300 mV. The bias cell holds unit current times rppd within 1.6% of tt there, but the latch tail carries 11.2 unit currents against 12.0 at tt, and the 8 GHz clock buffer draws 2.34 mA against 2.85 mA at tt, so its clock reaches the latch with 224 mV in place of 254 mV. At 0 C every junction above the lv tails takes more of the 2.375 V. A probe of the same deck read the tail drains (averaged over 2 to 4 ns) at 0.34 V in the latch and 0.19 V in the clock buffer, against 0.49 V and 0.34 V at tt, and the AMUX tail drain is at 0.32 V against 0.43 to 0.59 V at the other crossings. The tails run short of headroom, the clock buffer's first. The cells have not been changed.
 - mux2 base-collector forward bias at ff_hot_low is 0.302 V against 0.3 V. It holds at ss by 1.3 mV, and the hot fast process at low vcc takes the rest.
@@ -58,8 +58,10 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | driver_block_stress | at most 1.32 V | 1.201, met on the schematic | 1.201, met on the schematic | 1.201, met on the schematic | 1.26, met on the schematic |
 | driver_block_saturation | at most 0.3 V | 0.1928, met on the schematic | 0.128, met on the schematic | 0.1028, met on the schematic | 0.1014, met on the schematic |
 | driver_block_dac_drain | at most 0.7 V | 0.4147, met on the schematic | 0.5887, met on the schematic | 0.5561, met on the schematic | 0.6918, met on the schematic |
-| phase_cmos_early | at least 100 ps | 104, met on the schematic | 150, met on the schematic | 105.5, met on the schematic | 150, met on the schematic |
+| phase_cmos_early | at least 100 ps | 104, met on the schematic | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic |
 | phase_cmos_late | at least 100 ps | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic |
+| phase_retime_early | at least 100 ps | 54, missed on the schematic | 150, met on the schematic | 55.5, missed on the schematic | 150, met on the schematic |
+| phase_retime_late | at least 100 ps | 150, met on the schematic | 106.9, met on the schematic | 150, met on the schematic | 7.4, missed on the schematic |
 | phase_4g_early | at least 50 ps | 89.5, met on the schematic | 102.6, met on the schematic | 101.3, met on the schematic | 103.2, met on the schematic |
 | phase_4g_late | at least 50 ps | 81.9, met on the schematic | 62.6, met on the schematic | 81.3, met on the schematic | 83.2, met on the schematic |
 | phase_latch_early | at least 25 ps | 51, met on the schematic | 60, met on the schematic | 50.7, met on the schematic | 51.6, met on the schematic |
@@ -73,6 +75,9 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 - mux2_saturation at ff_hot_low: 0.3023 V, missed on the schematic
 - amux_density at ss_fast_passives: 0.6098 of peak, missed on the schematic
 - ft_peak_found at ff_hot_low: no figure mA/um2, not measured
+- phase_retime_early at ss_cold: 54 ps, missed on the schematic
+- phase_retime_early at ss_fast_passives: 55.5 ps, missed on the schematic
+- phase_retime_late at ff_slow_passives: 7.4 ps, missed on the schematic
 
 ## sel8
 
@@ -235,7 +240,7 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | bias | 2 s | 2 s | 2 s | 2 s |
 | pad | 1 s | 1 s | 1 s | 1 s |
 | ft | 2 s | 11 s, exit 1 | 4 s | 2 s |
-| phase_cmos | 775 s | 1089 s | 1180 s | 825 s |
+| phase_cmos | 1526 s, exit 1 | 1772 s | 1515 s, exit 1 | 1032 s, exit 1 |
 | phase_4g | 490 s | 1145 s | 1253 s | 573 s |
 | phase_latch | 270 s | 464 s | 457 s | 267 s |
 | phase_amux | 292 s | 507 s | 510 s | 288 s |

@@ -197,9 +197,18 @@ Margins in ps, early / late.
 | ring to retiming flip-flops | 100 | 150 / 150 | **54.3** / 150 | 150 / **7.2** |
 | CMOS to 2 GHz | 100 | 150 / 150 | 104.3 / 150 | 150 / 150 |
 
-The CMOS to 2 GHz boundary reads as it did with one ck2c buffer for the ring and the flip-flops. The retiming capture misses
-its row at ss on the early side (the scan passes at 50 ps and fails at 100 ps) and at ff on the
-late side (it fails at 50 ps). The capture edge sits 732 ps after the launching edge at every
+At the four crossings of "Block benches at crossed corners" (`CROSSED_JOBS=1 bash
+tools/crossed.sh phase_cmos` on the same commit, same scans):
+
+| boundary | needed | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
+|---|---|---|---|---|---|
+| ring to retiming flip-flops | 100 | **54.0** / 150 | 150 / 106.9 | **55.5** / 150 | 150 / **7.4** |
+| CMOS to 2 GHz | 100 | 104.0 / 150 | 150 / 150 | 150 / 150 | 150 / 150 |
+
+The CMOS to 2 GHz boundary reads as it did with one ck2c buffer for the ring and the flip-flops.
+The retiming capture misses its row on the early side at ss, ss_cold and ss_fast_passives (the
+scan passes at 50 ps and fails at 100 ps) and on the late side at ff and ff_slow_passives (it
+fails at 50 ps). The capture edge sits 732 ps after the launching edge at every
 corner, while the selector bit arrives about 100 ps before it at ss and the next bit about 82 ps
 after it at ff. A clock that follows the select path would move the flip-flops' output by as much,
 and the 2 GHz boundary has less than 50 ps of room for that at ss. The design notes on the

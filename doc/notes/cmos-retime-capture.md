@@ -36,7 +36,8 @@ arrives only about 100 ps before it, and at ff the next bit arrives about 82 ps 
 flip-flop with no setup or hold time would keep at most about 100 ps early at ss and 82 ps late
 at ff. The flip-flop samples a rising bit 60 to 130 ps earlier than a falling one, because its
 master closes the p pass gate one inverter after the edge and the n pass gate two inverters after
-it, which costs more on both sides.
+it. Rising bits therefore set the early side and falling bits the late side, and each loses part
+of that spread.
 
 ## Why the clock cannot fix it
 
@@ -51,8 +52,8 @@ its early side at ss and about 57 ps on its late side at ff (157 ps in the earli
 full replica moves the output about 150 ps later at ss and 170 ps earlier at ff.
 
 A partial one does not fit either. From the falling ck2c edge CMOS stages can only delay the
-capture, and ff needs it earlier. From the rising edge the chain would have to add between 175
-and 182 ps at ff and no more than 282 ps at ss, at most 1.6 times as much, where the select path
+capture, and ff needs it earlier. From the rising edge 500 ps after the launching one, the chain
+would have to add between 175 and 182 ps at ff and no more than 282 ps at ss, at most 1.6 times as much, where the select path
 takes 2.0 times as long at ss as at ff and the flip-flop's clock-to-output 1.9 times. A faster or
 slower flip-flop moves its output the same way and does not open this by more than a few ps.
 
