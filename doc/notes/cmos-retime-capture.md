@@ -15,7 +15,9 @@ These come from `signoff sim` of phase_cmos at each corner on commit 8f54ec0, sc
 estimated wire loads. A figure with >= is the end of the 150 ps scan. The eye falls from full
 swing to a wrong bit within one 50 ps step, so the interpolated figures only bound the margin:
 the retiming capture holds between 50 and 100 ps early at ss and less than 50 ps late at ff, and
-the CMOS to 2 GHz boundary between 100 and 150 ps early at ss.
+the CMOS to 2 GHz boundary between 100 and 150 ps early at ss. At the crossings the capture reads
+54.0 and 55.5 ps early at ss_cold and ss_fast_passives and 7.4 ps late at ff_slow_passives, and
+holds 106.9 ps late at ff_hot_low, where low vdd and 105 C slow the fast process down.
 
 ## Select path and flip-flop timing
 
