@@ -208,7 +208,7 @@ tools/crossed.sh phase_cmos` on the same commit, same scans):
 The CMOS to 2 GHz boundary reads as it did with one ck2c buffer for the ring and the flip-flops.
 The retiming capture misses its row on the early side at ss, ss_cold and ss_fast_passives (the
 scan passes at 50 ps and fails at 100 ps) and on the late side at ff and ff_slow_passives (it
-fails at 50 ps). The capture edge sits 732 ps after the launching edge at every
+fails at 50 ps, and a run at ff with 10 ps steps passes at 40 ps, 41.4 ps interpolated). The capture edge sits 732 ps after the launching edge at every
 corner, while the selector bit arrives about 100 ps before it at ss and the next bit about 82 ps
 after it at ff. A clock that follows the select path would move the flip-flops' output by as much,
 and the 2 GHz boundary has less than 50 ps of room for that at ss. The design notes on the

@@ -15,7 +15,9 @@ These come from `signoff sim` of phase_cmos at each corner on commit 8f54ec0, sc
 estimated wire loads. A figure with >= is the end of the 150 ps scan. The eye falls from full
 swing to a wrong bit within one 50 ps step, so the interpolated figures only bound the margin:
 the retiming capture holds between 50 and 100 ps early at ss and less than 50 ps late at ff, and
-the CMOS to 2 GHz boundary between 100 and 150 ps early at ss. At the crossings the capture reads
+the CMOS to 2 GHz boundary between 100 and 150 ps early at ss. A run at ff with 10 ps steps
+(`PHASE_STEP=10`, same commit) passes the retiming scan at 40 ps late and fails it at 50 ps
+(41.4 ps interpolated). At the crossings the capture reads
 54.0 and 55.5 ps early at ss_cold and ss_fast_passives and 7.4 ps late at ff_slow_passives, and
 holds 106.9 ps late at ff_hot_low, where low vdd and 105 C slow the fast process down.
 
@@ -43,7 +45,7 @@ of that spread.
 
 ## Why the clock cannot fix it
 
-For 100 ps a side the capture has to come up to 50 ps later than today at ss and 50 to 100 ps
+For 100 ps a side the capture has to come up to 50 ps later than today at ss and 50 to 60 ps
 earlier at ff. A clock that follows the select path does this, since every CMOS delay here is
 about twice as long at ss as at ff. A replica of the ring's clock-to-select and the selector delay
 puts the edge in the middle of the selector bit at every corner.
@@ -62,9 +64,9 @@ slower flip-flop moves its output the same way and does not open this by more th
 ## What would hold
 
 The select path has to move less over corners. With the capture edge and the flip-flop as they
-are, the selector output must cross 0 to 50 ps sooner than today at ss and 50 to 100 ps later at
-ff, so that it moves by about 170 to 270 ps from ff to ss against 318 ps today (the scans' 50 ps
-step leaves that range). The 2 GHz boundary is then untouched. A flip-flop that samples both
+are, the selector output must cross 0 to 50 ps sooner than today at ss and 50 to 60 ps later at
+ff, so that it moves by about 210 to 270 ps from ff to ss against 318 ps today (the scan's 50 ps
+step at ss leaves that range). The 2 GHz boundary is then untouched. A flip-flop that samples both
 polarities at one instant near its edge gains back part of the 60 to 130 ps it loses today.
 
 Nothing has been built yet. The flip-flops stay on ck2c in the lane, and the rows of the retiming
