@@ -277,13 +277,17 @@ more cases were found.
        its kit cells at that bench's corner, into the pin's own load (``benches/drives.sh``).
      - ``lane``, ``lane_fixed`` and ``phase_cmos`` at tt, ss and ff, each with its own drive run.
    * - R25
-     - The retiming flip-flops shared ck2c with the ring, and their capture was never scanned.
+     - The ring and the eight retiming flip-flops share ck2c, and the CMOS phase bench moved only
+       ck2 and ck4 against it, so the flip-flops' own capture was never scanned.
      - high
-     - The retiming capture is a boundary of its own, scanned with its clock moved against the
-       ring's, with rows at 100 ps a side.
-     - ``phase_retime_early`` and ``phase_retime_late`` at tt, ss and ff. The capture does not
-       hold 100 ps a side at ss and ff yet (the design note on the retiming capture), so both rows
-       are in ``signoff/pending``.
+     - The CMOS phase bench gives the flip-flops a clock of their own and scans it against the
+       ring's with ck2 and ck4 following, rows at 100 ps a side.
+     - Not met: the ``phase_cmos`` retiming scan reads 54.3 ps early at ss and 41.4 ps late at ff
+       (150 ps both sides at tt), 54.0 and 55.5 ps early at ss_cold and ss_fast_passives, and
+       7.4 ps late at ff_slow_passives. A clock that follows the select path moves the
+       flip-flops' output by as much, and the 2 GHz boundary has under 50 ps of room at ss, so
+       the select path has to vary less over corners (``phase_retime_early`` and
+       ``phase_retime_late`` in ``signoff/pending``).
    * - R26
      - The saturation rows of latch, mux2 and AMUX were judged at ss alone, while the forward
        base-collector voltage is the swing, largest at ff (0.304 V in the AMUX and 0.3025 V in
