@@ -127,7 +127,7 @@ let failed = 0
 
 * NO BIAS
 * vdd at 0 V with vcc, clock and data up, as in a vcc-first power-up before the bias cell
-* starts. Highest lv drain of x2 and of the clock buffer.
+* starts. Highest lv drain of x2, its cascodes included, and of the clock buffer.
 tran 1p 2n 0 1p
 let nbias_max = 1e9
 let nbias_max = vecmax(v(nbias))
@@ -136,7 +136,7 @@ if nbias_max > 0.05
   let failed = failed + 1
 end
 let nobias_lv_max_v = -1e9
-foreach node x2.sink x2.shiftp x2.shiftn xckbuf.sink
+foreach node x2.sink x2.drain x2.cascode x2.shiftp x2.shiftn xckbuf.sink
   let drain = 1e9
   meas tran drain max v($node) from=500p to=2000p
   if drain > 1e8
@@ -335,12 +335,13 @@ foreach junction bc_track_p bc_track_n bc_hold_p bc_hold_n bc_clock_p bc_clock_n
 end
 
 * POWER DOWN
-* Drain to gate and drain to source of every tail device of x2, gate at vss in pd
+* Drain to gate and drain to source of every tail device of x2, gate at vss in pd, and the
+* cascode drains
 let stress_tail = v(x2.sink) - v(x2.gate)
 let stress_shiftp = v(x2.shiftp) - v(x2.gate)
 let stress_shiftn = v(x2.shiftn) - v(x2.gate)
 let pd_lv_max_v = -1e9
-foreach node stress_tail stress_shiftp stress_shiftn v(x2.sink) v(x2.shiftp) v(x2.shiftn)
+foreach node stress_tail stress_shiftp stress_shiftn v(x2.sink) v(x2.drain) v(x2.cascode) v(x2.shiftp) v(x2.shiftn)
   let stress = 1e9
   meas tran stress max $node from=5200p to=6500p
   if stress > 1e8

@@ -128,7 +128,7 @@ let failed = 0
 
 * NO BIAS
 * vdd at 0 V with vcc, clocks and data up, as in a vcc-first power-up before the bias cell
-* starts. Highest lv drain of the muxes and clock buffers.
+* starts. Highest lv drain of the muxes, their cascodes included, and of the clock buffers.
 tran 1p 1.5n 0 1p
 let nbias_max = 1e9
 let nbias_max = vecmax(v(nbias))
@@ -137,7 +137,7 @@ if nbias_max > 0.05
   let failed = failed + 1
 end
 let nobias_lv_max_v = -1e9
-foreach node xmuxa.selectsink xmuxa.latchsink xmuxa.shiftp xmuxa.shiftn xmuxc.selectsink xmuxc.latchsink xmuxc.shiftp xmuxc.shiftn xckbuf2.sink xckbuf4.sink
+foreach node xmuxa.selectsink xmuxa.latchsink xmuxa.selectdrain xmuxa.latchdrain xmuxa.cascode xmuxa.shiftp xmuxa.shiftn xmuxc.selectsink xmuxc.latchsink xmuxc.selectdrain xmuxc.latchdrain xmuxc.cascode xmuxc.shiftp xmuxc.shiftn xckbuf2.sink xckbuf4.sink
   let drain = 1e9
   meas tran drain max v($node) from=0.5n to=1.5n
   if drain > 1e8

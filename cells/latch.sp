@@ -1,8 +1,8 @@
 .subckt latch dp dn ckp ckn qp qn pd nbias vcc vdd vss
 
 * LOADS
-xrlp vcc qp vss rppd w=3.37u l=4u     ; 329 ohm, long so that the contacts do not upset the 1/R tracking
-xrln vcc qn vss rppd w=3.37u l=4u     ; same as xrlp
+xrlp vcc qp vss rppd w=3.41u l=4u     ; 325 ohm, long so that the contacts do not upset the 1/R tracking
+xrln vcc qn vss rppd w=3.41u l=4u     ; same as xrlp
 
 * TRACK PAIR
 xqtp qn dp track vss npn13G2 Nx=1      ; 0.8 mA switched, below peak fT current to keep the output node small
@@ -27,10 +27,20 @@ xmfp shiftp gate vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15
 xmfn shiftn gate vss vss sg13_lv_nmos w=7.5u l=0.5u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u   ; same as xmfp
 
 * TAIL
-* The series resistor brings the tail drain down to the 0.5 V of the bias diode, so the
-* unit carries its nominal current at every corner.
-xrs tail sink vss rppd w=2u l=2.46u      ; 354 ohm, 0.29 V at 0.82 mA
+* The cascode holds the unit drains near the bias diode voltage while vcc and the junctions
+* above move the tail node, so the tail current follows nbias over corners. The resistor keeps
+* the cascode's drain capacitance off the tail node, which the clock pair charges at every edge.
+xrs tail drain vss rppd w=2u l=1u        ; 160 ohm, 0.13 V at 0.82 mA
+xmc drain cascode sink vss sg13_lv_nmos w=6.67u l=0.13u ng=1 m=4 as=2.27p ad=2.27p ps=14.02u pd=14.02u   ; 30 uA/um, short for little drain capacitance
 xmt sink gate vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=8 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; 8 unit tails, 0.8 mA
+
+* CASCODE GATE
+* One diode at the cascode density over one near the unit density puts the gate line one
+* cascode Vgs above the unit drains, 1.06 to 1.26 V over the corners. It runs from vcc, so
+* it needs neither vdd nor nbias and stays on in pd.
+xrcg vcc cascode vss rppd w=0.5u l=51u    ; 27 kohm, about 50 uA
+xmcu cascode cascode stack vss sg13_lv_nmos w=1.67u l=0.13u ng=1 as=0.57p ad=0.57p ps=4.02u pd=4.02u   ; 30 uA/um, as xmc
+xmcl stack stack vss vss sg13_lv_nmos w=3.33u l=0.5u ng=1 as=1.13p ad=1.13p ps=7.34u pd=7.34u         ; 15 uA/um, unit drains near 0.48 V at tt
 
 * BLEEDS
 * The bleeds keep current in the junctions above every tail drain when the tails are off

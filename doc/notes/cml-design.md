@@ -1,16 +1,16 @@
 # CML tree and clock buffers
 
-The CML part of the serialiser uses three cells. `mux2` is a retiming 2:1 mux, used four times at 2 GHz (8:4) and twice at 4 GHz (4:2). `latch` forms the pre, main and post streams on the 8 GHz clock. `ckbuf` takes a bench clock at the pin and drives every consumer of its rate. All three are top-referenced npn13G2 stages with rppd loads to vcc and lv NMOS tails mirrored from `nbias`, so every output swings from vcc down by about 280 mV.
+The CML part of the serialiser uses three cells. `mux2` is a retiming 2:1 mux, used four times at 2 GHz (8:4) and twice at 4 GHz (4:2). `latch` forms the pre, main and post streams on the 8 GHz clock. `ckbuf` takes a bench clock at the pin and drives every consumer of its rate. All three are top-referenced npn13G2 stages with rppd loads to vcc and lv NMOS tails mirrored from `nbias`, so every output swings from vcc down by about 280 mV (260 mV in `mux2`).
 
 ## Cells
 
 `ckbuf` is one differential pair. Its pins are terminated inside the cell with 50 ohm of rppd on each side to vcc. Because the pair emitters sit about 1.5 V up, a diode-connected npn13G2 and a series rppd bring the tail drain down to about 0.5 V. The load width and the diode size scale with `units`, so the swing stays at 280 mV for every tail size.
 
-`latch` is the classic CML latch. The track pair (d) and the cross-coupled hold pair sit on a clock pair, and that pair is driven by the cell's own emitter followers, one Vbe below the CML clock. It is transparent while ckp is above ckn. The core tail is 8 unit devices behind a 354 ohm rppd, which puts the drain at the voltage of the bias diode. pd is inverted locally. pd high opens the pass device from `nbias` and pulls the local gate line to vss, which turns off the core and both followers.
+`latch` is the classic CML latch. The track pair (d) and the cross-coupled hold pair sit on a clock pair, and that pair is driven by the cell's own emitter followers, one Vbe below the CML clock. It is transparent while ckp is above ckn. The core tail is 8 unit devices under an lv cascode and a 160 ohm rppd. The cascode gate line, two diodes fed from vcc, holds the unit drains near the voltage of the bias diode, so the swing moves little with vcc and temperature. pd is inverted locally. pd high opens the pass device from `nbias` and pulls the local gate line to vss, which turns off the core and both followers.
 
-`mux2` is a Gilbert-style 2:1 selector with a latch on input b. Both clock pairs share one pair of followers. The a pair passes while ck is high, and the latched b pair passes while ck is low. The latch is transparent while ck is high, so it holds the b bit of the current input period while ck is low, and the output shows a, then b. Input a is not latched, so the high half of ck must sit in the middle of the input bit. Each follower takes 3 units/32 and each of the latch and the selector 3 units/8. vdd is in the port list for the common order and is not used inside.
+`mux2` is a Gilbert-style 2:1 selector with a latch on input b. Both clock pairs share one pair of followers. The a pair passes while ck is high, and the latched b pair passes while ck is low. The latch is transparent while ck is high, so it holds the b bit of the current input period while ck is low, and the output shows a, then b. Input a is not latched, so the high half of ck must sit in the middle of the input bit. Each follower takes 3 units/32 and each of the latch and the selector 3 units/8. Both tails are cascoded as in the latch and share one gate line. vdd is in the port list for the common order and is not used inside.
 
-Every lv tail drain sits two junctions below the clock (a follower and a diode, or a follower and a clock pair) and carries an rppd bleed to vss. With the tails off (pd high, or nbias at 0 V) the bleed keeps current in those junctions, so the drains stay near 1 V without vdd or bias.
+Every lv tail drain sits two junctions below the clock (a follower and a diode, or a follower and a clock pair) and carries an rppd bleed to vss. With the tails off (pd high, or nbias at 0 V) the bleed keeps current in those junctions, so the drains stay near 1 V without vdd or bias. The cascode gate line of the latch and mux2 is the highest lv node of those cells, 1.06 to 1.26 V over the corners and crossings, in every mode.
 
 ## Ports
 
@@ -35,11 +35,11 @@ Every lv tail drain sits two junctions below the clock (a follower and a diode, 
 | ckbuf | 2 GHz, units=10 | 10 units | none | 1.0 mA | 1.03 mA |
 | ckbuf | 4 GHz, units=15 | 15 units | none | 1.5 mA | 1.52 mA |
 | ckbuf | 8 GHz, units=30 | 30 units | none | 3.0 mA | 2.96 mA |
-| latch | 8 GHz | 8 units, 329 ohm loads | 2 x 1.5 units | 1.2 mA | 1.20 mA |
-| mux2 | 2 GHz, units=16 | 2 x 6 units, 438 ohm loads | 2 x 1.5 units | 1.6 mA | 1.57 mA |
-| mux2 | 4 GHz, units=24 | 2 x 9 units, 292 ohm loads | 2 x 2.25 units | 2.4 mA | 2.37 mA |
+| latch | 8 GHz | 8 units, 325 ohm loads | 2 x 1.5 units | 1.2 mA | 1.26 mA |
+| mux2 | 2 GHz, units=16 | 2 x 6 units, 421 ohm loads | 2 x 1.5 units | 1.6 mA | 1.62 mA |
+| mux2 | 4 GHz, units=24 | 2 x 9 units, 281 ohm loads | 2 x 2.25 units | 2.4 mA | 2.44 mA |
 
-The buffer currents leave out the termination current, which the bench clock source supplies through the pins. Every switching npn13G2 is Nx=1, which at these currents is below the peak-fT density and keeps the output nodes small.
+The buffer currents leave out the termination current, which the bench clock source supplies through the pins. The latch and mux2 figures include the 50 uA of their cascode gate lines, which the budget leaves out, and come from `signoff sim` of their benches at tt on the schematic. Every switching npn13G2 is Nx=1, which at these currents is below the peak-fT density and keeps the output nodes small.
 
 ## Benches
 
