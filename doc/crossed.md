@@ -9,7 +9,7 @@ The sign-off corners pair slow process with low supplies and 105 C, and fast pro
 | ss_fast_passives | ss | 1.14 | 2.375 | 105 | bcs | wcs |
 | ff_slow_passives | ff | 1.26 | 2.625 | 0 | wcs | bcs |
 
-The rows are the project's block rows. The base-collector rows apply at vcc = 2.375 V, so they are judged at the first three crossings only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
+The rows are the project's block rows. The base-collector rows of the latch and mux2 are judged at all four crossings. The AMUX base-collector row applies at vcc = 2.375 V and is judged at the first three only. Verdicts, limits and row figures are signoff's own. The other figures are what each bench prints. Every figure below comes from the schematic with estimated wire loads, none from an extracted layout or the model, and no mismatch sample was run.
 
 The phase benches of the four retiming boundaries were run at the crossings too (`CROSSED_JOBS=2 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux`), on the lane with the CMOS boundary's retiming flip-flops and 2 GHz sampling latches, each bench starting its scans from its own power-up state held as `.ic`. Every boundary holds its margin at every crossing. The CMOS boundary has its least early margin at ss_cold (104.0 ps) and ss_fast_passives (105.5 ps) against the 100 ps needed, and holds the whole 150 ps scan on the late side everywhere.
 
@@ -17,15 +17,15 @@ Before the repair the CMOS boundary read wrong bits at the table phase at ss_col
 
 ## Findings
 
-The block figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone), and the phase figures from the later run named above. Every bench ran at every crossing except the fT bench at ff_hot_low. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. Three rows of the blocks miss at one crossing each, and each is a property of the cells, not of the benches:
+The block figures in this note come from one run of `tools/crossed.sh` on this machine (36 runs, 33 CPU minutes in all, with the pad bench run again alone), and the phase figures from the later run named above. The latch and mux2 figures come from a later run of those two benches alone (`CROSSED_JOBS=1 bash tools/crossed.sh latch mux2`, 8 runs, 19 CPU minutes) after their tails were cascoded. The other block rows and sections are those of the first run, which did not include the cascodes, and the phase benches have not been run again with them. Every bench ran at every crossing except the fT bench at ff_hot_low. The ring corrects from every start state in seven cycles, the selector reads every bit right, and every lv stress row holds. One row of the blocks misses at one crossing, and it is a property of the cell, not of the bench:
 
-- Latch swing at ss_cold is 254.4 mV against 260 to 300 mV. The bias cell holds unit current times rppd within 1.6% of tt there, but the latch tail carries 11.2 unit currents against 12.0 at tt, and the 8 GHz clock buffer draws 2.34 mA against 2.85 mA at tt, so its clock reaches the latch with 224 mV in place of 254 mV. At 0 C every junction above the lv tails takes more of the 2.375 V. A probe of the same deck read the tail drains (averaged over 2 to 4 ns) at 0.34 V in the latch and 0.19 V in the clock buffer, against 0.49 V and 0.34 V at tt, and the AMUX tail drain is at 0.32 V against 0.43 to 0.59 V at the other crossings. The tails run short of headroom, the clock buffer's first. The cells have not been changed.
-- mux2 base-collector forward bias at ff_hot_low is 0.302 V against 0.3 V. It holds at ss by 1.3 mV, and the hot fast process at low vcc takes the rest.
 - AMUX balanced density at ss_fast_passives is 0.610 of peak against 0.4 to 0.6. Low rppd raises the tail to 2.63 mA, while the slow HBT's peak-fT density is only 34.2 mA/um2.
+
+The latch swing now holds between 266.6 mV (ss_cold) and 282.2 mV (ff_slow_passives), and the mux2 base-collector forward bias between 0.280 and 0.291 V. Before the cascodes the latch swing was 254.4 mV at ss_cold against 260 to 300 mV, and mux2 reached 0.302 V at ff_hot_low and 0.309 V at ff_slow_passives. At 0 C and low vcc every junction above the lv tails takes more of the 2.375 V. A probe of the same deck read the tail drains (averaged over 2 to 4 ns) at 0.34 V in the latch and 0.19 V in the clock buffer, against 0.49 V and 0.34 V at tt, so the latch tail carried 11.2 unit currents against 12.0 at tt. The cascode now holds the latch unit drains at 0.42 V there. The 8 GHz clock buffer is unchanged and still brings 224 mV of clock to the latch in place of 254 mV at tt, and its tail drain is still low. The cascode gate lines are now the highest lv nodes of the latch and mux2 benches, up to 1.263 V at ss_cold.
 
 The fT bench stops at ff_hot_low in its Nx=8 sweep. An operating point near Vbe = 0.77 V fails with NaN in the self-heating nodes of the devices, and it also failed with the sweep started at 0.8 V and with 20 mV steps. The peak density at that crossing is therefore not measured, and the AMUX bench, which finds its own peak, holds its rows there.
 
-The base-collector rows are printed as not judged at ff_slow_passives, where vcc is 2.625 V. `signoff sim --corner` judges every row at the named corner, so those runs end with exit 1 (mux2 0.309 V, AMUX 0.309 V), which the table of CPU times shows.
+The AMUX base-collector row is printed as not judged at ff_slow_passives, where vcc is 2.625 V. `signoff sim --corner` judges every row at the named corner, so that run ends with exit 1 (0.309 V), which the table of CPU times shows.
 
 <!-- Written by tools/crossed.sh from here on. -->
 
@@ -38,13 +38,13 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | selector_errors | at most 0 bits | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic |
 | shifter_stress | at most 1.32 V | 1.153, met on the schematic | 1.152, met on the schematic | 1.153, met on the schematic | 1.275, met on the schematic |
 | shifter_off_stress | at most 1.32 V | 0.8545, met on the schematic | 0.9897, met on the schematic | 0.9699, met on the schematic | 1.034, met on the schematic |
-| latch_swing | 260 to 300 mV | 254.4, missed on the schematic | 284.4, met on the schematic | 268, met on the schematic | 292, met on the schematic |
-| latch_off_stress | at most 1.32 V | 0.7776, met on the schematic | 1.021, met on the schematic | 0.9817, met on the schematic | 1.045, met on the schematic |
-| latch_nobias_stress | at most 1.32 V | 0.8049, met on the schematic | 1.046, met on the schematic | 1.013, met on the schematic | 1.051, met on the schematic |
-| latch_saturation | at most 0.3 V | 0.2597, met on the schematic | 0.2902, met on the schematic | 0.2778, met on the schematic | not judged |
-| mux2_eye_2g | at least 200 mV | 250.6, met on the schematic | 275.5, met on the schematic | 264.1, met on the schematic | 283.8, met on the schematic |
-| mux2_eye_4g | at least 200 mV | 246.1, met on the schematic | 274, met on the schematic | 260.2, met on the schematic | 282, met on the schematic |
-| mux2_saturation | at most 0.3 V | 0.2771, met on the schematic | 0.3023, missed on the schematic | 0.2928, met on the schematic | not judged |
+| latch_swing | 260 to 300 mV | 266.6, met on the schematic | 277.6, met on the schematic | 270, met on the schematic | 282.2, met on the schematic |
+| latch_off_stress | at most 1.32 V | 1.263, met on the schematic | 1.061, met on the schematic | 1.246, met on the schematic | 1.108, met on the schematic |
+| latch_nobias_stress | at most 1.32 V | 1.251, met on the schematic | 1.068, met on the schematic | 1.234, met on the schematic | 1.103, met on the schematic |
+| latch_saturation | at most 0.3 V | 0.2722, met on the schematic | 0.2836, met on the schematic | 0.28, met on the schematic | 0.289, met on the schematic |
+| mux2_eye_2g | at least 200 mV | 252, met on the schematic | 258.2, met on the schematic | 254.9, met on the schematic | 262.8, met on the schematic |
+| mux2_eye_4g | at least 200 mV | 250.4, met on the schematic | 260.2, met on the schematic | 254.5, met on the schematic | 264.7, met on the schematic |
+| mux2_saturation | at most 0.3 V | 0.2804, met on the schematic | 0.2872, met on the schematic | 0.2854, met on the schematic | 0.291, met on the schematic |
 | amux_density | 0.4 to 0.6 of peak | 0.439, met on the schematic | 0.5292, met on the schematic | 0.6098, missed on the schematic | 0.4524, met on the schematic |
 | amux_eye | at least 300 mV | 390.8, met on the schematic | 461.2, met on the schematic | 414.2, met on the schematic | 453, met on the schematic |
 | amux_off_stress | at most 1.32 V | 0.7991, met on the schematic | 1.031, met on the schematic | 1.004, met on the schematic | 1.053, met on the schematic |
@@ -69,8 +69,6 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 
 ## Misses
 
-- latch_swing at ss_cold: 254.4 mV, missed on the schematic
-- mux2_saturation at ff_hot_low: 0.3023 V, missed on the schematic
 - amux_density at ss_fast_passives: 0.6098 of peak, missed on the schematic
 - ft_peak_found at ff_hot_low: no figure mA/um2, not measured
 
@@ -93,31 +91,31 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| swing_mv | 254.4 | 284.4 | 268 | 292 |
-| eye_mv | 227.3 | 254.5 | 235.6 | 262.3 |
-| delay_ps | 19.4 | 15.73 | 18.68 | 16 |
-| tail_ma | 1.019 | 1.344 | 1.307 | 1.155 |
-| ckbuf_ma | 2.342 | 3.192 | 3.023 | 2.764 |
-| ck_swing_mv | 224.1 | 262.5 | 242.7 | 265 |
-| vbc_max_v | 0.2597 | 0.2902 | 0.2778 | 0.2988 |
-| pd_lv_max_v | 0.7776 | 1.021 | 0.9817 | 1.045 |
-| nobias_lv_max_v | 0.8049 | 1.046 | 1.013 | 1.051 |
+| swing_mv | 266.6 | 277.6 | 270 | 282.2 |
+| eye_mv | 235.3 | 245 | 235.3 | 248.4 |
+| delay_ps | 19.38 | 15.57 | 18.56 | 15.77 |
+| tail_ma | 1.088 | 1.384 | 1.366 | 1.187 |
+| ckbuf_ma | 2.343 | 3.205 | 3.027 | 2.783 |
+| ck_swing_mv | 224.2 | 263.5 | 243 | 266.5 |
+| vbc_max_v | 0.2722 | 0.2836 | 0.28 | 0.289 |
+| pd_lv_max_v | 1.263 | 1.061 | 1.246 | 1.108 |
+| nobias_lv_max_v | 1.251 | 1.068 | 1.234 | 1.103 |
 
 ## mux2
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
-| eye_2g_mv | 250.6 | 275.5 | 264.1 | 283.8 |
-| eye_4g_mv | 246.1 | 274 | 260.2 | 282 |
-| delay_2g_ps | 17.83 | 14.47 | 18.18 | 13.59 |
-| delay_4g_ps | 17.82 | 14.63 | 17.63 | 14.5 |
-| delay_ps | 17.83 | 14.63 | 18.18 | 14.5 |
-| mux_2g_ma | 1.35 | 1.767 | 1.709 | 1.516 |
-| mux_4g_ma | 2.032 | 2.644 | 2.556 | 2.284 |
-| ckbuf_2g_ma | 0.8481 | 1.128 | 1.087 | 0.9728 |
-| ckbuf_4g_ma | 1.236 | 1.654 | 1.585 | 1.427 |
-| vbc_max_v | 0.2771 | 0.3023 | 0.2928 | 0.3088 |
-| nobias_lv_max_v | 0.8539 | 1.113 | 1.08 | 1.117 |
+| eye_2g_mv | 252 | 258.2 | 254.9 | 262.8 |
+| eye_4g_mv | 250.4 | 260.2 | 254.5 | 264.7 |
+| delay_2g_ps | 17.73 | 14.37 | 18.05 | 13.47 |
+| delay_4g_ps | 17.58 | 14.37 | 17.39 | 14.14 |
+| delay_ps | 17.73 | 14.37 | 18.05 | 14.14 |
+| mux_2g_ma | 1.426 | 1.783 | 1.754 | 1.521 |
+| mux_4g_ma | 2.135 | 2.663 | 2.62 | 2.284 |
+| ckbuf_2g_ma | 0.8493 | 1.132 | 1.09 | 0.9785 |
+| ckbuf_4g_ma | 1.238 | 1.66 | 1.589 | 1.436 |
+| vbc_max_v | 0.2804 | 0.2872 | 0.2854 | 0.291 |
+| nobias_lv_max_v | 1.251 | 1.113 | 1.234 | 1.117 |
 
 ## amux
 
@@ -227,8 +225,8 @@ The base-collector rows are printed as not judged at ff_slow_passives, where vcc
 | bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | sel8 | 144 s | 128 s | 122 s | 126 s |
-| latch | 63 s, exit 1 | 71 s | 71 s | 57 s |
-| mux2 | 90 s | 82 s, exit 1 | 106 s | 112 s, exit 1 |
+| latch | 135 s | 146 s | 151 s | 125 s |
+| mux2 | 151 s | 127 s | 146 s | 169 s |
 | amux | 47 s | 79 s | 55 s, exit 1 | 44 s, exit 1 |
 | onehot_ring | 103 s | 93 s | 103 s | 103 s |
 | driver_block | 36 s | 34 s | 34 s | 30 s |
