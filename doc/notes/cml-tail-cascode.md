@@ -4,7 +4,7 @@ The base-collector forward bias of a CML input pair is the swing of the stage it
 
 ## Cause
 
-The spread came from the lv tails, not from the bias. The unit tail drain sat 0.29 V below the tail node behind a series rppd, and the tail node is two junctions below vcc. It moves with vcc and with 2 Vbe (about 0.4 V between 0 C and 105 C), while `nbias` does not. The 0.5 um tail device has enough channel-length modulation that the drain offset turned into current. At ss_cold the latch drain averaged 0.34 V against an `nbias` of 0.56 V, and the tail carried 6.7% less than its unit count. At the fast crossings the drain sat above `nbias` and the tail carried more.
+The spread came from the lv tails, not from the bias. The unit tail drain sat 0.29 V below the tail node behind a series rppd, and the tail node is two junctions below vcc. It moves with vcc and with 2 Vbe (about 0.4 V between 0 C and 105 C), while `nbias` does not. The 0.5 um tail device has enough channel-length modulation that the drain offset turned into current. At ss_cold the latch drain averaged 0.34 V against an `nbias` of 0.56 V, and the latch drew 11.2 unit currents against 12.0 at tt. At the fast crossings the drain sat above `nbias` and the tail carried more.
 
 ## Design
 
