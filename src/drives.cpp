@@ -154,6 +154,8 @@ int main(int argc, char** argv) {
             const int rising = kind.falls_only ? 0 : 1;
 
             // The cell's resistance comes from its probes, the pin's load from the charge it takes.
+            // Where that resistance on that load is slower than the pin's own edge, the charge has
+            // counted more than the linear load (a clock pin's kickback), and the source steps.
             // A saturated output slows by more over load than a ramp behind a resistor with the
             // same edge, so the ramp carries the delay slope and gives up a little of the edge's
             // growth with load.
@@ -163,8 +165,10 @@ int main(int argc, char** argv) {
                 load += pin.charge[side] / vdd / 2;
                 ohms += drive_resistance(first.delay[side], second.delay[side], light, heavy) / 2;
             }
-            const DriveFit rise = fit_width(pin.delay[rising], pin.edge[rising], load, ohms);
-            const DriveFit fall = fit_width(pin.delay[falling], pin.edge[falling], load, ohms);
+            const RampFit rise_ramp = fit_ramp(pin.delay[rising], pin.edge[rising], load, ohms);
+            const RampFit fall_ramp = fit_ramp(pin.delay[falling], pin.edge[falling], load, ohms);
+            const DriveFit& rise = rise_ramp.fit;
+            const DriveFit& fall = fall_ramp.fit;
 
             table << kind.name << "\t" << rise.delay * 1e12 << "\t" << fall.delay * 1e12 << "\t" << rise.width * 1e12 << "\t"
                   << fall.width * 1e12 << "\t" << ohms << "\n";
@@ -176,6 +180,7 @@ int main(int argc, char** argv) {
             print(kind.name + "_fall_edge_ps", pin.edge[falling] * 1e12, 2);
             print(kind.name + "_load_ff", load * 1e15, 2);
             print(kind.name + "_ohms", ohms, 0);
+            print(kind.name + "_edge_from_resistance", rise_ramp.edge_from_resistance || fall_ramp.edge_from_resistance ? 1 : 0, 0);
         }
 
         // Each flip-flop at the PRBS activity: half its clocks bring a new output.

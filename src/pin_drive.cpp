@@ -143,4 +143,19 @@ double drive_resistance(double light_delay, double heavy_delay, double light, do
     return ohms;
 }
 
+RampFit fit_ramp(double pin_delay, double pin_edge, double load, double ohms) {
+    if (!(pin_edge > 0 && load > 0 && ohms > 0)) throw std::runtime_error("a drive fit needs a positive edge, load and resistance");
+    RampFit result;
+    if (width_for_edge(pin_edge, ohms * load) >= 0) {
+        result.fit = fit_width(pin_delay, pin_edge, load, ohms);
+        return result;
+    }
+    const double step = 1e-12;
+    result.fit.ohms = ohms;
+    result.fit.width = step;
+    result.fit.delay = pin_delay - (ramp_rc_times(step, ohms * load).t50 - step / 2);
+    result.edge_from_resistance = true;
+    return result;
+}
+
 }  // namespace jabrio

@@ -39,4 +39,12 @@ struct DriveFit {
 };
 DriveFit fit_width(double pin_delay, double pin_edge, double load, double ohms);
 
+// As fit_width, but where the resistance on the load alone gives a slower edge than the pin's, the
+// ramp becomes a 1 ps step with the pin's delay, and edge_from_resistance is set.
+struct RampFit {
+    DriveFit fit;
+    bool edge_from_resistance = false;
+};
+RampFit fit_ramp(double pin_delay, double pin_edge, double load, double ohms);
+
 }  // namespace jabrio

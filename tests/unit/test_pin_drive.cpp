@@ -95,4 +95,17 @@ TEST_CASE(impossible_drives_fail) {
     check::throws([] { fit_width(100e-12, 30e-12, 0, 1000); }, "no load");
 }
 
+TEST_CASE(ramp_fit_falls_back_to_a_step) {
+    // 1 kohm on 10 fF gives a 13.9 ps edge from a step, so a 40 ps edge takes a ramp and a 10 ps
+    // edge a step whose 50% point keeps the pin's delay.
+    const RampFit ramp = fit_ramp(200e-12, 40e-12, 10e-15, 1000);
+    check::expect(!ramp.edge_from_resistance && ramp.fit.width > 30e-12, "a ramp where one fits");
+    const RampFit step = fit_ramp(200e-12, 10e-12, 10e-15, 1000);
+    check::expect(step.edge_from_resistance, "a step where no ramp fits");
+    check::near(step.fit.width * 1e12, 1, 1e-9, "step width");
+    const RampTimes times = ramp_rc_times(1e-12, 10e-12);
+    check::near((step.fit.delay - 0.5e-12 + times.t50) * 1e12, 200, 0.01, "pin delay kept");
+    check::throws([] { fit_ramp(200e-12, 10e-12, 0, 1000); }, "no load");
+}
+
 int main() { return check::run("pin_drive"); }

@@ -35,6 +35,12 @@ a ramp behind a resistor with the same edge, so the fit keeps the delay slope an
 growth with load fall a little short. The probes' flip-flops count among the 64 and 32 on each
 clock buffer.
 
+The first drive run at ff failed there. ck2c's falling edge (58.6 ps, 20-80%) was faster than the
+probes' 488 ohm could give on the 88 fF that its charge counted, because the charge over a ck2c
+transition holds the ring's kickback as well as its gate load. Where that happens the source now
+steps (a 1 ps ramp) with the pin's delay, and the bench prints `<pin>_edge_from_resistance = 1`.
+The step behind 488 ohm puts a 59.8 ps edge on that load.
+
 ## Energy
 
 The register's charge per clkh period is added to the lane's energy as its own group
