@@ -58,4 +58,12 @@ The "before" column is the previous revision of both cells on the same benches. 
 | cascoded | ss_fast_passives | 0.2854 | 254.9 | 254.5 |
 | cascoded | ff_slow_passives | 0.2910 | 262.8 | 264.7 |
 
-At tt the latch draws 1.261 mA against 1.205 mA, and the 2 and 4 GHz muxes 1.624 and 2.436 mA against 1.584 and 2.381 mA, most of the difference being the gate line. The gate line is now the highest lv node of both cells. The latch bench reads it in its stress figures, 1.143 to 1.207 V at tt, ss and ff and up to 1.263 V at ss_cold, where it was 0.965 to 1.044 V before. The lane bench, the phase benches at ss and ff and the phase benches at the crossings have not been run with the cascodes.
+At tt the latch draws 1.261 mA against 1.205 mA, and the 2 and 4 GHz muxes 1.624 and 2.436 mA against 1.584 and 2.381 mA, most of the difference being the gate line. The gate line is now the highest lv node of both cells. The latch bench reads it in its stress figures, 1.143 to 1.207 V at tt, ss and ff and up to 1.263 V at ss_cold, where it was 0.965 to 1.044 V before. The phase benches that hold these cells keep their margins with the cascodes, run with `signoff sim` on the schematic:
+
+| bench | tt early / late (ps) | ss early / late (ps) | ff early / late (ps) |
+|---|---|---|---|
+| phase_4g | 102.6 / 82.6 | not run | 103 / 63 |
+| phase_latch | 51.3 / 60 | 50.8 / 60 | 60 / 51.5 |
+| phase_amux | 30 / 30 | 30 / 30 | 30 / 30 |
+
+At tt these are the margins of the previous cells to the digit. The lane bench and the phase benches at the crossings have not been run with the cascodes.
