@@ -66,4 +66,4 @@ At tt the latch draws 1.261 mA against 1.205 mA, and the 2 and 4 GHz muxes 1.624
 | phase_latch | 51.3 / 60 | 50.8 / 60 | 60 / 51.5 |
 | phase_amux | 30 / 30 | 30 / 30 | 30 / 30 |
 
-At tt these are the margins of the previous cells to the digit. The lane bench and the phase benches at the crossings have not been run with the cascodes.
+At tt these are the margins of the previous cells to the digit. A margin of 60 ps (phase_latch) or 30 ps (phase_amux) is the end of its scan. The lane bench and the phase benches at the crossings have not been run with the cascodes.
