@@ -62,7 +62,7 @@ At tt the latch draws 1.261 mA against 1.205 mA, and the 2 and 4 GHz muxes 1.624
 
 | bench | tt early / late (ps) | ss early / late (ps) | ff early / late (ps) |
 |---|---|---|---|
-| phase_4g | 102.6 / 82.6 | not run | 103 / 63 |
+| phase_4g | 102.6 / 82.6 | 82.1 / 82.1 | 103 / 63 |
 | phase_latch | 51.3 / 60 | 50.8 / 60 | 60 / 51.5 |
 | phase_amux | 30 / 30 | 30 / 30 | 30 / 30 |
 
