@@ -293,11 +293,14 @@ more cases were found.
        base-collector voltage is the swing, largest at ff (0.304 V in the AMUX and 0.3025 V in
        mux2 at ff, 0.309 V in both at ff_slow_passives).
      - medium
-     - The rows are judged at every corner and crossing. The AMUX tail is 24 units (2.4 mA) in
-       place of 25.
-     - ``amux_saturation`` at tt, ss and ff (0.280, 0.274 and 0.293 V by ``signoff sim``) and at
-       the four crossings (at most 0.298 V, ff_slow_passives), ``amux_density`` 0.422 to 0.587
-       over the crossings; ``latch_saturation`` and ``mux2_saturation`` as in ``doc/crossed.md``.
+     - The rows are judged at every corner and crossing. The latch and mux2 tails are cascoded
+       from a gate line fed by vcc, so the swing follows nbias over vcc and temperature, and the
+       mux2 loads are 4% lower. The AMUX tail is 24 units (2.4 mA) in place of 25.
+     - ``latch_saturation`` and ``mux2_saturation`` at tt, ss and ff (worst 0.2853 and 0.2900 V)
+       and at the four crossings (worst 0.2890 and 0.2910 V at ff_slow_passives);
+       ``amux_saturation`` at tt, ss and ff (0.280, 0.274 and 0.293 V) and at the four crossings
+       (at most 0.298 V, ff_slow_passives), ``amux_density`` 0.422 to 0.587 over the crossings.
+       All by ``signoff sim`` on the schematic.
    * - R27
      - Output resistance and return loss were measured in long mode only, while training puts
        the short channel in short mode at every corner, where the load drop is about 0.25 V
