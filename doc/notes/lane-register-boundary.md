@@ -49,17 +49,27 @@ buffers' charge plus, for each of the 96 flip-flops, the mean of a clock that br
 and one that does not, which is the activity of PRBS data. Both are read from split supplies of
 the drive deck over two clkh periods.
 
-## Figures at tt
+## Figures over corners
 
-From `benches/drives.sh` at tt on the schematic, run alone before the first lane run on the new
-boundary:
+From `benches/drives.sh` inside the `lane` bench of the clean-clone CI run of commit 9819f28, on
+the schematic. Delays and edges are those of the kit cells on the pin (20-80% edges), loads are
+charge over vdd, and resistances are the probes' delay slope.
 
-| pin | rise delay (ps) | fall delay (ps) | rise edge (ps) | fall edge (ps) | load (fF) | resistance (ohm) |
-|---|---|---|---|---|---|---|
-| r0 to r31 | 473.9 | 463.6 | 48.1 | 36.9 | 9.98 | 2503 |
-| b32 to b63 | 365.4 | 357.0 | 49.2 | 39.3 | 9.95 | 2515 |
-| ck2c | 111.3 | 92.2 | 110.7 | 71.9 | 75.0 | 682 |
-| load | | 57.9 | | 23.2 | 5.04 | 1234 |
+| pin | figure | tt | ss | ff |
+|---|---|---|---|---|
+| r0 to r31 | rise, fall delay (ps) | 473.9, 463.6 | 652.9, 640.5 | 346.4, 341.7 |
+| | rise, fall edge (ps) | 48.1, 36.9 | 63.7, 52.1 | 35.3, 30.8 |
+| | load (fF), resistance (ohm) | 9.98, 2503 | 9.71, 3639 | 10.24, 1798 |
+| b32 to b63 | rise, fall delay (ps) | 365.4, 357.0 | 503.3, 493.0 | 267.8, 264.6 |
+| | rise, fall edge (ps) | 49.2, 39.3 | 64.0, 52.0 | 38.4, 31.9 |
+| | load (fF), resistance (ohm) | 9.95, 2515 | 9.63, 3626 | 10.27, 1727 |
+| ck2c | rise, fall delay (ps) | 111.3, 92.2 | 144.2, 103.2 | 86.9, 73.8 |
+| | rise, fall edge (ps) | 110.7, 71.9 | 142.5, 105.1 | 85.6, 58.6 (step) |
+| | load (fF), resistance (ohm) | 75.0, 682 | 55.6, 945 | 88.4, 488 |
+| load | fall delay, edge (ps) | 57.9, 23.2 | 77.6, 28.4 | 44.1, 19.8 |
+| | load (fF), resistance (ohm) | 5.04, 1234 | 4.82, 1858 | 5.28, 904 |
+| register | charge a clkh period (pC) | 3.354 | 3.140 | 3.673 |
+| | energy (pJ/bit) | 0.063 | 0.056 | 0.072 |
 
-The register draws 3.353 pC a clkh period (27.7 fC a flip-flop of R, 29.1 fC of bank B, 650 fC
-in the two clock buffers), 0.063 pJ/bit.
+At tt a flip-flop of R draws 27.7 fC a clock at PRBS activity, one of bank B 29.1 fC, and the two
+clock buffers 650 fC.
