@@ -23,10 +23,16 @@ machine) passed at tt and ff and failed at ss:
   deck at every edge from 3 to 5 ns, and swings 0.05 to 1.01 V where the kit's pin swings 0.03 to
   0.96 V.
 
-## What is left
+## The cause: the ck2c source
 
-The cause is not found yet. The retiming capture holds only about 54 ps early at ss on the kit
-buffers (the design note on the retiming capture), so a small shift of ck2c, load or a register
-output against the kit cell's may be enough to move that capture past its edge, but no run has
-shown which. The next runs to make are `phase_cmos` at ss with each pin in turn back on its kit
-cell, and the data run's starts at ss with the default solver first.
+With ck2c and the retiming flip-flops' clock back on their sg13g2_buf_4 cells, and the register's
+outputs and load still on the drive table's sources, `phase_cmos` at ss reads +240.7 mV at the
+table phase (`signoff sim` on a copy of commit c0de4a4 with that one change). The ck2c source
+therefore moves the CMOS front end at ss, although as a linear RC its crossings match the kit
+buffer's within 2.3 ps. At ss the kit buffer's 20-80% edges on ck2c are 142 and 105 ps in a 500 ps
+period, and its pin never reaches either rail. The likely reason is that the ring's and the
+flip-flops' input current on the pin then sets the crossings, and a resistor passes it differently
+from the buffer's output stage. That has not been shown by a run, and the lane at ss has not been
+run again with ck2c on its kit cell. The fix to try first is ck2c on its kit cell at the corner, which costs one buffer in
+the deck, with load and the register's outputs left on their sources. The data run's starts at ss
+should try the default solver first.
