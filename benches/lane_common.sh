@@ -226,7 +226,10 @@ seed_back_end() {
 # KLU on the long channel, and it converged with the default solver at tt, ss and ff on a channel
 # in short mode, where the bias seed failed at ss. KLU took a fifth off the data run at tt with the
 # same eye to the printed digit. Each channel tries the back-end seed with KLU first, then the start
-# that the default solver has always taken in CI for its mode, then the rest.
+# that the default solver has always taken in CI for its mode, then the rest. At ss, in the first CI
+# run from the register's outputs, the back-end seed failed with KLU on both channels after about
+# 25 CPU minutes each and with the default solver on the short channel after 36 more, and the bias
+# seed with rshunt and the default solver converged on both, so ss tries that start first.
 write_start() {
     case $1 in
         1) seed_bias < state.ic; echo ".option rshunt=1e8" ;;
@@ -246,6 +249,7 @@ run_deck() {
     local folder=$SIGNOFF_DIR/$1 status=0 attempt attempts="3:klu 1:sparse 1:klu 2:klu 2:sparse 3:sparse"
     cd "$folder"
     [[ $(cat taps_pd.txt) == 1 ]] && attempts="3:klu 3:sparse 1:klu 1:sparse 2:klu 2:sparse"
+    [[ ${SIGNOFF_CORNER:-tt} == ss ]] && attempts="1:sparse 3:sparse 1:klu 3:klu 2:klu 2:sparse"
     rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log
     ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
     times > cpu_powerup.txt

@@ -18,9 +18,9 @@ ck2=$(awk -v d="$(table_delay ck2)" -v o=$origin 'BEGIN { print d - o }')
 ck4=$(awk -v d="$(table_delay ck4)" -v o=$origin 'BEGIN { print d - o }')
 
 # CMOS PIN DRIVES
-# The register's outputs, ck2c and load are driven as in the lane decks: ramps behind resistors
-# from the kit cells' run at this corner (benches/drives.sh). A development run may point
-# PHASE_DRIVES at a fixed drive table in place of that run.
+# The register's outputs and load are driven as in the lane decks: ramps behind resistors from the
+# kit cells' run at this corner (benches/drives.sh). ck2c comes from its kit buffer, as there. A
+# development run may point PHASE_DRIVES at a fixed drive table in place of that run.
 drives=${PHASE_DRIVES:-$SIGNOFF_DIR/drives/drives.tsv}
 if [[ -z ${PHASE_DRIVES:-} ]]; then
     bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 || fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
@@ -72,19 +72,14 @@ register_inputs() {
     done
 }
 
-# A CMOS clock with its first rising edge at START ps in the table, as the drive table puts it on
-# its pin, and its shift
+# A CMOS clock from its kit buffer, as in the lane decks: sg13g2_buf_4 at the corner, its input an
+# ideal 30 ps ramp crossing 50% at START ps of bench time plus the shift
 # cmos_clock NAME START SHIFT
 cmos_clock() {
-    local name=$1 start=$2 shift=$3 rise fall
-    rise=$(drive ck2c rise_edge_ps)
-    fall=$(drive ck2c fall_edge_ps)
-    awk -v name="$name" -v start="$start" -v shift="$shift" -v rd="$(drive ck2c rise_delay_ps)" -v fd="$(drive ck2c fall_delay_ps)" \
-        -v re="$rise" -v fe="$fall" -v ohms="$(drive ck2c ohms)" 'BEGIN {
-            first = start + rd - re / 2
-            width = 250 + fd - rd - (re + fe) / 2
-            printf "v%s %s_src 0 pulse(0 {vdd} {%gp%s} %gp %gp %gp 500p)\n", name, name, first, shift, re, fe, width
-            printf "r%s %s_src %s %g\n", name, name, name, ohms
+    local name=$1 start=$2 shift=$3
+    awk -v name="$name" -v start="$start" -v shift="$shift" 'BEGIN {
+            printf "v%s %s_in 0 pulse(0 {vdd} {%gp%s} 30p 30p 220p 500p)\n", name, name, start - 15, shift
+            printf "xb%s %s %s_in vdd 0 sg13g2_buf_4\n", name, name, name
         }'
 }
 
@@ -118,7 +113,7 @@ EOF
 }
 
 # BODY
-# The ring and the retiming flip-flops take ck2c from sources of their own, each loaded with
+# The ring and the retiming flip-flops take ck2c from kit buffers of their own, each loaded with
 # the other's clock gates, so that at zero shift both see the edge of the lane's one ck2c net. The
 # CMOS boundary scan moves ck2 and ck4 against both. The retiming scan moves the flip-flops' clock
 # against the ring's, and ck2 and ck4 with it, so that it measures the flip-flops' capture alone.
@@ -133,7 +128,7 @@ body() {
 $(bias_block)
 .option gmin=1e-10
 
-* CMOS CLOCKS AND LOAD AS THE KIT CELLS DRIVE THEM, SHIFT IN PS
+* CMOS CLOCKS FROM THEIR KIT BUFFERS AND LOAD AS ITS KIT CELL DRIVES IT, SHIFT IN PS
 .param shift=0
 $(cmos_clock ck2c $ck2c "")
 $(cmos_clock ck2r $ck2c "$retime_shift")

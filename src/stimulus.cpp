@@ -92,17 +92,6 @@ std::string pulse(const Clock& clock, const std::string& low, const std::string&
     return text.str();
 }
 
-// A CMOS clock as it leaves the buffer, rising first at its table time plus the rise delay.
-std::string buffered_pulse(const Clock& clock, const Drive& drive) {
-    const double width = clock.period_ps / 2 + drive.fall_delay_ps - drive.rise_delay_ps - (drive.rise_edge_ps + drive.fall_edge_ps) / 2;
-    if (width <= 0) throw std::runtime_error("clock " + clock.name + " is too fast for its edges");
-    const double start = first_edge(clock, cmos_edge_ps) + drive.rise_delay_ps - drive.rise_edge_ps / 2;
-    std::ostringstream text;
-    text << "PULSE(0 {vdd} " << spice_time(start) << " " << spice_time(drive.rise_edge_ps) << " " << spice_time(drive.fall_edge_ps)
-         << " " << spice_time(width) << " " << spice_time(clock.period_ps) << ")";
-    return text.str();
-}
-
 // PWL points of one buffered edge whose input crosses 50% at time_ps
 std::string buffered_edge(double time_ps, bool rising, const Drive& drive) {
     const double middle = time_ps + (rising ? drive.rise_delay_ps : drive.fall_delay_ps);
@@ -176,10 +165,13 @@ std::string clock_source(const Clock& clock, const std::string& low, const std::
 }
 
 void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool still, const Drives& drives) {
-    out << "\n* CK2C AS FROM SG13G2_BUF_4 AND LOAD AS FROM SG13G2_BUF_2\n";
+    // ck2c keeps its kit buffer at the corner: at ss its edges fill most of the 500 ps period and
+    // the ring's and flip-flops' input current sets its crossings, which a ramp behind a resistor
+    // does not follow. The buffer sits on the bench's vddb with the tie cells.
+    out << "\n* CK2C FROM ITS SG13G2_BUF_4 AND LOAD AS FROM SG13G2_BUF_2\n";
     const Clock& ck2c = find_clock(clocks, "ck2c");
-    out << "vck2c ck2c_src 0 " << (still ? std::string("0") : buffered_pulse(ck2c, drives.at("ck2c"))) << "\n";
-    drive_resistor(out, "ck2c", drives.at("ck2c"));
+    out << "vck2c ck2c_in 0 " << (still ? std::string("0") : pulse(ck2c, "0", "{vdd}", cmos_edge_ps)) << "\n";
+    out << "xbck2c ck2c ck2c_in vddb 0 sg13g2_buf_4\n";
 
     const Clock& load = find_clock(clocks, "load");
     if (load.period_ps != 0 || load.delay_ps < cmos_edge_ps) throw std::runtime_error("load must be a single falling edge");

@@ -43,18 +43,20 @@ WORK.mkdir(parents=True, exist_ok=True)
 status, deck = write("running")
 report(status == 0, "stimulus_writes", f"status {status}")
 
-# CK2C EDGES AT THE PIN
-# ck2c rises at 1550 ps at its table time, every 500 ps, so with the drive table's 61.8 ps rise and
-# 53.1 ps fall the ramp's middle is at 111.8 ps and its fall at 353.1 ps within each period.
-match = re.search(r"^vck2c ck2c_src 0 PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", deck, re.M)
+# CK2C THROUGH ITS KIT BUFFER
+# ck2c's table edge is at 1550 ps, every 500 ps, so the buffer's ideal input rises through 50% at
+# 50 ps and falls at 300 ps within each period, with 30 ps edges, and the buffer drives the pin.
+match = re.search(r"^vck2c ck2c_in 0 PULSE\(0 \{vdd\} (\S+) (\S+) (\S+) (\S+) (\S+)\)$", deck, re.M)
 if match:
     start, rise, fall, width, period = map(picoseconds, match.groups())
     rising = start + rise / 2
     falling = start + rise + width + fall / 2
-    report(abs(rising - 111.8) < 0.05 and abs(falling - 353.1) < 0.05 and period == 500 and rise == 31.9 and fall == 27.4,
+    report(abs(rising - 50) < 0.05 and abs(falling - 300) < 0.05 and period == 500 and rise == 30 and fall == 30,
            "stimulus_ck2c_edges", f"rising {rising:.2f} ps, falling {falling:.2f} ps, edges {rise} {fall}, period {period}")
 else:
     report(False, "stimulus_ck2c_edges", "no ck2c pulse")
+report(re.search(r"^xbck2c ck2c ck2c_in vddb 0 sg13g2_buf_4$", deck, re.M) is not None, "stimulus_ck2c_buffer",
+       "ck2c from sg13g2_buf_4 on vddb")
 
 # REGISTER OUTPUTS AND THEIR DRIVE
 # Bank A follows the rising clkh edge at 1000 ps plus a multiple of 4000 ps, and bank B the falling
@@ -78,7 +80,8 @@ right_banks = len(pins) == 64 and all((bank == "r") == (int(bit) < 32) for bank,
 report(right_banks, "stimulus_register_banks", f"{len(pins)} pins, r0 to r31 and b32 to b63")
 resistors = re.findall(r"^r[rb]\d+ [rb]\d+_src [rb]\d+ (\S+)$", deck, re.M)
 report(len(resistors) == 64 and set(resistors) == {"3000"}, "stimulus_register_drive", f"{len(resistors)} resistors {set(resistors)}")
-report("sg13g2_" not in deck.replace("sg13g2_tie", ""), "stimulus_no_bench_cells", "no kit cell in the deck but the code ties")
+report("sg13g2_" not in deck.replace("sg13g2_tie", "").replace("sg13g2_buf_4\n", "", 1), "stimulus_no_bench_cells",
+       "no kit cell in the deck but the code ties and ck2c's buffer")
 
 # A FRAME REACHES ITS PIN
 # Word bit 0 of frame 1 is serial bit 64, and r0 takes it at 5250 ps.
@@ -105,7 +108,7 @@ report(len(load_edges) == 1 and not load_edges[0][1] and abs(load_edges[0][0] - 
 
 # POWER-UP SOURCES HOLD
 status, still = write("still", still=1)
-held = re.search(r"^vck2c ck2c_src 0 0$", still, re.M) and re.search(r"^vload load_src 0 \{vdd\}$", still, re.M)
+held = re.search(r"^vck2c ck2c_in 0 0$", still, re.M) and re.search(r"^vload load_src 0 \{vdd\}$", still, re.M)
 report(status == 0 and held and "PULSE(0 {vdd}" not in still, "stimulus_still_holds", f"status {status}")
 
 # A GARBLED CLOCK TABLE
