@@ -6,9 +6,13 @@ source benches/lane_common.sh
 seed=${MODEL_SEED:-1}
 
 check_tools stimulus measure model
-[[ -f $root/benches/characterise.sh ]] || fail "benches/characterise.sh is missing"
+for script in characterise shared_run; do
+    [[ -f $root/benches/$script.sh ]] || fail "benches/$script.sh is missing"
+done
 
 # BLOCK CHARACTERISATION AND PIN DRIVES
+# The block runs are shared with the model bench at the same corner, and the pin drives with the
+# fixed-preset lane and the CMOS phase bench (benches/shared_run.sh).
 # A development run on a stand-in lane may point LANE_CHAR at a CHAR file in place of the block runs.
 # The pin drives run beside the block runs.
 mkdir -p "$SIGNOFF_DIR"
@@ -20,7 +24,7 @@ if [[ -n ${LANE_CHAR:-} ]]; then
     mkdir -p "$(dirname "$char")"
     cp "$LANE_CHAR" "$char" || fail "cannot read $LANE_CHAR"
 else
-    bash "$root/benches/characterise.sh" > "$SIGNOFF_DIR/characterise.log" 2>&1 ||
+    bash "$root/benches/shared_run.sh" characterise > "$SIGNOFF_DIR/characterise.log" 2>&1 ||
         fail "benches/characterise.sh failed, see $SIGNOFF_DIR/characterise.log"
 fi
 [[ -s $char ]] || fail "no block characterisation in $char"

@@ -48,13 +48,14 @@ check_tools() {
 }
 
 # CMOS PIN DRIVES
-# The register's outputs, ck2c and load are driven as the kit cells drive them at the corner.
+# The register's outputs and load are driven as the kit cells drive them at the corner, from the
+# drive run that the benches at the corner share (benches/shared_run.sh). ck2c keeps its kit buffer.
 characterise_drives() {
     if [[ -n ${LANE_DRIVES:-} || -n ${LANE_REGISTER:-} ]]; then
         [[ -s $drives && -s $register ]] || fail "LANE_DRIVES and LANE_REGISTER must both name files"
         return
     fi
-    bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 ||
+    bash "$root/benches/shared_run.sh" drives > "$SIGNOFF_DIR/drives.log" 2>&1 ||
         fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
     [[ -s $drives && -s $register ]] || fail "benches/drives.sh wrote no drive table"
 }

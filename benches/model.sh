@@ -16,16 +16,19 @@ fail() {
 }
 
 [[ -x $model ]] || fail "build/bin/model is missing, run make first"
-[[ -f $root/benches/characterise.sh ]] || fail "benches/characterise.sh is missing"
+for script in characterise shared_run; do
+    [[ -f $root/benches/$script.sh ]] || fail "benches/$script.sh is missing"
+done
 for channel in long short; do
     [[ -f $root/channels/${channel}_response.tsv ]] || fail "channels/${channel}_response.tsv is missing"
 done
 
 # BLOCK CHARACTERISATION
+# Shared with the lane bench at the same corner (benches/shared_run.sh).
 mkdir -p "$SIGNOFF_DIR"
 char=$SIGNOFF_DIR/char/corner.char
 rm -f "$char"
-bash "$root/benches/characterise.sh" > "$SIGNOFF_DIR/characterise.log" 2>&1 ||
+bash "$root/benches/shared_run.sh" characterise > "$SIGNOFF_DIR/characterise.log" 2>&1 ||
     fail "benches/characterise.sh failed, see $SIGNOFF_DIR/characterise.log"
 [[ -s $char ]] || fail "benches/characterise.sh wrote no $char"
 

@@ -19,11 +19,13 @@ ck4=$(awk -v d="$(table_delay ck4)" -v o=$origin 'BEGIN { print d - o }')
 
 # CMOS PIN DRIVES
 # The register's outputs and load are driven as in the lane decks: ramps behind resistors from the
-# kit cells' run at this corner (benches/drives.sh). ck2c comes from its kit buffer, as there. A
-# development run may point PHASE_DRIVES at a fixed drive table in place of that run.
+# kit cells' run at this corner (benches/drives.sh, shared with the lane benches through
+# benches/shared_run.sh). ck2c comes from its kit buffer, as there. A development run may point
+# PHASE_DRIVES at a fixed drive table in place of that run.
 drives=${PHASE_DRIVES:-$SIGNOFF_DIR/drives/drives.tsv}
 if [[ -z ${PHASE_DRIVES:-} ]]; then
-    bash "$root/benches/drives.sh" > "$SIGNOFF_DIR/drives.log" 2>&1 || fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
+    bash "$root/benches/shared_run.sh" drives > "$SIGNOFF_DIR/drives.log" 2>&1 ||
+        fail "benches/drives.sh failed, see $SIGNOFF_DIR/drives.log"
 fi
 [[ -s $drives ]] || fail "no drive table in $drives"
 
