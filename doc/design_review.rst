@@ -273,9 +273,12 @@ more cases were found.
      - ck2c, clkh and load were driven from sources fitted to the kit buffers at tt and used at
        ss and ff, while the CMOS phase bench drove ck2c through the kit buffer at its corner.
      - high
-     - Every CMOS pin of a lane or phase deck takes its delay, edges and resistance from a run of
-       its kit cells at that bench's corner, into the pin's own load (``benches/drives.sh``).
-     - ``lane``, ``lane_fixed`` and ``phase_cmos`` at tt, ss and ff, each with its own drive run.
+     - Every register output and load of a lane or phase deck takes its delay, edges and
+       resistance from a run of its kit cells at that bench's corner, into the pin's own load
+       (``benches/drives.sh``). ck2c is driven by its kit buffer at the corner, because a fitted
+       source for it failed at ss (the design note on the ss failure).
+     - ``lane``, ``lane_fixed`` and ``phase_cmos`` at tt, ss and ff, with the drive run of their
+       corner.
    * - R25
      - The ring and the eight retiming flip-flops share ck2c, and the CMOS phase bench moved only
        ck2 and ck4 against it, so the flip-flops' own capture was never scanned.

@@ -32,7 +32,25 @@ therefore moves the CMOS front end at ss, although as a linear RC its crossings 
 buffer's within 2.3 ps. At ss the kit buffer's 20-80% edges on ck2c are 142 and 105 ps in a 500 ps
 period, and its pin never reaches either rail. The likely reason is that the ring's and the
 flip-flops' input current on the pin then sets the crossings, and a resistor passes it differently
-from the buffer's output stage. That has not been shown by a run, and the lane at ss has not been
-run again with ck2c on its kit cell. The fix to try first is ck2c on its kit cell at the corner, which costs one buffer in
-the deck, with load and the register's outputs left on their sources. The data run's starts at ss
-should try the default solver first.
+from the buffer's output stage. No run has shown that mechanism.
+
+## The fix
+
+ck2c is driven by its kit buffer at the corner in the lane decks and in `phase_cmos`: an ideal
+30 ps ramp at ck2c's table time into sg13g2_buf_4, which drives the pin and its wire load. In the
+lane decks the buffer sits on the bench's vddb with the tie cells, so its draw (about 0.01 pJ/bit,
+55 to 88 fF at 1.2 V and 2 GHz) is not in the lane's energy, as the ck2c source's was not. The
+register's outputs and load stay on the drive table's sources. The data run's starts at ss now try
+the bias seed with the default solver first.
+
+Single-bench runs (`signoff sim` at ss, on the schematic, commit eba2700, each with its own drive
+run and characterisation):
+
+- `phase_cmos`: table phase +240.7 mV, early margin 103.9 ps, late 150 ps (the whole scan); the
+  retiming capture 53.9 ps early and 150 ps late. The bench on the kit buffers had read 104.3 ps
+  early before the register boundary.
+- `lane`: 0 errors in 132 bits on each channel; long eye 131.75 mV and 0.7531 UI, short eye
+  286.33 mV and 0.8755 UI, energy 10.742 and 7.777 pJ/bit, model eye error 6.16%. Both channels'
+  operating points converged at the first start, in 68.5 and 92.2 s of wall time; the channels
+  cost 950.15 and 984.44 CPU s with their power-ups (41.99 and 39.52 s). The flip-flop lane at ss
+  had read 127.74 mV and 0.735 UI long and 297.11 mV short.

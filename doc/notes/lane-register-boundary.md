@@ -8,15 +8,19 @@ selector inputs (r0 to r31 from R, b32 to b63 from bank B).
 
 ## Sources at the corner
 
-Every CMOS pin of a lane deck is a ramp behind a resistor, with delays, edges and resistance from
-a run of its kit cells at the bench's own corner (`benches/drives.sh`, fitted by `build/bin/drives`).
-No figure fitted at one corner is used at another.
+Every CMOS data pin of a lane deck, and load, is a ramp behind a resistor, with delays, edges and
+resistance from a run of its kit cells at the bench's own corner (`benches/drives.sh`, fitted by
+`build/bin/drives`). No figure fitted at one corner is used at another. ck2c keeps its kit buffer
+(sg13g2_buf_4 at the corner, from an ideal 30 ps ramp at its table time, on the bench's own supply),
+because its source failed at ss (the design note on the ss failure). The drive run still measures
+ck2c, and the table below gives those figures. The benches at one corner of a signoff run share one
+drive run (`benches/shared_run.sh`).
 
 | pin | kit cells measured | reference edge |
 |---|---|---|
 | r0 to r31 | sg13g2_buf_4 (clkh), sg13g2_buf_8, sg13g2_dfrbpq_1 | rising clkh edge of the phase table |
 | b32 to b63 | sg13g2_buf_4 (clkh), sg13g2_inv_8, sg13g2_dfrbpq_1 | falling clkh edge |
-| ck2c | sg13g2_buf_4 | its own edge of the same direction |
+| ck2c (measured only; the decks keep the kit cell) | sg13g2_buf_4 | its own edge of the same direction |
 | load | sg13g2_buf_2 | its single falling edge |
 
 The drive deck holds the whole register clock tree: 64 flip-flops on the buf_8 and 32 on the
