@@ -83,3 +83,90 @@ eight lane runs were about half of the CPU.
 | fault_model | every corner | 811 | none |
 
 68 runs, 763 minutes of wall time in all.
+
+## Commit 9819f28, from the register's outputs
+
+The lane decks begin at the register's outputs (the design note on the register boundary). The
+spec check of this run took 6067 s (101 minutes) and failed at ss (the design note on the ss
+failure). The lane at ss spent about 25 CPU minutes a channel in a start that failed, which made
+it the longest run. The planted faults had not finished when the run was stopped, so they are left
+out of the table. Each lane bench's wall time holds its block characterisation (about 15 minutes
+under this load) and its drive run.
+
+| bench or fault | corner | wall s | CPU s printed by the bench |
+|---|---|---|---|
+| amux | ff | 79 | none |
+| amux | ss | 121 | none |
+| amux | tt | 79 | none |
+| bias | ff | 3 | none |
+| bias | ss | 3 | none |
+| bias | tt | 2 | none |
+| driver | ff | 741 | driver_cpu_s 387.4 |
+| driver | ss | 860 | driver_cpu_s 466 |
+| driver | tt | 588 | driver_cpu_s 305.3 |
+| driver | tt_sample_1 | 602 | driver_cpu_s 315.8 |
+| driver | tt_sample_2 | 418 | driver_cpu_s 283 |
+| driver | tt_sample_3 | 548 | driver_cpu_s 360.8 |
+| driver | tt_sample_4 | 399 | driver_cpu_s 291.2 |
+| driver | tt_sample_5 | 513 | driver_cpu_s 339.9 |
+| driver | tt_sample_6 | 477 | driver_cpu_s 290.1 |
+| driver_block | ff | 63 | none |
+| driver_block | ss | 73 | none |
+| driver_block | tt | 68 | none |
+| ft | ff | 3 | none |
+| ft | ss | 5 | none |
+| ft | tt | 3 | none |
+| lane | ff | 2548 | long_cpu_s 999.66, short_cpu_s 952.92, long_powerup_cpu_s 50.59, short_powerup_cpu_s 48.89 |
+| lane | ss | 6066 | none |
+| lane | tt | 2612 | long_cpu_s 929.44, short_cpu_s 963.97, long_powerup_cpu_s 43.68, short_powerup_cpu_s 43.1 |
+| lane_fixed | tt | 2238 | long_cpu_s 977.04, short_cpu_s 902.59, long_powerup_cpu_s 46.38, short_powerup_cpu_s 45.37 |
+| latch | ff | 158 | none |
+| latch | ss | 190 | none |
+| latch | tt | 180 | none |
+| logic | tt | 642 | none |
+| model | ff | 878 | long_cpu_s 26.38, short_cpu_s 18.75 |
+| model | ss | 1106 | long_cpu_s 27.41, short_cpu_s 18.6 |
+| model | tt | 1010 | long_cpu_s 27.29, short_cpu_s 18.51 |
+| mux2 | ff | 241 | none |
+| mux2 | ss | 258 | none |
+| mux2 | tt | 214 | none |
+| onehot_ring | ff | 298 | none |
+| onehot_ring | ss | 283 | none |
+| onehot_ring | tt | 305 | none |
+| pad | ff | 0 | none |
+| pad | ss | 0 | none |
+| pad | tt | 0 | none |
+| phase_4g | ff | 1121 | cpu_s 831 |
+| phase_4g | ss | 2129 | cpu_s 1775 |
+| phase_4g | tt | 1218 | cpu_s 870 |
+| phase_amux | ff | 166 | cpu_s 147 |
+| phase_amux | ss | 252 | cpu_s 225 |
+| phase_amux | tt | 154 | cpu_s 137 |
+| phase_cmos | ff | 1160 | cpu_s 681, retime_cpu_s 633 |
+| phase_cmos | ss | 1250 | cpu_s 911, retime_cpu_s 719 |
+| phase_cmos | tt | 938 | cpu_s 1125, retime_cpu_s 462 |
+| phase_latch | ff | 330 | cpu_s 265 |
+| phase_latch | ss | 635 | cpu_s 429 |
+| phase_latch | tt | 338 | cpu_s 238 |
+| rcal | ff | 13 | none |
+| rcal | ss | 173 | none |
+| rcal | tt | 16 | none |
+| rcal | tt_sample_1 | 16 | none |
+| rcal | tt_sample_2 | 15 | none |
+| rcal | tt_sample_3 | 16 | none |
+| rcal | tt_sample_4 | 32 | none |
+| rcal | tt_sample_5 | 18 | none |
+| rcal | tt_sample_6 | 17 | none |
+| sel8 | ff | 278 | none |
+| sel8 | ss | 312 | none |
+| sel8 | tt | 324 | none |
+
+## Changes after that run
+
+- ck2c is driven by its kit buffer in the lane and phase decks, and the lane at ss tries the
+  bias seed with the default solver first (the design note on the ss failure).
+- The block characterisation at a corner (about 1,000 to 1,200 CPU s) is made once for the lane
+  and model benches, and the drive run at a corner (about 200 CPU s) once for `lane`,
+  `lane_fixed` and `phase_cmos` (`benches/shared_run.sh`). The first bench of a signoff run to
+  need one makes it and the others copy its results, so three characterisations and four drive runs
+  fewer are made in each CI run.
