@@ -109,11 +109,17 @@ run_scan() {
     grep -q '^let first_side = -1$' "$deck" && grep -q '^let last_side = 1$' "$deck" || fail "$deck holds no two-sided scan"
     sed 's/^let last_side = 1$/let last_side = -1/' "$deck" > "${deck%.sp}_early.sp"
     sed 's/^let first_side = -1$/let first_side = 1/' "$deck" > "${deck%.sp}_late.sp"
-    ngspice -b "${deck%.sp}_early.sp" > run_early.log 2>&1 &
-    early_job=$!
-    ngspice -b "${deck%.sp}_late.sp" > run_late.log 2>&1 || late_status=$?
-    wait $early_job || early_status=$?
-    times > cpu.txt
+    # In a subshell of their own, so that its times hold these two runs and no other child of the
+    # bench (phase_cmos runs its two scans side by side).
+    (
+        ngspice -b "${deck%.sp}_early.sp" > run_early.log 2>&1 &
+        early_job=$!
+        ngspice -b "${deck%.sp}_late.sp" > run_late.log 2>&1 || late_status=$?
+        wait $early_job || early_status=$?
+        echo "$early_status $late_status" > status.txt
+        times > cpu.txt
+    )
+    read -r early_status late_status < status.txt
     for side in early late; do
         log=run_$side.log
         status=$([[ $side == early ]] && echo $early_status || echo $late_status)

@@ -23,32 +23,38 @@ error counts. Every block is hand-written SPICE on the kit's devices.
 Every figure here is from the schematic with estimated wire loads, or from the model built on
 block runs of that schematic, as each line says. Nothing is extracted yet. Bits are PRBS-7 in
 serial order through the whole transistor lane, the channel and the far-end model, compared with
-the bits sent. A run of 140 bits proves no low error rate.
+the bits sent. A run of 132 bits proves no low error rate.
 
 ### Trained lane over corners
 
 The `lane` bench runs in CI at tt, ss and ff. It characterises the blocks at the corner (the
 driver chain with the lane's 8 GHz clock buffer and latches in front of the AMUXes), calibrates
-and trains on the model through the Verilated logic, then runs the whole transistor lane on both
-channels with the codes and mode that training chose. Training chose preset 3 (pre 0, main 44,
-post 63) on the long channel and short mode (main 32, taps off and powered down) on the short
-channel at every corner, with trim 30, 56 and 8 at tt, ss and ff. The figures below are from the
-clean-clone CI run of commit 1c3ec65 (`signoff run signoff/jabrio.toml` inside `.ci/run`).
+and trains on the model through the Verilated logic, then runs the transistor lane from the
+register's outputs on both channels with the codes and mode that training chose. The register's
+outputs and load are driven by sources measured on the kit cells at the corner, ck2c by its kit
+buffer, and the register's charge per clock is its own energy group (the design note on the
+register boundary). Training chose preset 3 (pre 0, main 44, post 63) on the long channel and
+short mode (main 32, taps off and powered down) on the short channel at every corner, with trim
+30, 56 and 8 at tt, ss and ff. The figures below are from the clean-clone CI run of commit b57ddb7
+(`signoff run signoff/jabrio.toml` inside `.ci/run`).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors, long and short channel | 0, 0 | 0, 0 | 0, 0 |
 | bits compared on each channel | 132 | 132 | 132 |
-| long channel eye, transistors | 160.99 mV, 0.77 UI | 127.74 mV, 0.74 UI | 176.32 mV, 0.77 UI |
-| long channel eye, model over the same 127-bit sequence | 167.94 mV (4.32% high) | 143.12 mV (12.04% high) | 184.20 mV (4.47% high) |
-| short channel eye in short mode, transistors | 319.70 mV, 0.88 UI | 297.11 mV, 0.86 UI | 329.12 mV, 0.88 UI |
-| energy per bit, long and short mode | 12.17, 8.85 pJ/bit | 10.66, 7.70 pJ/bit | 14.31, 10.44 pJ/bit |
-| CPU time of the lane run, long and short channel | 2071, 2003 s | 2291, 3955 s | 2334, 2263 s |
+| long channel eye, transistors | 161.45 mV, 0.77 UI | 131.75 mV, 0.75 UI | 178.38 mV, 0.78 UI |
+| long channel eye, model over the same bits | 148.97 mV (7.73% low) | 123.63 mV (6.16% low) | 163.98 mV (8.07% low) |
+| short channel eye in short mode, transistors | 317.49 mV, 0.88 UI | 286.33 mV, 0.88 UI | 328.99 mV, 0.88 UI |
+| energy per bit, long and short mode | 12.28, 8.98 pJ/bit | 10.74, 7.78 pJ/bit | 14.36, 10.53 pJ/bit |
+| CPU time of the lane run, long and short channel | 824, 851 s | 965, 1019 s | 899, 855 s |
 
-At ss the short channel's operating point failed in that run from its first two starts (the bias
-nodeset with and without rshunt) and converged from the third (the back-end nodeset), which is why
-its CPU time is the highest. The bench now starts a channel in short mode from the back-end
-nodeset, which converged at tt, ss and ff in separate runs of the same decks.
+A lane run's CPU time holds its power-up (37 to 51 s) and its data run; the data run's operating
+point took 117 to 291 s of wall time. At tt the eyes lie within 0.6% of the clean-clone CI run of
+commit 6558476, which simulated the register's 96 flip-flops in the deck (160.99 mV and 0.767 UI
+long, 319.32 mV and 0.879 UI short) and cost 2626 and 3291 CPU s. At ss that run gave 127.74 mV
+and 0.735 UI long and 297.11 mV short, and at ff 176.32 mV and 329.12 mV, where the sources are now
+true to the corner. The model's eye over the lane's own bits is 6 to 8% under the transistor lane
+(the design note on model agreement).
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
@@ -56,18 +62,18 @@ its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our
 
 | block group | long mode, vcc / vdd (mA) | long mode (pJ/bit) | short mode (pJ/bit) |
 |---|---|---|---|
-| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 26.93 / 3.11 | 4.44 | 4.45 |
-| driver, loads and pads (with the tap currents) | 19.86 / - | 3.10 | 1.62 |
-| latches and AMUXes | 17.38 / 0.00 | 2.72 | 1.47 |
-| predrivers | 9.23 / 0.00 | 1.44 | 0.83 |
-| 8 GHz clock buffer | 2.87 / - | 0.45 | 0.45 |
+| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 27.54 / 2.26 | 4.47 | 4.48 |
+| driver, loads and pads (with the tap currents) | 19.85 / - | 3.10 | 1.62 |
+| latches and AMUXes | 17.44 / 0.00 | 2.73 | 1.51 |
+| predrivers | 9.25 / 0.00 | 1.45 | 0.84 |
+| 8 GHz clock buffer | 2.88 / - | 0.45 | 0.45 |
 | bias cell, trim translator, tap DACs | 0.06 / 0.19 | 0.02 | 0.02 |
-| whole lane | 76.32 / 3.31 | 12.17 | 8.85 |
+| register (96 flip-flops and their clkh buffers, from the drive run) | - / 0.84 | 0.06 | 0.06 |
+| whole lane | 77.02 / 3.29 | 12.28 | 8.98 |
 
-The serialiser's CML half takes the largest share, more than the taps themselves. The eight 2 GHz
-sampling latches of the CMOS repair added about 1.4 pJ/bit: the same lane before that repair gave
-10.72 and 7.37 pJ/bit. The CPU times were taken with up to twelve simulations sharing the eight
-cores of the CI run.
+The serialiser's CML half takes the largest share, more than the taps themselves. ck2c's kit
+buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit). The CPU times were
+taken with eight benches sharing the eight cores of the CI run.
 
 ![Far-end eyes at tt](doc/plots/lane_eyes.png)
 
@@ -83,55 +89,54 @@ The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44,
 |---|---|---|
 | bit errors | 0 | 0 |
 | bits compared | 132 | 132 |
-| far-end eye height | 131.49 mV | 366.35 mV |
+| far-end eye height | 132.83 mV | 364.38 mV |
 | far-end eye width | 0.67 UI | 0.87 UI |
-| CPU time of the lane run (power-up and data) | 2201 s | 2141 s |
+| CPU time of the lane run (power-up and data) | 867 s | 815 s |
 
-The energy per bit at that preset is 12.19 pJ/bit. Before the CMOS repair the same bench gave 133.8
-and 366.3 mV on 140 and 151 bits and 10.74 pJ/bit. The first lane gave 13.15 pJ/bit before the
-clock pins were terminated across the pins, and 119.9 mV on the long channel before the pad strap
-was removed and the 8 GHz capture moved to one edge. A lane run costs over the 20 CPU minutes held
-as our target (`lane_run_time` in `signoff/pending`, and the design note on lane run time). That CI
-run took 112 minutes of wall time on 8 cores, most of it the ss lane's failed starts. A clean-clone
-run of commit 2235b06 on another 8-core machine, which ran the long-channel lane 25 to 27%
-slower, gave the same figures, except a short-channel eye of 319.32 mV at tt now that short mode
-starts from the back-end seed, and took 129 minutes, over the 120 that CI is given (the design
-note on CI run time).
+The energy per bit at that preset is 12.30 pJ/bit. With the register's flip-flops in the deck the
+same bench gave 131.49 and 366.35 mV (0.670 and 0.872 UI) in the CI run of commit 6558476, so the
+register boundary moves its eyes by 1.0% and 0.5%. A lane run now costs under the 20 CPU minutes
+held as the review's budget, and over the 10 minutes that we hold it to now (`lane_run_time` in
+`signoff/pending`, and the design note on lane run time). That CI run took 80 minutes 35 seconds of
+wall time on 8 cores (`ci_run_time` in `signoff/pending`, and `doc/ci-cost.md`).
 
 ### Over corners
 
 Driver bench, model bench and phase benches at each corner in the same CI run (the driver and
 phase figures from the schematic, the model figures from the model on block runs of the
-schematic). The phase figures are the same as those of `signoff sim` of each phase bench at each
-corner on commit 0b6df81.
+schematic).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | trim code from the logic's calibration | 30 | 56 | 8 |
 | output resistance, odd mode, worst data state | 50.88 ohm | 50.46 ohm | 51.23 ohm |
 | return loss, 10 MHz to 8 GHz, with pads | 10.41 dB | 10.35 dB | 10.18 dB |
+| output resistance and return loss in short mode | 50.57 ohm, 10.79 dB | 50.10 ohm, 10.99 dB | 50.92 ohm, 10.43 dB |
 | de-emphasis range and largest step | 7.75 and 0.32 dB | 7.71 and 0.31 dB | 7.76 and 0.32 dB |
 | preshoot range and largest step | 4.44 and 0.16 dB | 4.48 and 0.16 dB | 4.42 and 0.16 dB |
 | highest lv device voltage, driver bench | 1.200 V | 1.147 V | 1.261 V |
-| model, long channel: choice and eye | preset 3, 167.9 mV, 0.80 UI | preset 3, 143.1 mV, 0.78 UI | preset 3, 184.2 mV, 0.80 UI |
-| model, short channel: choice and eye | short mode, 319.3 mV, 0.89 UI | short mode, 302.6 mV, 0.89 UI | short mode, 334.1 mV, 0.89 UI |
+| model, long channel: choice and eye | preset 3, 166.2 mV, 0.80 UI | preset 3, 141.1 mV, 0.79 UI | preset 3, 182.9 mV, 0.80 UI |
+| model, short channel: choice and eye | short mode, 317.8 mV, 0.89 UI | short mode, 299.7 mV, 0.88 UI | short mode, 333.2 mV, 0.89 UI |
 | model, training word clocks (each channel) | 19,093 | 19,093 | 19,093 |
-| model, errors in 1,048,697 bits a channel | 0 | 0 | 0 |
-| model, long-channel error rate estimate (log10) | -583 | -544 | -653 |
-| CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | 104.3, at least 150 ps | at least 150, at least 150 ps |
-| 2 to 4 GHz margin (50 ps needed) | 102.6, 82.6 ps | 82.1, 82.1 ps | 103.0, 63.0 ps |
-| 4 to 8 GHz latches margin (25 ps needed) | 51.3, at least 60 ps | 50.8, at least 60 ps | at least 60, at least 60 ps |
+| model, errors in 1,048,697 or 1,048,698 bits a channel | 0 | 0 | 0 |
+| model, long-channel error rate estimate (log10) | -593 | -494 | -664 |
+| CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | 103.9, at least 150 ps | at least 150, at least 150 ps |
+| retiming capture, early and late (100 ps needed) | at least 150, at least 150 ps | 53.9, at least 150 ps | at least 150, 5.8 ps |
+| 2 to 4 GHz margin (50 ps needed) | 102.4, 82.4 ps | 81.9, 81.9 ps | 102.7, 62.7 ps |
+| 4 to 8 GHz latches margin (25 ps needed) | 51.2, at least 60 ps | 50.7, at least 60 ps | at least 60, 51.4 ps |
 | AMUX select margin (12.5 ps needed) | at least 30, at least 30 ps | at least 30, at least 30 ps | at least 30, at least 30 ps |
 
-A figure given as "at least" is the end of the bench's scan. Every boundary also holds its margin
-at the four crossed corners (`doc/crossed.md`). In 6 mismatch samples at tt the output resistance
-lies from 50.52 to 51.97 ohm, and the rcal comparator's input-referred offset from 0.08 to 2.41 mV
-against one trim step of 2.33 mV. The error rate estimate assumes 0.01 UI rms random jitter and
-1 mV rms noise at the far end, and the model counts its errors with that noise added. An estimate
-of 1e-583 says only that Gaussian noise and jitter of that size cannot close an eye of 168 mV. It
-leaves out every mechanism that the model does not carry. The design notes behind these figures
-are in `doc/driver.md`, `doc/model.md`, `doc/logic.md` and `doc/phases.md`, the block benches at
-each corner in `doc/blocks.md`, and the block benches at the crossed corners in `doc/crossed.md`.
+In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm (50.21 to 51.68 ohm
+in short mode), and the rcal comparator's input-referred offset from 0.08 to 2.41 mV against one
+trim step of 2.33 mV. A figure given as "at least" is the end of the bench's scan. The retiming
+capture misses its 100 ps at ss (early) and ff (late), and is listed in `signoff/pending` with the
+design note on the retiming capture. The other boundaries also hold their margins at the four
+crossed corners (`doc/crossed.md`). The error rate estimate assumes 0.01 UI rms random jitter and 1
+mV rms noise at the far end, and the model counts its errors with that noise added. An estimate of
+1e-593 says only that Gaussian noise and jitter of that size cannot close an eye of 166 mV. It
+leaves out every mechanism that the model does not carry. The design notes behind these figures are
+in `doc/driver.md`, `doc/model.md`, `doc/logic.md` and `doc/phases.md`, the block benches at each
+corner in `doc/blocks.md`, and the block benches at the crossed corners in `doc/crossed.md`.
 
 The rows of the specification that are not met yet, and the parts not built yet, are listed with
 their reasons in `signoff/pending`.

@@ -170,3 +170,92 @@ under this load) and its drive run.
   `lane_fixed` and `phase_cmos` (`benches/shared_run.sh`). The first bench of a signoff run to
   need one makes it and the others copy its results, so three characterisations and four drive runs
   fewer are made in each CI run.
+
+## Commit b57ddb7, with those changes
+
+The whole `.ci/run` took 80 min 35 s of wall time and 477 CPU minutes (user time of the run),
+with the build and tests about 7 minutes, the spec check 3655 s and the planted faults 786 s. It
+ended SIGNOFF OPEN. The phase benches, whose rows follow the specification's own rows in the
+configuration, started 33 minutes into the spec check, after every run of those rows had started,
+and `phase_4g` and `phase_cmos` at ss were its last 20 minutes, on two to four busy cores. The
+`cpu_s` that `phase_cmos` printed in this and earlier runs may hold the retiming scan's CPU as
+well, because the bench's shell had reaped that scan's processes when it read its times.
+
+| bench or fault | corner | wall s | CPU s printed by the bench |
+|---|---|---|---|
+| amux | ff | 73 | none |
+| amux | ss | 110 | none |
+| amux | tt | 69 | none |
+| bias | ff | 2 | none |
+| bias | ss | 2 | none |
+| bias | tt | 2 | none |
+| driver | ff | 606 | driver_cpu_s 331.6 |
+| driver | ss | 726 | driver_cpu_s 415.1 |
+| driver | tt | 482 | driver_cpu_s 271.8 |
+| driver | tt_sample_1 | 505 | driver_cpu_s 281.4 |
+| driver | tt_sample_2 | 379 | driver_cpu_s 265.5 |
+| driver | tt_sample_3 | 487 | driver_cpu_s 334.2 |
+| driver | tt_sample_4 | 338 | driver_cpu_s 262.2 |
+| driver | tt_sample_5 | 415 | driver_cpu_s 311 |
+| driver | tt_sample_6 | 344 | driver_cpu_s 248 |
+| driver_block | ff | 52 | none |
+| driver_block | ss | 68 | none |
+| driver_block | tt | 55 | none |
+| ft | ff | 4 | none |
+| ft | ss | 5 | none |
+| ft | tt | 3 | none |
+| lane | ff | 2002 | long_cpu_s 899.42, short_cpu_s 854.62, long_powerup_cpu_s 51.04, short_powerup_cpu_s 43.07 |
+| lane | ss | 2332 | long_cpu_s 964.94, short_cpu_s 1018.85, long_powerup_cpu_s 41.81, short_powerup_cpu_s 41.05 |
+| lane | tt | 2039 | long_cpu_s 823.87, short_cpu_s 850.75, long_powerup_cpu_s 39.6, short_powerup_cpu_s 36.84 |
+| lane_fixed | tt | 1697 | long_cpu_s 867.09, short_cpu_s 815.05, long_powerup_cpu_s 41.43, short_powerup_cpu_s 42.39 |
+| latch | ff | 137 | none |
+| latch | ss | 158 | none |
+| latch | tt | 145 | none |
+| logic | tt | 405 | none |
+| model | ff | 51 | long_cpu_s 21.44, short_cpu_s 13.45 |
+| model | ss | 61 | long_cpu_s 23.64, short_cpu_s 17.21 |
+| model | tt | 52 | long_cpu_s 20.97, short_cpu_s 14.88 |
+| mux2 | ff | 256 | none |
+| mux2 | ss | 231 | none |
+| mux2 | tt | 231 | none |
+| onehot_ring | ff | 286 | none |
+| onehot_ring | ss | 250 | none |
+| onehot_ring | tt | 261 | none |
+| pad | ff | 0 | none |
+| pad | ss | 0 | none |
+| pad | tt | 0 | none |
+| phase_4g | ff | 904 | cpu_s 703 |
+| phase_4g | ss | 1652 | cpu_s 1461 |
+| phase_4g | tt | 907 | cpu_s 715 |
+| phase_amux | ff | 118 | cpu_s 117 |
+| phase_amux | ss | 171 | cpu_s 168 |
+| phase_amux | tt | 131 | cpu_s 116 |
+| phase_cmos | ff | 751 | cpu_s 426, retime_cpu_s 541 |
+| phase_cmos | ss | 1177 | cpu_s 1925, retime_cpu_s 961 |
+| phase_cmos | tt | 598 | cpu_s 416, retime_cpu_s 402 |
+| phase_latch | ff | 246 | cpu_s 211 |
+| phase_latch | ss | 416 | cpu_s 334 |
+| phase_latch | tt | 313 | cpu_s 225 |
+| rcal | ff | 14 | none |
+| rcal | ss | 217 | none |
+| rcal | tt | 15 | none |
+| rcal | tt_sample_1 | 14 | none |
+| rcal | tt_sample_2 | 14 | none |
+| rcal | tt_sample_3 | 20 | none |
+| rcal | tt_sample_4 | 31 | none |
+| rcal | tt_sample_5 | 18 | none |
+| rcal | tt_sample_6 | 27 | none |
+| sel8 | ff | 256 | none |
+| sel8 | ss | 288 | none |
+| sel8 | tt | 290 | none |
+| fault_driver | every corner | 529 | none |
+| fault_logic | every corner | 305 | none |
+| fault_model | every corner | 783 | none |
+
+68 runs, 425 minutes of wall time in all.
+
+## Changes after that run
+
+- The phase benches run the two sides of each scan side by side, each side in its own ngspice
+  process that also runs the table phase, so a scan costs one more transient and takes about half
+  its wall time. Each scan's CPU time is read in a subshell of its own.

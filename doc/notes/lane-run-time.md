@@ -127,3 +127,20 @@ against 320 s of 1298 s without it). A 3 ps step moves the long eye height by mo
 we hold a step change to, so the step stays at 2 ps and the data deck tries KLU first, falling
 back to the default solver where KLU fails. The device load is now about 85% of the transient,
 and the ring, selectors and retiming flip-flops carry 1,076 of the lane's 1,400 or so MOSFETs.
+
+## In CI from the register's outputs
+
+In the clean-clone CI run of commit b57ddb7 (schematic, eight benches sharing the eight cores) a
+lane run cost, long and short channel, with the power-up and the data run:
+
+| bench and corner | CPU s | power-up CPU s | operating point, wall s |
+|---|---|---|---|
+| `lane` tt | 823.87, 850.75 | 39.60, 36.84 | 199.0, 290.5 |
+| `lane` ss | 964.94, 1018.85 | 41.81, 41.05 | 116.6, 153.7 |
+| `lane` ff | 899.42, 854.62 | 51.04, 43.07 | 153.4, 133.5 |
+| `lane_fixed` tt | 867.09, 815.05 | 41.43, 42.39 | 268.5, 203.5 |
+
+Every operating point converged at its first start: the back-end seed with KLU at tt and ff, and
+the bias seed with the default solver at ss. The runs are under the review's 1200 s and over the
+600 s that we now hold a lane run to. The data run (about 600 s at 2 ps with KLU) is most of it,
+and the step stays at 2 ps for the reasons above.
