@@ -98,44 +98,27 @@ EOF
 
 # SCAN
 # The bench's deck prints "scan OFFSET EYE" for every offset, in ps and mV. A failed measure
-# leaves 1e9 or -1e9 behind, and either stops the bench here. The two sides of a scan run side by
-# side, each in its own ngspice process from a copy of the deck that holds one side: the early side
-# takes the points at and below the table phase, the late side those above it. Both simulate the
-# table phase, whose eye must agree. This costs one more run of the table phase and halves the
-# scan's wall time, which is what keeps the slowest phase benches off the end of a CI run.
+# leaves 1e9 or -1e9 behind, and either stops the bench here.
 run_scan() {
-    local deck=$1 criterion=$2 status=0 early_status=0 late_status=0 early_job side log
+    local deck=$1 criterion=$2 status=0
     cd "$SIGNOFF_DIR"
-    grep -q '^let first_side = -1$' "$deck" && grep -q '^let last_side = 1$' "$deck" || fail "$deck holds no two-sided scan"
-    sed 's/^let last_side = 1$/let last_side = -1/' "$deck" > "${deck%.sp}_early.sp"
-    sed 's/^let first_side = -1$/let first_side = 1/' "$deck" > "${deck%.sp}_late.sp"
-    # In a subshell of their own, so that its times hold these two runs and no other child of the
-    # bench (phase_cmos runs its two scans side by side).
+    # In a subshell of its own, so that its times hold this run and no other child of the bench
+    # (phase_cmos runs its two scans side by side).
     (
-        ngspice -b "${deck%.sp}_early.sp" > run_early.log 2>&1 &
-        early_job=$!
-        ngspice -b "${deck%.sp}_late.sp" > run_late.log 2>&1 || late_status=$?
-        wait $early_job || early_status=$?
-        echo "$early_status $late_status" > status.txt
+        ngspice -b "$deck" > run.log 2>&1 || status=$?
+        echo $status > status.txt
         times > cpu.txt
     )
-    read -r early_status late_status < status.txt
-    for side in early late; do
-        log=run_$side.log
-        status=$([[ $side == early ]] && echo $early_status || echo $late_status)
-        (( status == 0 )) || fail "ngspice failed, see $SIGNOFF_DIR/$log"
-        if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector' $log; then
-            fail "ngspice reported an error, see $SIGNOFF_DIR/$log"
-        fi
-    done
-    awk '$1 == "scan" && $2 <= 0 { print $2, $3 }' run_early.log > scan.tsv
-    awk '$1 == "scan" && $2 > 0 { print $2, $3 }' run_late.log >> scan.tsv
+    status=$(cat status.txt)
+    (( status == 0 )) || fail "ngspice failed, see $SIGNOFF_DIR/run.log"
+    if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector' run.log; then
+        fail "ngspice reported an error, see $SIGNOFF_DIR/run.log"
+    fi
+    awk '$1 == "scan" { print $2, $3 }' run.log > scan.tsv
     [[ -s scan.tsv ]] || fail "the deck printed no scan points"
     if awk '{ if ($2 > 1e8 || $2 < -1e8) bad = 1 } END { exit !bad }' scan.tsv; then
-        fail "a measure failed in the scan, see $SIGNOFF_DIR/run_early.log and run_late.log"
+        fail "a measure failed in the scan, see $SIGNOFF_DIR/run.log"
     fi
-    awk '$1 == "scan" && $2 == 0 { n++; eye[n] = $3 } END { exit !(n == 2 && eye[1] == eye[2]) }' run_early.log run_late.log ||
-        fail "the two sides' runs disagree at the table phase, see $SIGNOFF_DIR/run_early.log and run_late.log"
     "$bin/margin" --scan scan.tsv --criterion "$criterion" > margins.txt || fail "no margins from scan.tsv"
     cat margins.txt
     awk 'NR == 2 { total = 0
@@ -148,10 +131,9 @@ run_scan() {
 # where it fails, a bisection of the grid between the table phase and the far end for the last
 # passing step. The margin tool interpolates between that step and the next, as it would on a
 # full scan, because the passing steps of a side run unbroken from the table phase. A table phase
-# that fails is followed by one step on each side only. The sides run from first_side to
-# last_side (-1 early, 1 late), which run_scan narrows to one side a deck. In the deck, mode is 0
-# at the table phase, 1 for that single step, 2 at a far end and 3 while bisecting. The bench's eye
-# block reads the run and leaves the smallest signed eye in mV in eye. For a look inside, PHASE_WRITE may hold a
+# that fails is followed by one step on each side only. In the deck, mode is 0 at the table phase,
+# 1 for that single step, 2 at a far end and 3 while bisecting. The bench's eye block reads the run
+# and leaves the smallest signed eye in mV in eye. For a look inside, PHASE_WRITE may hold a
 # wrdata line that runs after each step, and PHASE_STEP and PHASE_LIMIT may change the scan.
 scan_control() {
     local step=$1 limit=$2 criterion=$3 stop=$4 eye_block=$5 count
@@ -164,9 +146,7 @@ option method=gear
 ${control_setup:-}
 let offset = 0
 let mode = 0
-let first_side = -1
-let last_side = 1
-let side = first_side
+let side = -1
 let low = 0
 let high = $count
 let middle = 0
@@ -218,7 +198,7 @@ $eye_block
     end
   end
   if side_done
-    if side < last_side
+    if side < 0
       let side = 1
       if mode eq 1
         let offset = $step

@@ -254,8 +254,13 @@ well, because the bench's shell had reaped that scan's processes when it read it
 
 68 runs, 425 minutes of wall time in all.
 
-## Changes after that run
+## Both sides of a scan side by side, tried
 
-- The phase benches run the two sides of each scan side by side, each side in its own ngspice
-  process that also runs the table phase, so a scan costs one more transient and takes about half
-  its wall time. Each scan's CPU time is read in a subshell of its own.
+In the clean-clone CI run of commit c41e3d4 the phase benches ran the two sides of each scan side by
+side, each side in its own ngspice process that also ran the table phase. That run ended SIGNOFF
+OPEN in 80 min 57 s and 527 CPU minutes (477 above), with the same figures (every line of its
+values.csv equal). The spec check took 3625 s against 3655 s, and the phase benches printed 10,494
+CPU s against 8,721 s. With eight benches running two to four processes each, the load reached 22 on
+the eight cores, so every process ran slower and the tail did not shorten. The benches went back to
+one process a scan. Each scan's CPU time is now read in a subshell of its own, because `phase_cmos`
+could count its retiming scan's CPU in its other scan's figure.
