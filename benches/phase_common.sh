@@ -99,13 +99,28 @@ EOF
 # SCAN
 # The bench's deck prints "scan OFFSET EYE" for every offset, in ps and mV. A failed measure
 # leaves 1e9 or -1e9 behind, and either stops the bench here.
+# The deck solves with KLU, which took three fifths off an operating point at ss with the same
+# iterations. A scan that fails with KLU runs again with the default solver, and the failed log is
+# kept as run.klu_failed.log.
+scan_failed() {
+    grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector' "$1" ||
+        awk '$1 == "scan" && ($3 > 1e8 || $3 < -1e8) { bad = 1 } END { exit !bad }' "$1"
+}
+
 run_scan() {
     local deck=$1 criterion=$2 status=0
     cd "$SIGNOFF_DIR"
+    rm -f run.klu_failed.log
     # In a subshell of its own, so that its times hold this run and no other child of the bench
     # (phase_cmos runs its two scans side by side).
     (
         ngspice -b "$deck" > run.log 2>&1 || status=$?
+        if (( status != 0 )) || scan_failed run.log; then
+            mv run.log run.klu_failed.log
+            status=0
+            sed '/^\.option klu$/d' "$deck" > "${deck%.sp}_sparse.sp"
+            ngspice -b "${deck%.sp}_sparse.sp" > run.log 2>&1 || status=$?
+        fi
         echo $status > status.txt
         times > cpu.txt
     )
@@ -401,6 +416,7 @@ $title
 * SUPPLIES
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
+.option klu
 
 $control
 EOF
