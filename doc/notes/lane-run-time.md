@@ -144,3 +144,32 @@ Every operating point converged at its first start: the back-end seed with KLU a
 the bias seed with the default solver at ss. The runs are under the review's 1200 s and over the
 600 s that we now hold a lane run to. The data run (about 600 s at 2 ps with KLU) is most of it,
 and the step stays at 2 ps for the reasons above.
+
+## Operating point trials
+
+The data run's operating point (about 195 s of wall time in a lane run under CI load) is the part
+of a lane run that the time step does not set. In every start that converges, the first Newton
+iterations meet NaN in the HBTs' temperature limiting, and dynamic gmin stepping then takes about
+2,300 iterations. We ran the long channel's data deck of the clean-clone CI run of 06071fa at tt
+alone, with 20 ps of transient, from the same power-up state, with up to six other ngspice runs on
+the machine.
+
+| start | operating point | iterations | result |
+|---|---|---|---|
+| back-end seed, `rshunt`, KLU (the bench's first start at tt) | 104 s | 2,311 | converged, gmin stepping |
+| every node of the power-up as a nodeset, `rshunt`, KLU | over 290 s | | stopped in gmin stepping |
+| back-end and serialiser nodes as a nodeset, `rshunt`, KLU | 290 s | 2,211 | converged, gmin stepping |
+| no operating point: `uic` from every node of the power-up, `rshunt`, KLU | none | | see below |
+
+The `uic` start ran the whole 12.5 ns data run in 539 s (long) and 532 s (short) of transient.
+The eyes, though, fell to -1.89 mV with 1 error in 133 bits on the long channel and to 25.12 mV and
+0.8311 UI on the short one (161.45 mV and 317.49 mV in the CI run). The start takes the power-up's
+latch states and its unbalanced HBT temperatures (42 K and 0 K in the two main driver halves, where
+the operating point holds both near 24 K), and sets the devices' internal nodes to zero, which
+kicks the bias as the phase benches' note records. None of these starts is kept.
+
+The bench's own transient was not run alone on a quiet machine. In the CI run of 06071fa it took
+832 s of the long channel's 1,027 s of data-run wall time, and the operating point 195 s, where it
+took 104 s here. A lane run is therefore about 30 s of power-up, 100 to 200 s of operating point
+and the rest transient, and the load of the machine moves the total by a fifth or more (708 to
+878 CPU s a channel in that run).
