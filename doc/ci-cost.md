@@ -264,3 +264,106 @@ CPU s against 8,721 s. With eight benches running two to four processes each, th
 the eight cores, so every process ran slower and the tail did not shorten. The benches went back to
 one process a scan. Each scan's CPU time is now read in a subshell of its own, because `phase_cmos`
 could count its retiming scan's CPU in its other scan's figure.
+
+## Commit 06071fa, one process a scan again
+
+The whole `.ci/run` took 72 min 50 s of wall time and 428 CPU minutes, with the build and tests
+6 minutes, the spec check 3282 s and the planted faults 729 s. It ended SIGNOFF OPEN, with every
+line of its values.csv equal to that of the run of b57ddb7. In the spec check the phase benches
+started 28 minutes in, after every run of the specification's own rows had started, and
+`phase_4g` at ss ended it at 54.7 minutes. The planted faults then took 12.1 minutes, of which the
+model fault's three characterisations, two corners at a time, were the tail.
+
+| bench or fault | corner | wall s | CPU s printed by the bench |
+|---|---|---|---|
+| amux | ff | 67 | none |
+| amux | ss | 90 | none |
+| amux | tt | 70 | none |
+| bias | ff | 2 | none |
+| bias | ss | 2 | none |
+| bias | tt | 1 | none |
+| driver | ff | 543 | driver_cpu_s 297.9 |
+| driver | ss | 622 | driver_cpu_s 364.5 |
+| driver | tt | 419 | driver_cpu_s 230.5 |
+| driver | tt_sample_1 | 420 | driver_cpu_s 231.1 |
+| driver | tt_sample_2 | 297 | driver_cpu_s 217.6 |
+| driver | tt_sample_3 | 356 | driver_cpu_s 259.4 |
+| driver | tt_sample_4 | 266 | driver_cpu_s 193.6 |
+| driver | tt_sample_5 | 277 | driver_cpu_s 221 |
+| driver | tt_sample_6 | 270 | driver_cpu_s 191.9 |
+| driver_block | ff | 51 | none |
+| driver_block | ss | 67 | none |
+| driver_block | tt | 52 | none |
+| ft | ff | 4 | none |
+| ft | ss | 5 | none |
+| ft | tt | 2 | none |
+| lane | ff | 1793 | long_cpu_s 770.35, short_cpu_s 737.63, long_powerup_cpu_s 35.6, short_powerup_cpu_s 32.01 |
+| lane | ss | 1998 | long_cpu_s 845.11, short_cpu_s 877.97, long_powerup_cpu_s 28.45, short_powerup_cpu_s 27.02 |
+| lane | tt | 1784 | long_cpu_s 745.62, short_cpu_s 750.48, long_powerup_cpu_s 30.65, short_powerup_cpu_s 29.04 |
+| lane_fixed | tt | 1438 | long_cpu_s 744.23, short_cpu_s 708.33, long_powerup_cpu_s 35.02, short_powerup_cpu_s 35.57 |
+| latch | ff | 139 | none |
+| latch | ss | 171 | none |
+| latch | tt | 128 | none |
+| logic | tt | 396 | none |
+| model | ff | 47 | long_cpu_s 18.8, short_cpu_s 13.58 |
+| model | ss | 52 | long_cpu_s 19.48, short_cpu_s 13.12 |
+| model | tt | 42 | long_cpu_s 18.62, short_cpu_s 12.75 |
+| mux2 | ff | 194 | none |
+| mux2 | ss | 232 | none |
+| mux2 | tt | 191 | none |
+| onehot_ring | ff | 238 | none |
+| onehot_ring | ss | 231 | none |
+| onehot_ring | tt | 248 | none |
+| pad | ff | 0 | none |
+| pad | ss | 0 | none |
+| pad | tt | 0 | none |
+| phase_4g | ff | 825 | cpu_s 663 |
+| phase_4g | ss | 1498 | cpu_s 1325 |
+| phase_4g | tt | 886 | cpu_s 680 |
+| phase_amux | ff | 129 | cpu_s 122 |
+| phase_amux | ss | 209 | cpu_s 195 |
+| phase_amux | tt | 119 | cpu_s 97 |
+| phase_cmos | ff | 710 | cpu_s 378, retime_cpu_s 517 |
+| phase_cmos | ss | 1130 | cpu_s 892, retime_cpu_s 915 |
+| phase_cmos | tt | 549 | cpu_s 361, retime_cpu_s 365 |
+| phase_latch | ff | 247 | cpu_s 195 |
+| phase_latch | ss | 408 | cpu_s 309 |
+| phase_latch | tt | 267 | cpu_s 184 |
+| rcal | ff | 17 | none |
+| rcal | ss | 227 | none |
+| rcal | tt | 16 | none |
+| rcal | tt_sample_1 | 17 | none |
+| rcal | tt_sample_2 | 12 | none |
+| rcal | tt_sample_3 | 16 | none |
+| rcal | tt_sample_4 | 29 | none |
+| rcal | tt_sample_5 | 16 | none |
+| rcal | tt_sample_6 | 15 | none |
+| sel8 | ff | 241 | none |
+| sel8 | ss | 217 | none |
+| sel8 | tt | 235 | none |
+| fault_driver | every corner | 504 | none |
+| fault_logic | every corner | 285 | none |
+| fault_model | every corner | 728 | none |
+
+68 runs, 379 minutes of wall time in all.
+
+## Changes after that run
+
+- The phase rows come first among the project's rows, so that signoff queues the phase benches
+  right behind the benches of the specification's own rows.
+- The phase scans solve with KLU and fall back to the default solver where KLU fails. At ss every
+  scan point's operating point ends in gmin stepping, and KLU took it from 80 s to 34 s in
+  `phase_4g`. Run one bench at a time by `signoff sim` at tt, ss and ff on commit 8866e2c, the
+  four phase benches printed every figure of the CI run of 06071fa and 6,539 CPU s against 7,198 s.
+- The driver's FFE sweeps solve with KLU and a 1 Tohm shunt on every node, and fall back the same
+  way. Every code step of these sweeps ends in gmin stepping. At tt the sweeps took 173 s against
+  219 s alone, and `signoff sim` of `driver` at tt (with its six samples), ss and ff on commit
+  c387e7f printed every figure of the CI run of 06071fa.
+- In the block characterisation, main alone at the first code set (the 1010 run and the edge)
+  runs in a run of its own beside the three pulse runs, so that the longest of them stops at
+  12.6 ns instead of 15.6 ns. Its waveform differs from the pulse run's by up to 5 mV, the noise of
+  the step control that the pulse runs at the other code sets show too (their only change was a
+  source corner after their stop time), and it moved the UI widths at tt from 60.56 and 64.41 ps
+  to 59.53 and 65.44 ps. `signoff sim` of `model` at tt, ss and ff on commit 93826e9 trained the
+  same codes at every corner and gave long-channel eyes within 0.02 mV of the CI run's.
+- The build runs on every core, and the tests run side by side, one program a core.
