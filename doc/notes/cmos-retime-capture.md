@@ -179,5 +179,11 @@ passes at 40 ps late and fails at 50 ps, against 41.4 ps for today's cell with 1
 commit 8f54ec0. The CMOS to 2 GHz rows stay met at both corners. The tt run and the crossings were
 not made with this cell.
 
-The cell stays as it is in the lane. The variant is no improvement on the late side at ff, which
-no flip-flop change can recover, and its effect on the early side at ss needs a 10 ps scan there.
+A second ss run with 10 ps steps out to 100 ps (`PHASE_STEP=10 PHASE_LIMIT=100`) was stopped
+after the early side of the retiming scan had been bisected, at 90 ps passing and 100 ps failing,
+so that side lies between 90 and 100 ps with this cell (about 91 ps interpolated). Its late side
+and the CMOS to 2 GHz figures were not finished, and today's cell has no 10 ps scan at ss to set
+against it.
+
+The cell stays as it is in the lane. The variant comes close to the early row at ss but is no
+improvement on the late side at ff, which the flip-flop cannot recover.
