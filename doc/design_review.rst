@@ -288,9 +288,12 @@ more cases were found.
      - Not met: the ``phase_cmos`` retiming scan reads 54.3 ps early at ss and 41.4 ps late at ff
        (150 ps both sides at tt), 54.0 and 55.5 ps early at ss_cold and ss_fast_passives, and
        7.4 ps late at ff_slow_passives. A clock that follows the select path moves the
-       flip-flops' output by as much, and the 2 GHz boundary has under 50 ps of room at ss, so
-       the select path has to vary less over corners (``phase_retime_early`` and
-       ``phase_retime_late`` in ``signoff/pending``).
+       flip-flops' output by as much, and the 2 GHz boundary has under 50 ps of room at ss.
+       The flip-flop's aperture is 45.6, 71.9 and 29.8 ps at tt, ss and ff, set by rising bits.
+       A master p pass gate of 2.5 um narrows it to 21.8, 26.6 and 11.6 ps and gave 90 to 100 ps
+       early at ss in an unfinished 10 ps scan, but 41.2 ps late at ff, where the next selector
+       bit sets the margin. The select path has to vary less over corners, and that is not built
+       (``phase_retime_early`` and ``phase_retime_late`` in ``signoff/pending``).
    * - R26
      - The saturation rows of latch, mux2 and AMUX were judged at ss alone, while the forward
        base-collector voltage is the swing, largest at ff (0.304 V in the AMUX and 0.3025 V in
