@@ -15,7 +15,6 @@ corner=${SIGNOFF_CORNER:-tt}
 # about the same total current. The taps at code 0 give the feedthrough of a tap without current.
 code_sets=("21 46 42" "63 32 63" "0 63 0")
 pulse_folders=(pulse pulse_1 pulse_2)
-edge_folder=pulse_edge
 read -r pre main post <<< "${code_sets[0]}"
 stdcells=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -30,7 +29,7 @@ command -v python3 >/dev/null || fail "python3 is missing"
 mkdir -p "$out"
 rm -f "$out/corner.char"
 
-for deck in rcal dac "${pulse_folders[@]}" $edge_folder zout; do
+for deck in rcal dac "${pulse_folders[@]}" zout; do
     mkdir -p "$out/$deck"
     {
         echo "set num_threads=1"
@@ -307,14 +306,12 @@ EOF
 # is high and the odd bit while it is low. Each latch input changes in the middle of its latch's
 # hold phase, so the latch output moves on the clock edge as it does in the lane: an even bit
 # from 13.75 ps + buffer_ps + 125 ps k for 125 ps, an odd bit 62.5 ps later. One pulse a tap
-# and slot, 14 cycles apart, until the last pulse has died out. Main alone at the first code set
-# runs beside them in a run of its own, 84 cycles earlier than it once followed the pulses: 1010
-# over cycles 100 to 107, zeros, and ones from cycle 116 for the edge.
+# and slot, 14 cycles apart, then main alone: 1010 over cycles 100 to 107, zeros, and ones from
+# cycle 116 for the edge. The runs at the other code sets stop once the last pulse has died out.
 pulse_cycles=(16 30 44 58 72 86)
 buffer_ps=8
+stop=15.6e-9
 pulses_stop=12.6e-9
-edge_shift=84
-edge_stop=5.1e-9
 pwl() {
     awk -v spans="$1" 'BEGIN {
         n = split(spans, s, " ")
@@ -364,21 +361,8 @@ wrnodev state.ic
 EOF
 }
 
-# pulse_deck PRE MAIN POST STOP pulses|edge
+# pulse_deck PRE MAIN POST STOP
 pulse_deck() {
-    local first=$((100 - edge_shift)) last=$((107 - edge_shift)) step=$((116 - edge_shift)) end=$((124 - edge_shift))
-    local prea preb maina mainb posta postb
-    if [[ $5 == edge ]]; then
-        maina="$(even_span $first $last) $(even_span $step $end)"
-        mainb=$(odd_span $step $end)
-    else
-        prea=$(even_span 16 16)
-        preb=$(odd_span 30 30)
-        maina=$(even_span 44 44)
-        mainb=$(odd_span 58 58)
-        posta=$(even_span 72 72)
-        postb=$(odd_span 86 86)
-    fi
     cat <<EOF
 characterise: tap pulse responses, UI widths and edge, $corner, trim $trim, codes $1 $2 $3
 $(header)
@@ -387,12 +371,12 @@ $(header)
 $(clock_pins "pulse(0 1 100p 15p 15p 47.5p 125p)")
 
 * DATA
-$(cml_input prea "$(pwl "${prea:-}")" prea_d)
-$(cml_input preb "$(pwl "${preb:-}")" preb_d)
-$(cml_input maina "$(pwl "$maina")" maina_d)
-$(cml_input mainb "$(pwl "$mainb")" mainb_d)
-$(cml_input posta "$(pwl "${posta:-}")" posta_d)
-$(cml_input postb "$(pwl "${postb:-}")" postb_d)
+$(cml_input prea "$(pwl "$(even_span 16 16)")" prea_d)
+$(cml_input preb "$(pwl "$(odd_span 30 30)")" preb_d)
+$(cml_input maina "$(pwl "$(even_span 44 44) $(even_span 100 107) $(even_span 116 124)")" maina_d)
+$(cml_input mainb "$(pwl "$(odd_span 58 58) $(odd_span 116 124)")" mainb_d)
+$(cml_input posta "$(pwl "$(even_span 72 72)")" posta_d)
+$(cml_input postb "$(pwl "$(odd_span 86 86)")" postb_d)
 $(front)
 $(chain $1 $2 $3)
 .include "state.ic"
@@ -411,13 +395,12 @@ EOF
 
 for set in 0 1 2; do
     folder=$out/${pulse_folders[$set]}
+    run_stop=$pulses_stop
+    (( set != 0 )) || run_stop=$stop
     powerup_deck ${code_sets[$set]} > "$folder/powerup.sp"
     powerup_deck ${code_sets[$set]} uic > "$folder/powerup_uic.sp"
-    pulse_deck ${code_sets[$set]} $pulses_stop pulses > "$folder/deck.sp"
+    pulse_deck ${code_sets[$set]} $run_stop > "$folder/deck.sp"
 done
-powerup_deck ${code_sets[0]} > "$out/$edge_folder/powerup.sp"
-powerup_deck ${code_sets[0]} uic > "$out/$edge_folder/powerup_uic.sp"
-pulse_deck ${code_sets[0]} $edge_stop edge > "$out/$edge_folder/deck.sp"
 
 # OUTPUT IMPEDANCE
 # The AMUX inputs sit at zero from bench sources and the clock is held low at the AMUX pins, with
@@ -452,20 +435,20 @@ EOF
 ( run_deck zout ) || fail "the zout job failed"
 check_deck zout zout.txt
 pulse_jobs=()
-for folder in "${pulse_folders[@]}" $edge_folder; do
+for folder in "${pulse_folders[@]}"; do
     ( run_deck "$folder" ) &
     pulse_jobs+=($!)
 done
 for job in "${pulse_jobs[@]}"; do
     wait "$job" || fail "a pulse job failed"
 done
-for folder in "${pulse_folders[@]}" $edge_folder; do
+for folder in "${pulse_folders[@]}"; do
     check_deck "$folder" pulse.txt
 done
 
 # CHAR FILE
 python3 - "$out" "$corner" "$trim" "$calibration_fault" "${pulse_cycles[*]}" "$buffer_ps" \
-    "${pulse_folders[*]}" "$edge_folder" "$edge_shift" "${code_sets[@]}" <<'PYTHON'
+    "${pulse_folders[*]}" "${code_sets[@]}" <<'PYTHON'
 import sys
 import numpy as np
 
@@ -473,8 +456,7 @@ out, corner, trim, fault = sys.argv[1:5]
 cycles = [int(c) for c in sys.argv[5].split()]
 buffer_ps = float(sys.argv[6])
 folders = sys.argv[7].split()
-edge_folder, edge_shift = sys.argv[8], int(sys.argv[9])
-code_sets = [dict(zip(("pre", "main", "post"), map(int, codes.split()))) for codes in sys.argv[10:]]
+code_sets = [dict(zip(("pre", "main", "post"), map(int, codes.split()))) for codes in sys.argv[8:]]
 period = 125.0
 
 
@@ -514,7 +496,7 @@ def crossings(time_ps, signal, level, rising, start, stop):
 class Run:
     """One pulse run: its waveform, and cycle k's ck8 rising edge at the AMUX pins as zero[k]."""
 
-    def __init__(self, folder, least_edges=100):
+    def __init__(self, folder):
         wave = table(f"{out}/{folder}/pulse.txt", 3)
         self.time_ps = wave[:, 0] * 1e12
         self.vdiff = wave[:, 1] * 1000
@@ -522,7 +504,7 @@ class Run:
         if np.any(np.abs(np.diff(self.time_ps) - 1.0) > 1e-3):
             sys.exit(f"characterise: the {folder} waveform is not on a 1 ps grid")
         edges = crossings(self.time_ps, vck, 0.0, True, 50, len(vck) - 2)
-        if len(edges) < least_edges:
+        if len(edges) < 100:
             sys.exit(f"characterise: too few ck8 edges at the AMUX pins in {folder}")
         delay = np.median(edges - 107.5 - period * np.round((edges - 107.5) / period))
         # The latch inputs change in mid-hold only while the buffer delay stays near buffer_ps.
@@ -559,9 +541,9 @@ def pulses(run, codes):
 
 runs = [Run(folder) for folder in folders]
 sets = [pulses(run, codes) for run, codes in zip(runs, code_sets)]
-run = Run(edge_folder, least_edges=35)
-time_ps, at, vdiff = run.time_ps, run.at, run.vdiff
-zero = {k + edge_shift: t for k, t in run.zero.items()}
+run = runs[0]
+time_ps, zero, at = run.time_ps, run.zero, run.at
+vdiff = run.vdiff
 
 # Main alone: UI widths from the 1010 run, edge from the zeros to ones step.
 level = np.mean(at(zero[102] + np.arange(0, 6 * period)))
