@@ -197,11 +197,12 @@ run was made for it. Eleven more cases were found.
      - A lane run cost about 30 CPU minutes a channel.
      - medium
      - Hold a lane run to 20 CPU minutes.
-     - Not met: 1556 and 1607 CPU s a channel in ``lane_fixed`` at tt (from 2396 and 2697 s),
-       after the bench's CMOS pins became sources with the kit buffer's drive and only the bias
-       nodes seed the data run, eye figures within 0.03%. A 5 ps step met the time but moved the
-       long eye height by about 2%, a 4 ps step moved it 2.3%, and KLU lost the operating point,
-       so the step stays at 2 ps (``lane_run_time`` in ``signoff/pending``).
+     - Met against the 20 minutes, not against the 600 CPU s held since the register boundary:
+       820 to 1035 CPU s a channel in the clean-clone CI run of 43c8c85 (708 to 878 s in that of
+       06071fa), from 2,213 to 3,892 s with the register's flip-flops in the deck. A 3 ps step
+       moved the long eye height 2.6%, so the step stays at 2 ps. Seeds from more nodes and a
+       ``uic`` start did not shorten the operating point without moving the eye
+       (``lane_run_time`` in ``signoff/pending``, and the design note on lane run time).
    * - R17
      - The short trial needed a 75 mV count that the far end did not make.
      - high

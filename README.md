@@ -36,7 +36,10 @@ buffer, and the register's charge per clock is its own energy group (the design 
 register boundary). Training chose preset 3 (pre 0, main 44, post 63) on the long channel and
 short mode (main 32, taps off and powered down) on the short channel at every corner, with trim
 30, 56 and 8 at tt, ss and ff. The figures below are from the clean-clone CI run of commit b57ddb7
-(`signoff run signoff/jabrio.toml` inside `.ci/run`).
+(`signoff run signoff/jabrio.toml` inside `.ci/run`). The clean-clone CI run of 06071fa gave every
+eye, error count and energy of this section to the printed digit, and the CPU times are from that
+of 43c8c85, whose block characterisation ran main alone in a run of its own (the model's eye error
+read 7.71, 6.13 and 8.05% there, with the same codes).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -46,10 +49,10 @@ short mode (main 32, taps off and powered down) on the short channel at every co
 | long channel eye, model over the same bits | 148.97 mV (7.73% low) | 123.63 mV (6.16% low) | 163.98 mV (8.07% low) |
 | short channel eye in short mode, transistors | 317.49 mV, 0.88 UI | 286.33 mV, 0.88 UI | 328.99 mV, 0.88 UI |
 | energy per bit, long and short mode | 12.28, 8.98 pJ/bit | 10.74, 7.78 pJ/bit | 14.36, 10.53 pJ/bit |
-| CPU time of the lane run, long and short channel | 824, 851 s | 965, 1019 s | 899, 855 s |
+| CPU time of the lane run, long and short channel | 845, 903 s | 1013, 1035 s | 900, 852 s |
 
-A lane run's CPU time holds its power-up (37 to 51 s) and its data run; the data run's operating
-point took 117 to 291 s of wall time. At tt the eyes lie within 0.6% of the clean-clone CI run of
+A lane run's CPU time holds its power-up (35 to 44 s) and its data run; the data run's operating
+point took 109 to 283 s of wall time. At tt the eyes lie within 0.6% of the clean-clone CI run of
 commit 6558476, which simulated the register's 96 flip-flops in the deck (160.99 mV and 0.767 UI
 long, 319.32 mV and 0.879 UI short) and cost 2626 and 3291 CPU s. At ss that run gave 127.74 mV
 and 0.735 UI long and 297.11 mV short, and at ff 176.32 mV and 329.12 mV, where the sources are now
@@ -91,14 +94,15 @@ The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44,
 | bits compared | 132 | 132 |
 | far-end eye height | 132.83 mV | 364.38 mV |
 | far-end eye width | 0.67 UI | 0.87 UI |
-| CPU time of the lane run (power-up and data) | 867 s | 815 s |
+| CPU time of the lane run (power-up and data), CI run of 43c8c85 | 884 s | 820 s |
 
 The energy per bit at that preset is 12.30 pJ/bit. With the register's flip-flops in the deck the
 same bench gave 131.49 and 366.35 mV (0.670 and 0.872 UI) in the CI run of commit 6558476, so the
 register boundary moves its eyes by 1.0% and 0.5%. A lane run now costs under the 20 CPU minutes
 held as the review's budget, and over the 10 minutes that we hold it to now (`lane_run_time` in
-`signoff/pending`, and the design note on lane run time). That CI run took 80 minutes 35 seconds of
-wall time on 8 cores (`ci_run_time` in `signoff/pending`, and `doc/ci-cost.md`).
+`signoff/pending`, and the design note on lane run time). The clean-clone CI run of 43c8c85 took
+62 minutes 9 seconds of wall time on 8 cores, against 80 minutes 35 seconds for b57ddb7
+(`ci_run_time` in `signoff/pending`, and `doc/ci-cost.md`).
 
 ### Over corners
 

@@ -360,10 +360,98 @@ model fault's three characterisations, two corners at a time, were the tail.
   219 s alone, and `signoff sim` of `driver` at tt (with its six samples), ss and ff on commit
   c387e7f printed every figure of the CI run of 06071fa.
 - In the block characterisation, main alone at the first code set (the 1010 run and the edge)
-  runs in a run of its own beside the three pulse runs, so that the longest of them stops at
-  12.6 ns instead of 15.6 ns. Its waveform differs from the pulse run's by up to 5 mV, the noise of
-  the step control that the pulse runs at the other code sets show too (their only change was a
-  source corner after their stop time), and it moved the UI widths at tt from 60.56 and 64.41 ps
-  to 59.53 and 65.44 ps. `signoff sim` of `model` at tt, ss and ff on commit 93826e9 trained the
-  same codes at every corner and gave long-channel eyes within 0.02 mV of the CI run's.
+  ran in a run of its own beside the three pulse runs, so that the longest of them stopped at
+  12.6 ns instead of 15.6 ns. `signoff sim` of `model` at tt, ss and ff on commit 93826e9 trained
+  the same codes at every corner with long-channel eyes within 0.02 mV of the CI run's.
 - The build runs on every core, and the tests run side by side, one program a core.
+
+## Commit 43c8c85, with those changes
+
+The whole `.ci/run` took 62 min 9 s of wall time and 438 CPU minutes, with the build and tests
+2.6 minutes, the spec check 2844 s and the planted faults 732 s. It ended SIGNOFF OPEN. Its
+values.csv equals that of 06071fa but for `model_agreement` (7.71, 6.13 and 8.05% against 7.73,
+6.16 and 8.07%) and the stretch row `ber_stretch`, which the characterisation change moved.
+
+- The phase benches started 15 minutes into the spec check, and the spec check ended with short
+  block benches at 45 to 47 minutes, so its end is now set by the CPU of its runs, not by one long
+  bench.
+- The lanes shared the machine with the phase benches from then on, and their runs printed 820 to
+  1035 CPU s a channel against 708 to 878 s in the run of 06071fa. They ended 35 to 40 minutes in.
+- The model fault took 12.2 minutes, as before: its tt and ss characterisations ran side by side
+  with the driver and logic faults, and ff ran alone after them for 5.6 minutes. Main alone in a
+  run of its own did not shorten a corner, because every corner's pulse runs still take 12.6 ns
+  and a power-up and an operating point each, and it cost those once more. It was taken back
+  after this run.
+
+| bench or fault | corner | wall s | CPU s printed by the bench |
+|---|---|---|---|
+| amux | ff | 66 | none |
+| amux | ss | 102 | none |
+| amux | tt | 63 | none |
+| bias | ff | 2 | none |
+| bias | ss | 2 | none |
+| bias | tt | 1 | none |
+| driver | ff | 469 | driver_cpu_s 234.1 |
+| driver | ss | 628 | driver_cpu_s 314 |
+| driver | tt | 377 | driver_cpu_s 194.2 |
+| driver | tt_sample_1 | 378 | driver_cpu_s 196.1 |
+| driver | tt_sample_2 | 336 | driver_cpu_s 192.4 |
+| driver | tt_sample_3 | 390 | driver_cpu_s 228.9 |
+| driver | tt_sample_4 | 317 | driver_cpu_s 197.9 |
+| driver | tt_sample_5 | 298 | driver_cpu_s 220.1 |
+| driver | tt_sample_6 | 258 | driver_cpu_s 185.2 |
+| driver_block | ff | 52 | none |
+| driver_block | ss | 52 | none |
+| driver_block | tt | 47 | none |
+| ft | ff | 2 | none |
+| ft | ss | 4 | none |
+| ft | tt | 2 | none |
+| lane | ff | 2096 | long_cpu_s 900.38, short_cpu_s 852.13, long_powerup_cpu_s 43.8, short_powerup_cpu_s 36.32 |
+| lane | ss | 2401 | long_cpu_s 1013.28, short_cpu_s 1035.42, long_powerup_cpu_s 39.71, short_powerup_cpu_s 34.97 |
+| lane | tt | 2134 | long_cpu_s 844.78, short_cpu_s 903.48, long_powerup_cpu_s 40.09, short_powerup_cpu_s 35.21 |
+| lane_fixed | tt | 1781 | long_cpu_s 884.34, short_cpu_s 820.17, long_powerup_cpu_s 41.31, short_powerup_cpu_s 38.11 |
+| latch | ff | 102 | none |
+| latch | ss | 135 | none |
+| latch | tt | 111 | none |
+| logic | tt | 391 | none |
+| model | ff | 66 | long_cpu_s 22.36, short_cpu_s 19.27 |
+| model | ss | 56 | long_cpu_s 20.66, short_cpu_s 14.71 |
+| model | tt | 58 | long_cpu_s 21.36, short_cpu_s 13.93 |
+| mux2 | ff | 169 | none |
+| mux2 | ss | 178 | none |
+| mux2 | tt | 159 | none |
+| onehot_ring | ff | 148 | none |
+| onehot_ring | ss | 153 | none |
+| onehot_ring | tt | 165 | none |
+| pad | ff | 0 | none |
+| pad | ss | 0 | none |
+| pad | tt | 0 | none |
+| phase_4g | ff | 951 | cpu_s 607 |
+| phase_4g | ss | 1510 | cpu_s 983 |
+| phase_4g | tt | 931 | cpu_s 594 |
+| phase_amux | ff | 131 | cpu_s 92 |
+| phase_amux | ss | 213 | cpu_s 141 |
+| phase_amux | tt | 186 | cpu_s 118 |
+| phase_cmos | ff | 695 | cpu_s 373, retime_cpu_s 479 |
+| phase_cmos | ss | 976 | cpu_s 684, retime_cpu_s 714 |
+| phase_cmos | tt | 583 | cpu_s 338, retime_cpu_s 337 |
+| phase_latch | ff | 314 | cpu_s 208 |
+| phase_latch | ss | 416 | cpu_s 261 |
+| phase_latch | tt | 296 | cpu_s 195 |
+| rcal | ff | 9 | none |
+| rcal | ss | 102 | none |
+| rcal | tt | 11 | none |
+| rcal | tt_sample_1 | 12 | none |
+| rcal | tt_sample_2 | 13 | none |
+| rcal | tt_sample_3 | 16 | none |
+| rcal | tt_sample_4 | 23 | none |
+| rcal | tt_sample_5 | 15 | none |
+| rcal | tt_sample_6 | 11 | none |
+| sel8 | ff | 186 | none |
+| sel8 | ss | 187 | none |
+| sel8 | tt | 182 | none |
+| fault_driver | every corner | 406 | none |
+| fault_logic | every corner | 296 | none |
+| fault_model | every corner | 730 | none |
+
+68 runs, 393 minutes of wall time in all.

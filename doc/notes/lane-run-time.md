@@ -141,7 +141,10 @@ lane run cost, long and short channel, with the power-up and the data run:
 | `lane_fixed` tt | 867.09, 815.05 | 41.43, 42.39 | 268.5, 203.5 |
 
 Every operating point converged at its first start: the back-end seed with KLU at tt and ff, and
-the bias seed with the default solver at ss. The runs are under the review's 1200 s and over the
+the bias seed with the default solver at ss. In the clean-clone CI run of 43c8c85, where the phase
+benches ran beside the lanes from 15 minutes in, the same runs printed 845 and 903 s (tt), 1013
+and 1035 s (ss), 900 and 852 s (ff) and 884 and 820 s (`lane_fixed`), so the load of the machine
+moves a run's CPU time by a fifth or more. The runs are under the review's 1200 s and over the
 600 s that we now hold a lane run to. The data run (about 600 s at 2 ps with KLU) is most of it,
 and the step stays at 2 ps for the reasons above.
 
