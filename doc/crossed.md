@@ -1,6 +1,6 @@
 # Block benches at crossed corners
 
-The sign-off corners pair slow process with low supplies and 105 C, and fast process with high supplies and 0 C. A part can meet any other pairing, so every block bench also runs at four crossings of process, supply, temperature and passives. These runs are outside CI. `make crossed` runs `tools/crossed.sh`, which takes the benches and rows of the block benches from the sign-off configuration (copied into `benches/crossed.toml`) and runs each bench at each crossing with `signoff sim`, one bench and one crossing a run, two runs at a time.
+The sign-off corners pair slow process with low supplies and 105 C, and fast process with high supplies and 0 C. A part can meet any other pairing, so every block bench also runs at four crossings of process, supply, temperature and passives. These runs are outside CI. `make crossed` runs `tools/crossed.sh`, which takes the benches and rows of the block benches from the sign-off configuration (copied into `benches/crossed.toml`) and runs each bench at each crossing with `signoff sim`, one bench and one crossing a run, two runs at a time. Benches named on its command line are run again, and every other bench keeps the rows, figures and CPU times already written below, with the run that made them, so a fresh clone loses none of them. The run table names each run by its command, commit and date, and every row, figure table and CPU time gives the number of its run. A bench whose run fails at a crossing is written as failed there, with that run.
 
 | crossing | process | vdd (V) | vcc (V) | temperature (C) | rppd and MIM | npn13G2 |
 |---|---|---|---|---|---|---|
@@ -27,53 +27,65 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 
 <!-- Written by tools/crossed.sh from here on. -->
 
+## Runs
+
+| run | command | commit and date | benches |
+|---|---|---|---|
+| 1 | `tools/crossed.sh` on every block bench (36 runs, 33 CPU minutes in all, with the pad bench run again alone) | first written here in cb2439a, 2026-12-20 | sel8, onehot_ring, driver_block, bias, pad |
+| 2 | `CROSSED_JOBS=2 bash tools/crossed.sh phase_cmos phase_4g phase_latch phase_amux` | first written here in 1c3ec65, 2026-12-21 | phase_4g, phase_latch, phase_amux |
+| 3 | `CROSSED_JOBS=1 bash tools/crossed.sh amux ft` (8 runs, 5 CPU minutes) | first written here in d0e1053, 2026-12-21 | amux, ft |
+| 4 | `CROSSED_JOBS=1 bash tools/crossed.sh latch mux2` (8 runs, 19 CPU minutes) | first written here in a1fbef8, 2026-12-21 | latch, mux2 |
+| 5 | `CROSSED_JOBS=1 bash tools/crossed.sh phase_cmos` | run on 8f54ec0, first written here in 1202bf3, 2026-12-21 | phase_cmos |
+
 ## Rows at the crossings
 
-| row | limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
-|---|---|---|---|---|---|
-| ring_self_correct | at most 8 cycles | 7, met on the schematic | 7, met on the schematic | 7, met on the schematic | 7, met on the schematic |
-| ring_phase0_offset | 1000 to 1500 ps | 1381, met on the schematic | 1254, met on the schematic | 1390, met on the schematic | 1206, met on the schematic |
-| selector_errors | at most 0 bits | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic |
-| shifter_stress | at most 1.32 V | 1.153, met on the schematic | 1.152, met on the schematic | 1.153, met on the schematic | 1.275, met on the schematic |
-| shifter_off_stress | at most 1.32 V | 0.8545, met on the schematic | 0.9897, met on the schematic | 0.9699, met on the schematic | 1.034, met on the schematic |
-| latch_swing | 260 to 300 mV | 266.6, met on the schematic | 277.6, met on the schematic | 270, met on the schematic | 282.2, met on the schematic |
-| latch_off_stress | at most 1.32 V | 1.263, met on the schematic | 1.061, met on the schematic | 1.246, met on the schematic | 1.108, met on the schematic |
-| latch_nobias_stress | at most 1.32 V | 1.251, met on the schematic | 1.068, met on the schematic | 1.234, met on the schematic | 1.103, met on the schematic |
-| latch_saturation | at most 0.3 V | 0.2722, met on the schematic | 0.2836, met on the schematic | 0.28, met on the schematic | 0.289, met on the schematic |
-| mux2_eye_2g | at least 200 mV | 252, met on the schematic | 258.2, met on the schematic | 254.9, met on the schematic | 262.8, met on the schematic |
-| mux2_eye_4g | at least 200 mV | 250.4, met on the schematic | 260.2, met on the schematic | 254.5, met on the schematic | 264.7, met on the schematic |
-| mux2_saturation | at most 0.3 V | 0.2804, met on the schematic | 0.2872, met on the schematic | 0.2854, met on the schematic | 0.291, met on the schematic |
-| amux_density | 0.4 to 0.6 of peak | 0.4223, met on the schematic | 0.5088, met on the schematic | 0.5865, met on the schematic | 0.4349, met on the schematic |
-| amux_eye | at least 300 mV | 376.9, met on the schematic | 445.1, met on the schematic | 402.1, met on the schematic | 435.9, met on the schematic |
-| amux_off_stress | at most 1.32 V | 0.7992, met on the schematic | 1.031, met on the schematic | 1.004, met on the schematic | 1.053, met on the schematic |
-| amux_nobias_stress | at most 1.32 V | 0.7841, met on the schematic | 1.053, met on the schematic | 1.026, met on the schematic | 0.9989, met on the schematic |
-| amux_saturation | at most 0.3 V | 0.2565, met on the schematic | 0.2882, met on the schematic | 0.2669, met on the schematic | 0.2977, met on the schematic |
-| ft_peak_found | at least 10 mA/um2 | 37.47, met | 41.51, met | 34.23, met | 41.97, met |
-| pad_capacitance | at most 200 fF | 143.3, met on the schematic | 147.7, met on the schematic | 147.7, met on the schematic | 142.1, met on the schematic |
-| bias_tracking | 0.97 to 1.03 of tt | 0.9844, met on the schematic | 1.02, met on the schematic | 0.9953, met on the schematic | 1.011, met on the schematic |
-| bias_startup | at least 1 flag | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic |
-| driver_block_return_loss | at least 8 dB | 10.47, met on the schematic | 11.29, met on the schematic | 10.78, met on the schematic | 11.03, met on the schematic |
-| driver_block_stress | at most 1.32 V | 1.201, met on the schematic | 1.201, met on the schematic | 1.201, met on the schematic | 1.26, met on the schematic |
-| driver_block_saturation | at most 0.3 V | 0.1928, met on the schematic | 0.128, met on the schematic | 0.1028, met on the schematic | 0.1014, met on the schematic |
-| driver_block_dac_drain | at most 0.7 V | 0.4147, met on the schematic | 0.5887, met on the schematic | 0.5561, met on the schematic | 0.6918, met on the schematic |
-| phase_cmos_early | at least 100 ps | 104, met on the schematic | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic |
-| phase_cmos_late | at least 100 ps | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic |
-| phase_retime_early | at least 100 ps | 54, missed on the schematic | 150, met on the schematic | 55.5, missed on the schematic | 150, met on the schematic |
-| phase_retime_late | at least 100 ps | 150, met on the schematic | 106.9, met on the schematic | 150, met on the schematic | 7.4, missed on the schematic |
-| phase_4g_early | at least 50 ps | 89.5, met on the schematic | 102.6, met on the schematic | 101.3, met on the schematic | 103.2, met on the schematic |
-| phase_4g_late | at least 50 ps | 81.9, met on the schematic | 62.6, met on the schematic | 81.3, met on the schematic | 83.2, met on the schematic |
-| phase_latch_early | at least 25 ps | 51, met on the schematic | 60, met on the schematic | 50.7, met on the schematic | 51.6, met on the schematic |
-| phase_latch_late | at least 25 ps | 60, met on the schematic | 60, met on the schematic | 60, met on the schematic | 60, met on the schematic |
-| phase_amux_early | at least 12.5 ps | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic |
-| phase_amux_late | at least 12.5 ps | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic |
+| row | limit | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | run |
+|---|---|---|---|---|---|---|
+| ring_self_correct | at most 8 cycles | 7, met on the schematic | 7, met on the schematic | 7, met on the schematic | 7, met on the schematic | 1 |
+| ring_phase0_offset | 1000 to 1500 ps | 1381, met on the schematic | 1254, met on the schematic | 1390, met on the schematic | 1206, met on the schematic | 1 |
+| selector_errors | at most 0 bits | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 0, met on the schematic | 1 |
+| shifter_stress | at most 1.32 V | 1.153, met on the schematic | 1.152, met on the schematic | 1.153, met on the schematic | 1.275, met on the schematic | 1 |
+| shifter_off_stress | at most 1.32 V | 0.8545, met on the schematic | 0.9897, met on the schematic | 0.9699, met on the schematic | 1.034, met on the schematic | 1 |
+| latch_swing | 260 to 300 mV | 266.6, met on the schematic | 277.6, met on the schematic | 270, met on the schematic | 282.2, met on the schematic | 4 |
+| latch_off_stress | at most 1.32 V | 1.263, met on the schematic | 1.061, met on the schematic | 1.246, met on the schematic | 1.108, met on the schematic | 4 |
+| latch_nobias_stress | at most 1.32 V | 1.251, met on the schematic | 1.068, met on the schematic | 1.234, met on the schematic | 1.103, met on the schematic | 4 |
+| latch_saturation | at most 0.3 V | 0.2722, met on the schematic | 0.2836, met on the schematic | 0.28, met on the schematic | 0.289, met on the schematic | 4 |
+| mux2_eye_2g | at least 200 mV | 252, met on the schematic | 258.2, met on the schematic | 254.9, met on the schematic | 262.8, met on the schematic | 4 |
+| mux2_eye_4g | at least 200 mV | 250.4, met on the schematic | 260.2, met on the schematic | 254.5, met on the schematic | 264.7, met on the schematic | 4 |
+| mux2_saturation | at most 0.3 V | 0.2804, met on the schematic | 0.2872, met on the schematic | 0.2854, met on the schematic | 0.291, met on the schematic | 4 |
+| amux_density | 0.4 to 0.6 of peak | 0.4223, met on the schematic | 0.5088, met on the schematic | 0.5865, met on the schematic | 0.4349, met on the schematic | 3 |
+| amux_eye | at least 300 mV | 376.9, met on the schematic | 445.1, met on the schematic | 402.1, met on the schematic | 435.9, met on the schematic | 3 |
+| amux_off_stress | at most 1.32 V | 0.7992, met on the schematic | 1.031, met on the schematic | 1.004, met on the schematic | 1.053, met on the schematic | 3 |
+| amux_nobias_stress | at most 1.32 V | 0.7841, met on the schematic | 1.053, met on the schematic | 1.026, met on the schematic | 0.9989, met on the schematic | 3 |
+| amux_saturation | at most 0.3 V | 0.2565, met on the schematic | 0.2882, met on the schematic | 0.2669, met on the schematic | 0.2977, met on the schematic | 3 |
+| ft_peak_found | at least 10 mA/um2 | 37.47, met | 41.51, met | 34.23, met | 41.97, met | 3 |
+| pad_capacitance | at most 200 fF | 143.3, met on the schematic | 147.7, met on the schematic | 147.7, met on the schematic | 142.1, met on the schematic | 1 |
+| bias_tracking | 0.97 to 1.03 of tt | 0.9844, met on the schematic | 1.02, met on the schematic | 0.9953, met on the schematic | 1.011, met on the schematic | 1 |
+| bias_startup | at least 1 flag | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic | 1, met on the schematic | 1 |
+| driver_block_return_loss | at least 8 dB | 10.47, met on the schematic | 11.29, met on the schematic | 10.78, met on the schematic | 11.03, met on the schematic | 1 |
+| driver_block_stress | at most 1.32 V | 1.201, met on the schematic | 1.201, met on the schematic | 1.201, met on the schematic | 1.26, met on the schematic | 1 |
+| driver_block_saturation | at most 0.3 V | 0.1928, met on the schematic | 0.128, met on the schematic | 0.1028, met on the schematic | 0.1014, met on the schematic | 1 |
+| driver_block_dac_drain | at most 0.7 V | 0.4147, met on the schematic | 0.5887, met on the schematic | 0.5561, met on the schematic | 0.6918, met on the schematic | 1 |
+| phase_cmos_early | at least 100 ps | 104, met on the schematic | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic | 5 |
+| phase_cmos_late | at least 100 ps | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic | 150, met on the schematic | 5 |
+| phase_retime_early | at least 100 ps | 54, missed on the schematic | 150, met on the schematic | 55.5, missed on the schematic | 150, met on the schematic | 5 |
+| phase_retime_late | at least 100 ps | 150, met on the schematic | 106.9, met on the schematic | 150, met on the schematic | 7.4, missed on the schematic | 5 |
+| phase_4g_early | at least 50 ps | 89.5, met on the schematic | 102.6, met on the schematic | 101.3, met on the schematic | 103.2, met on the schematic | 2 |
+| phase_4g_late | at least 50 ps | 81.9, met on the schematic | 62.6, met on the schematic | 81.3, met on the schematic | 83.2, met on the schematic | 2 |
+| phase_latch_early | at least 25 ps | 51, met on the schematic | 60, met on the schematic | 50.7, met on the schematic | 51.6, met on the schematic | 2 |
+| phase_latch_late | at least 25 ps | 60, met on the schematic | 60, met on the schematic | 60, met on the schematic | 60, met on the schematic | 2 |
+| phase_amux_early | at least 12.5 ps | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic | 2 |
+| phase_amux_late | at least 12.5 ps | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic | 30, met on the schematic | 2 |
 
 ## Misses
 
-- phase_retime_early at ss_cold: 54 ps, missed on the schematic
-- phase_retime_early at ss_fast_passives: 55.5 ps, missed on the schematic
-- phase_retime_late at ff_slow_passives: 7.4 ps, missed on the schematic
+- phase_retime_early at ss_cold: 54 ps, missed on the schematic (run 5)
+- phase_retime_early at ss_fast_passives: 55.5 ps, missed on the schematic (run 5)
+- phase_retime_late at ff_slow_passives: 7.4 ps, missed on the schematic (run 5)
 
 ## sel8
+
+Run 1.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -90,6 +102,8 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 
 ## latch
 
+Run 4.
+
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | swing_mv | 266.6 | 277.6 | 270 | 282.2 |
@@ -103,6 +117,8 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 | nobias_lv_max_v | 1.251 | 1.068 | 1.234 | 1.103 |
 
 ## mux2
+
+Run 4.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -119,6 +135,8 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 | nobias_lv_max_v | 1.251 | 1.113 | 1.234 | 1.117 |
 
 ## amux
+
+Run 3.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -137,6 +155,8 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 
 ## onehot_ring
 
+Run 1.
+
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | cycles_to_onehot | 7 | 7 | 7 | 7 |
@@ -147,6 +167,8 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 | vdd_ma | 0.7961 | 0.8412 | 0.7953 | 0.9265 |
 
 ## driver_block
+
+Run 1.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -169,6 +191,8 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 
 ## bias
 
+Run 1.
+
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | startup_ok | 1 | 1 | 1 | 1 |
@@ -185,11 +209,15 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 
 ## pad
 
+Run 1.
+
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 | leak_ua | 1.375e-06 | 2.023e-06 | 2.023e-06 | 1.625e-06 |
 
 ## ft
+
+Run 3.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
@@ -203,38 +231,46 @@ The fT bench used to stop at ff_hot_low in its Nx=8 sweep, where an operating po
 
 ## phase_cmos
 
+Run 5.
+
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 
 ## phase_4g
+
+Run 2.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 
 ## phase_latch
 
+Run 2.
+
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 
 ## phase_amux
+
+Run 2.
 
 | figure | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
 |---|---|---|---|---|
 
 ## CPU time of each run
 
-| bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives |
-|---|---|---|---|---|
-| sel8 | 144 s | 128 s | 122 s | 126 s |
-| latch | 135 s | 146 s | 151 s | 125 s |
-| mux2 | 151 s | 127 s | 146 s | 169 s |
-| amux | 67 s | 86 s | 68 s | 65 s |
-| onehot_ring | 103 s | 93 s | 103 s | 103 s |
-| driver_block | 36 s | 34 s | 34 s | 30 s |
-| bias | 2 s | 2 s | 2 s | 2 s |
-| pad | 1 s | 1 s | 1 s | 1 s |
-| ft | 3 s | 4 s | 5 s | 3 s |
-| phase_cmos | 1526 s, exit 1 | 1772 s | 1515 s, exit 1 | 1032 s, exit 1 |
-| phase_4g | 490 s | 1145 s | 1253 s | 573 s |
-| phase_latch | 270 s | 464 s | 457 s | 267 s |
-| phase_amux | 292 s | 507 s | 510 s | 288 s |
+| bench | ss_cold | ff_hot_low | ss_fast_passives | ff_slow_passives | run |
+|---|---|---|---|---|---|
+| sel8 | 144 s | 128 s | 122 s | 126 s | 1 |
+| latch | 135 s | 146 s | 151 s | 125 s | 4 |
+| mux2 | 151 s | 127 s | 146 s | 169 s | 4 |
+| amux | 67 s | 86 s | 68 s | 65 s | 3 |
+| onehot_ring | 103 s | 93 s | 103 s | 103 s | 1 |
+| driver_block | 36 s | 34 s | 34 s | 30 s | 1 |
+| bias | 2 s | 2 s | 2 s | 2 s | 1 |
+| pad | 1 s | 1 s | 1 s | 1 s | 1 |
+| ft | 3 s | 4 s | 5 s | 3 s | 3 |
+| phase_cmos | 1526 s, exit 1 | 1772 s | 1515 s, exit 1 | 1032 s, exit 1 | 5 |
+| phase_4g | 490 s | 1145 s | 1253 s | 573 s | 2 |
+| phase_latch | 270 s | 464 s | 457 s | 267 s | 2 |
+| phase_amux | 292 s | 507 s | 510 s | 288 s | 2 |
