@@ -13,10 +13,10 @@ MODEL_OBJECTS := $(MODEL_LIBRARY:%=$(OBJ)/model_%.o)
 TOOL_BINARIES := $(TOOLS:%=$(BUILD)/bin/%)
 TEST_BINARIES := $(UNIT_TESTS:%=$(BUILD)/tests/%)
 
-.PHONY: all test clean setup netlists lane lane-trained plots crossed
+.PHONY: all test clean setup netlists lane lane-trained plots crossed gds
 .SECONDARY:
 
-all: setup netlists $(TOOL_BINARIES) $(BUILD)/bin/model $(TEST_BINARIES)
+all: setup netlists $(TOOL_BINARIES) $(BUILD)/bin/model $(TEST_BINARIES) $(BUILD)/gds/amux.gds
 
 test: all
 	tests/run
@@ -27,7 +27,7 @@ test: all
 setup:
 	@command -v g++ >/dev/null || { apt-get update -qq && apt-get install -y -qq g++; }
 	@python3 -c "import numpy" 2>/dev/null || python3 -m pip install -q numpy
-	@for tool in ngspice signoff verilator; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
+	@for tool in ngspice signoff verilator klayout; do command -v $$tool >/dev/null || { echo "$$tool is missing"; exit 1; }; done
 	@test -d "$$PDK_ROOT/ihp-sg13g2" || { echo "PDK_ROOT does not hold ihp-sg13g2"; exit 1; }
 
 # GENERATED NETLISTS
@@ -60,6 +60,14 @@ plots:
 	python3 tools/ft_table.py
 	python3 tools/plot_training.py
 	python3 tools/plot_bathtub.py
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/plot_layout.py
+
+# LAYOUT
+# The AMUX is drawn by a KLayout script from the kit's PCells and its fixed npn13G2 cell.
+gds: $(BUILD)/gds/amux.gds
+
+$(BUILD)/gds/amux.gds: layout/amux.py
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/amux.py
 
 # LINK MODEL
 # The logic and the model's far end are Verilated into folders of their own and linked with one

@@ -6,6 +6,7 @@ source benches/lane_common.sh
 seed=${MODEL_SEED:-1}
 
 check_tools stimulus measure model
+check_extracted_amux
 for script in characterise shared_run; do
     [[ -f $root/benches/$script.sh ]] || fail "benches/$script.sh is missing"
 done
@@ -77,3 +78,4 @@ for channel in long short; do
 done
 for channel in long short; do print_groups $channel; done
 for channel in long short; do print_cpu $channel; done
+print_extracted_amux

@@ -47,6 +47,24 @@ check_tools() {
     done
 }
 
+# DRAWN AMUX
+# signoff labels the lane rows by the schematic cells, so the bench itself proves that every AMUX it
+# simulates is the drawn one's extraction, before the long runs, and prints that with the rest.
+# A stand-in lane has no AMUX.
+check_extracted_amux() {
+    if [[ -n ${LANE_NETLIST:-} ]]; then
+        echo "$bench: stand-in lane, no AMUX to check" >&2
+        return
+    fi
+    mkdir -p "$SIGNOFF_DIR"
+    "$bin/measure" extracted --netlist "$SIGNOFF_NETLIST" --cell amux > "$SIGNOFF_DIR/amux_extracted.txt" ||
+        fail "the AMUX in $SIGNOFF_NETLIST is not the extraction of its layout"
+}
+
+print_extracted_amux() {
+    [[ -n ${LANE_NETLIST:-} ]] || cat "$SIGNOFF_DIR/amux_extracted.txt"
+}
+
 # CMOS PIN DRIVES
 # The register's outputs and load are driven as the kit cells drive them at the corner, from the
 # drive run that the benches at the corner share (benches/shared_run.sh). ck2c keeps its kit buffer.

@@ -6,6 +6,7 @@ source benches/lane_common.sh
 pre=32 main=44 post=42 trim=32
 
 check_tools stimulus measure
+check_extracted_amux
 
 # RUNS
 characterise_drives
@@ -24,3 +25,4 @@ measure_energy long
 cat "$SIGNOFF_DIR/figures.txt"
 for channel in long short; do print_groups $channel; done
 for channel in long short; do print_cpu $channel; done
+print_extracted_amux

@@ -59,11 +59,4 @@ xmpass nbias pdb ng vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 xmoff ng pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        $ holds the mirror gates low
 xcng ng vss cap_cmim w=12u l=12u          $ 220 fF, keeps clock feedthrough off the mirror gates
 
-* WIRE LOADS
-cwoutp outp vss 8f                        $ wire estimate
-cwoutn outn vss 8f                        $ wire estimate
-cwxp xp vss 4f                            $ wire estimate
-cwxn xn vss 4f                            $ wire estimate
-cwtail tail vss 5f                        $ wire estimate
-
 .ends amux

@@ -266,6 +266,49 @@ double cpu_seconds(const std::string& times_path) {
     return user + system;
 }
 
+Wiring extracted_wiring(const std::string& netlist_path, const std::string& cell) {
+    std::ifstream in(netlist_path);
+    if (!in) throw std::runtime_error("cannot open " + netlist_path);
+    const auto lower = [](std::string text) {
+        std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+        return text;
+    };
+    static const std::regex subckt(R"(\s*\.subckt\s+(\S+).*)", std::regex::icase);
+    static const std::regex ends(R"(\s*\.ends\b.*)", std::regex::icase);
+    static const std::regex wire(R"(\s*cw[0-9]+\s+\S+\s+\S+\s+(\S+)\s*)", std::regex::icase);
+    static const std::regex capacitor(R"(\s*c\S*\s.*)", std::regex::icase);
+    Wiring wiring;
+    int found = 0;
+    bool inside = false;
+    std::string line;
+    std::smatch match;
+    while (std::getline(in, line)) {
+        if (!inside) {
+            if (std::regex_match(line, match, subckt) && lower(match[1]) == lower(cell)) {
+                inside = true;
+                ++found;
+            }
+            continue;
+        }
+        if (std::regex_match(line, ends)) {
+            inside = false;
+        } else if (std::regex_match(line, match, wire)) {
+            const double farads = parse_number(match[1], netlist_path + ": " + cell + " wiring capacitor");
+            if (!(farads > 0) || farads > 1e-12)
+                throw std::runtime_error(netlist_path + ": " + cell + " wiring capacitor of " + match[1].str() + " F");
+            wiring.farads += farads;
+            ++wiring.capacitors;
+        } else if (std::regex_match(line, capacitor)) {
+            throw std::runtime_error(netlist_path + ": " + cell + " holds a capacitor that is no extracted wire: " + line);
+        }
+    }
+    if (found == 0) throw std::runtime_error(netlist_path + ": no subcircuit " + cell);
+    if (found > 1) throw std::runtime_error(netlist_path + ": subcircuit " + cell + " defined " + std::to_string(found) + " times");
+    if (inside) throw std::runtime_error(netlist_path + ": subcircuit " + cell + " has no .ends");
+    if (wiring.capacitors == 0) throw std::runtime_error(netlist_path + ": " + cell + " has no extracted wiring, so it is the schematic");
+    return wiring;
+}
+
 long smaller_count(long first, long second) { return first < second ? first : second; }
 
 TrainedCodes trained_codes(const std::map<std::string, double>& figures, const std::string& path) {

@@ -82,6 +82,15 @@ double group_joules(const SupplySplit& split, const std::string& group);
 
 double cpu_seconds(const std::string& times_path);
 
+// Wiring capacitors that the layout extraction put into one subcircuit of a netlist (Cw0, Cw1 ...).
+// A schematic has none, so a subcircuit without them is not the extracted one.
+struct Wiring {
+    int capacitors = 0;
+    double farads = 0;
+};
+
+Wiring extracted_wiring(const std::string& netlist_path, const std::string& cell);
+
 long smaller_count(long first, long second);
 
 // Codes and mode that training gave one channel, as the model prints them

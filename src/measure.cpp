@@ -22,7 +22,8 @@ void usage() {
                  "       measure report --long FILE --short FILE --energy FILE --long-cpu FILE --short-cpu FILE\n"
                  "       measure trained --long FILE --short FILE --long-model FILE --short-model FILE --long-energy FILE\n"
                  "                       [--short-energy FILE] --long-cpu FILE --short-cpu FILE [--long-model-sequence FILE]\n"
-                 "       measure cpu --times FILE --name NAME\n";
+                 "       measure cpu --times FILE --name NAME\n"
+                 "       measure extracted --netlist FILE --cell NAME\n";
 }
 
 // A run that stopped early leaves a short record, which must fail rather than give fewer bits
@@ -200,6 +201,17 @@ int cpu(const Options& options) {
     return 0;
 }
 
+// The bench's proof that a drawn cell is simulated from its extraction
+int extracted(const Options& options) {
+    options.check_known({"netlist", "cell"});
+    const std::string cell = options.text("cell");
+    const Wiring wiring = extracted_wiring(options.text("netlist"), cell);
+    print(cell + "_extracted", 1, 0);
+    print(cell + "_wiring_capacitors", wiring.capacitors, 0);
+    print(cell + "_wiring_ff", wiring.farads * 1e15, 2);
+    return 0;
+}
+
 int main(int argc, char** argv) {
     if (argc < 2) {
         usage();
@@ -214,6 +226,7 @@ int main(int argc, char** argv) {
         if (command == "report") return report(options);
         if (command == "trained") return trained(options);
         if (command == "cpu") return cpu(options);
+        if (command == "extracted") return extracted(options);
         usage();
         return 2;
     } catch (const std::exception& failure) {

@@ -122,3 +122,25 @@ TEST_CASE(measure_fails_on_a_short_record) {
 }
 
 int main() { return check::run("files"); }
+
+// EXTRACTED CELL
+
+TEST_CASE(extracted_wiring_counts_only_the_cell) {
+    const Wiring amux = extracted_wiring(cases + "netlist-amux-extracted.sp", "amux");
+    check::expect(amux.capacitors == 3, "amux wiring capacitors " + std::to_string(amux.capacitors));
+    check::near(amux.farads, 21e-15, 1e-20, "amux wiring");
+    check::near(extracted_wiring(cases + "netlist-amux-extracted.sp", "AMUX").farads, 21e-15, 1e-20, "amux named in capitals");
+}
+
+TEST_CASE(extracted_wiring_refuses_the_schematic) {
+    check::throws([] { extracted_wiring(cases + "netlist-amux-schematic.sp", "amux"); }, "a schematic with wire estimates");
+    check::throws([] { extracted_wiring(cases + "netlist-amux-bare.sp", "amux"); }, "a schematic without wire estimates");
+    check::throws([] { extracted_wiring(cases + "netlist-amux-extracted.sp", "latch"); }, "a cell with an estimate beside its wiring");
+    check::throws([] { extracted_wiring(cases + "netlist-amux-extracted.sp", "ckbuf"); }, "a cell that is not there");
+    check::throws([] { extracted_wiring(cases + "netlist-amux-garbled.sp", "amux"); }, "a capacitor with no value");
+    check::throws([] { extracted_wiring(cases + "netlist-no-such-file.sp", "amux"); }, "a missing netlist");
+    const std::string twice = write("amux-twice.sp", ".subckt amux a b\nCw0 a b 1e-15\n.ends\n.subckt amux a b\nCw0 a b 1e-15\n.ends\n");
+    check::throws([&] { extracted_wiring(twice, "amux"); }, "a cell defined twice");
+    const std::string open = write("amux-open.sp", ".subckt amux a b\nCw0 a b 1e-15\n");
+    check::throws([&] { extracted_wiring(open, "amux"); }, "a cell with no .ends");
+}
