@@ -318,3 +318,110 @@ more cases were found.
      - ``output_resistance_short``, ``output_resistance_short_mismatch`` and
        ``return_loss_short`` of the driver bench at tt, ss and ff (50.57, 50.10 and 50.92 ohm;
        10.79, 10.99 and 10.43 dB by ``signoff sim``, schematic).
+
+Review of the lane from the register's outputs
+----------------------------------------------
+
+The lane from the register's outputs was read at review with its notes, the drive sources and
+headers of the ss lane deck, the phase scans, the eye plot, the pending list and the sign-off
+configuration, together with a clean-clone CI run of commit ce584ed. The plan of the remaining work
+was read against the sign-off command's rules. R33 concerns the logic flow and stays with it. The
+cases found while drawing the AMUX follow the review's own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R28
+     - CI had little room for the drawn AMUX and the flow. The planted model fault reran the
+       model bench's characterisation at three corners, about 12 minutes of every CI run.
+     - high
+     - FAULT_FIX
+     - FAULT_COVER
+   * - R29
+     - The eye plot drew the start-up zero level as a flat line, and its short-channel count of
+       143 bits did not match the bench's ``bits`` figure of 132.
+     - low
+     - The plot takes the delay, bit count, error count and eye height from the bench's own
+       figures, draws one trace for each compared bit and nothing else, and fails if any of them
+       disagrees. The bench's eye figure is still taken over every compared bit. The two counts
+       are both right: each channel compares the bits that its own latency leaves in the run
+       (132 on the long channel, 143 on the short one, 11 UI less late), and ``bits`` is the
+       smaller of the two.
+     - ``tests/lane/check_plot_eye.py`` (known answers on synthetic far ends with a start-up
+       level, an off-by-one at either end, a doubled UI, inverted polarity, and 17 bad inputs);
+       ``doc/plots/lane_eyes.png`` from the tt lane run on the extracted AMUX (132 and 143
+       bits, each channel's own count).
+   * - R30
+     - The crossed-corner script rewrote every bench that it did not rerun as "no figure" in a
+       fresh clone, which would lose the crossed-corner record under R25 and R26.
+     - medium
+     - The script keeps every bench that it does not rerun from the committed record, as text,
+       numbers each run with its command, commit and date, and names the run of every figure.
+       A bench that fails at a crossing is written as failed with that run.
+     - ``tests/crossed/check_crossed.py`` (one bench rerun on a made-up record, a failed crossing,
+       a fresh clone with no run folder that must leave the record byte for byte, and 17 bad
+       inputs).
+   * - R31
+     - The drawn AMUX's own row could not pass in a configuration of kind analog that listed the
+       bias or predriver, because a bench holding a listed cell with no layout fails at every
+       corner.
+     - high
+     - ``signoff/amux.toml`` lists ``amux`` alone. Its row runs ``benches/amux_eye.sp``, which
+       includes the bias and predriver schematics itself and loads the AMUX with the main-tap
+       predriver.
+     - ``amux_eye`` of ``signoff/amux.toml`` at tt, ss and ff on the extraction (525.2, 496.9
+       and 550.1 mV against 300 mV, ``signoff sim`` at commit 1e440ba).
+   * - R32
+     - A layout fault in the models configuration is refused, and one in the analog
+       configuration without a build is judged on the clean GDS.
+     - medium
+     - ``fault_layout`` sits in ``signoff/amux.toml``. Its patch drops the Via2 under the
+       clock-pair collectors' stacks, and its build remakes the GDS from the patched script.
+     - The faults check of ``signoff run signoff/amux.toml``: LVS finds ``ea`` and ``eb`` split
+       from the clock-pair collectors, while DRC stays clean.
+   * - R34
+     - With only the AMUX drawn, signoff labels every lane row "met on the schematic", the
+       binding row at ss with the layout extracted among them.
+     - low
+     - The lane benches check, before their long runs, that the AMUX of their netlist holds the
+       extraction's wiring capacitors and no other capacitor, fail if it does not, and print
+       ``amux_extracted``, ``amux_wiring_capacitors`` and ``amux_wiring_ff``. The README says
+       which figures come from the extracted AMUX.
+     - ``tests/unit/test_files.cpp`` (an extracted cell, a schematic with and without wire
+       estimates, a missing cell, a cell defined twice, a garbled capacitor); the lane at ss
+       printed ``amux_extracted = 1`` with 328 capacitors and 207.73 fF.
+   * - R35
+     - The AMUX's wiring came out two to three and a half times the schematic's estimates on the
+       clock lines and the tail (8.0 against 4 fF, 17.7 against 5 fF) and about half on the
+       outputs, which adds 2.8 to 3.8 ps to the AMUX delay and takes 22 mV off its eye at ss.
+     - medium
+     - None needed in the cell. The lane, the model's characterisation and the phase benches
+       simulate the extraction, so the delay reaches the phase margins and the model's edges.
+     - ``long_eye_height`` and ``long_eye_width`` at ss on the extraction (126.26 mV and
+       0.7416 UI against 131.75 mV and 0.75 UI on the schematic); the three AMUX phase benches
+       at tt, ss and ff in CI.
+   * - R36
+     - The block bench of the AMUX loads it with 120 fF of capacitance for the predriver and
+       30 fF of route. The follower's own input is bootstrapped and far smaller: into the real
+       predriver the rise is 10.1 ps at tt on the extraction, against 26.9 ps into the
+       capacitors.
+     - low
+     - None. The block bench stays as the pessimistic case, and the row of the drawn AMUX runs
+       the real predriver.
+     - ``amux_eye`` of ``signoff/amux.toml`` and ``amux_eye`` of ``signoff/jabrio.toml``.
+   * - R37
+     - Each series segment of a long rppd resistor in the layout is simulated with its own
+       contact heads, about 69 ohm each at 0.5 um, so the extracted bleeds and the cascode-base
+       divider sit 0.7 to 1.4% above the schematic. LVS merges the segments and does not see it.
+     - low
+     - None. The divider's halves move alike, so vcas stays at vcc / 2, and the bleeds carry
+       tens of microamps.
+     - The drawn AMUX's figures in ``doc/blocks.md``.
+
+No requirement of the specification was eased by any fix.

@@ -4,7 +4,8 @@ Each leaf block has a bench of its own in `benches/`, run by `signoff run` at tt
 the project's own rows in `signoff/jabrio.toml`. The figures below come from
 `signoff sim signoff/jabrio.toml BENCH` on the schematic with estimated wire loads, at each corner
 (tt: vcc 2.5 V, vdd 1.2 V, 27 C; ss: 2.375 V, 1.14 V, 105 C, wcs; ff: 2.625 V, 1.26 V, 0 C, bcs).
-None of them comes from an extracted layout or from the model. No mismatch run was made.
+None of them comes from the model, and only the section on the drawn AMUX comes from an extracted
+layout. No mismatch run was made.
 
 ## One-hot ring and selectors
 
@@ -87,6 +88,46 @@ current gain at 10 GHz. The table and plot are `doc/ft_table.tsv` and `doc/plots
 The AMUX tail is 24 units, one under the 2.5 mA that Ae = I_tail / J_peak gives at tt, so that
 the base-collector row holds at ff and the density row at ss with fast passives (note "AMUX tail,
 swing and density over corners").
+
+## Drawn AMUX
+
+The main-tap AMUX with its clock stage is drawn by `layout/amux.py` (`make gds`), which places the
+kit's PCells and its fixed npn13G2 cell and draws the wires between them. The six switching devices
+sit in one common-centroid row (qap qbp qckp qckn qbn qan) with the 24-finger tail below, the loads
+above, and the clock stage mirrored on both sides. `signoff run signoff/amux.toml` finds no DRC
+violation and an LVS match (30 devices, 13 ports) on it, and extracts capacitance only.
+
+| figure | value |
+|---|---|
+| area (um2) | 5297 |
+| wiring capacitance, sum over every net (fF) | 207.7 |
+| outp, outn to everything (fF each) | 4.7, against the old estimate of 8 |
+| xp, xn to everything (fF each) | 8.0, against 4 |
+| tail to everything (fF) | 17.7, against 5 |
+
+The AMUX's own row runs `benches/amux_eye.sp`, with the main-tap predriver as its load behind the
+lane's 30 fF route estimate and the bias cell, both as schematics. The clock and data come from
+50 ohm sources with 15 ps edges at the ckbuf and latch levels. The delay is taken from the clock
+source's crossing to the output crossing, and the edges are 20 to 80% of the sampled step. The
+figures come from `signoff sim signoff/amux.toml amux_eye` at commit 1e440ba, on the extracted
+layout and with `--schematic` on the schematic without wire loads. The first figure of each corner
+is from the same deck on the schematic with the old wire estimates (the cells of commit ce584ed).
+
+| figure | tt: estimate, schematic, extracted | ss | ff | row |
+|---|---|---|---|---|
+| eye at 16 Gb/s into the predriver (mV) | 532.5, 534.3, 525.2 | 513.5, 519.0, 496.9 | 553.5, 552.6, 550.1 | at least 300 |
+| clock to output delay (ps) | 9.3, 7.9, 11.2 | 11.8, 10.2, 14.0 | 7.6, 6.4, 9.3 | |
+| rise, 20 to 80% (ps) | 9.4, 8.1, 10.1 | 12.3, 10.2, 13.7 | 7.9, 7.2, 8.2 | |
+| fall, 80 to 20% (ps) | 8.8, 7.8, 9.1 | 11.2, 9.7, 11.2 | 7.6, 7.0, 7.6 | |
+| even UI, ckp high (ps) | 61.5, 61.6, 61.3 | 61.5, 61.7, 61.3 | 61.4, 61.5, 61.3 | |
+| odd UI (ps) | 63.5, 63.4, 63.7 | 63.5, 63.3, 63.7 | 63.6, 63.6, 63.8 | |
+
+The extraction costs 2.8 to 3.8 ps of delay and up to 3.5 ps of rise at ss against the schematic, and
+the eye loses 22 mV there, mostly on the clock lines and the tail node, whose wiring is twice to
+three times the old estimates. The even and odd UIs move by under 0.4 ps. The block bench
+`benches/amux.sp` also runs on the extraction now (`signoff sim signoff/jabrio.toml amux`, same
+commit): eye 423.3, 387.0 and 460.5 mV into its 150 fF capacitive load at tt, ss and ff, density
+ratio 0.47, 0.50 and 0.51, base-collector forward bias 0.276, 0.271 and 0.289 V, every row met.
 
 ## Driver, pads and bias
 
