@@ -20,10 +20,29 @@ error counts. Every block is hand-written SPICE on the kit's devices.
 
 ## Results
 
-Every figure here is from the schematic with estimated wire loads, or from the model built on
-block runs of that schematic, as each line says. Nothing is extracted yet. Bits are PRBS-7 in
-serial order through the whole transistor lane, the channel and the far-end model, compared with
-the bits sent. A run of 132 bits proves no low error rate.
+The main-tap AMUX with its 8 GHz clock stage is drawn, and every bench that holds an AMUX simulates
+its capacitance-only extraction: all three AMUXes of the lane (the pre and post taps reuse the
+cell), the model's block characterisation and the AMUX phase benches. Every other block is its
+schematic with estimated wire loads, and each line below says whether a figure comes from the
+transistors (schematic blocks with the extracted AMUX, or all schematic in the runs before the
+layout), or from the model built on block runs of those transistors. signoff labels the lane rows
+"met on the schematic" because their other cells are schematics, so the lane benches check their
+netlist themselves and print `amux_extracted = 1` with the extraction's 328 wiring capacitors.
+Bits are PRBS-7 in serial order through the whole transistor lane, the channel and the far-end
+model, compared with the bits sent. A run of 132 bits proves no low error rate.
+
+### Drawn AMUX
+
+`layout/amux.py` draws the cell from the kit's PCells and its fixed npn13G2 cell (`make gds`
+writes `build/gds/amux.gds`). The six switching devices sit in one common-centroid row with the
+tail below and the clock stage mirrored on both sides. `signoff run signoff/amux.toml` finds no
+DRC violation and an LVS match (30 devices, 13 ports), extracts 207.7 fF of wiring on 5297 um2,
+and holds the AMUX's own row, its eye into the main-tap predriver, at 525.2, 496.9 and 550.1 mV at
+tt, ss and ff against 300 mV. Against the schematic the extraction adds 2.8 to 3.8 ps of delay
+and takes 2.5 to 22 mV off that eye. The planted layout fault (a missing Via2 under the clock-pair
+collectors) fails its LVS. Figures beside the schematic's are in `doc/blocks.md`.
+
+![AMUX layout](doc/plots/amux_layout.png)
 
 ### Trained lane over corners
 
@@ -35,58 +54,60 @@ outputs and load are driven by sources measured on the kit cells at the corner, 
 buffer, and the register's charge per clock is its own energy group (the design note on the
 register boundary). Training chose preset 3 (pre 0, main 44, post 63) on the long channel and
 short mode (main 32, taps off and powered down) on the short channel at every corner, with trim
-30, 56 and 8 at tt, ss and ff. The figures below are from the clean-clone CI run of commit b57ddb7
-(`signoff run signoff/jabrio.toml` inside `.ci/run`). The clean-clone CI run of 06071fa gave every
-eye, error count and energy of this section to the printed digit, and the CPU times are from that
-of 43c8c85, whose block characterisation ran main alone in a run of its own (the model's eye error
-read 7.71, 6.13 and 8.05% there, with the same codes).
+30, 56 and 8 at tt, ss and ff, on the extracted AMUX as on the schematic. The figures below are
+from single-bench runs with the extracted AMUX (`signoff sim signoff/jabrio.toml lane --corner X`
+on the tree of commit 1e440ba, one corner at a time beside other work). The last rows are the
+clean-clone CI run of commit ce584ed with every block a schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors, long and short channel | 0, 0 | 0, 0 | 0, 0 |
-| bits compared on each channel | 132 | 132 | 132 |
-| long channel eye, transistors | 161.45 mV, 0.77 UI | 131.75 mV, 0.75 UI | 178.38 mV, 0.78 UI |
-| long channel eye, model over the same bits | 148.97 mV (7.73% low) | 123.63 mV (6.16% low) | 163.98 mV (8.07% low) |
-| short channel eye in short mode, transistors | 317.49 mV, 0.88 UI | 286.33 mV, 0.88 UI | 328.99 mV, 0.88 UI |
-| energy per bit, long and short mode | 12.28, 8.98 pJ/bit | 10.74, 7.78 pJ/bit | 14.36, 10.53 pJ/bit |
-| CPU time of the lane run, long and short channel | 845, 903 s | 1013, 1035 s | 900, 852 s |
+| bits compared, long and short channel | 132, 143 | 132, 143 | 132, 143 |
+| long channel eye, transistors, extracted AMUX | 158.58 mV, 0.76 UI | 126.26 mV, 0.74 UI | 176.36 mV, 0.77 UI |
+| long channel eye, model over the same bits | 145.69 mV (8.13% low) | 120.15 mV (4.84% low) | 161.11 mV (8.65% low) |
+| short channel eye in short mode, transistors, extracted AMUX | 316.96 mV, 0.87 UI | 292.77 mV, 0.86 UI | 328.90 mV, 0.88 UI |
+| energy per bit, long and short mode, extracted AMUX | 12.25, 8.98 pJ/bit | 10.71, 7.79 pJ/bit | 14.33, 10.52 pJ/bit |
+| CPU time of the lane run, long and short channel | 774, 369 s | 513, 495 s | 400, 385 s |
+| long channel eye, all schematic (CI run of ce584ed) | 161.45 mV, 0.77 UI | 131.75 mV, 0.75 UI | 178.38 mV, 0.78 UI |
+| short channel eye, all schematic (same run) | 317.49 mV | 286.33 mV | 328.99 mV |
 
-A lane run's CPU time holds its power-up (35 to 44 s) and its data run; the data run's operating
-point took 109 to 283 s of wall time. At tt the eyes lie within 0.6% of the clean-clone CI run of
-commit 6558476, which simulated the register's 96 flip-flops in the deck (160.99 mV and 0.767 UI
-long, 319.32 mV and 0.879 UI short) and cost 2626 and 3291 CPU s. At ss that run gave 127.74 mV
-and 0.735 UI long and 297.11 mV short, and at ff 176.32 mV and 329.12 mV, where the sources are now
-true to the corner. The model's eye over the lane's own bits is 6 to 8% under the transistor lane
-(the design note on model agreement).
+The binding eye row at ss with the layout extracted holds at 126.26 mV and 0.74 UI against 50 mV
+and 0.45 UI, and under our own goal of 140 mV. The extracted AMUX costs 2 to 5.5 mV of long
+eye against the schematic lane. A lane run's CPU time holds its power-up (17 to 21 s) and its
+data run, whose operating point took 23 to 51 s of wall time in these runs. Run alone, a lane
+costs far less than under CI's load (810 to 983 s a channel in the CI run of ce584ed). The
+model's eye over the lane's own bits is 5 to 9% under the transistor lane (the design note on
+model agreement).
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
-11 and 7.5 pJ/bit. The split by block group at tt, from the same run (mean over frame 1):
+11 and 7.5 pJ/bit. The split by block group at tt, from the same tt run (mean over frame 1):
 
 | block group | long mode, vcc / vdd (mA) | long mode (pJ/bit) | short mode (pJ/bit) |
 |---|---|---|---|
-| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 27.54 / 2.26 | 4.47 | 4.48 |
-| driver, loads and pads (with the tap currents) | 19.85 / - | 3.10 | 1.62 |
-| latches and AMUXes | 17.44 / 0.00 | 2.73 | 1.51 |
-| predrivers | 9.25 / 0.00 | 1.45 | 0.84 |
-| 8 GHz clock buffer | 2.88 / - | 0.45 | 0.45 |
+| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 27.47 / 2.26 | 4.46 | 4.48 |
+| driver, loads and pads (with the tap currents) | 19.84 / - | 3.10 | 1.62 |
+| latches and AMUXes | 17.37 / 0.00 | 2.71 | 1.51 |
+| predrivers | 9.23 / 0.00 | 1.44 | 0.84 |
+| 8 GHz clock buffer | 2.87 / - | 0.45 | 0.45 |
 | bias cell, trim translator, tap DACs | 0.06 / 0.19 | 0.02 | 0.02 |
 | register (96 flip-flops and their clkh buffers, from the drive run) | - / 0.84 | 0.06 | 0.06 |
-| whole lane | 77.02 / 3.29 | 12.28 | 8.98 |
+| whole lane | 76.83 / 3.29 | 12.25 | 8.98 |
 
 The serialiser's CML half takes the largest share, more than the taps themselves. ck2c's kit
-buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit). The CPU times were
-taken with eight benches sharing the eight cores of the CI run.
+buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit).
 
 ![Far-end eyes at tt](doc/plots/lane_eyes.png)
 
 `doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from the far-end waveforms of the tt lane
-run of the same CI run, and `doc/plots/channel_loss.png` shows the two channels' loss.
+run above, over exactly the bits that each channel compares, and `doc/plots/channel_loss.png`
+shows the two channels' loss.
 
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the same CI run it gave:
+14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit b57ddb7, with
+every block a schematic, it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
@@ -106,9 +127,10 @@ held as the review's budget, and over the 10 minutes that we hold it to now (`la
 
 ### Over corners
 
-Driver bench, model bench and phase benches at each corner in the same CI run (the driver and
-phase figures from the schematic, the model figures from the model on block runs of the
-schematic).
+Driver bench, model bench and phase benches at each corner in the clean-clone CI run of commit
+b57ddb7, before the AMUX was drawn (the driver and phase figures from the schematic, the model
+figures from the model on block runs of the schematic). With the extracted AMUX, single-bench runs
+at ss of `phase_latch` and `phase_amux` (tree of commit 1e440ba) gave the same margins as below.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
