@@ -39,15 +39,32 @@ for deck in rcal dac "${pulse_folders[@]}" zout; do
     } > "$out/$deck/.spiceinit"
 done
 
-# Bit i of a code is floor(c/2^i) mod 2, at vdd levels through kit buffers.
-code_sources() {
+# A static code is tied as the lane bench ties it: every pin 10 ohm from one sg13g2_tiehi or one
+# sg13g2_tielo. Bit i of a code is floor(c/2^i) mod 2. The tie cells sit on a bench supply of their
+# own, so that the codes stand from the start of the power-up. On the ramped vdd the power-up at ss
+# stopped at 7 ns with a time step too small in the bias core.
+code_ties() {
     local bus=$1 value=$2 bit
+    if ! [[ $value =~ ^(0|[1-9][0-9]?)$ ]] || (( value > 63 )); then
+        echo "characterise: code $value of $bus is not 0 to 63" >&2
+        return 1
+    fi
     for bit in 0 1 2 3 4 5; do
-        echo "v${bus}s$bit ${bus}s$bit 0 {vdd*(floor($value/$((1 << bit))) - 2*floor($value/$((2 << bit))))}"
-        echo "xb${bus}$bit $bus$bit ${bus}s$bit vdd 0 sg13g2_buf_2"
+        if (( value >> bit & 1 )); then
+            echo "rtie_$bus$bit code_high $bus$bit 10"
+        else
+            echo "rtie_$bus$bit code_low $bus$bit 10"
+        fi
     done
 }
 
+for codes in "${code_sets[@]}"; do
+    for code in $codes; do
+        code_ties check "$code" > /dev/null || fail "the code sets hold a code outside 0 to 63"
+    done
+done
+
+# A swept code goes through a kit buffer a bit.
 swept_code() {
     local bus=$1 bit
     for bit in 0 1 2 3 4 5; do
@@ -192,12 +209,14 @@ calibration_fault=$(awk '$1 == "calibration_fault" && $2 == "=" { print $3 }' "$
 # chain PRE MAIN POST (tap codes)
 chain() {
     cat <<EOF
-$(code_sources pre $1)
-$(code_sources main $2)
-$(code_sources post $3)
-$(code_sources trim "$trim")
-vpds pds 0 0
-xbpd pd pds vdd 0 sg13g2_buf_2
+vvddb vddb 0 {vdd}
+xtiehi code_high vddb 0 sg13g2_tiehi
+xtielo code_low vddb 0 sg13g2_tielo
+$(code_ties pre $1)
+$(code_ties main $2)
+$(code_ties post $3)
+$(code_ties trim "$trim")
+rtie_pd code_low pd 10
 xshift trim0 trim1 trim2 trim3 trim4 trim5 g0 g1 g2 g3 g4 g5 0 vcc vdd 0 trim_shift
 
 * AMUXES
@@ -380,6 +399,13 @@ $(cml_input postb "$(pwl "$(odd_span 86 86)")" postb_d)
 $(front)
 $(chain $1 $2 $3)
 .include "state.ic"
+
+* With every node held, the first Newton iterations of the operating point meet NaN in a device
+* model at tt and ss and end in gmin stepping, and each iteration costs about 20 transient ones
+* because ngspice clears every held row against every node. noopiter goes to gmin stepping at once,
+* which reaches the same point in about half the time. At ff, where Newton converges at once, it
+* costs about 2 s more.
+.option noopiter
 
 .control
 tran 1p $4 0 2p

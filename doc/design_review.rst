@@ -341,8 +341,17 @@ cases found while drawing the AMUX follow the review's own rows.
      - CI had little room for the drawn AMUX and the flow. The planted model fault reran the
        model bench's characterisation at three corners, about 12 minutes of every CI run.
      - high
-     - FAULT_FIX
-     - FAULT_COVER
+     - Each fault is aimed at the shortest bench whose row it moves. Only the model bench prints
+       model rows, and every one rests on the pulse runs of its block characterisation, so the
+       model fault stays there and the characterisation was made cheaper without moving its
+       figures: the static codes are tied by two kit tie cells in place of 25 kit buffers, and
+       the held operating point of each pulse run goes to gmin stepping at once. The driver and
+       logic faults already sat on their shortest benches.
+     - The characterisation's CPU at tt, ss and ff (302, 313 and 260 s against 369, 400 and
+       303 s, every figure but the error-rate estimates equal); each fault's seconds at each
+       corner in ``doc/ci-cost.md`` (model fault 123 to 145 s a corner alone);
+       ``tests/model/check_characterise_ties.py``. The model fault is still the faults' tail in
+       CI.
    * - R29
      - The eye plot drew the start-up zero level as a flat line, and its short-channel count of
        143 bits did not match the bench's ``bits`` figure of 132.

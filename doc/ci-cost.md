@@ -455,3 +455,61 @@ values.csv equals that of 06071fa but for `model_agreement` (7.71, 6.13 and 8.05
 | fault_model | every corner | 730 | none |
 
 68 runs, 393 minutes of wall time in all.
+
+## Planted faults
+
+Each planted fault reruns its row at every corner of that row, so each is aimed at the shortest
+bench whose row it moves.
+
+| fault | slip | bench and row | why no shorter bench |
+|---|---|---|---|
+| fault_driver | trim_shift's rail divider with its two resistors swapped | driver, `lv_stress` (tt, ss, ff) | trim_shift sits in the driver, rcal, model and lane benches, and only the driver bench judges lv stress; the rcal bench at ff with the slip gave the same rows as without it (offset 0.266 against 0.267 mV, off current 2.970 uA) |
+| fault_model | the driver's post pair not crossed | model, `model_errors` (tt, ss, ff) | only the model bench prints model rows |
+| fault_logic | the calibration check asks only for opposite results at codes 0 and 63 | logic, `logic_failures` (no corners) | a working comparator calibrates the same with the slip, so no model or lane row moves |
+
+Every model row rests on the pulse runs of the block characterisation, which are nearly all of
+the model bench's cost. A slip in any cell of the model bench reaches them: the one cell outside
+the pulse decks, rcal, reaches the model through the trim code, which the pulse decks then use. A
+planted fault runs in its own signoff folder, so its shared store is empty and it cannot take the
+spec check's characterisation. The model fault therefore costs what the characterisation costs,
+and we made the characterisation cheaper at every corner without moving its figures (the design
+note on the cost of the block characterisation). The static codes of the pulse, power-up and
+impedance decks are now tied as the lane bench ties them, which removes 25 kit buffers, and the
+pulse run's held operating point goes to gmin stepping at once. In `signoff sim` of the model bench
+at tt, ss and ff the characterisation printed 302, 313 and 260 CPU s against 369, 400 and 303 s
+before, and every printed figure stayed equal but the error-rate estimates (`ber_log10` -592.87
+against -592.88 at tt and -494.05 against -494.06 at ss, equal at ff). A second pair of tt runs,
+back to back with more work on the machine, gave 369 against 440 CPU s.
+
+That is about a fifth, and it is as far as this goes. The transient of the three pulse runs, 41 ns
+in all at a 2 ps maximum step, is now about two thirds of the bench's CPU, and three quarters of
+that is the device load of the IP's own cells, which no change to the bench can remove without
+moving the figures. The power-ups and held operating points are most of the rest.
+
+### Seconds of each fault
+
+`signoff sim` of each fault's bench at each corner of its row, on a copy of commit ce584ed with the
+characterisation change and the fault's patch applied (and `make build/bin/model` for the logic
+fault, 7 s), on the schematic. Each ran alone, on at most three cores, with other work on the
+machine. Wall is the whole `signoff sim`, and CPU is its user time, or the `driver_cpu_s` that the
+driver bench prints, with its mismatch samples left out as the fault's row has none.
+
+| fault | corner | wall s | CPU s | row |
+|---|---|---|---|---|
+| fault_driver | tt | 72 | 77.0 | lv_stress 1.2936 V, met |
+| fault_driver | ss | 116 | 122.0 | lv_stress 1.2347 V, met |
+| fault_driver | ff | 89 | 93.1 | lv_stress 1.3578 V, over 1.32: caught |
+| fault_model | tt | 123 | 304 | model_errors 4134 bits: caught |
+| fault_model | ss | 145 | 319 | model_errors 12373 bits: caught |
+| fault_model | ff | 126 | 297 | model_errors 4140 bits: caught |
+| fault_logic | no corners | 83 | 74 | logic_failures 1: caught |
+
+Without the fault, the same copy counted no model errors at any corner, and `lv_stress` holds at
+every corner in the CI runs above. Before the change, `signoff run --only
+faults` of a configuration holding the model fault alone, held to three cores, ran the three
+corners side by side and took 488 s, with 4134 to 12372 bits in error. Note that such a run, with no
+spec check before it in the same folder, goes on to run the whole spec check on a clean copy,
+lane benches included, so the faults are timed here by `signoff sim` instead. A CI run with these
+changes has not been made, so the faults' share of it is not measured yet. At the three-core
+figures above, the model fault takes 2 to 2.5 minutes a corner alone, and in CI, where signoff runs
+two of its corners at a time beside the other faults, it stays the faults' tail.
