@@ -177,13 +177,15 @@ Two commands do the whole set-up on a fresh machine of this kind, each installin
 | `make lane-trained CORNER=tt` | the lane with the codes that training finds on the model at one corner (outside CI, about 100 CPU minutes) |
 | `make crossed` | every block bench at the four crossed corners of `benches/crossed.toml` (outside CI), written into `doc/crossed.md` |
 | `make test` | builds everything and runs the project's tests, ending with `tests: N passed, N failed` |
+| `make gds` | draws the AMUX layout into `build/gds/amux.gds` (KLayout in batch mode, part of `make all`) |
 
-`make plots` redraws the channel loss, fT density, training trace and bathtub plots. `.ci/run` is what CI runs: the build,
+`make plots` redraws the channel loss, fT density, training trace, bathtub and AMUX layout plots, and
+`tools/plot_eye.py RUN` the far-end eyes from a lane run's folder. `.ci/run` is what CI runs: the build,
 the tests, then `signoff run` on each configuration in `signoff/`, then the pending list.
 
 The project needs the machine's `signoff` command, which is its sign-off. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list. ngspice 45, Verilator 5 and Icarus Verilog 13 (on the machine's
+failing item is on the pending list. ngspice 45, Verilator 5, Icarus Verilog 13 and KLayout (on the machine's
 PATH), the ihp-sg13g2 kit under `$PDK_ROOT`, g++ and python3 with numpy are needed too.
 
 ## Layout of the repository
@@ -191,6 +193,7 @@ PATH), the ihp-sg13g2 kit under `$PDK_ROOT`, g++ and python3 with numpy are need
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file, with the reason for each size beside the device |
+| `layout/` | the KLayout script that draws the AMUX |
 | `rtl/` | the logic in SystemVerilog: 2:1 stage, PRBS generators and checkers, calibration, training sequencer, registers |
 | `model/` | the C++ link model around the Verilated logic, and its far end |
 | `lane/` | the bit-order table and the generated serialiser and lane netlists (`tools/gen_lane.py`) |
@@ -198,5 +201,5 @@ PATH), the ihp-sg13g2 kit under `$PDK_ROOT`, g++ and python3 with numpy are need
 | `benches/` | ngspice decks and the command benches (lane, lane_fixed, driver, model, logic, phase, characterisation) |
 | `src/` | C++ stimulus writer and measurements (eye, slicing, alignment, energy, driver figures, phase margins) |
 | `tests/` | unit tests, channel tests, the behavioural stand-in lane and test inputs |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the lane's, and the drawn AMUX's of kind analog), the locked limits and the pending list |
 | `doc/` | design review, design notes, tables and plots |
