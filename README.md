@@ -55,9 +55,11 @@ buffer, and the register's charge per clock is its own energy group (the design 
 register boundary). Training chose preset 3 (pre 0, main 44, post 63) on the long channel and
 short mode (main 32, taps off and powered down) on the short channel at every corner, with trim
 30, 56 and 8 at tt, ss and ff, on the extracted AMUX as on the schematic. The figures below are
-from single-bench runs with the extracted AMUX (`signoff sim signoff/jabrio.toml lane --corner X`
-on the tree of commit 1e440ba, one corner at a time beside other work). The last rows are the
-clean-clone CI run of commit ce584ed with every block a schematic.
+from the clean-clone CI run of commit 77ccb7c (`signoff run signoff/jabrio.toml` inside
+`.ci/run`). Single-bench runs of each corner on the tree of commit 1e440ba
+(`signoff sim signoff/jabrio.toml lane --corner X`) gave every eye, error count and energy to the
+printed digit. The last rows are the clean-clone CI run of commit ce584ed, with every block a
+schematic.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -67,15 +69,16 @@ clean-clone CI run of commit ce584ed with every block a schematic.
 | long channel eye, model over the same bits | 145.69 mV (8.13% low) | 120.15 mV (4.84% low) | 161.11 mV (8.65% low) |
 | short channel eye in short mode, transistors, extracted AMUX | 316.96 mV, 0.87 UI | 292.77 mV, 0.86 UI | 328.90 mV, 0.88 UI |
 | energy per bit, long and short mode, extracted AMUX | 12.25, 8.98 pJ/bit | 10.71, 7.79 pJ/bit | 14.33, 10.52 pJ/bit |
-| CPU time of the lane run, long and short channel | 774, 369 s | 513, 495 s | 400, 385 s |
+| CPU time of the lane run, long and short channel | 948, 471 s | 570, 555 s | 572, 527 s |
 | long channel eye, all schematic (CI run of ce584ed) | 161.45 mV, 0.77 UI | 131.75 mV, 0.75 UI | 178.38 mV, 0.78 UI |
 | short channel eye, all schematic (same run) | 317.49 mV | 286.33 mV | 328.99 mV |
 
 The binding eye row at ss with the layout extracted holds at 126.26 mV and 0.74 UI against 50 mV
 and 0.45 UI, and under our own goal of 140 mV. The extracted AMUX costs 2 to 5.5 mV of long
-eye against the schematic lane. A lane run's CPU time holds its power-up (17 to 21 s) and its
-data run, whose operating point took 23 to 51 s of wall time in these runs. Run alone, a lane
-costs far less than under CI's load (810 to 983 s a channel in the CI run of ce584ed). The
+eye against the schematic lane. A lane run's CPU time holds its power-up (23 to 35 s) and its
+data run, whose operating point took 31 to 118 s of wall time. The CPU times are not comparable
+with the earlier CI runs, because this run's machine ran the benches that nothing changed about
+twice as fast (the driver bench at tt took 93.5 CPU s against 194.2 in the run of 43c8c85). The
 model's eye over the lane's own bits is 5 to 9% under the transistor lane (the design note on
 model agreement).
 
@@ -99,38 +102,38 @@ buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit).
 
 ![Far-end eyes at tt](doc/plots/lane_eyes.png)
 
-`doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from the far-end waveforms of the tt lane
-run above, over exactly the bits that each channel compares, and `doc/plots/channel_loss.png`
-shows the two channels' loss.
+`doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from the far-end waveforms of the
+single-bench tt lane run on the tree of commit 1e440ba, whose figures equal the CI run's, over
+exactly the bits that each channel compares. `doc/plots/channel_loss.png` shows the two channels'
+loss.
 
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit b57ddb7, with
-every block a schematic, it gave:
+14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit 77ccb7c, with
+the extracted AMUX, it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
 | bit errors | 0 | 0 |
-| bits compared | 132 | 132 |
-| far-end eye height | 132.83 mV | 364.38 mV |
+| bits compared | 132 | 143 |
+| far-end eye height | 122.67 mV | 340.45 mV |
 | far-end eye width | 0.67 UI | 0.87 UI |
-| CPU time of the lane run (power-up and data), CI run of 43c8c85 | 884 s | 820 s |
+| CPU time of the lane run (power-up and data) | 548 s | 955 s |
 
-The energy per bit at that preset is 12.30 pJ/bit. With the register's flip-flops in the deck the
-same bench gave 131.49 and 366.35 mV (0.670 and 0.872 UI) in the CI run of commit 6558476, so the
-register boundary moves its eyes by 1.0% and 0.5%. A lane run now costs under the 20 CPU minutes
-held as the review's budget, and over the 10 minutes that we hold it to now (`lane_run_time` in
-`signoff/pending`, and the design note on lane run time). The clean-clone CI run of 43c8c85 took
-62 minutes 9 seconds of wall time on 8 cores, against 80 minutes 35 seconds for b57ddb7
-(`ci_run_time` in `signoff/pending`, and `doc/ci-cost.md`).
+The energy per bit at that preset is 12.23 pJ/bit. With every block a schematic the same bench
+gave 132.83 and 364.38 mV (0.67 and 0.87 UI) in the CI run of commit b57ddb7, so the extracted
+AMUX takes 7.6% and 6.6% off these eyes, more than the 1.8 and 0.2% it takes at the trained
+preset at tt. The cause was not looked into. A lane run costs under the 20 CPU minutes held as the review's budget, and six of the eight
+runs are under the 10 minutes that we hold it to now (`lane_run_time` in `signoff/pending`, and
+the design note on lane run time). The clean-clone CI run of 77ccb7c took 35 minutes 10 seconds
+of wall time on 8 cores and 249 CPU minutes (`doc/ci-cost.md`).
 
 ### Over corners
 
 Driver bench, model bench and phase benches at each corner in the clean-clone CI run of commit
-b57ddb7, before the AMUX was drawn (the driver and phase figures from the schematic, the model
-figures from the model on block runs of the schematic). With the extracted AMUX, single-bench runs
-at ss of `phase_latch` and `phase_amux` (tree of commit 1e440ba) gave the same margins as below.
+77ccb7c (the driver and phase figures from the transistors, with the extracted AMUX in the phase
+benches that hold one, the model figures from the model on block runs of the same).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -141,15 +144,15 @@ at ss of `phase_latch` and `phase_amux` (tree of commit 1e440ba) gave the same m
 | de-emphasis range and largest step | 7.75 and 0.32 dB | 7.71 and 0.31 dB | 7.76 and 0.32 dB |
 | preshoot range and largest step | 4.44 and 0.16 dB | 4.48 and 0.16 dB | 4.42 and 0.16 dB |
 | highest lv device voltage, driver bench | 1.200 V | 1.147 V | 1.261 V |
-| model, long channel: choice and eye | preset 3, 166.2 mV, 0.80 UI | preset 3, 141.1 mV, 0.79 UI | preset 3, 182.9 mV, 0.80 UI |
-| model, short channel: choice and eye | short mode, 317.8 mV, 0.89 UI | short mode, 299.7 mV, 0.88 UI | short mode, 333.2 mV, 0.89 UI |
+| model, long channel: choice and eye | preset 3, 163.4 mV, 0.79 UI | preset 3, 138.1 mV, 0.78 UI | preset 3, 180.4 mV, 0.80 UI |
+| model, short channel: choice and eye | short mode, 317.4 mV, 0.89 UI | short mode, 298.6 mV, 0.88 UI | short mode, 333.0 mV, 0.89 UI |
 | model, training word clocks (each channel) | 19,093 | 19,093 | 19,093 |
 | model, errors in 1,048,697 or 1,048,698 bits a channel | 0 | 0 | 0 |
-| model, long-channel error rate estimate (log10) | -593 | -494 | -664 |
+| model, long-channel error rate estimate (log10) | -588 | -502 | -640 |
 | CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | 103.9, at least 150 ps | at least 150, at least 150 ps |
 | retiming capture, early and late (100 ps needed) | at least 150, at least 150 ps | 53.9, at least 150 ps | at least 150, 5.8 ps |
-| 2 to 4 GHz margin (50 ps needed) | 102.4, 82.4 ps | 81.9, 81.9 ps | 102.7, 62.7 ps |
-| 4 to 8 GHz latches margin (25 ps needed) | 51.2, at least 60 ps | 50.7, at least 60 ps | at least 60, 51.4 ps |
+| 2 to 4 GHz margin (50 ps needed) | 102.1, 82.1 ps | 81.5, 81.5 ps | 102.6, 62.6 ps |
+| 4 to 8 GHz latches margin (25 ps needed) | 51.1, at least 60 ps | 50.7, at least 60 ps | at least 60, 51.3 ps |
 | AMUX select margin (12.5 ps needed) | at least 30, at least 30 ps | at least 30, at least 30 ps | at least 30, at least 30 ps |
 
 In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm (50.21 to 51.68 ohm
@@ -159,7 +162,7 @@ capture misses its 100 ps at ss (early) and ff (late), and is listed in `signoff
 design note on the retiming capture. The other boundaries also hold their margins at the four
 crossed corners (`doc/crossed.md`). The error rate estimate assumes 0.01 UI rms random jitter and 1
 mV rms noise at the far end, and the model counts its errors with that noise added. An estimate of
-1e-593 says only that Gaussian noise and jitter of that size cannot close an eye of 166 mV. It
+1e-588 says only that Gaussian noise and jitter of that size cannot close an eye of 163 mV. It
 leaves out every mechanism that the model does not carry. The design notes behind these figures are
 in `doc/driver.md`, `doc/model.md`, `doc/logic.md` and `doc/phases.md`, the block benches at each
 corner in `doc/blocks.md`, and the block benches at the crossed corners in `doc/crossed.md`.

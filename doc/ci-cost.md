@@ -456,6 +456,101 @@ values.csv equals that of 06071fa but for `model_agreement` (7.71, 6.13 and 8.05
 
 68 runs, 393 minutes of wall time in all.
 
+## Commit 77ccb7c, with the drawn AMUX
+
+The whole `.ci/run` took 35 min 10 s of wall time and 249 CPU minutes. The build and tests took
+under a minute, `signoff run signoff/amux.toml` 20 s (DRC 5 s, LVS, extraction and the fault 1 to
+4 s each, the AMUX eye row at three corners 15 s), the spec check of `signoff/jabrio.toml` 1669 s
+and its planted faults 372 s. Both ended as before, the AMUX's configuration SIGNOFF PASS and the
+lane's SIGNOFF OPEN with only the pending rows failing.
+
+This run's machine was not the one of the runs above. Benches that no change since 43c8c85
+touched ran about twice as fast on it: the driver bench at tt printed 93.5 CPU s against 194.2, the
+CMOS phase bench at tt 174 against 338, and the ring bench at tt took 68 s of wall time against
+165. Most of the drop from 62 to 35 minutes is the machine, and a run on the earlier machine would
+take about 60 to 70 minutes by the same ratio. That has not been measured. The lane runs printed 471 to
+955 CPU s a channel, and the tt long channel and the fixed-preset short channel were the two over
+600 s. The model fault took 370 s, against 730 s in the run of 43c8c85, which matches the machine
+and the fifth that the characterisation change took off.
+
+The drawn AMUX adds its own configuration (20 s of wall time, about one CPU minute) and its
+extraction in each bench that holds it (a second or two). In the lane it replaces the multiplied tail
+and sinks (three instances) by 28 separate devices and adds 328 wiring capacitors in each of the three
+AMUXes, 75 MOSFET evaluations on top of about 1,650 in the lane decks.
+
+| bench or fault | corner | wall s | CPU s printed by the bench |
+|---|---|---|---|
+| amux | ff | 46 | none |
+| amux | ss | 73 | none |
+| amux | tt | 39 | none |
+| bias | ff | 1 | none |
+| bias | ss | 1 | none |
+| bias | tt | 1 | none |
+| driver | ff | 208 | driver_cpu_s 110.3 |
+| driver | ss | 262 | driver_cpu_s 149.8 |
+| driver | tt | 158 | driver_cpu_s 93.5 |
+| driver | tt_sample_1 | 160 | driver_cpu_s 91.9 |
+| driver | tt_sample_2 | 161 | driver_cpu_s 91.1 |
+| driver | tt_sample_3 | 196 | driver_cpu_s 109.9 |
+| driver | tt_sample_4 | 159 | driver_cpu_s 98.8 |
+| driver | tt_sample_5 | 153 | driver_cpu_s 111.6 |
+| driver | tt_sample_6 | 111 | driver_cpu_s 90.7 |
+| driver_block | ff | 21 | none |
+| driver_block | ss | 22 | none |
+| driver_block | tt | 21 | none |
+| ft | ff | 1 | none |
+| ft | ss | 2 | none |
+| ft | tt | 1 | none |
+| lane | ff | 1248 | long_cpu_s 571.8, short_cpu_s 527.31, long_powerup_cpu_s 35.38, short_powerup_cpu_s 29.63 |
+| lane | ss | 1299 | long_cpu_s 570.25, short_cpu_s 554.53, long_powerup_cpu_s 24.79, short_powerup_cpu_s 23.23 |
+| lane | tt | 1662 | long_cpu_s 947.84, short_cpu_s 471.12, long_powerup_cpu_s 30.49, short_powerup_cpu_s 27 |
+| lane_fixed | tt | 1547 | long_cpu_s 547.78, short_cpu_s 955.46, long_powerup_cpu_s 24.27, short_powerup_cpu_s 22.45 |
+| latch | ff | 49 | none |
+| latch | ss | 59 | none |
+| latch | tt | 49 | none |
+| logic | tt | 119 | none |
+| model | ff | 14 | long_cpu_s 6.46, short_cpu_s 4.7 |
+| model | ss | 59 | long_cpu_s 6.89, short_cpu_s 4.69 |
+| model | tt | 35 | long_cpu_s 6.37, short_cpu_s 4.89 |
+| mux2 | ff | 69 | none |
+| mux2 | ss | 77 | none |
+| mux2 | tt | 62 | none |
+| onehot_ring | ff | 70 | none |
+| onehot_ring | ss | 65 | none |
+| onehot_ring | tt | 68 | none |
+| pad | ff | 0 | none |
+| pad | ss | 0 | none |
+| pad | tt | 0 | none |
+| phase_4g | ff | 612 | cpu_s 363 |
+| phase_4g | ss | 1076 | cpu_s 727 |
+| phase_4g | tt | 593 | cpu_s 369 |
+| phase_amux | ff | 64 | cpu_s 55 |
+| phase_amux | ss | 102 | cpu_s 92 |
+| phase_amux | tt | 68 | cpu_s 55 |
+| phase_cmos | ff | 359 | cpu_s 179, retime_cpu_s 235 |
+| phase_cmos | ss | 563 | cpu_s 371, retime_cpu_s 379 |
+| phase_cmos | tt | 319 | cpu_s 174, retime_cpu_s 176 |
+| phase_latch | ff | 149 | cpu_s 114 |
+| phase_latch | ss | 212 | cpu_s 183 |
+| phase_latch | tt | 198 | cpu_s 117 |
+| rcal | ff | 6 | none |
+| rcal | ss | 55 | none |
+| rcal | tt | 6 | none |
+| rcal | tt_sample_1 | 7 | none |
+| rcal | tt_sample_2 | 6 | none |
+| rcal | tt_sample_3 | 6 | none |
+| rcal | tt_sample_4 | 12 | none |
+| rcal | tt_sample_5 | 6 | none |
+| rcal | tt_sample_6 | 6 | none |
+| sel8 | ff | 94 | none |
+| sel8 | ss | 87 | none |
+| sel8 | tt | 94 | none |
+| fault_driver | every corner | 168 | none |
+| fault_logic | every corner | 77 | none |
+| fault_model | every corner | 370 | none |
+
+68 runs, 228 minutes of wall time in all.
+
 ## Planted faults
 
 Each planted fault reruns its row at every corner of that row, so each is aimed at the shortest
