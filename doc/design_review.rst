@@ -432,5 +432,12 @@ cases found while drawing the AMUX follow the review's own rows.
      - None. The divider's halves move alike, so vcas stays at vcc / 2, and the bleeds carry
        tens of microamps.
      - The drawn AMUX's figures in ``doc/blocks.md``.
+   * - R38
+     - With the extraction in the lane, the first start of a data run (the back-end seed with KLU)
+       fails its operating point at tt on some channels after about 360 s, and the next start
+       converges, so those channels cost about twice the CPU.
+     - medium
+     - None yet. The start order stays while lane run time keeps its recorded attempts.
+     - ``lane_run_time`` in ``signoff/pending``; the design note on the lane's operating point.
 
 No requirement of the specification was eased by any fix.

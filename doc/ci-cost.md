@@ -470,13 +470,18 @@ CMOS phase bench at tt 174 against 338, and the ring bench at tt took 68 s of wa
 165. Most of the drop from 62 to 35 minutes is the machine, and a run on the earlier machine would
 take about 60 to 70 minutes by the same ratio. That has not been measured. The lane runs printed 471 to
 955 CPU s a channel, and the tt long channel and the fixed-preset short channel were the two over
-600 s. The model fault took 370 s, against 730 s in the run of 43c8c85, which matches the machine
+600 s, each because its first start failed its operating point after about 360 s (the design
+note on the lane's operating point). The model fault took 370 s, against 730 s in the run of 43c8c85, which matches the machine
 and the fifth that the characterisation change took off.
 
 The drawn AMUX adds its own configuration (20 s of wall time, about one CPU minute) and its
 extraction in each bench that holds it (a second or two). In the lane it replaces the multiplied tail
 and sinks (three instances) by 28 separate devices and adds 328 wiring capacitors in each of the three
-AMUXes, 75 MOSFET evaluations on top of about 1,650 in the lane decks.
+AMUXes, 75 MOSFET evaluations on top of about 1,650 in the lane decks. The fixed-preset lane at tt,
+run side by side on the extraction and on the schematic with wire estimates (`signoff sim` on the
+tree of 211802d, the check of the extraction taken out of the schematic copy), printed 487 and 847
+against 425 and 395 CPU s. The long channel's 15% is the extraction's own cost. The short
+channel's first start failed on the extraction, which doubled it.
 
 | bench or fault | corner | wall s | CPU s printed by the bench |
 |---|---|---|---|
