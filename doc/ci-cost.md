@@ -479,7 +479,7 @@ extraction in each bench that holds it (a second or two). In the lane it replace
 and sinks (three instances) by 28 separate devices and adds 328 wiring capacitors in each of the three
 AMUXes, 75 MOSFET evaluations on top of about 1,650 in the lane decks. The fixed-preset lane at tt,
 run side by side on the extraction and on the schematic with wire estimates (`signoff sim` on the
-tree of 211802d, the check of the extraction taken out of the schematic copy), printed 487 and 847
+tree of 4c187d5, the check of the extraction taken out of the schematic copy), printed 487 and 847
 against 425 and 395 CPU s. The long channel's 15% is the extraction's own cost. The short
 channel's first start failed on the extraction, which doubled it.
 
