@@ -4,8 +4,8 @@
 #     bash benches/shared_run.sh characterise    block characterisation, char/corner.char
 #     bash benches/shared_run.sh drives          kit-cell pin drives, drives/{drives,register,figures}
 #
-# The lane and model benches read the same block characterisation at a corner (about 1,200 CPU s
-# a run), and the lane, fixed-preset lane and CMOS phase benches the same pin drives (about 200
+# The lane and model benches read the same block characterisation at a corner (260 to 313 CPU s
+# a run alone), and the lane, fixed-preset lane and CMOS phase benches the same pin drives (about 200
 # CPU s). The first bench of a signoff run to take the run's lock at its corner makes it and files
 # its results under a key of everything that the run reads: the corner's settings, the kit header,
 # the subcircuits it simulates, its scripts, tables and binaries. A bench that finds the key filed
