@@ -477,7 +477,7 @@ and the fifth that the characterisation change took off.
 The drawn AMUX adds its own configuration (20 s of wall time, about one CPU minute) and its
 extraction in each bench that holds it (a second or two). In the lane it replaces the multiplied tail
 and sinks (three instances) by 28 separate devices and adds 328 wiring capacitors in each of the three
-AMUXes, 75 MOSFET evaluations on top of about 1,650 in the lane decks. The fixed-preset lane at tt,
+AMUXes, 75 MOSFET instances on top of the lane's 1,400 or so. The fixed-preset lane at tt,
 run side by side on the extraction and on the schematic with wire estimates (`signoff sim` on the
 tree of 4c187d5, the check of the extraction taken out of the schematic copy), printed 487 and 847
 against 425 and 395 CPU s. The long channel's 15% is the extraction's own cost. The short

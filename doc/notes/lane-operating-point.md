@@ -22,7 +22,7 @@ failed its operating point on two of the eight channels of the clean-clone CI ru
 tt long channel of `lane` and the short channel of `lane_fixed`) and on the short channel of a
 single-bench `lane_fixed` run at tt on the same tree. Each failure ended in gmin and source
 stepping failing, with a singular matrix at the 2 GHz clock buffer's sink node, after about 360 s,
-and the next start converged. In the clean-clone CI runs of 06071fa, 43c8c85 and ce584ed, on the
+and the next start converged. In the CI run that the design note on lane run time tabulates, on the
 schematic, every first start had converged. The failed start costs the channel about as much CPU again: the single-bench
 `lane_fixed` at tt printed 487 and 847 CPU s on the extraction against 425 and 395 s on the
 schematic with wire estimates, run side by side, with the same 8,267 time points in each data run.
