@@ -38,9 +38,11 @@ writes `build/gds/amux.gds`). The six switching devices sit in one common-centro
 tail below and the clock stage mirrored on both sides. `signoff run signoff/amux.toml` finds no
 DRC violation and an LVS match (30 devices, 13 ports), extracts 207.7 fF of wiring on 5297 um2,
 and holds the AMUX's own row, its eye into the main-tap predriver, at 525.2, 496.9 and 550.1 mV at
-tt, ss and ff against 300 mV. Against the schematic the extraction adds 2.8 to 3.8 ps of delay
-and takes 2.5 to 22 mV off that eye. The planted layout fault (a missing Via2 under the clock-pair
-collectors) fails its LVS. Figures beside the schematic's are in `doc/blocks.md`.
+tt, ss and ff against 300 mV (all from the extracted layout, in the clean-clone CI run of commit
+77ccb7c). Against the schematic the extraction adds 2.8 to 3.8 ps of delay and takes 2.5 to 22 mV
+off that eye (`signoff sim signoff/amux.toml amux_eye`, with and without `--schematic`, at commit
+1e440ba). The planted layout fault (a missing Via2 under the clock-pair collectors) fails its LVS
+in the same CI run. Figures beside the schematic's are in `doc/blocks.md`.
 
 ![AMUX layout](doc/plots/amux_layout.png)
 
