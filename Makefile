@@ -13,7 +13,7 @@ MODEL_OBJECTS := $(MODEL_LIBRARY:%=$(OBJ)/model_%.o)
 TOOL_BINARIES := $(TOOLS:%=$(BUILD)/bin/%)
 TEST_BINARIES := $(UNIT_TESTS:%=$(BUILD)/tests/%)
 
-.PHONY: all test clean setup netlists lane lane-trained plots crossed gds
+.PHONY: all test clean setup netlists lane lane-trained plots crossed gds flow
 .SECONDARY:
 
 all: setup netlists $(TOOL_BINARIES) $(BUILD)/bin/model $(TEST_BINARIES) $(BUILD)/gds/amux.gds
@@ -68,6 +68,12 @@ gds: $(BUILD)/gds/amux.gds
 
 $(BUILD)/gds/amux.gds: layout/amux.py
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/amux.py
+
+# LOGIC FLOW
+# The logic through the kit's OpenROAD flow into build/flow, then its timing at the slow and the
+# fast Liberty (signoff's flow bench runs the same script in CI). About 8 minutes on 8 cores.
+flow:
+	bash flow/run.sh $(BUILD)/flow
 
 # LINK MODEL
 # The logic and the model's far end are Verilated into folders of their own and linked with one

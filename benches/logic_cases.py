@@ -10,7 +10,7 @@ PRESETS = 16
 COUNTS = 15
 COUNT_MAX = 2**18 - 1
 CALIBRATION_CLOCKS = 512
-TRIAL_CLOCKS_MAX = 64 + 1024 + 128
+TRIAL_CLOCKS_MAX = 64 + 1024 + 128 + 1  # the last clock scores the captured report
 WORST_CLOCKS = CALIBRATION_CLOCKS + TRIALS * TRIAL_CLOCKS_MAX
 DEFAULT_PRESET = 6
 FAULT_TRIM = 32
@@ -172,7 +172,7 @@ def check_training(case, figures, report, rows, context):
     if all(timed_out) or case.get("full_trials"):
         expect("train_word_clocks", WORST_CLOCKS)
     elif clocks > WORST_CLOCKS or (clocks - CALIBRATION_CLOCKS) % TRIALS != 0:
-        failed.append(f"train_word_clocks {clocks:g} is not 512 plus 17 equal trials of at most 1216")
+        failed.append(f"train_word_clocks {clocks:g} is not 512 plus 17 equal trials of at most 1217")
 
     # Case aims
     for name, value in case.get("requires", {}).items():

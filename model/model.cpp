@@ -28,7 +28,7 @@ namespace {
 
 constexpr int reset_clocks = 4;
 constexpr int calibration_limit = 2048;    // word clocks, four times the nominal calibration
-constexpr int training_limit = 30000;      // word clocks, above the worst case of 21,184
+constexpr int training_limit = 30000;      // word clocks, above the worst case of 21,201
 constexpr int settle_clocks = 4;           // after training_done, before the registers are read
 constexpr double thresholds_mv[5] = {32, 40, 48, 56, 75};
 constexpr double side_phase_ui = 0.225;

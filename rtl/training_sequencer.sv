@@ -29,7 +29,8 @@ module training_sequencer (
 
   localparam logic [10:0] COUNT_START_CLOCK = 11'd64;
   localparam logic [10:0] WAIT_FIRST_CLOCK = 11'd1088;  // 64 + 1024
-  localparam logic [10:0] TRIAL_LAST_CLOCK = 11'd1215;  // 64 + 1024 + 128 - 1
+  localparam logic [10:0] REPORT_LAST_CLOCK = 11'd1215;  // 64 + 1024 + 128 - 1
+  localparam logic [10:0] TRIAL_LAST_CLOCK = 11'd1216;  // scores the report taken by clock 1215
   localparam logic [3:0] DEFAULT_PRESET = 4'd6;
 
   typedef enum logic [1:0] {
@@ -91,21 +92,24 @@ module training_sequencer (
   // REPORT CAPTURE
   // Only a report carrying this trial's number is taken, and only after count_start, so an
   // answer that arrives late for an earlier trial is dropped.
-  assign report_hit = state == TRIAL && trial_clock >= COUNT_START_CLOCK && report_valid
+  assign report_hit = state == TRIAL && trial_clock >= COUNT_START_CLOCK
+                      && trial_clock <= REPORT_LAST_CLOCK && report_valid
                       && report_trial == trial_number;
   assign counts_next = report_hit ? report_counts : counts;
   assign valid_next = counts_valid || report_hit;
 
   // SCORING
+  // The trial is scored from the captured counts one clock after the report, because the sum of
+  // 15 counts behind the report's own input path does not fit one word clock at the slow corner.
   // A trial without a report is scored as all errors.
   trial_score scorer (
-      .counts(valid_next ? counts_next : '1),
+      .counts(counts_valid ? counts : '1),
       .score(score),
       .sum(sum)
   );
 
   assign finish = state == TRIAL
-                  && ((trial_clock >= WAIT_FIRST_CLOCK && valid_next) || trial_clock == TRIAL_LAST_CLOCK);
+                  && ((trial_clock > WAIT_FIRST_CLOCK && counts_valid) || trial_clock == TRIAL_LAST_CLOCK);
   assign better = trial == 5'd1 || score > best_score || (score == best_score && sum < best_sum);
   assign best_preset_next = better ? 4'(trial - 5'd1) : best_preset;
 
@@ -173,7 +177,7 @@ module training_sequencer (
 
           if (finish) begin
             scores[trial]   <= score;
-            timeouts[trial] <= !valid_next;
+            timeouts[trial] <= !counts_valid;
             if (trial == 5'd0) begin
               short_pass <= score == 3'd5;
             end else if (better) begin
@@ -188,7 +192,7 @@ module training_sequencer (
               if (short_pass) begin
                 short_mode    <= 1'b1;
                 chosen_preset <= best_preset_next;
-              end else if (&timeouts[15:1] && !valid_next) begin
+              end else if (&timeouts[15:1] && !counts_valid) begin
                 training_fault <= 1'b1;
                 chosen_preset  <= DEFAULT_PRESET;
               end else begin

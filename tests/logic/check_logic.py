@@ -216,7 +216,7 @@ def garbled_inputs_fail():
 def report_for(rows, scores):
     report = {"training_done": 1, "trials": 17, "timeouts": 0, "short_mode": 0, "training_fault": 0,
               "preset": 7, "pre_code": 21, "main_code": 40, "post_code": 63, "taps_pd": 0,
-              "calibration_fault": 0, "trim": 33, "train_word_clocks": 512 + 17 * 1093}
+              "calibration_fault": 0, "trim": 33, "train_word_clocks": 512 + 17 * 1094}
     report.update({f"score_{trial}": value for trial, value in enumerate(scores)})
     return report
 
@@ -252,7 +252,7 @@ def late_window():
     rows = trial_rows(lambda trial: counts_with({}))
     report = report_for(rows, [0] * 17)
     report.update({"timeouts": 2**17 - 1, "training_fault": 1, "preset": 6, "main_code": 46, "post_code": 42,
-                   "train_word_clocks": 21184})
+                   "train_word_clocks": 21201})
     late = logic_cases.check_training({"name": "late", "far_end": "late:600"}, {"char_trim": 33}, report, rows, {})
     on_time = report_for(rows, [5] * 17)
     on_time.update({"short_mode": 1, "pre_code": 0, "main_code": 32, "post_code": 0, "taps_pd": 1})

@@ -49,8 +49,10 @@ Each trial follows the same clock plan, counted from its first clock.
 | 0 to 63 | settling |
 | 64 | count_start high for one clock, first of 1024 counting clocks |
 | 64 to 1215 | a report with report_trial equal to trial_number is captured |
-| 1088 to 1215 | report window: the trial ends with the clock in which its report arrives (with clock 1088 if it came earlier) |
-| 1215 | last trial clock when no report has come: the trial times out |
+| 1088 to 1215 | report window: the trial is scored and ends in the clock after the one in which its report arrives (clock 1089 if it came earlier) |
+| 1216 | last trial clock when no report has come: the trial times out |
+
+The trial is scored from the captured counts, one clock after the report. Scoring the report in the clock in which it arrives put the report's input path, the sum of its 15 counts and the comparison with the best preset in one word clock, which missed setup by 1.74 ns at the slow corner in the flow (the design note on the report path).
 
 trial_number is an 8-bit counter that is not cleared by a restart, so a number is not reused within 256 trials. A report carrying another number is dropped, which is what keeps a late answer from being credited to a later trial. A trial that times out sets its bit in TIMEOUTS and is scored as all errors (every count at 2^18 - 1).
 
@@ -66,7 +68,7 @@ training_done is then raised and the codes follow the choice, or the forced code
 
 ## Word-clock budget
 
-A trial takes 64 + 1024 + d clocks, where d (1 to 128) counts the window clocks up to and including the one in which the report arrives. The whole sequence takes 512 + 17 x (64 + 1024 + d) word clocks, and at most 512 + 17 x 1216 = 21,184 when every trial times out, against the specification's limit of 25,000. The model's far end answers 5 clocks after its 1024 counted clocks, which gives 512 + 17 x 1093 = 19,093 word clocks. Both figures come from the logic bench run below (model, synthetic characterisation).
+A trial takes 64 + 1024 + d + 1 clocks, where d (1 to 128) counts the window clocks up to and including the one in which the report arrives. The whole sequence takes 512 + 17 x (64 + 1024 + d + 1) word clocks, and at most 512 + 17 x 1217 = 21,201 when every trial times out, against the specification's limit of 25,000. The model's far end answers 5 clocks after its 1024 counted clocks, which gives 512 + 17 x 1094 = 19,110 word clocks. Both figures come from the logic bench run below (model, synthetic characterisation).
 
 ## Registers
 
@@ -113,10 +115,10 @@ The Icarus reset test (`benches/logic_reset.sv`, run by `benches/logic_reset.sh`
 | reference_open | table `tests/cases/logic-rcal-open.txt` | as above |
 | comparator_inverted | comparator reversed | as above |
 | calibration_code_20 | `model calibrate`, table high up to code 20 | trim 20, no fault, 512 clocks |
-| far_end_silent | long channel, far end never reports | all 17 time-outs, long mode, preset 6, training_fault, 21,184 clocks |
+| far_end_silent | long channel, far end never reports | all 17 time-outs, long mode, preset 6, training_fault, 21,201 clocks |
 | every_trial_timed_out_short | short channel, far end never reports | as above, with short mode not chosen |
 | far_end_late_129, _600, _1200 | reports 129, 600 and 1,200 clocks late | as above, and no late count scored |
-| report_last_clock | reports late so that they arrive on the last window clock (placed from long_channel's trial length) | no time-out, 21,184 clocks |
+| report_last_clock | reports late so that they arrive on the last window clock (placed from long_channel's trial length) | no time-out, 21,201 clocks |
 | report_one_clock_late | one clock later than that | every trial times out |
 | short_eye_rejected | short channel, far-end gain set from short_channel's eye to aim at 131 mV | short-mode model eye between 112 and 150 mV, short mode rejected |
 
