@@ -325,8 +325,8 @@ Review of the lane from the register's outputs
 The lane from the register's outputs was read at review with its notes, the drive sources and
 headers of the ss lane deck, the phase scans, the eye plot, the pending list and the sign-off
 configuration, together with a clean-clone CI run of commit ce584ed. The plan of the remaining work
-was read against the sign-off command's rules. R33 concerns the logic flow and stays with it. The
-cases found while drawing the AMUX follow the review's own rows.
+was read against the sign-off command's rules. R33 concerns the logic flow, and its fix came with
+the flow. The cases found while drawing the AMUX follow the review's own rows.
 
 .. list-table::
    :header-rows: 1
@@ -394,6 +394,20 @@ cases found while drawing the AMUX follow the review's own rows.
        clock-pair collectors' stacks, and its build remakes the GDS from the patched script.
      - The faults check of ``signoff run signoff/amux.toml``: LVS finds ``ea`` and ``eb`` split
        from the clock-pair collectors, while DRC stays clean.
+   * - R33
+     - R takes its bits on the rising clk_half edge and bank B on the falling one, 2 ns apart,
+       while the plan gave the flow one output delay from the selectors' window. With R's value
+       bank B would show about -1.5 ns of setup slack at the slow corner, and with bank B's, R
+       would be 2 ns under-constrained.
+     - medium
+     - Output delays per bank from the selectors' sampling window, bank B's with respect to the
+       falling edge, counted from the clk_half pin with the register's clock tree included, as
+       the lane's sources count. The latest arrival comes from ss and the earliest departure from
+       ff, so one SDC serves both Liberty corners.
+     - ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast`` and ``hold_slack_fast`` of
+       the flow bench, with R's and bank B's slack printed apart (``doc/flow.md``). With the
+       rising edge for both banks bank B showed -1.94 ns at the slow Liberty on the routed
+       block.
    * - R34
      - With only the AMUX drawn, signoff labels every lane row "met on the schematic", the
        binding row at ss with the layout extracted among them.

@@ -18,6 +18,9 @@ error counts. Every block is hand-written SPICE on the kit's devices.
   floating centre          at 8 GHz)                    tap DACs)       half-rate AMUX)         post streams)
 ```
 
+The datasheet, `doc/datasheet.md`, describes the lane as built: pins, supplies, clocks and the
+phase table that the host must keep, modes, registers, training, and the results at each corner.
+
 ## Results
 
 The main-tap AMUX with its 8 GHz clock stage is drawn, and every bench that holds an AMUX simulates
@@ -109,6 +112,18 @@ single-bench tt lane run on the tree of commit 1e440ba, whose figures equal the 
 exactly the bits that each channel compares. `doc/plots/channel_loss.png` shows the two channels'
 loss.
 
+### Logic flow
+
+The logic, the 2:1 stage with R and bank B included, goes through the kit's stock OpenROAD flow in
+CI (`flow/run.sh`, the `flow` bench). The routed block is timed at the slow and the fast Liberty
+with a 5% early and late derate, with the register's output delays taken from the selectors'
+sampling window per bank. In the flow bench run on the tree of commit da2bca3 (`doc/flow.md`,
+routed layout with OpenRCX parasitics) it had no route violation, 6,136 cells on a core of
+207,059 um2, and a worst setup and hold slack of 0.061 and 0.111 ns at the slow Liberty and 0.601
+and 0.072 ns at the fast one. Bank B's lane outputs set the worst setup slack at both corners.
+
+![Routed logic](doc/plots/flow_layout.png)
+
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
@@ -183,6 +198,7 @@ Two commands do the whole set-up on a fresh machine of this kind, each installin
 | `make crossed` | every block bench at the four crossed corners of `benches/crossed.toml` (outside CI), written into `doc/crossed.md` |
 | `make test` | builds everything and runs the project's tests, ending with `tests: N passed, N failed` |
 | `make gds` | draws the AMUX layout into `build/gds/amux.gds` (KLayout in batch mode, part of `make all`) |
+| `make flow` | runs the logic through the kit's OpenROAD flow into `build/flow` and prints its route violations and slacks (about 8 minutes on 8 cores) |
 
 `make plots` redraws the channel loss, fT density, training trace, bathtub and AMUX layout plots, and
 `tools/plot_eye.py RUN` the far-end eyes from a lane run's folder. `.ci/run` is what CI runs: the build,
@@ -190,8 +206,9 @@ the tests, then `signoff run` on each configuration in `signoff/`, then the pend
 
 The project needs the machine's `signoff` command, which is its sign-off. The last line of
 `signoff run` is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list. ngspice 45, Verilator 5, Icarus Verilog 13 and KLayout (on the machine's
-PATH), the ihp-sg13g2 kit under `$PDK_ROOT`, g++ and python3 with numpy are needed too.
+failing item is on the pending list. ngspice 45, Verilator 5, Icarus Verilog 13, KLayout, Yosys and
+OpenROAD (on the machine's PATH), OpenROAD-flow-scripts under `$FLOW_HOME`, the ihp-sg13g2 kit under
+`$PDK_ROOT`, g++ and python3 with numpy are needed too.
 
 ## Layout of the repository
 
@@ -200,6 +217,7 @@ PATH), the ihp-sg13g2 kit under `$PDK_ROOT`, g++ and python3 with numpy are need
 | `cells/` | one leaf block a file, with the reason for each size beside the device |
 | `layout/` | the KLayout script that draws the AMUX |
 | `rtl/` | the logic in SystemVerilog: 2:1 stage, PRBS generators and checkers, calibration, training sequencer, registers |
+| `flow/` | the logic's OpenROAD flow settings, its SDC and the script that runs and times it |
 | `model/` | the C++ link model around the Verilated logic, and its far end |
 | `lane/` | the bit-order table and the generated serialiser and lane netlists (`tools/gen_lane.py`) |
 | `channels/` | channel and far-end generator, parameters and generated ladders |
