@@ -191,9 +191,9 @@ def check_calibrate(path, comparator, wanted):
     return expect(run_model("calibrate", "--rcal", path, "--comparator", comparator), wanted)
 
 
-# 512 calibration clocks, then 17 trials of 64 settling clocks, 1024 counting clocks and a report
-# 5 clocks after them
-NOMINAL_CLOCKS = 512 + 17 * (64 + 1024 + 5)
+# 512 calibration clocks, then 17 trials of 64 settling clocks, 1024 counting clocks, a report
+# 5 clocks after them and one clock that scores it
+NOMINAL_CLOCKS = 512 + 17 * (64 + 1024 + 5 + 1)
 
 
 def check_training(workdir):
@@ -236,7 +236,7 @@ def check_pulse_sets():
 
 def check_silent():
     figures = run_model("train", "--char", SYNTHETIC, "--channel", "long", "--bits", 0, "--far-end", "silent")
-    return expect(figures, {"train_word_clocks": 512 + 17 * (64 + 1024 + 128), "training_fault": 1, "preset": 6,
+    return expect(figures, {"train_word_clocks": 512 + 17 * (64 + 1024 + 128 + 1), "training_fault": 1, "preset": 6,
                             "pre_code": 21, "main_code": 46, "post_code": 42})
 
 
