@@ -326,7 +326,8 @@ The lane from the register's outputs was read at review with its notes, the driv
 headers of the ss lane deck, the phase scans, the eye plot, the pending list and the sign-off
 configuration, together with a clean-clone CI run of commit ce584ed. The plan of the remaining work
 was read against the sign-off command's rules. R33 concerns the logic flow, and its fix came with
-the flow. The cases found while drawing the AMUX follow the review's own rows.
+the flow. The cases found while drawing the AMUX follow the review's own rows (R35 to R38), and
+those found while building the flow and trying the lane-wide stress after them (R39 to R41).
 
 .. list-table::
    :header-rows: 1
@@ -453,5 +454,37 @@ the flow. The cases found while drawing the AMUX follow the review's own rows.
      - medium
      - None yet. The start order stays while lane run time keeps its recorded attempts.
      - ``lane_run_time`` in ``signoff/pending``; the design note on the lane's operating point.
+
+   * - R39
+     - The sequencer scored a far-end report in the clock in which it arrived. The report's input
+       path, the select of the 270 count bits, the sum of 15 counts and the comparison with the
+       best preset fell in one word clock and missed setup by 1.74 ns at the slow Liberty with
+       the 5% derate. Flow settings could not recover it.
+     - high
+     - The trial is scored from the captured counts one clock after the report. Each trial is
+       one clock longer, so training takes 19,110 word clocks with the model's far end and at
+       most 21,201, against 25,000. The report window that the far end sees is unchanged.
+     - ``setup_slack_slow`` of the flow bench (the worst clk_word path keeps 0.42 ns);
+       ``training_time`` of the model bench; the logic bench's late-report cases and
+       ``tests/logic/check_logic.py``, ``tests/model/check_model.py``.
+   * - R40
+     - The routed block puts a port buffer after each register flip-flop, so R's outputs leave
+       about 0.95 ns after the clk_half pin at the slow Liberty, where the lane's sources at ss
+       take the bare kit flip-flop's 0.65 ns. The lane benches simulate an earlier arrival than
+       the routed logic gives.
+     - low
+     - None in the lane. The output delays hold every arrival to the selectors' window at ss,
+       and the slow Liberty (1.08 V, 125 C) is slower than the lane's ss corner.
+     - ``setup_slack_slow`` of the flow bench (bank B 0.061 ns, R 0.085 ns).
+   * - R41
+     - A trial of the lane-wide lv stress, with supplies ramped in both orders and iref from a
+       host source of limited compliance, read 1.43, 1.36 and 1.49 V at tt, ss and ff across the
+       master nodes of a retiming flip-flop in the data run, and in its power-ups found the bias
+       cell's long bleeds pumped to 2.06 V by a fast vdd ramp and the load trim's off switches at
+       1.38 V at ff.
+     - high
+     - None landed yet. The trial's mends of the bias bleeds and of the load trim were made on a
+       working tree and are not in the design, and the flip-flop is not mended.
+     - ``lane_lv_stress`` in ``signoff/pending``.
 
 No requirement of the specification was eased by any fix.

@@ -117,8 +117,8 @@ loss.
 The logic, the 2:1 stage with R and bank B included, goes through the kit's stock OpenROAD flow in
 CI (`flow/run.sh`, the `flow` bench). The routed block is timed at the slow and the fast Liberty
 with a 5% early and late derate, with the register's output delays taken from the selectors'
-sampling window per bank. In the flow bench run on the tree of commit da2bca3 (`doc/flow.md`,
-routed layout with OpenRCX parasitics) it had no route violation, 6,136 cells on a core of
+sampling window per bank. In the clean-clone CI run of commit 80660f0 (`doc/flow.md`, routed
+layout with OpenRCX parasitics) it had no route violation, 6,136 cells on a core of
 207,059 um2, and a worst setup and hold slack of 0.061 and 0.111 ns at the slow Liberty and 0.601
 and 0.072 ns at the fast one. Bank B's lane outputs set the worst setup slack at both corners.
 
@@ -163,7 +163,7 @@ benches that hold one, the model figures from the model on block runs of the sam
 | highest lv device voltage, driver bench | 1.200 V | 1.147 V | 1.261 V |
 | model, long channel: choice and eye | preset 3, 163.4 mV, 0.79 UI | preset 3, 138.1 mV, 0.78 UI | preset 3, 180.4 mV, 0.80 UI |
 | model, short channel: choice and eye | short mode, 317.4 mV, 0.89 UI | short mode, 298.6 mV, 0.88 UI | short mode, 333.0 mV, 0.89 UI |
-| model, training word clocks (each channel) | 19,093 | 19,093 | 19,093 |
+| model, training word clocks (each channel; clean-clone CI run of 80660f0, one clock a trial later) | 19,110 | 19,110 | 19,110 |
 | model, errors in 1,048,697 or 1,048,698 bits a channel | 0 | 0 | 0 |
 | model, long-channel error rate estimate (log10) | -588 | -502 | -640 |
 | CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | 103.9, at least 150 ps | at least 150, at least 150 ps |

@@ -144,13 +144,13 @@ Writes take effect on the clk_word edge with reg_write high. Unused bits read 0.
    training_fault.
 
 With the model's far end, which answers 5 clocks after its count, the whole sequence took 19,110
-word clocks (152.9 us) at tt, ss and ff in the clean-clone CI run of commit 3c76dda, against the
+word clocks (152.9 us) at tt, ss and ff in the clean-clone CI run of commit 80660f0, against the
 specification's 25,000. It takes at most 21,201 word clocks (169.6 us) if every trial times out.
 Each trial is scored one clock after its report arrives.
 
 ## Results
 
-Unless a line says otherwise, the figures come from the clean-clone CI run of commit 3c76dda (`signoff run signoff/jabrio.toml`
+Unless a line says otherwise, the figures come from the clean-clone CI run of commit 80660f0 (`signoff run signoff/jabrio.toml`
 inside `.ci/run`). A figure marked transistors comes from ngspice on the lane's schematics with
 estimated wire loads and the main-tap AMUX's capacitance-only extraction in all three AMUXes of
 the lane. Only the AMUX is drawn. `signoff`'s own tables call every lane row "met on the
@@ -231,7 +231,7 @@ The routed block has no route violation, 6,136 cells (691 of them flip-flops) on
 
 `signoff run signoff/amux.toml` finds no DRC violation and an LVS match (30 devices, 13 ports) on
 the main-tap AMUX, 5297 um2, with 207.7 fF of extracted wiring. Its eye into the main-tap
-predriver is 525.18, 496.95 and 550.14 mV at tt, ss and ff against 300 mV (extracted layout, the clean-clone CI run of commit 3c76dda).
+predriver is 525.18, 496.95 and 550.14 mV at tt, ss and ff against 300 mV (extracted layout, the clean-clone CI run of commit 80660f0).
 
 ## Plots
 
