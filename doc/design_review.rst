@@ -477,14 +477,16 @@ those found while building the flow and trying the lane-wide stress after them (
        and the slow Liberty (1.08 V, 125 C) is slower than the lane's ss corner.
      - ``setup_slack_slow`` of the flow bench (bank B 0.061 ns, R 0.085 ns).
    * - R41
-     - A trial of the lane-wide lv stress, with supplies ramped in both orders and iref from a
-       host source of limited compliance, read 1.43, 1.36 and 1.49 V at tt, ss and ff across the
-       master nodes of a retiming flip-flop in the data run, and in its power-ups found the bias
-       cell's long bleeds pumped to 2.06 V by a fast vdd ramp and the load trim's off switches at
-       1.38 V at ff.
+     - A lane bench that prints the lane-wide lv stress, with supplies ramped in both orders and
+       iref from a host source of 2.3 V compliance, read 1.94, 1.74 and 2.05 V at tt, ss and ff.
+       The power-ups are set by the bias cell's long bleeds, which a fast vdd ramp pumps below
+       ground, and the data runs by the retiming flip-flops' master node (1.43, 1.36 and 1.49 V),
+       with the selectors' input buffers and the ck2c kit buffer also past vdd by 70 to 90 mV.
+       The load trim's off switches took 1.38 V at ff.
      - high
-     - None landed yet. The trial's mends of the bias bleeds and of the load trim were made on a
-       working tree and are not in the design, and the flip-flop is not mended.
+     - None landed. The bench and a load trim with bleeds across its off switches stand on a
+       branch. Three mends of the bias cell met the stress and each broke another bench, and the
+       flip-flop is not mended.
      - ``lane_lv_stress`` in ``signoff/pending``.
 
 No requirement of the specification was eased by any fix.

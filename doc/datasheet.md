@@ -291,11 +291,12 @@ These stay open at a release, each listed with its figure in `signoff/pending`:
   attempts (flip-flop variants, a wider master pass gate, a capture clock that follows the select
   path) and their analysis show it out of reach with today's select path (the note on the
   retiming capture). The lane still carries PRBS-7 error-free at every corner at the table phase.
-- The lane-wide lv stress row is not yet printed by the lane bench. The driver bench covers the
-  driver, loads, DACs, predrivers and trim translator, and each block bench its own block. A trial
-  of the lane-wide figure with ramped supplies in both orders read 1.43 V at tt across the master
-  nodes of a retiming flip-flop in the data run, over the 1.32 V bound, and that device is not
-  mended yet.
+- The lane-wide lv stress is not yet printed by the lane bench. The driver bench covers the
+  driver, loads, DACs, predrivers and trim translator, and each block bench its own block. A lane
+  bench that prints it, with supplies ramped in both orders and the host's iref of 2.3 V
+  compliance, read 1.94, 1.74 and 2.05 V at tt, ss and ff against 1.32 V, set by the bias cell's
+  bleeds in the power-up and by the retiming flip-flops' master node in the data run (1.43 V at
+  tt). No device behind these figures is mended yet.
 - A lane run costs more CPU than our own budget of 10 minutes a channel on some channels.
 
 Our own goals are not met either: 12.25 and 8.98 pJ/bit at tt against 11 and 7.5 pJ/bit, and a
