@@ -613,3 +613,23 @@ lane benches included, so the faults are timed here by `signoff sim` instead. A 
 changes has not been made, so the faults' share of it is not measured yet. At the three-core
 figures above, the model fault takes 2 to 2.5 minutes a corner alone, and in CI, where signoff runs
 two of its corners at a time beside the other faults, it stays the faults' tail.
+
+## Commit 80660f0, with the logic flow
+
+The clean-clone CI run of commit 80660f0 added the `flow` bench. It took 52 minutes 4 seconds of
+wall time and 271 CPU minutes on 8 cores, against 34 to 35 minutes in the three runs of the drawn
+AMUX. About three cores of other work (lane and driver benches of the lane-wide stress trial) ran
+beside it for most of its length, so the wall time is not the run's own.
+
+- The spec check of `signoff/jabrio.toml` took 2,459 s. The flow bench took 2,040 s of it
+  (`flow_wall_s`), against 472 to 493 s alone, because it ran with NUM_CORES at 8 beside the
+  lane, phase and block benches.
+- Every figure of the lane, driver, model, phase and block benches equalled the clean-clone CI run
+  of ebd6898 except `training_time`, which is 19,110 word clocks now that each trial is scored one
+  clock after its report. The lane's CPU a channel was tt 1003 and 449 s, ss 541 and 522 s, ff
+  506 and 479 s, and `lane_fixed` 507 and 954 s.
+- The run failed. The retiming rows gave `out_of_reach` as three sentences, where `signoff` reads
+  three records as files, and the spec check stopped with an error on the first of them. The
+  faults check then could not run its reference. The records are now files in `doc/attempts/`.
+  The same judging on a made-up configuration with a failing row and three record files printed
+  the row as open and "recorded as out of reach".
