@@ -2,6 +2,7 @@
 set -euo pipefail
 
 bench=lane
+lv_stress=1
 source benches/lane_common.sh
 seed=${MODEL_SEED:-1}
 
@@ -57,6 +58,7 @@ for channel in long short; do
     measure_energy $channel
     measure_groups $channel
 done
+measure_lv_stress
 
 # MODEL OVER THE LANE'S DATA RUN
 # The model's eye for the agreement covers exactly the bits that the lane's eye covers.
@@ -78,4 +80,5 @@ for channel in long short; do
 done
 for channel in long short; do print_groups $channel; done
 for channel in long short; do print_cpu $channel; done
+print_lv_stress
 print_extracted_amux

@@ -13,7 +13,8 @@ max_step=${LANE_MAX_STEP:-2e-12} # 3 ps moved the long-channel eye height 2.6% f
 first_bit=2e-9             # start of phase 0 of frame 0
 drives=${LANE_DRIVES:-$SIGNOFF_DIR/drives/drives.tsv}       # CMOS pin drives at the corner
 register=${LANE_REGISTER:-$SIGNOFF_DIR/drives/register.txt} # the register's charge per frame
-powerup_order=${LANE_POWERUP_ORDER:-vdd} # the supply that comes up first, vdd or vcc
+powerup_order=${LANE_POWERUP_ORDER:-vdd} # the supply that comes up first in the run that seeds the data run
+lv_stress=${lv_stress:-0}  # 1 reads the lv stress of the whole lane, with a power-up in the other order too
 
 # Supply nets of the lane's block groups, each behind a 0 V source vm_<net> in the lane
 supply_groups="vdd_bias vcc_serialiser vdd_serialiser vcc_clock8 vcc_streams vdd_streams vcc_predrivers vdd_predrivers
@@ -24,7 +25,7 @@ supply_groups="vdd_bias vcc_serialiser vdd_serialiser vcc_clock8 vcc_streams vdd
 # CHANNELS at a folder of lighter channel models, LANE_STOP at a shorter run, LANE_POWERUP at a
 # shorter power-up (a stand-in has no bias to start), LANE_MAX_STEP at another time step, and
 # LANE_SAVE and LANE_WRITE at more vectors to keep and write for a look inside.
-# LANE_POWERUP_ORDER=vcc ramps vdd under a live vcc.
+# LANE_POWERUP_ORDER=vcc seeds the data run from the power-up with vcc first.
 channels=$(realpath "${CHANNELS:-channels}")
 if [[ -n ${LANE_NETLIST:-} ]]; then
     lane_includes=".include \"$(realpath "$LANE_NETLIST")\""
@@ -39,6 +40,10 @@ fail() {
 }
 
 [[ $powerup_order == vdd || $powerup_order == vcc ]] || fail "LANE_POWERUP_ORDER must be vdd or vcc, not $powerup_order"
+awk -v t="$powerup" 'BEGIN { exit !(t >= 100e-9) }' ||
+    fail "LANE_POWERUP of $powerup s ends before the late supply's ramp (40 to 60 ns) has settled"
+other_order=vcc
+[[ $powerup_order == vcc ]] && other_order=vdd
 
 check_tools() {
     local tool
@@ -106,9 +111,28 @@ lane_pins() {
     echo "$pins pd padp padn vcc_lane vdd_lane 0"
 }
 
+# LV DEVICES
+# Every terminal pair of every lv device in the lane, from a deck of the lane alone, and the nodes
+# that the data run and the power-ups write for them.
+lv_nodes=""
+list_lv_pairs() {
+    local folder=$SIGNOFF_DIR/lv netlists="$SIGNOFF_NETLIST"
+    mkdir -p "$folder"
+    if [[ -n ${LANE_NETLIST:-} ]]; then
+        netlists+=",$(realpath "$LANE_NETLIST")"
+    else
+        netlists+=",$root/lane/serialiser.sp,$root/lane/lane.sp"
+    fi
+    printf '%s\nxlane %s lane\n.end\n' "lv devices of the lane" "$(lane_pins)" > "$folder/lane.sp"
+    "$bin/driver" lv-pairs --deck "$folder/lane.sp" --netlists "$netlists" > "$folder/pairs.txt" ||
+        fail "the lane's lv pair list failed"
+    lv_nodes=$("$bin/driver" lv-nodes --pairs "$folder/pairs.txt" | tr '\n' ' ') || fail "the lane's lv node list failed"
+    [[ -n $lv_nodes ]] || fail "the lane has no lv node"
+}
+
 # DECKS
 write_deck() {
-    local channel=$1 folder=$SIGNOFF_DIR/$1 net group_saves="" group_lets="" group_columns=""
+    local channel=$1 folder=$SIGNOFF_DIR/$1 net group_saves="" group_lets="" group_columns="" order
     mkdir -p "$folder"
     for net in $supply_groups; do
         group_saves+=" i(v.xlane.vm_$net)"
@@ -122,24 +146,27 @@ write_deck() {
         done
     } > "$folder/.spiceinit"
 
-    # POWER-UP DECK
+    # POWER-UP DECKS
     # The lane's operating point does not converge from a cold guess, because its latches are
     # bistable and the bias cell has a zero-current state. The lane is powered up instead, with
     # every clock held, until the bias has started, and the bias voltages reached there seed the
-    # operating point of the run that follows.
-    cat > "$folder/powerup.sp" <<EOF
-$bench power-up, $channel channel
+    # operating point of the run that follows. The lv stress reads a power-up in each order.
+    for order in $powerup_order $([[ $lv_stress == 1 ]] && echo $other_order); do
+        cat > "$folder/powerup_$order.sp" <<EOF
+$bench power-up, $order first, $channel channel
 $(deck_body "$channel" "$folder/stimulus1.sp")
 
-$(powerup_supplies)
+$(powerup_supplies $order)
 
 .control
-save v(padp) v(padn) i(vvcc) i(vvdd)
+save v(padp) v(padn) i(vvcc) i(vvdd) $lv_nodes
 tran 100p $powerup 0 5n uic
-wrnodev state.ic
+$([[ $order == "$powerup_order" ]] && echo "wrnodev state.ic")
+$([[ $lv_stress == 1 ]] && printf 'set wr_singlescale\nset wr_vecnames\nwrdata lv_powerup_%s.txt %s' "$order" "$lv_nodes")
 .endc
 .end
 EOF
+    done
 
     # DATA DECK
     cat > "$folder/deck.sp" <<EOF
@@ -151,11 +178,15 @@ $(deck_body "$channel" "$folder/stimulus0.sp")
 vvcc vcc_lane 0 {vcc}
 vvdd vdd_lane 0 {vdd}
 vvddb vddb 0 {vdd}
+vhost host 0 {vcc}
 
 .control
-save v(farp) v(farn) v(vcc_lane) v(vdd_lane) i(vvcc) i(vvdd)$group_saves ${LANE_SAVE:-}
+save v(farp) v(farn) v(vcc_lane) v(vdd_lane) i(vvcc) i(vvdd)$group_saves ${LANE_SAVE:-} $lv_nodes
 tran 1p $stop 0 $max_step
 rusage all
+set wr_singlescale
+set wr_vecnames
+$([[ $lv_stress == 1 ]] && echo "wrdata lv_data.txt $lv_nodes")
 let vfar = v(farp) - v(farn)
 let vcc = v(vcc_lane)
 let vdd = v(vdd_lane)
@@ -163,8 +194,6 @@ let ivcc = i(vvcc)
 let ivdd = i(vvdd)
 $group_lets
 linearize vfar vcc ivcc vdd ivdd$group_columns
-set wr_singlescale
-set wr_vecnames
 wrdata far.txt vfar
 wrdata supply.txt vcc ivcc vdd ivdd
 wrdata groups.txt vcc ivcc vdd ivdd$group_columns
@@ -175,28 +204,32 @@ EOF
 }
 
 # POWER-UP SUPPLIES
-# With vcc first, vdd ramps from 40 to 60 ns with a corner every 200 ps. Each corner is a
-# breakpoint, so the step stays within 200 ps while the serialiser's flip-flops and latches come
-# alive. With 1 ns corners or more, Newton overshot there by volts until a model returned NaN, and
-# the run stopped on a too-small time step.
+# The early supply ramps from 0 to 20 ns and the late one from 40 to 60 ns. The host's supply and
+# its current follow vcc, and the bench's tie cells, register outputs and ck2c buffer sit on vddb,
+# which follows vdd. A vdd ramp has a corner every 200 ps. Each corner is a breakpoint, so the step
+# stays within 200 ps while the serialiser's flip-flops and latches come alive. With 1 ns corners or
+# more, Newton overshot there by volts until a model returned NaN, and the run stopped on a
+# too-small time step.
+vdd_ramp() {
+    awk -v start="$1" 'BEGIN {
+        printf "PWL(0 0"
+        if (start > 0) printf " %gn 0", start
+        for (i = 1; i <= 100; i++) {
+            if (i % 10 == 1) printf "\n+"
+            printf " %.1fn {vdd*%g}", start + 0.2 * i, i / 100
+        }
+        print ")"
+    }'
+}
+
 powerup_supplies() {
-    if [[ $powerup_order == vcc ]]; then
-        echo "* SUPPLIES, VCC FIRST"
-        echo "vvcc vcc_lane 0 PWL(0 0 20n {vcc})"
-        awk 'BEGIN {
-            printf "vvdd vdd_lane 0 PWL(0 0 40n 0"
-            for (i = 1; i <= 100; i++) {
-                if (i % 10 == 1) printf "\n+"
-                printf " %.1fn {vdd*%g}", 40 + 0.2 * i, i / 100
-            }
-            print ")"
-        }'
-    else
-        echo "* SUPPLIES, VDD FIRST"
-        echo "vvcc vcc_lane 0 PWL(0 0 20n {vcc})"
-        echo "vvdd vdd_lane 0 {vdd}"
-    fi
-    echo "vvddb vddb 0 {vdd}"
+    local vdd_start=0 vcc_start=40
+    [[ $1 == vcc ]] && vdd_start=40 vcc_start=0
+    echo "* SUPPLIES, $1 FIRST"
+    echo "vvcc vcc_lane 0 PWL(0 0 ${vcc_start}n 0 $((vcc_start + 20))n {vcc})"
+    echo "vhost host 0 PWL(0 0 ${vcc_start}n 0 $((vcc_start + 20))n {vcc})"
+    echo "vvdd vdd_lane 0 $(vdd_ramp $vdd_start)"
+    echo "vvddb vddb 0 $(vdd_ramp $vdd_start)"
 }
 
 # The bench's tie cells sit on vddb so that vvcc and vvdd carry the lane alone. The lane's supply nets
@@ -269,8 +302,8 @@ run_deck() {
     cd "$folder"
     [[ $(cat taps_pd.txt) == 1 ]] && attempts="3:klu 3:sparse 1:klu 1:sparse 2:klu 2:sparse"
     [[ ${SIGNOFF_CORNER:-tt} == ss ]] && attempts="1:sparse 3:sparse 1:klu 3:klu 2:klu 2:sparse"
-    rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log
-    ngspice -b powerup.sp > powerup.log 2>&1 || status=$?
+    rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log lv_*.txt
+    ngspice -b powerup_$powerup_order.sp > powerup_$powerup_order.log 2>&1 || status=$?
     times > cpu_powerup.txt
     if (( status == 0 )) && [[ -s state.ic ]]; then
         for attempt in $attempts; do
@@ -283,14 +316,20 @@ run_deck() {
     elif (( status == 0 )); then
         status=1
     fi
+    times > cpu_data.txt
+    if (( status == 0 )) && [[ $lv_stress == 1 ]]; then
+        ngspice -b powerup_$other_order.sp > powerup_$other_order.log 2>&1 || status=$?
+    fi
     echo $status > status.txt
     times > cpu.txt
 }
 
 check_run() {
     local folder=$SIGNOFF_DIR/$1 log
-    [[ $(cat "$folder/status.txt") == 0 ]] || fail "ngspice failed on the $1 channel, see $folder/powerup.log and $folder/run.log"
-    for log in powerup.log run.log; do
+    local logs="powerup_$powerup_order.log run.log"
+    [[ $lv_stress == 1 ]] && logs+=" powerup_$other_order.log"
+    [[ $(cat "$folder/status.txt") == 0 ]] || fail "ngspice failed on the $1 channel, see the logs in $folder"
+    for log in $logs; do
         if grep -Eiq '^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such vector' "$folder/$log"; then
             fail "ngspice reported an error on the $1 channel, see $folder/$log"
         fi
@@ -300,6 +339,7 @@ check_run() {
 # Both channels side by side, each in its own ngspice process.
 run_channels() {
     local channel long_job short_job long_status=0 short_status=0
+    [[ $lv_stress == 1 ]] && list_lv_pairs
     for channel in long short; do write_deck $channel; done
     ( run_deck long ) &
     long_job=$!
@@ -334,11 +374,43 @@ measure_groups() {
         --stop $stop > "$SIGNOFF_DIR/$channel/split.txt" || fail "no supply split on the $channel channel"
 }
 
+# LV STRESS
+# Highest voltage across any lv device of the lane in each mode's data run and in its power-ups in
+# both orders, and the highest of them. Each figure's pair and file go to the bench's log.
+measure_lv_stress() {
+    local channel case waves worst=$SIGNOFF_DIR/lv/figures.txt
+    : > "$worst"
+    for channel in long short; do
+        for case in data powerup_vdd powerup_vcc; do
+            waves=$SIGNOFF_DIR/$channel/lv_$case.txt
+            [[ -s $waves ]] || fail "no lv voltages in $waves"
+            "$bin/driver" lv-stress --pairs "$SIGNOFF_DIR/lv/pairs.txt" --waves "$waves" --name "lv_${channel}_${case}_v" \
+                >> "$worst" || fail "the lv stress of the $channel channel's $case run failed"
+        done
+    done
+    awk '$1 ~ /^lv_(long|short)_(data|powerup_vdd|powerup_vcc)_v$/ && $2 == "=" { cases++; if ($3 > worst) worst = $3 }
+         END { if (cases != 6) exit 1; printf "lv_max_v = %.4f\n", worst }' "$worst" >> "$worst" ||
+        fail "the lane's lv stress has not six cases"
+}
+
+print_lv_stress() {
+    cat "$SIGNOFF_DIR/lv/figures.txt"
+    echo "lv_pairs = $(wc -l < "$SIGNOFF_DIR/lv/pairs.txt")"
+}
+
 # CPU seconds of each channel's power-up, of its data run alone (operating point and transient), and
 # the operating point's share of the data run's wall time from ngspice's own statistics
 print_cpu() {
     local channel=$1 folder=$SIGNOFF_DIR/$1
     "$bin/measure" cpu --times "$folder/cpu_powerup.txt" --name "${channel}_powerup_cpu_s" || fail "no power-up CPU time"
+    if [[ $lv_stress == 1 ]]; then
+        "$bin/measure" cpu --times "$folder/cpu_data.txt" --name data > "$folder/cpu_data_s.txt" &&
+            "$bin/measure" cpu --times "$folder/cpu.txt" --name all > "$folder/cpu_all_s.txt" ||
+            fail "no CPU time of the second power-up"
+        awk -v name="${channel}_powerup_${other_order}_cpu_s" '$2 == "=" { seconds[FILENAME] = $3 }
+            END { if (length(seconds) != 2) exit 1; printf "%s = %.2f\n", name, seconds[ARGV[2]] - seconds[ARGV[1]] }' \
+            "$folder/cpu_data_s.txt" "$folder/cpu_all_s.txt" || fail "no CPU time of the second power-up"
+    fi
     awk -v name="${channel}_op_wall_s" '/^Total analysis time/ { total = $NF } /^Transient analysis time/ { transient = $NF }
         END { if (total == "" || transient == "") exit 1; printf "%s = %.1f\n", name, total - transient }' "$folder/run.log" ||
         fail "no ngspice statistics in $folder/run.log"

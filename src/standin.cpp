@@ -99,6 +99,10 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
     out << "riref iref vss 5k\n";
     out << "rvdd vdd_serialiser vss 1.2k\n";
 
+    // Its only lv device has vdd across gate and the rest, so the bench's lv stress reads exactly vdd
+    out << "\n* LV DEVICE\n";
+    out << "xmlv vss vdd_serialiser vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u\n";
+
     out << "\n.model standin_adc adc_bridge(in_low=0.55 in_high=0.65)\n";
     out << ".model standin_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=20p t_fall=20p)\n";
     out << ".ends lane\n";

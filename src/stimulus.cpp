@@ -118,13 +118,18 @@ void write_register(std::ostream& out, const std::vector<int>& serial_bits, cons
         const double edge_ps = clkh.delay_ps + (bank_a ? 0 : clkh.period_ps / 2);
         const auto level = [](int bit) { return bit ? std::string("{vdd}") : std::string("0"); };
         const auto bit_of = [&](int frame) { return words[static_cast<std::size_t>(frame)][static_cast<std::size_t>(word_bit)]; };
+        const std::string pin = (bank_a ? "r" : "b") + std::to_string(word_bit);
+        if (still) {
+            out << "v" << pin << " " << pin << "_src " << (bit_of(0) ? "vddb" : "0") << " 0\n";
+            drive_resistor(out, pin, drive);
+            continue;
+        }
         std::ostringstream points;
         points << "0 " << level(bit_of(0));
-        for (int frame = 1; frame < frames && !still; ++frame) {
+        for (int frame = 1; frame < frames; ++frame) {
             if (bit_of(frame) == bit_of(frame - 1)) continue;
             points << " " << buffered_edge(edge_ps + frame * clkh.period_ps, bit_of(frame) != 0, drive);
         }
-        const std::string pin = (bank_a ? "r" : "b") + std::to_string(word_bit);
         out << "v" << pin << " " << pin << "_src 0 PWL(" << points.str() << ")\n";
         drive_resistor(out, pin, drive);
     }
@@ -158,10 +163,16 @@ void write_kit_inputs(std::ostream& out, const std::vector<int>& serial_bits, co
         << spice_time(load.delay_ps + cmos_edge_ps / 2) << " 0)\n";
 }
 
-// A still source holds the level that its clock has at time zero.
-std::string clock_source(const Clock& clock, const std::string& low, const std::string& high, double edge_ps, bool still) {
-    const std::string wave = pulse(clock, low, high, edge_ps);
-    return still ? low : wave;
+// A held CML clock pin sits at its level on the host's clock supply, which is the lane's vcc, so
+// it follows vcc up at power-up.
+void cml_source(std::ostream& out, const std::string& name, const Clock& clock, bool high_first, bool still) {
+    const std::string low = "{vcc-0.6}", high = "{vcc}";
+    if (!still)
+        out << "v" << name << " " << name << "_src 0 " << pulse(clock, high_first ? high : low, high_first ? low : high, cml_edge_ps) << "\n";
+    else if (high_first)
+        out << "v" << name << " " << name << "_src vcc_lane 0\n";
+    else
+        out << "b" << name << " " << name << "_src 0 V = max(v(vcc_lane) - 0.6, 0)\n";
 }
 
 void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool still, const Drives& drives) {
@@ -176,7 +187,7 @@ void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool stil
     const Clock& load = find_clock(clocks, "load");
     if (load.period_ps != 0 || load.delay_ps < cmos_edge_ps) throw std::runtime_error("load must be a single falling edge");
     if (still)
-        out << "vload load_src 0 {vdd}\n";
+        out << "vload load_src vddb 0\n";
     else
         out << "vload load_src 0 PWL(0 {vdd} " << buffered_edge(load.delay_ps, false, drives.at("load")) << ")\n";
     drive_resistor(out, "load", drives.at("load"));
@@ -186,10 +197,8 @@ void write_clocks(std::ostream& out, const std::vector<Clock>& clocks, bool stil
     out << "\n* CML CLOCKS, DIFFERENTIAL BEHIND 50 OHM A SIDE\n";
     for (const char* name : {"ck2", "ck4", "ck8"}) {
         const Clock& clock = find_clock(clocks, name);
-        const std::string low = "{vcc-0.6}";
-        const std::string high = "{vcc}";
-        out << "v" << name << "p " << name << "p_src 0 " << clock_source(clock, low, high, cml_edge_ps, still) << "\n";
-        out << "v" << name << "n " << name << "n_src 0 " << clock_source(clock, high, low, cml_edge_ps, still) << "\n";
+        cml_source(out, std::string(name) + "p", clock, false, still);
+        cml_source(out, std::string(name) + "n", clock, true, still);
         out << "r" << name << "p " << name << "p_src " << name << "p 50\n";
         out << "r" << name << "n " << name << "n_src " << name << "n 50\n";
     }
@@ -212,9 +221,10 @@ void write_controls(std::ostream& out, const Options& options) {
     if (trim < 0 || trim > 63) throw std::runtime_error("trim code outside 0 to 63");
     for (int bit = 0; bit < 6; ++bit) tie("trim" + std::to_string(bit), (trim >> bit) & 1);
 
-    out << "\n* HOST CURRENT\n";
-    out << "vhost host 0 {vcc}\n";
-    out << "iiref host iref 100u\n";
+    // The deck sets the host's supply node. The host's source gives 100 uA down to 0.2 V of
+    // headroom (99.5 %) and nothing at none, so iref cannot rise above the host's supply at power-up.
+    out << "\n* HOST CURRENT, 0.2 V COMPLIANCE BELOW THE HOST SUPPLY\n";
+    out << "biref host iref I = 100u * tanh(max(v(host, iref), 0) / 0.067)\n";
 }
 
 }  // namespace

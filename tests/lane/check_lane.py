@@ -31,7 +31,7 @@ def run_bench(name, char):
     cells.write_text("* no cells, the stand-in is behavioural\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
                        LANE_NETLIST=str(ROOT / "tests/standin/lane.sp"), CHANNELS="tests/standin", LANE_STOP="14e-9",
-                       LANE_POWERUP="40e-9", LANE_CHAR=str(char), LANE_DRIVES="tests/cases/lane-drives.tsv",
+                       LANE_POWERUP="100e-9", LANE_CHAR=str(char), LANE_DRIVES="tests/cases/lane-drives.tsv",
                        LANE_REGISTER="tests/cases/lane-register.txt")
     done = subprocess.run(["bash", "benches/lane.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
@@ -55,6 +55,11 @@ report(short and "short_eye_mv" in figures and "energy_short_pj" in figures, "la
 # The stand-in draws its tap currents from vcc, so short mode at 10 mA costs less than the long channel's 20 mA.
 report(figures.get("energy_short_pj", 99) < figures.get("energy_long_pj", 0), "lane_short_energy_lower",
        f"energy_short_pj {figures.get('energy_short_pj')}, energy_long_pj {figures.get('energy_long_pj')}")
+
+# The stand-in's one lv device holds vdd from gate to the rest, in data and in both power-ups.
+lv_cases = [f"lv_{channel}_{case}_v" for channel in ("long", "short") for case in ("data", "powerup_vdd", "powerup_vcc")]
+lv_known = all(abs(figures.get(name, 0) - 1.2) < 0.001 for name in lv_cases + ["lv_max_v"]) and figures.get("lv_pairs") == 1
+report(lv_known, "lane_lv_stress_known", f"{ {name: figures.get(name) for name in lv_cases + ['lv_max_v', 'lv_pairs']} }")
 
 # the split's total is the energy figure of the same channel
 split = abs(figures.get("long_energy_total_pj", -1) - figures.get("energy_long_pj", -2)) < 0.002 and \

@@ -108,8 +108,22 @@ report(len(load_edges) == 1 and not load_edges[0][1] and abs(load_edges[0][0] - 
 
 # POWER-UP SOURCES HOLD
 status, still = write("still", still=1)
-held = re.search(r"^vck2c ck2c_in 0 0$", still, re.M) and re.search(r"^vload load_src 0 \{vdd\}$", still, re.M)
+held = re.search(r"^vck2c ck2c_in 0 0$", still, re.M) and re.search(r"^vload load_src vddb 0$", still, re.M)
 report(status == 0 and held and "PULSE(0 {vdd}" not in still, "stimulus_still_holds", f"status {status}")
+
+# Held pins follow their supplies up: register outputs at 1 tie to vddb and at 0 to ground, the CML
+# clocks' high sides to vcc_lane and their low sides 0.6 V below it, never below ground.
+register_ties = re.findall(r"^v[rb]\d+ [rb]\d+_src (\S+) 0$", still, re.M)
+cml_high = re.findall(r"^vck[248]n ck[248]n_src vcc_lane 0$", still, re.M)
+cml_low = re.findall(r"^bck[248]p ck[248]p_src 0 V = max\(v\(vcc_lane\) - 0\.6, 0\)$", still, re.M)
+report(len(register_ties) == 64 and set(register_ties) == {"vddb", "0"} and len(cml_high) == 3 and len(cml_low) == 3,
+       "stimulus_still_follows_supplies", f"{len(register_ties)} register ties to {sorted(set(register_ties))}, "
+       f"{len(cml_high)} CML highs, {len(cml_low)} CML lows")
+
+# The host current has its compliance in both stimuli and leaves the host's supply to the deck
+host = r"^biref host iref I = 100u \* tanh\(max\(v\(host, iref\), 0\) / 0\.067\)$"
+report(bool(re.search(host, still, re.M)) and bool(re.search(host, deck, re.M)) and "vhost" not in still + deck,
+       "stimulus_host_compliance", "host current line")
 
 # A GARBLED CLOCK TABLE
 status, _ = write("garbled", clocks="tests/cases/bench-clocks-garbled.tsv")

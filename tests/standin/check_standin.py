@@ -32,7 +32,7 @@ def run_bench(name, lane, stop="14e-9"):
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
                        LANE_NETLIST=str(lane), CHANNELS="tests/standin", LANE_STOP=stop,
                        LANE_DRIVES="tests/cases/lane-drives.tsv", LANE_REGISTER="tests/cases/lane-register.txt",
-                       LANE_POWERUP="40e-9")
+                       LANE_POWERUP="100e-9")
     done = subprocess.run(["bash", "benches/lane_fixed.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     return done.returncode, figures, done.stdout + done.stderr
