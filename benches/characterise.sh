@@ -98,7 +98,7 @@ run_deck() {
     local folder=$out/$1 status=0 deck
     cd "$folder"
     rm -f powerup*.log run.log
-    for deck in powerup.sp powerup_uic.sp; do
+    for deck in powerup.sp powerup_fine.sp powerup_uic.sp; do
         [[ -f $deck ]] || continue
         status=0
         rm -f state.ic
@@ -355,8 +355,10 @@ odd_span() { span 76.25 "$1" "$2"; }
 # behind them), and the pulse run holds every node at the state reached there while it finds its
 # operating point. The power-up starts from the operating point at zero supplies. With uic its
 # first time point failed at ss in the bias cell's xq1, and with iref up at time zero the
-# operating point failed at tt, so uic is only the second try.
-# powerup_deck PRE MAIN POST [uic]
+# operating point failed at tt, so uic is only the last try. At ss the 5 ns step once stopped
+# with a time step too small in the trim shifter's clamp diode 4.2 ns into the vdd ramp, and the
+# same power-up passed with a 2 ns step, so that is the second try.
+# powerup_deck PRE MAIN POST STEP [uic]
 powerup_deck() {
     cat <<EOF
 characterise: power-up of the pulse circuit, $corner, trim $trim, codes $1 $2 $3
@@ -371,7 +373,7 @@ $(chain $1 $2 $3)
 
 .control
 option method=gear
-tran 100p 1.2u 0 5n ${4:-}
+tran 100p 1.2u 0 $4 ${5:-}
 let nbias_end = v(nbias)[length(time) - 1]
 echo "nbias_end = \$&nbias_end"
 wrnodev state.ic
@@ -423,8 +425,9 @@ for set in 0 1 2; do
     folder=$out/${pulse_folders[$set]}
     run_stop=$pulses_stop
     (( set != 0 )) || run_stop=$stop
-    powerup_deck ${code_sets[$set]} > "$folder/powerup.sp"
-    powerup_deck ${code_sets[$set]} uic > "$folder/powerup_uic.sp"
+    powerup_deck ${code_sets[$set]} 5n > "$folder/powerup.sp"
+    powerup_deck ${code_sets[$set]} 2n > "$folder/powerup_fine.sp"
+    powerup_deck ${code_sets[$set]} 5n uic > "$folder/powerup_uic.sp"
     pulse_deck ${code_sets[$set]} $run_stop > "$folder/deck.sp"
 done
 

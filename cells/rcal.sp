@@ -5,7 +5,8 @@
 * leg keeps the width of its load leg and is made about 20 times longer, with one length
 * factor fitted at tt against a load at 10 mA, because a narrower rppd of the same length
 * ratios 2 to 3 % off and drifts over corners. The switches are 1/20 of the load's, the
-* smallest at the same W/L with the width raised to the minimum.
+* smallest at the same W/L with the width raised to the minimum. The load's bleeds and resized
+* legs are not copied, because its code map stayed within 0.2 % of this one.
 xfixed vcc rep vcc rppd w=24u l=108.1u     $ 1176 ohm, 20 x 58.8 ohm
 xleg0 rep s0 vcc rppd w=0.5u l=372.6u      $ 192 kohm, 20 x 9.6 kohm
 xleg1 rep s1 vcc rppd w=0.5u l=186.2u      $ 96 kohm

@@ -23,8 +23,10 @@ xmn2 mb m vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2
 xmp2 mb m vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; 1.5 x n
 xmn3 mt mb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; drives the other slave pass gate and the keeper
 xmp3 mt mb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; 1.5 x n
-xmn5 mt cn m vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; weak keeper, closes the loop while ck is low
-xmp5 mt cp m vdd sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u       ; weak keeper
+* The keeper gates are short because a 1 um channel dumped enough charge as it turned off to
+* pull m to -0.23 V at ff.
+xmn5 mt cn m vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     ; weak keeper, closes the loop while ck is low
+xmp5 mt cp m vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u     ; weak keeper
 
 * SLAVE, OPEN WHILE CK IS LOW
 * Both slave nodes are written at once from the settled master, so q and qb start together.

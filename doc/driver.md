@@ -31,6 +31,11 @@ With all six bits on it draws 79, 74 and 94 uA at tt, ss and ff. The vb divider 
 
 `rcal` holds a replica of one load at 20 times its resistance, driven by the same gate lines, and compares it with the bench's 1 kohm reference resistor. Both branches carry 0.5 mA (five DAC units mirrored from `nbias` under npn cascodes), so the replica sits at the mission drop of 0.5 V. Each replica leg keeps the width of its load leg and is made about 20 times longer, and each trim switch is 1/20 of the load's (`doc/notes/cal-replica-scaling.md`). The replica against 20 loads at 10 mA reads 0.9997, 1.0075 and 0.9934 at tt, ss and ff.
 
+Those figures are for the load before its trim legs got bleeds across their switches (the design
+note on the lane-wide lv stress). The replica keeps that load's legs. An operating point of the
+load cell alone at a 0.75 V drop, for codes 0, 1, 31, 32 and 63 at tt, ss and ff, put today's load
+within 0.2% of the old one at every code and corner, so the replica still reads the same code.
+
 The comparator inputs are lv NMOS, so both branch nodes are divided to 0.36 of their level by long rppd dividers (1 uA). A 320 um2 NMOS pair with an 80u/2u PMOS mirror on vdd and a second stage give the output at vdd levels. `cmp_out` is high when the replica reads above the reference, that is when the logic needs a higher trim code. With `en` low the sink gate line sits at vss and the cascode bases at 0 V, so only the two dividers draw current.
 
 | port | meaning |

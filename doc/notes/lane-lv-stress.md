@@ -26,7 +26,7 @@ from an ideal source on a host net at vcc from time zero. The bench now powers u
 With these changes the eyes, error counts and energies of the lane at ff equal those of the
 clean-clone CI run of 80660f0 to the printed digit.
 
-## Findings
+## Findings before the mends
 
 The lane run at ff on the schematic with the extracted AMUX (run by hand with `signoff sim`,
 before any mend) read:
@@ -37,11 +37,56 @@ before any mend) read:
 | power-up, vdd first | 2.0545 V | 2.0545 V |
 | power-up, vcc first | 2.0544 V | 2.0544 V |
 
-- In both power-ups, the bias cell's `amp_bias` reaches -0.79 V at the end of the vdd ramp and
-  its `kick` node 1.57 V. The long always-on bleeds (Xmtw and Xmpl) must take their channel charge
-  from those nodes while vdd ramps, and nothing else holds them then.
-- With vdd first, the load trim's off switches hold 1.38 V from 81 to 96 ns. vcc is up by then,
+- In both power-ups, the bias cell's `amp_bias` reached -0.79 V at the end of the vdd ramp and
+  its `kick` node 1.57 V. The long always-on bleeds (a 0.5/20 um PMOS and a 0.5/40 um NMOS) must
+  take their channel charge from those nodes while vdd ramps, and nothing else holds them then.
+- With vdd first, the load trim's off switches held 1.38 V from 81 to 96 ns. vcc is up by then,
   but the pads stay low while the far end's centre capacitor charges.
-- In the data runs, the retiming flip-flops' master node `m` dips to -0.23 V as ck rises (1.49 V
+- In the data runs, the retiming flip-flops' master node dipped to -0.23 V as ck rose (1.49 V
   across `m` and `mb`). In all, 262 pairs of the serialiser's CMOS (ring, selectors and retiming
-  flip-flops) pass 1.32 V on edges, up to 90 mV above the 1.26 V vdd of ff.
+  flip-flops) passed 1.32 V on edges, up to 90 mV above the 1.26 V vdd of ff.
+
+## Mends
+
+- The bias cell's amplifier bleed and kick pull-down are rhigh resistors (0.9 Mohm and
+  570 kohm), which hold no channel charge. The bias bench gave the same unit current as before at
+  tt, ss and ff to 0.1%.
+- Each trim leg of the load has a bleed of twice its length from its switch node to vcc, so an
+  off switch holds two thirds of the drop from vcc to the pad. The legs and the fixed leg are
+  resized so that the code map stays within 0.2% of the old one at tt, ss and ff.
+- The retiming flip-flop's keeper pass gates are 0.15/0.3 um in place of 0.3/1 um (attempt 1
+  of the lane-wide stress).
+
+The lane run at ff with the three mends (`signoff sim` of lane, schematic with the extracted
+AMUX) read 1.2663 V with vdd first and 1.2662 V with vcc first (long channel), and 1.3513 V in
+both data runs. Eyes, errors and energy moved by under 3% (long eye 180.54 against 176.36 mV, 0
+errors in 132 bits on each channel).
+
+## What stays over 1.32 V
+
+At ff, 250 terminal pairs still pass 1.32 V in the data runs, all in the serialiser's CMOS and
+all on edges of 20 to 40 ps. The highest nodes above vdd and below ground were:
+
+| node | above vdd | below ground |
+|---|---|---|
+| retiming flip-flop, `mb` | 90 mV | 27 mV |
+| ring, stage 0 nand3 `y` | 89 mV | 81 mV |
+| selector input buffer, `dd` | 86 mV | 63 mV |
+| ring stage master, `m` | 86 mV | 77 mV |
+| retiming flip-flop, `mt` | 83 mV | 53 mV |
+
+Each is a CMOS node kicked through its driver's gate-drain capacitance by a fast input edge. The
+ring keeper and slower selector inputs were tried (attempts 2 and 3) and did not clear it. The
+row `lane_lv_stress` therefore stands as out of reach at ff with 1.3513 V. The same bench at tt and
+ss (`signoff sim` of lane, schematic with the extracted AMUX) read 1.2945 and 1.2915 V. At ss the
+highest pair is the host pin iref, which reaches 1.29 V while vcc ramps and the DAC gate line's
+filter lags.
+
+## Power-up of the characterisation at ss
+
+With the resistor bleeds in the bias cell, the characterisation's power-up of the pulse circuit
+at ss stopped with a time step too small in the trim shifter's clamp diode, 4.2 ns into the vdd
+ramp, where nothing in the circuit moves fast. Either bleed alone passed, and so did both with a
+2 ns step, trapezoidal integration or a tighter reltol. The bias nodes were as expected in the
+passing runs, so we took it for a step-control failure: a 2 ns step is now the second try,
+ahead of uic.
