@@ -355,9 +355,10 @@ odd_span() { span 76.25 "$1" "$2"; }
 # behind them), and the pulse run holds every node at the state reached there while it finds its
 # operating point. The power-up starts from the operating point at zero supplies. With uic its
 # first time point failed at ss in the bias cell's xq1, and with iref up at time zero the
-# operating point failed at tt, so uic is only the last try. At ss the 5 ns step once stopped
-# with a time step too small in the trim shifter's clamp diode 4.2 ns into the vdd ramp, and the
-# same power-up passed with a 2 ns step, so that is the second try.
+# operating point failed at tt, so uic is only the last try. At ss, with a bias cell tried with
+# resistor bleeds, the 5 ns step stopped with a time step too small in the trim shifter's clamp
+# diode 4.2 ns into the vdd ramp, and the same power-up passed with a 2 ns step, so that is the
+# second try.
 # powerup_deck PRE MAIN POST STEP [uic]
 powerup_deck() {
     cat <<EOF

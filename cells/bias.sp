@@ -38,10 +38,10 @@ Xmbias nbias nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.6
 
 * AMPLIFIER
 Xm4 amp_bias pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; half a branch, 12.5 uA
-* The amplifier bleed and the kick pull-down are rhigh, not long MOSFETs. While vdd ramps, a long
-* channel draws its charge from amp_bias or kick, which have no other path then, and pumped
-* amp_bias to 0.74 V below ground and kick to 0.35 V above vdd at tt.
-Xrbleed vdd amp_bias vss rhigh w=0.5u l=280u  ; 0.9 Mohm, 0.8 uA at tt that keeps the amplifier alive while pgate is high
+* The amplifier bleed and the kick pull-down are narrow rather than wide and long. While vdd ramps,
+* their channels take their charge from amp_bias and kick, which have no other path then, and at
+* 0.5 um wide they pumped amp_bias to 0.79 V below ground and kick to 0.31 V above vdd at ff.
+Xmtw amp_bias vss vdd vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 1 uA that keeps the amplifier alive while pgate is high
 Xmtd amp_bias amp_bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tail mirror input
 Xmtail amp_tail amp_bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1:1 with Xmtd
 Xmip amp_mirror core_b amp_tail vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; large area, 1 mV of offset moves I_unit by 0.8 %
@@ -56,7 +56,7 @@ Xcc pgate vdd cap_cmim w=20u l=20u  ; 0.6 pF dominant pole, loop crosses 0 dB ne
 Xqs sense core_a vss vss npn13G2 Nx=1 selft=0  ; same density as Xq1, so it conducts only near the operating point
 Xmpd sense sense vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; wide, holds Xqs base-collector under 0.1 V forward at ss
 Xmpm kick sense vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u  ; 1:1 copy of the sense current
-Xrpull kick vss vss rhigh w=0.5u l=175u  ; 570 kohm weak pull-down, 2 uA at tt, a quarter of the sense current
+Xmpl kick vdd vss vss sg13_lv_nmos w=0.2u l=16u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u  ; weak pull-down, a quarter of the sense current
 Xmkick core_a kick vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; tens of uA into core_a while the core is off
 .ends
 

@@ -79,8 +79,10 @@ logic and the lane inside the IP. The output common mode is vcc - 0.5 V in long 
 
 The supplies may come up in either order. The driver bench holds every lv device of the driver,
 loads, DACs, predrivers and trim translator under 1.32 V between any two terminals in long mode,
-short mode and power-up in either order, and each block bench holds its own block. The lane-wide
-figure over every lv device is not met yet (see Rows not met).
+short mode and power-up in either order, and each block bench holds its own block. The lane bench
+reads the same figure over every lv device of the lane, in both modes and in power-ups of both
+orders with ramped supplies and a host current source of 0.2 V compliance. It holds at tt and ss,
+and misses at ff on edges in the serialiser's CMOS (see Rows not met).
 
 ## Clocks and phases
 
@@ -291,12 +293,14 @@ These stay open at a release, each listed with its figure in `signoff/pending`:
   attempts (flip-flop variants, a wider master pass gate, a capture clock that follows the select
   path) and their analysis show it out of reach with today's select path (the note on the
   retiming capture). The lane still carries PRBS-7 error-free at every corner at the table phase.
-- The lane-wide lv stress is not yet printed by the lane bench. The driver bench covers the
-  driver, loads, DACs, predrivers and trim translator, and each block bench its own block. A lane
-  bench that prints it, with supplies ramped in both orders and the host's iref of 2.3 V
-  compliance, read 1.94, 1.74 and 2.05 V at tt, ss and ff against 1.32 V, set by the bias cell's
-  bleeds in the power-up and by the retiming flip-flops' master node in the data run (1.43 V at
-  tt). No device behind these figures is mended yet.
+- The lane-wide lv stress reads 1.3513 V at ff against 1.32 V, in the data runs of both modes.
+  The power-ups read at most 1.2663 V there, and the whole figure holds at tt (1.2945 V) and ss
+  (1.2915 V). At ff, 250 terminal pairs of the ring, the selectors and the retiming flip-flops
+  pass 1.32 V for 20 to 40 ps on edges, their nodes kicked 60 to 90 mV past a rail through their
+  drivers' gate-drain capacitance. Three recorded attempts (a shorter retiming keeper, which is
+  kept, other ring keepers, slower selector inputs) and their analysis show it out of reach with
+  today's serialiser, whose edges are those that the ss timing needs. The kit's own flip-flop
+  reads 1.48 V in the same selector bench at ff (the design note on the lane-wide lv stress).
 - A lane run costs more CPU than our own budget of 10 minutes a channel on some channels.
 
 Our own goals are not met either: 12.25 and 8.98 pJ/bit at tt against 11 and 7.5 pJ/bit, and a

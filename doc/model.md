@@ -41,7 +41,7 @@ Each word clock the harness raises clk_word and clk_half together, drops clk_hal
 - The far end places three samplers 0.225 UI apart. The centre one sits where the smallest of the three eyes over the 127-bit PRBS-7 sequence is largest, at the present codes, and it moves whenever the codes change, so within the 64 settling clocks of a trial (see `doc/notes/model-sampler-placement.md`).
 - Every sample gets 1 mV rms of Gaussian noise, one draw for each bit and sampler, shared by the sampler's ten slicers. The generator (xorshift and Box-Muller) is seeded by `--seed`, default 1, so a run repeats exactly.
 - Each sample is sliced at plus and minus 32, 40, 48, 56 and 75 mV. The 30 streams, 128 bits a word clock, feed 30 `prbs_checker` in `model/farend.sv`, and the plus and minus counts of each threshold and phase are summed into report_counts.
-- After count_start the far end clears its checkers, enables them for one word that loads their state and 1024 counted words, and raises report_valid two clocks later. The logic takes the report 1029 word clocks after it raised count_start, 5 after the 1024 counting clocks, so training takes 512 + 17 x 1093 = 19,093 word clocks.
+- After count_start the far end clears its checkers, enables them for one word that loads their state and 1024 counted words, and raises report_valid two clocks later. The logic takes the report 1029 word clocks after it raised count_start, 5 after the 1024 counting clocks, and scores it one clock later, so training takes 512 + 17 x 1094 = 19,110 word clocks.
 - The far end is told the pattern by the logic's pattern output.
 
 ## Check run and error rate
@@ -79,7 +79,7 @@ The logic bench uses these options of `train` to build its cases.
 
 ## Results at tt
 
-The figures below come from one run of the model bench (`benches/model.sh`) at tt under `signoff sim`: the block runs of `benches/characterise.sh` on the schematic with estimated wire loads, then the model on both channels with seed 1. They are model figures, not transistor figures, and none comes from an extracted layout. The error rate is an estimate that assumes 1 mV rms noise and 0.01 UI rms random jitter.
+The figures below come from one run of the model bench (`benches/model.sh`) at tt under `signoff sim`, made before each trial was scored a clock after its report (so it counts 19,093 word clocks of training, where today's logic takes 19,110; the note on the far-end report path): the block runs of `benches/characterise.sh` on the schematic with estimated wire loads, then the model on both channels with seed 1. They are model figures, not transistor figures, and none comes from an extracted layout. The error rate is an estimate that assumes 1 mV rms noise and 0.01 UI rms random jitter.
 
 | figure | long channel | short channel |
 |---|---|---|
@@ -111,4 +111,4 @@ The agreement row itself, and what the block runs needed for it (the latches and
 
 ## Tests
 
-`tests/unit/test_model_link.cpp` checks the CHAR reader (and its rejection of a garbled number, a missing [pulse], a short [rcal], a broken time grid, a pulse set without [pulse_codes], a code of 64 and a missing file), the pulse sets (each tap exact at its measured currents with the sets in both orders, halfway and beyond the end pair in its own current only, one set per mA at any current), the far-end transfer (identity when matched, 4/3 for 50 ohm into 100 ohm, the sign of a 100 ps delay), the Zout fit above its table, hand-computed eyes and samples that tell the pre tap from the post tap, the streaming sampler against the periodic sum (also after later delays widen its reach), the sampler placement on pulses skewed both ways, a sequence sent once (a lone one with hand-computed neighbours, the zeros before its first bit, agreement with the periodic sum where that does not wrap, and the failures for missing later bits or no compared bits), the PRBS-13 sequence, and the error-rate estimate on a flat-topped pulse. `tests/model/check_model.py` compares the response tables with ngspice AC runs of the channel and far end (and the pad-free table with the channel tests' own transient pulse), rejects a doubled, inverted, swapped, garbled or missing table, and runs the model on the synthetic CHAR file: calibration, `model eye` against the eye that training prints at the same codes, the second pulse set of `tests/cases/model-pulse-sets.char` against the synthetic file at half the main current, training in 19,093 word clocks, a silent far end (21,184 clocks, default preset, training_fault), short mode refused at a 134 mV eye, and an error count on a 2.9 mV eye that agrees with the estimate within 15 %.
+`tests/unit/test_model_link.cpp` checks the CHAR reader (and its rejection of a garbled number, a missing [pulse], a short [rcal], a broken time grid, a pulse set without [pulse_codes], a code of 64 and a missing file), the pulse sets (each tap exact at its measured currents with the sets in both orders, halfway and beyond the end pair in its own current only, one set per mA at any current), the far-end transfer (identity when matched, 4/3 for 50 ohm into 100 ohm, the sign of a 100 ps delay), the Zout fit above its table, hand-computed eyes and samples that tell the pre tap from the post tap, the streaming sampler against the periodic sum (also after later delays widen its reach), the sampler placement on pulses skewed both ways, a sequence sent once (a lone one with hand-computed neighbours, the zeros before its first bit, agreement with the periodic sum where that does not wrap, and the failures for missing later bits or no compared bits), the PRBS-13 sequence, and the error-rate estimate on a flat-topped pulse. `tests/model/check_model.py` compares the response tables with ngspice AC runs of the channel and far end (and the pad-free table with the channel tests' own transient pulse), rejects a doubled, inverted, swapped, garbled or missing table, and runs the model on the synthetic CHAR file: calibration, `model eye` against the eye that training prints at the same codes, the second pulse set of `tests/cases/model-pulse-sets.char` against the synthetic file at half the main current, training in 19,110 word clocks, a silent far end (21,201 clocks, default preset, training_fault), short mode refused at a 134 mV eye, and an error count on a 2.9 mV eye that agrees with the estimate within 15 %.

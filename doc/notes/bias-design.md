@@ -21,7 +21,7 @@ The helper subcircuit `bias_string` (five rppd segments in series, parameter `se
 
 ## Start-up
 
-The core has a second resting state. Below about 0.5 V on the branch tops both diodes are off, both tops are equal at any current, and the amplifier has nothing to correct. A sense HBT at the density of the unit diode watches `core_a`, and while it conducts less than the weak pull-down, a PMOS injects tens of microamps into `core_a`. The sense only conducts near the operating point, so the kick stays on until the core is there. An rhigh resistor of 0.9 Mohm keeps about 0.8 uA in the amplifier tail, so the amplifier is alive while the PMOS gate line is still high. The bleed and the kick pull-down were long MOSFETs at first, and a fast vdd ramp pumped their nodes past the rails (the design note on the lane-wide lv stress). The failures that led here are in the notes on start-up, on sense saturation and on the kick leak.
+The core has a second resting state. Below about 0.5 V on the branch tops both diodes are off, both tops are equal at any current, and the amplifier has nothing to correct. A sense HBT at the density of the unit diode watches `core_a`, and while it conducts less than the weak pull-down, a PMOS injects tens of microamps into `core_a`. The sense only conducts near the operating point, so the kick stays on until the core is there. A narrow PMOS (0.15/6 um) keeps about 1 uA in the amplifier tail, so the amplifier is alive while the PMOS gate line is still high. The bleed and the kick pull-down were 0.5 um wide at first, and a fast vdd ramp pumped their nodes past the rails through their channel charge (the design note on the lane-wide lv stress). The failures that led here are in the notes on start-up, on sense saturation and on the kick leak.
 
 ## Results
 

@@ -48,18 +48,20 @@ before any mend) read:
 
 ## Mends
 
-- The bias cell's amplifier bleed and kick pull-down are rhigh resistors (0.9 Mohm and
-  570 kohm), which hold no channel charge. The bias bench gave the same unit current as before at
-  tt, ss and ff to 0.1%.
+- The bias cell's amplifier bleed and kick pull-down keep their currents but are narrow (0.15/6
+  and 0.2/16 um in place of 0.5/20 and 0.5/40 um), so their channels hold an eleventh and a
+  sixth of the charge. In the lane's power-ups at ff, `amp_bias` then stays between 0 and
+  0.42 V and `kick` under vdd.
 - Each trim leg of the load has a bleed of twice its length from its switch node to vcc, so an
   off switch holds two thirds of the drop from vcc to the pad. The legs and the fixed leg are
   resized so that the code map stays within 0.2% of the old one at tt, ss and ff.
 - The retiming flip-flop's keeper pass gates are 0.15/0.3 um in place of 0.3/1 um (attempt 1
   of the lane-wide stress).
 
-The lane run at ff with the three mends (`signoff sim` of lane, schematic with the extracted
-AMUX) read 1.2663 V with vdd first and 1.2662 V with vcc first (long channel), and 1.3513 V in
-both data runs. Eyes, errors and energy moved by under 3% (long eye 180.54 against 176.36 mV, 0
+The lane run at ff with the three mends, with rhigh resistors for the two bleeds (`signoff sim` of
+lane, schematic with the extracted AMUX), read 1.2663 V with vdd first and 1.2662 V with vcc first
+(long channel), and 1.3513 V in both data runs. The power-up decks of that run with the narrow
+bleeds read 1.2648 and 1.2664 V. Eyes, errors and energy moved by under 3% (long eye 180.54 against 176.36 mV, 0
 errors in 132 bits on each channel).
 
 ## What stays over 1.32 V
@@ -82,11 +84,21 @@ ss (`signoff sim` of lane, schematic with the extracted AMUX) read 1.2945 and 1.
 highest pair is the host pin iref, which reaches 1.29 V while vcc ramps and the DAC gate line's
 filter lags.
 
-## Power-up of the characterisation at ss
+## Bleeds that stalled other benches
 
-With the resistor bleeds in the bias cell, the characterisation's power-up of the pulse circuit
-at ss stopped with a time step too small in the trim shifter's clamp diode, 4.2 ns into the vdd
-ramp, where nothing in the circuit moves fast. Either bleed alone passed, and so did both with a
-2 ns step, trapezoidal integration or a tighter reltol. The bias nodes were as expected in the
-passing runs, so we took it for a step-control failure: a 2 ns step is now the second try,
-ahead of uic.
+The first mend of the bias cell used rhigh resistors for both bleeds, 0.9 Mohm and 570 kohm. They
+held both nodes in the lane at tt, ss and ff, but in the clean-clone CI run of 53e1c46 the sel8
+bench's power-up at tt stopped with a time step too small in the level shifter, and the rcal
+bench's operating point at ss failed in the bias core. The two added resistors also moved the rcal
+bench's mismatch draws, whose six samples at tt then read 0.70 to 4.58 mV against 3 mV. Before
+that CI run, the characterisation's power-up of the pulse circuit at ss had stopped the same way
+4.2 ns into the vdd ramp, with either resistor alone passing, and passed with a 2 ns step, which
+is now that power-up's second try ahead of uic.
+
+Narrow MOSFETs keep the cell's device list, so the mismatch draws of every bench stay those of
+the earlier cell. With both at 0.15 um, the AMUX bench's operating point failed at ss. A pull-down
+of 0.2/16 um passed it, and so did the sel8, rcal, mux2, latch, model, driver and characterisation
+runs tried before the CI run. A bleed of 0.2/8 um with the 0.15 um pull-down passed the AMUX bench
+too, but one of six rcal mismatch samples at ss then failed its operating point. The characterisation and AMUX failures passed with a finer step or
+another bleed size, so we took them for solver failures of the bias cell's two stable states. The
+sel8 and rcal failures were not run again with the resistor bleeds.
