@@ -40,9 +40,9 @@ model, compared with the bits sent. A run of 132 bits proves no low error rate.
 writes `build/gds/amux.gds`). The six switching devices sit in one common-centroid row with the
 tail below and the clock stage mirrored on both sides. `signoff run signoff/amux.toml` finds no
 DRC violation and an LVS match (30 devices, 13 ports), extracts 207.7 fF of wiring on 5297 um2,
-and holds the AMUX's own row, its eye into the main-tap predriver, at 525.2, 496.9 and 550.1 mV at
+and holds the AMUX's own row, its eye into the main-tap predriver, at 525.4, 497.0 and 550.5 mV at
 tt, ss and ff against 300 mV (all from the extracted layout, in the clean-clone CI run of commit
-77ccb7c). Against the schematic the extraction adds 2.8 to 3.8 ps of delay and takes 2.5 to 22 mV
+8eed05c). Against the schematic the extraction adds 2.8 to 3.8 ps of delay and takes 2.5 to 22 mV
 off that eye (`signoff sim signoff/amux.toml amux_eye`, with and without `--schematic`, at commit
 1e440ba). The planted layout fault (a missing Via2 under the clock-pair collectors) fails its LVS
 in the same CI run. Figures beside the schematic's are in `doc/blocks.md`.
@@ -60,32 +60,35 @@ buffer, and the register's charge per clock is its own energy group (the design 
 register boundary). Training chose preset 3 (pre 0, main 44, post 63) on the long channel and
 short mode (main 32, taps off and powered down) on the short channel at every corner, with trim
 30, 56 and 8 at tt, ss and ff, on the extracted AMUX as on the schematic. The figures below are
-from the clean-clone CI run of commit 77ccb7c (`signoff run signoff/jabrio.toml` inside
-`.ci/run`). Single-bench runs of each corner on the tree of commit 1e440ba
-(`signoff sim signoff/jabrio.toml lane --corner X`) gave every eye, error count and energy to the
-printed digit. The last rows are the clean-clone CI run of commit ce584ed, with every block a
-schematic.
+from the clean-clone CI run of commit 8eed05c (`signoff run signoff/jabrio.toml` inside
+`.ci/run`). The last rows are the clean-clone CI run of commit ce584ed, with every block a
+schematic and the serialiser, bias cell and load trim of that time.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | bit errors, long and short channel | 0, 0 | 0, 0 | 0, 0 |
 | bits compared, long and short channel | 132, 143 | 132, 143 | 132, 143 |
-| long channel eye, transistors, extracted AMUX | 158.58 mV, 0.76 UI | 126.26 mV, 0.74 UI | 176.36 mV, 0.77 UI |
-| long channel eye, model over the same bits | 145.69 mV (8.13% low) | 120.15 mV (4.84% low) | 161.11 mV (8.65% low) |
-| short channel eye in short mode, transistors, extracted AMUX | 316.96 mV, 0.87 UI | 292.77 mV, 0.86 UI | 328.90 mV, 0.88 UI |
-| energy per bit, long and short mode, extracted AMUX | 12.25, 8.98 pJ/bit | 10.71, 7.79 pJ/bit | 14.33, 10.52 pJ/bit |
-| CPU time of the lane run, long and short channel | 948, 471 s | 570, 555 s | 572, 527 s |
+| long channel eye, transistors, extracted AMUX | 154.14 mV, 0.75 UI | 126.98 mV, 0.74 UI | 180.45 mV, 0.77 UI |
+| long channel eye, model over the same bits | 147.42 mV (4.36% low) | 120.63 mV (5.00% low) | 164.57 mV (8.80% low) |
+| short channel eye in short mode, transistors, extracted AMUX | 320.85 mV, 0.88 UI | 294.30 mV, 0.86 UI | 336.22 mV, 0.88 UI |
+| energy per bit, long and short mode, extracted AMUX | 12.22, 8.97 pJ/bit | 10.71, 7.79 pJ/bit | 14.33, 10.52 pJ/bit |
+| highest lv device voltage, whole lane, both modes and power-up orders | 1.2945 V | 1.2915 V | 1.3513 V |
+| CPU time of the lane run, long and short channel | 986, 573 s | 616, 592 s | 560, 527 s |
 | long channel eye, all schematic (CI run of ce584ed) | 161.45 mV, 0.77 UI | 131.75 mV, 0.75 UI | 178.38 mV, 0.78 UI |
 | short channel eye, all schematic (same run) | 317.49 mV | 286.33 mV | 328.99 mV |
 
-The binding eye row at ss with the layout extracted holds at 126.26 mV and 0.74 UI against 50 mV
-and 0.45 UI, and under our own goal of 140 mV. The extracted AMUX costs 2 to 5.5 mV of long
-eye against the schematic lane. A lane run's CPU time holds its power-up (23 to 35 s) and its
-data run, whose operating point took 31 to 118 s of wall time. The CPU times are not comparable
-with the earlier CI runs, because this run's machine ran the benches that nothing changed about
-twice as fast (the driver bench at tt took 93.5 CPU s against 194.2 in the run of 43c8c85). The
-model's eye over the lane's own bits is 5 to 9% under the transistor lane (the design note on
-model agreement).
+The binding eye row at ss with the layout extracted holds at 126.98 mV and 0.74 UI against 50 mV
+and 0.45 UI, and under our own goal of 140 mV. A lane run's CPU time holds two power-ups (33 to
+44 CPU s each, one in each supply order) and its data run, whose operating point took 32 to 191 s
+of wall time. The long channel at tt spent about 400 CPU s in a start that failed. The
+model's eye over the lane's own bits is 4 to 9% under the transistor lane (the design note on
+model agreement). The lane-wide lv stress misses 1.32 V at ff on edges in the serialiser's CMOS,
+and is listed in `signoff/pending` with its three recorded attempts (the design note on the
+lane-wide lv stress).
+
+Between the CI runs of commits 53e1c46 and 8eed05c, whose lanes differ only in two bleeds of the
+bias cell, the eye heights moved by up to 7% at the same codes (short channel at tt, 299.63 against
+320.85 mV). The cause was not looked into, so an eye height here carries about that spread.
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
@@ -93,14 +96,14 @@ its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our
 
 | block group | long mode, vcc / vdd (mA) | long mode (pJ/bit) | short mode (pJ/bit) |
 |---|---|---|---|
-| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 27.47 / 2.26 | 4.46 | 4.48 |
-| driver, loads and pads (with the tap currents) | 19.84 / - | 3.10 | 1.62 |
-| latches and AMUXes | 17.37 / 0.00 | 2.71 | 1.51 |
+| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 27.47 / 2.20 | 4.46 | 4.47 |
+| driver, loads and pads (with the tap currents) | 19.63 / - | 3.07 | 1.62 |
+| latches and AMUXes | 17.38 / 0.00 | 2.72 | 1.51 |
 | predrivers | 9.23 / 0.00 | 1.44 | 0.84 |
 | 8 GHz clock buffer | 2.87 / - | 0.45 | 0.45 |
 | bias cell, trim translator, tap DACs | 0.06 / 0.19 | 0.02 | 0.02 |
 | register (96 flip-flops and their clkh buffers, from the drive run) | - / 0.84 | 0.06 | 0.06 |
-| whole lane | 76.83 / 3.29 | 12.25 | 8.98 |
+| whole lane | 76.64 / 3.23 | 12.22 | 8.97 |
 
 The serialiser's CML half takes the largest share, more than the taps themselves. ck2c's kit
 buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit).
@@ -117,7 +120,7 @@ loss.
 The logic, the 2:1 stage with R and bank B included, goes through the kit's stock OpenROAD flow in
 CI (`flow/run.sh`, the `flow` bench). The routed block is timed at the slow and the fast Liberty
 with a 5% early and late derate, with the register's output delays taken from the selectors'
-sampling window per bank. In the clean-clone CI run of commit 80660f0 (`doc/flow.md`, routed
+sampling window per bank. In the clean-clone CI run of commit 8eed05c (`doc/flow.md`, routed
 layout with OpenRCX parasitics) it had no route violation, 6,136 cells on a core of
 207,059 um2, and a worst setup and hold slack of 0.061 and 0.111 ns at the slow Liberty and 0.601
 and 0.072 ns at the fast one. Bank B's lane outputs set the worst setup slack at both corners.
@@ -127,59 +130,60 @@ and 0.072 ns at the fast one. Bank B's lane outputs set the worst setup slack at
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit 77ccb7c, with
+14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit 8eed05c, with
 the extracted AMUX, it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
 | bit errors | 0 | 0 |
 | bits compared | 132 | 143 |
-| far-end eye height | 122.67 mV | 340.45 mV |
-| far-end eye width | 0.67 UI | 0.87 UI |
-| CPU time of the lane run (power-up and data) | 548 s | 955 s |
+| far-end eye height | 123.64 mV | 346.51 mV |
+| far-end eye width | 0.67 UI | 0.88 UI |
+| CPU time of the lane run (power-up and data) | 931 s | 489 s |
 
-The energy per bit at that preset is 12.23 pJ/bit. With every block a schematic the same bench
-gave 132.83 and 364.38 mV (0.67 and 0.87 UI) in the CI run of commit b57ddb7, so the extracted
-AMUX takes 7.6% and 6.6% off these eyes, more than the 1.8 and 0.2% it takes at the trained
-preset at tt. The cause was not looked into. A lane run costs under the 20 CPU minutes held as the review's budget, and six of the eight
-runs are under the 10 minutes that we hold it to now (`lane_run_time` in `signoff/pending`, and
-the design note on lane run time). The clean-clone CI run of 77ccb7c took 35 minutes 10 seconds
-of wall time on 8 cores and 249 CPU minutes (`doc/ci-cost.md`).
+The energy per bit at that preset is 12.23 pJ/bit. With every block a schematic, and before the
+serialiser, bias cell and load trim changes of the lane-wide stress, the same bench gave 132.83
+and 364.38 mV (0.67 and 0.87 UI) in the CI run of commit b57ddb7. A lane run costs under the 20
+CPU minutes held as the review's budget, and five of the eight runs are under the 10 minutes that
+we hold it to now (`lane_run_time` in `signoff/pending`, and the design note on lane run time).
+The clean-clone CI run of 8eed05c took 34 minutes 27 seconds of wall time on 8 cores and 247 CPU
+minutes (`doc/ci-cost.md`).
 
 ### Over corners
 
 Driver bench, model bench and phase benches at each corner in the clean-clone CI run of commit
-77ccb7c (the driver and phase figures from the transistors, with the extracted AMUX in the phase
+8eed05c (the driver and phase figures from the transistors, with the extracted AMUX in the phase
 benches that hold one, the model figures from the model on block runs of the same).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | trim code from the logic's calibration | 30 | 56 | 8 |
-| output resistance, odd mode, worst data state | 50.88 ohm | 50.46 ohm | 51.23 ohm |
-| return loss, 10 MHz to 8 GHz, with pads | 10.41 dB | 10.35 dB | 10.18 dB |
-| output resistance and return loss in short mode | 50.57 ohm, 10.79 dB | 50.10 ohm, 10.99 dB | 50.92 ohm, 10.43 dB |
+| output resistance, odd mode, worst data state | 50.89 ohm | 50.67 ohm | 51.15 ohm |
+| return loss, 10 MHz to 8 GHz, with pads | 10.41 dB | 10.23 dB | 10.29 dB |
+| output resistance and return loss in short mode | 50.57 ohm, 10.79 dB | 50.26 ohm, 10.87 dB | 50.84 ohm, 10.56 dB |
 | de-emphasis range and largest step | 7.75 and 0.32 dB | 7.71 and 0.31 dB | 7.76 and 0.32 dB |
 | preshoot range and largest step | 4.44 and 0.16 dB | 4.48 and 0.16 dB | 4.42 and 0.16 dB |
 | highest lv device voltage, driver bench | 1.200 V | 1.147 V | 1.261 V |
-| model, long channel: choice and eye | preset 3, 163.4 mV, 0.79 UI | preset 3, 138.1 mV, 0.78 UI | preset 3, 180.4 mV, 0.80 UI |
-| model, short channel: choice and eye | short mode, 317.4 mV, 0.89 UI | short mode, 298.6 mV, 0.88 UI | short mode, 333.0 mV, 0.89 UI |
-| model, training word clocks (each channel; clean-clone CI run of 80660f0, one clock a trial later) | 19,110 | 19,110 | 19,110 |
+| model, long channel: choice and eye | preset 3, 165.1 mV, 0.79 UI | preset 3, 138.7 mV, 0.78 UI | preset 3, 183.9 mV, 0.80 UI |
+| model, short channel: choice and eye | short mode, 320.6 mV, 0.89 UI | short mode, 300.2 mV, 0.88 UI | short mode, 338.4 mV, 0.89 UI |
+| model, training word clocks (each channel) | 19,110 | 19,110 | 19,110 |
 | model, errors in 1,048,697 or 1,048,698 bits a channel | 0 | 0 | 0 |
-| model, long-channel error rate estimate (log10) | -588 | -502 | -640 |
-| CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | 103.9, at least 150 ps | at least 150, at least 150 ps |
+| model, long-channel error rate estimate (log10) | -585 | -504 | -711 |
+| CMOS to 2 GHz margin, early and late (100 ps needed) | at least 150, at least 150 ps | at least 150, at least 150 ps | at least 150, at least 150 ps |
 | retiming capture, early and late (100 ps needed) | at least 150, at least 150 ps | 53.9, at least 150 ps | at least 150, 5.8 ps |
 | 2 to 4 GHz margin (50 ps needed) | 102.1, 82.1 ps | 81.5, 81.5 ps | 102.6, 62.6 ps |
 | 4 to 8 GHz latches margin (25 ps needed) | 51.1, at least 60 ps | 50.7, at least 60 ps | at least 60, 51.3 ps |
 | AMUX select margin (12.5 ps needed) | at least 30, at least 30 ps | at least 30, at least 30 ps | at least 30, at least 30 ps |
 
-In 6 mismatch samples at tt the output resistance lies from 50.52 to 51.97 ohm (50.21 to 51.68 ohm
+In 6 mismatch samples at tt the output resistance lies from 50.58 to 51.97 ohm (50.27 to 51.66 ohm
 in short mode), and the rcal comparator's input-referred offset from 0.08 to 2.41 mV against one
 trim step of 2.33 mV. A figure given as "at least" is the end of the bench's scan. The retiming
 capture misses its 100 ps at ss (early) and ff (late), and is listed in `signoff/pending` with the
-design note on the retiming capture. The other boundaries also hold their margins at the four
-crossed corners (`doc/crossed.md`). The error rate estimate assumes 0.01 UI rms random jitter and 1
+design note on the retiming capture. The other boundaries also held their margins at the four
+crossed corners (`doc/crossed.md`), in runs made before the bias cell, load trim and retiming
+flip-flop changed for the lane-wide stress, and not made again since. The error rate estimate assumes 0.01 UI rms random jitter and 1
 mV rms noise at the far end, and the model counts its errors with that noise added. An estimate of
-1e-588 says only that Gaussian noise and jitter of that size cannot close an eye of 163 mV. It
+1e-585 says only that Gaussian noise and jitter of that size cannot close an eye of 165 mV. It
 leaves out every mechanism that the model does not carry. The design notes behind these figures are
 in `doc/driver.md`, `doc/model.md`, `doc/logic.md` and `doc/phases.md`, the block benches at each
 corner in `doc/blocks.md`, and the block benches at the crossed corners in `doc/crossed.md`.

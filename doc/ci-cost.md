@@ -633,3 +633,34 @@ beside it for most of its length, so the wall time is not the run's own.
   faults check then could not run its reference. The records are now files in `doc/attempts/`.
   The same judging on a made-up configuration with a failing row and three record files printed
   the row as open and "recorded as out of reach".
+
+## Commit 53e1c46, with the lane-wide stress
+
+The clean-clone CI run of commit 53e1c46 was the first with the lane-wide lv stress in the lane
+bench and the mends of the bias cell, the load trim and the retiming flip-flop. It took 52 minutes
+14 seconds of wall time and 311 CPU minutes on 8 cores, with nothing else running.
+
+- The spec check of `signoff/jabrio.toml` took 2,647 s, and the flow bench 1,547 s of it.
+- The lane's CPU a channel was tt 653 and 1,845 s, ss 818 and 652 s, ff 642 and 580 s, and
+  `lane_fixed` 1,090 and 541 s. The short channel at tt ran its data run four times, the first
+  three starts failing their operating point. Each lane run now holds two power-ups, 40 to 61
+  CPU s each.
+- The run failed. The sel8 bench's power-up at tt and the rcal bench's operating point at ss
+  stopped with a time step too small, and `rcal_offset` read 4.58 mV at tt in sample 3 against
+  3 mV. All three came from the rhigh bleeds of the bias cell (the design note on the lane-wide
+  lv stress), which are narrow MOSFETs since.
+
+## Commit 8eed05c, with narrow bleeds in the bias cell
+
+The clean-clone CI run of commit 8eed05c took 34 minutes 27 seconds of wall time and 247 CPU
+minutes on 8 cores, with nothing else running, and ended SIGNOFF OPEN for `signoff/jabrio.toml`
+(the retiming capture rows and `lane_lv_stress`, each recorded as out of reach) and SIGNOFF PASS
+for `signoff/amux.toml`. The tests passed 383 of 383.
+
+- The spec check of `signoff/jabrio.toml` took 1,663 s, the flow bench 1,310 s of it, and the
+  faults check 338 s.
+- The lane's CPU a channel was tt 986 and 573 s, ss 616 and 592 s, ff 560 and 527 s, and
+  `lane_fixed` 931 and 489 s. At tt the long channel's data run failed one start before the next
+  converged, in both benches. The two power-ups of a lane run took 33 to 44 CPU s each.
+- The run is 18 minutes shorter than that of 53e1c46, mostly because no channel needed four
+  starts, so the short channel at tt no longer held the lane bench's tail.

@@ -1,6 +1,6 @@
 # Block benches at crossed corners
 
-The sign-off corners pair slow process with low supplies and 105 C, and fast process with high supplies and 0 C. A part can meet any other pairing, so every block bench also runs at four crossings of process, supply, temperature and passives. These runs are outside CI. `make crossed` runs `tools/crossed.sh`, which takes the benches and rows of the block benches from the sign-off configuration (copied into `benches/crossed.toml`) and runs each bench at each crossing with `signoff sim`, one bench and one crossing a run, two runs at a time. Benches named on its command line are run again, and every other bench keeps the rows, figures and CPU times already written below, with the run that made them, so a fresh clone loses none of them. The run table names each run by its command, commit and date, and every row, figure table and CPU time gives the number of its run. A bench whose run fails at a crossing is written as failed there, with that run.
+The sign-off corners pair slow process with low supplies and 105 C, and fast process with high supplies and 0 C. A part can meet any other pairing, so every block bench also runs at four crossings of process, supply, temperature and passives. These runs are outside CI. `make crossed` runs `tools/crossed.sh`, which takes the benches and rows of the block benches from the sign-off configuration (copied into `benches/crossed.toml`) and runs each bench at each crossing with `signoff sim`, one bench and one crossing a run, two runs at a time. Benches named on its command line are run again, and every other bench keeps the rows, figures and CPU times already written below, with the run that made them, so a fresh clone loses none of them. The run table names each run by its command, commit and date, and every row, figure table and CPU time gives the number of its run. A bench whose run fails at a crossing is written as failed there, with that run. None of these runs has been made since the bias cell's bleeds, the load trim's bleeds and the retiming flip-flop's keeper changed for the lane-wide lv stress (the design note on it), so the figures below are those of the earlier cells.
 
 | crossing | process | vdd (V) | vcc (V) | temperature (C) | rppd and MIM | npn13G2 |
 |---|---|---|---|---|---|---|

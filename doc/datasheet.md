@@ -146,13 +146,13 @@ Writes take effect on the clk_word edge with reg_write high. Unused bits read 0.
    training_fault.
 
 With the model's far end, which answers 5 clocks after its count, the whole sequence took 19,110
-word clocks (152.9 us) at tt, ss and ff in the clean-clone CI run of commit 80660f0, against the
+word clocks (152.9 us) at tt, ss and ff in the clean-clone CI run of commit 8eed05c, against the
 specification's 25,000. It takes at most 21,201 word clocks (169.6 us) if every trial times out.
 Each trial is scored one clock after its report arrives.
 
 ## Results
 
-Unless a line says otherwise, the figures come from the clean-clone CI run of commit 80660f0 (`signoff run signoff/jabrio.toml`
+Unless a line says otherwise, the figures come from the clean-clone CI run of commit 8eed05c (`signoff run signoff/jabrio.toml`
 inside `.ci/run`). A figure marked transistors comes from ngspice on the lane's schematics with
 estimated wire loads and the main-tap AMUX's capacitance-only extraction in all three AMUXes of
 the lane. Only the AMUX is drawn. `signoff`'s own tables call every lane row "met on the
@@ -165,28 +165,34 @@ itself and prints `amux_extracted = 1`. Corners: tt (vcc 2.5 V, vdd 1.2 V, 27 C)
 | bit errors, long and short channel, trained codes | transistors | 0, 0 | 0, 0 | 0, 0 | 0 |
 | bits compared, long and short channel | transistors | 132, 143 | 132, 143 | 132, 143 | at least 127 |
 | bit errors at the fixed preset, long and short channel | transistors | 0, 0 | | | 0 at tt |
-| long-channel eye height and width, trained preset | transistors | 158.58 mV, 0.763 UI | 126.26 mV, 0.742 UI | 176.36 mV, 0.772 UI | 50 mV and 0.45 UI at ss |
-| short-channel eye height, short mode | transistors | 316.96 mV | 292.77 mV | 328.90 mV | at least 120 mV |
-| model against transistors, long-channel eye height | model and transistors | 8.13% | 4.84% | 8.65% | at most 20% |
+| long-channel eye height and width, trained preset | transistors | 154.14 mV, 0.749 UI | 126.98 mV, 0.742 UI | 180.45 mV, 0.774 UI | 50 mV and 0.45 UI at ss |
+| short-channel eye height, short mode | transistors | 320.85 mV | 294.30 mV | 336.22 mV | at least 120 mV |
+| model against transistors, long-channel eye height | model and transistors | 4.36% | 5.00% | 8.80% | at most 20% |
 | trim code from the logic's calibration | transistors (replica table) and logic | 30 | 56 | 8 | |
-| output resistance, odd mode, long mode, worst data state | transistors | 50.88 ohm | 50.46 ohm | 51.23 ohm | 45 to 55 ohm |
-| output resistance, short mode | transistors | 50.57 ohm | 50.10 ohm | 50.92 ohm | 45 to 55 ohm |
-| return loss, 10 MHz to 8 GHz, with pads, long and short mode | transistors | 10.41, 10.79 dB | 10.35, 10.99 dB | 10.18, 10.43 dB | at least 8 dB |
+| output resistance, odd mode, long mode, worst data state | transistors | 50.89 ohm | 50.67 ohm | 51.15 ohm | 45 to 55 ohm |
+| output resistance, short mode | transistors | 50.57 ohm | 50.26 ohm | 50.84 ohm | 45 to 55 ohm |
+| return loss, 10 MHz to 8 GHz, with pads, long and short mode | transistors | 10.41, 10.79 dB | 10.23, 10.87 dB | 10.29, 10.56 dB | at least 8 dB |
 | de-emphasis range and largest step | transistors | 7.75, 0.32 dB | 7.71, 0.31 dB | 7.76, 0.32 dB | 6 dB, 1 dB |
 | preshoot range and largest step | transistors | 4.44, 0.16 dB | 4.48, 0.16 dB | 4.42, 0.16 dB | 3.5 dB, 1 dB |
 | highest lv device voltage, driver bench (long, short mode, power-up) | transistors | 1.200 V | 1.147 V | 1.261 V | at most 1.32 V |
-| energy per bit, long and short mode | transistors | 12.25, 8.98 pJ/bit | | | 24 and 14 pJ/bit at tt |
+| highest lv device voltage, whole lane (both modes, power-up in both orders) | transistors | 1.295 V | 1.292 V | **1.351 V** | at most 1.32 V |
+| energy per bit, long and short mode | transistors | 12.22, 8.97 pJ/bit | | | 24 and 14 pJ/bit at tt |
 | training choice, long and short channel | model with the logic | preset 3, short mode | preset 3, short mode | preset 3, short mode | |
 | calibration and training | model with the logic | 19,110 word clocks | 19,110 | 19,110 | at most 25,000 |
 | errors after training, at least 1,048,697 bits a channel | model with the logic | 0 | 0 | 0 | 0 |
-| long-channel error-rate estimate (log10) | model | -588 | -502 | -640 | at most -12 (stretch) |
-| CMOS to 2 GHz margin, early and late | transistors | at least 150, 150 ps | 103.9, at least 150 ps | at least 150, 150 ps | 100 ps |
+| long-channel error-rate estimate (log10) | model | -585 | -504 | -711 | at most -12 (stretch) |
+| CMOS to 2 GHz margin, early and late | transistors | at least 150, 150 ps | at least 150, 150 ps | at least 150, 150 ps | 100 ps |
 | retiming capture margin, early and late | transistors | at least 150, 150 ps | **53.9**, at least 150 ps | at least 150, **5.8** ps | 100 ps |
 | 2 to 4 GHz margin, early and late | transistors | 102.1, 82.1 ps | 81.5, 81.5 ps | 102.6, 62.6 ps | 50 ps |
 | 4 to 8 GHz latch margin, early and late | transistors | 51.1, at least 60 ps | 50.7, at least 60 ps | at least 60, 51.3 ps | 25 ps |
 | AMUX select margin, early and late | transistors | at least 30, 30 ps | at least 30, 30 ps | at least 30, 30 ps | 12.5 ps |
-| output resistance over 6 mismatch samples, long and short mode | transistors | 50.52 to 51.97, 50.21 to 51.68 ohm | | | 45 to 55 ohm |
+| output resistance over 6 mismatch samples, long and short mode | transistors | 50.58 to 51.97, 50.27 to 51.66 ohm | | | 45 to 55 ohm |
 | rcal comparator offset over 6 mismatch samples | transistors | 0.08 to 2.41 mV | | | at most 3 mV |
+
+Between the CI runs of commits 53e1c46 and 8eed05c, whose lanes differ only in two bleeds of the
+bias cell, the eye heights moved by up to 7% at the same codes (short channel at tt, 299.63
+against 320.85 mV), and at tt the short channel's data run needed four starts in the first and
+the long channel's two in the second. The cause was not looked into, so an eye height here carries about that spread.
 
 The bit counts are those of one transistor run of 12.5 ns of data a channel (PRBS-7), and prove
 no low error rate. The model checks at least 1,048,697 bits a channel. Its error-rate figure is
@@ -199,17 +205,17 @@ From the tt lane run of the same CI run (transistors, extracted AMUX, mean over 
 
 | block group | long mode (pJ/bit) | short mode (pJ/bit) |
 |---|---|---|
-| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and their clocks) | 4.46 | 4.48 |
-| driver, loads and pads, with the tap currents | 3.10 | 1.62 |
-| latches and AMUXes | 2.71 | 1.51 |
+| serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and their clocks) | 4.46 | 4.47 |
+| driver, loads and pads, with the tap currents | 3.07 | 1.62 |
+| latches and AMUXes | 2.72 | 1.51 |
 | predrivers | 1.44 | 0.84 |
 | 8 GHz clock buffer | 0.45 | 0.45 |
 | bias cell, trim translator, tap DACs | 0.02 | 0.02 |
 | register (96 flip-flops and their clkh buffers) | 0.06 | 0.06 |
-| whole lane | 12.25 | 8.98 |
+| whole lane | 12.22 | 8.97 |
 
-The lane draws 76.8 mA from vcc and 3.3 mA from vdd in long mode at tt. The rest of the logic is
-not counted.
+The lane draws 76.6 mA from vcc and 3.2 mA from vdd, the register's 0.84 mA included, in long
+mode at tt. The rest of the logic is not counted.
 
 ### Logic
 
@@ -233,7 +239,7 @@ The routed block has no route violation, 6,136 cells (691 of them flip-flops) on
 
 `signoff run signoff/amux.toml` finds no DRC violation and an LVS match (30 devices, 13 ports) on
 the main-tap AMUX, 5297 um2, with 207.7 fF of extracted wiring. Its eye into the main-tap
-predriver is 525.18, 496.95 and 550.14 mV at tt, ss and ff against 300 mV (extracted layout, the clean-clone CI run of commit 80660f0).
+predriver is 525.38, 496.97 and 550.48 mV at tt, ss and ff against 300 mV (extracted layout, the clean-clone CI run of commit 8eed05c).
 
 ## Plots
 
@@ -294,17 +300,18 @@ These stay open at a release, each listed with its figure in `signoff/pending`:
   path) and their analysis show it out of reach with today's select path (the note on the
   retiming capture). The lane still carries PRBS-7 error-free at every corner at the table phase.
 - The lane-wide lv stress reads 1.3513 V at ff against 1.32 V, in the data runs of both modes.
-  The power-ups read at most 1.2663 V there, and the whole figure holds at tt (1.2945 V) and ss
+  The power-ups read at most 1.2664 V there, and the whole figure holds at tt (1.2945 V) and ss
   (1.2915 V). At ff, 250 terminal pairs of the ring, the selectors and the retiming flip-flops
   pass 1.32 V for 20 to 40 ps on edges, their nodes kicked 60 to 90 mV past a rail through their
   drivers' gate-drain capacitance. Three recorded attempts (a shorter retiming keeper, which is
   kept, other ring keepers, slower selector inputs) and their analysis show it out of reach with
   today's serialiser, whose edges are those that the ss timing needs. The kit's own flip-flop
   reads 1.48 V in the same selector bench at ff (the design note on the lane-wide lv stress).
-- A lane run costs more CPU than our own budget of 10 minutes a channel on some channels.
+- A lane run costs more CPU than our own budget of 10 minutes a channel on three of the eight
+  channels (616 to 986 CPU s), two of them after a first start whose operating point fails.
 
-Our own goals are not met either: 12.25 and 8.98 pJ/bit at tt against 11 and 7.5 pJ/bit, and a
-long-channel eye of 126.26 mV at ss against 140 mV. The specification's own energy and eye rows
+Our own goals are not met either: 12.22 and 8.97 pJ/bit at tt against 11 and 7.5 pJ/bit, and a
+long-channel eye of 126.98 mV at ss against 140 mV. The specification's own energy and eye rows
 hold.
 
 ## Standards

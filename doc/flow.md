@@ -172,13 +172,15 @@ scoring at the slow Liberty gives what the flow tried before the RTL changed.
 | `NUM_CORES=8 bash flow/run.sh` | 8 | one to five ngspice runs of other work, load average 2.9 to 9 | 493 s |
 | the flow bench of the results above | 3 | one to three ngspice runs of other work | 472 s |
 | the flow bench in the clean-clone CI run of commit 80660f0 | 8 | the lane, phase and block benches of the CI run (load average 11 to 17) | 2,040 s |
+| the flow bench in the clean-clone CI run of commit 53e1c46 | 8 | the same | 1,547 s |
+| the flow bench in the clean-clone CI run of commit 8eed05c | 8 | the same | 1,310 s |
 
-No idle machine was free, so the 8-core figure is not the flow's time alone. In CI the bench gave the same figures as the results above, to the last digit, and took 34 minutes of its 60-minute time-out. Global placement
-took 105 s in the 8-core run against 15 s on 3 cores, because its threads waited on the other
-work's, and detailed routing took 236 s against 297 s. The timing sessions add about half a
-minute. The bench's time-out is 60 minutes, at least four times every wall time that we measured
-(the longest, 883 s, was on 2 cores beside three lane runs with the earlier sequencer), because in
-CI the bench runs while the lane benches load every core.
+No idle machine was free, so the 8-core figure is not the flow's time alone. In each CI run the
+bench gave the same figures as the results above, to the last digit. Global placement took 105 s
+in the 8-core run against 15 s on 3 cores, because its threads waited on the other work's, and
+detailed routing took 236 s against 297 s. The timing sessions add about half a minute. The
+bench's time-out is 70 minutes, twice the longest CI run of it rounded up, because in CI the bench
+runs while the lane benches load every core.
 
 ## Layout
 

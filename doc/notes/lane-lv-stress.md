@@ -58,6 +58,10 @@ before any mend) read:
 - The retiming flip-flop's keeper pass gates are 0.15/0.3 um in place of 0.3/1 um (attempt 1
   of the lane-wide stress).
 
+In the clean-clone CI run of 8eed05c, with the narrow bleeds, the lane bench read 1.2945, 1.2915
+and 1.3513 V at tt, ss and ff. At ff the power-ups read at most 1.2664 V and the data runs of both
+modes 1.3513 V, across a selector's phase line and its input buffer's output.
+
 The lane run at ff with the three mends, with rhigh resistors for the two bleeds (`signoff sim` of
 lane, schematic with the extracted AMUX), read 1.2663 V with vdd first and 1.2662 V with vcc first
 (long channel), and 1.3513 V in both data runs. The power-up decks of that run with the narrow
