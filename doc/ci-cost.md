@@ -664,3 +664,8 @@ for `signoff/amux.toml`. The tests passed 383 of 383.
   converged, in both benches. The two power-ups of a lane run took 33 to 44 CPU s each.
 - The run is 18 minutes shorter than that of 53e1c46, mostly because no channel needed four
   starts, so the short channel at tt no longer held the lane bench's tail.
+
+`signoff run signoff/jabrio.toml --release` on a clean clone of commit dc848ef, whose sources
+equal those of 8eed05c, took 32 minutes 52 seconds and ended SIGNOFF OPEN. The spec check passed
+70 of 73 items, and the three open rows (`phase_retime_early`, `phase_retime_late` and
+`lane_lv_stress`) are each recorded as out of reach. The lock and faults checks passed.
