@@ -65,8 +65,8 @@ modes 1.3513 V, across a selector's phase line and its input buffer's output.
 The lane run at ff with the three mends, with rhigh resistors for the two bleeds (`signoff sim` of
 lane, schematic with the extracted AMUX), read 1.2663 V with vdd first and 1.2662 V with vcc first
 (long channel), and 1.3513 V in both data runs. The power-up decks of that run with the narrow
-bleeds read 1.2648 and 1.2664 V. Eyes, errors and energy moved by under 3% (long eye 180.54 against 176.36 mV, 0
-errors in 132 bits on each channel).
+bleeds read 1.2648 and 1.2664 V. Eyes, errors and energy moved by under 3% (long eye 180.54 against
+176.36 mV, 0 errors in 132 bits on each channel).
 
 ## What stays over 1.32 V
 
@@ -99,10 +99,11 @@ that CI run, the characterisation's power-up of the pulse circuit at ss had stop
 4.2 ns into the vdd ramp, with either resistor alone passing, and passed with a 2 ns step, which
 is now that power-up's second try ahead of uic.
 
-Narrow MOSFETs keep the cell's device list, so the mismatch draws of every bench stay those of
-the earlier cell. With both at 0.15 um, the AMUX bench's operating point failed at ss. A pull-down
-of 0.2/16 um passed it, and so did the sel8, rcal, mux2, latch, model, driver and characterisation
+Narrow MOSFETs keep the cell's device list, so the mismatch draws of every bench stay those of the
+earlier cell. With both at 0.15 um, the AMUX bench's operating point failed at ss. A pull-down of
+0.2/16 um passed it, and so did the sel8, rcal, mux2, latch, model, driver and characterisation
 runs tried before the CI run. A bleed of 0.2/8 um with the 0.15 um pull-down passed the AMUX bench
-too, but one of six rcal mismatch samples at ss then failed its operating point. The characterisation and AMUX failures passed with a finer step or
-another bleed size, so we took them for solver failures of the bias cell's two stable states. The
-sel8 and rcal failures were not run again with the resistor bleeds.
+too, but one of six rcal mismatch samples at ss then failed its operating point. The
+characterisation and AMUX failures passed with a finer step or another bleed size, so we took them
+for solver failures of the bias cell's two stable states. The sel8 and rcal failures were not run
+again with the resistor bleeds.
