@@ -38,9 +38,9 @@ Xmbias nbias nbias vss vss sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.6
 
 * AMPLIFIER
 Xm4 amp_bias pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; half a branch, 12.5 uA
-* The amplifier bleed and the kick pull-down are narrow rather than wide and long. While vdd ramps,
-* their channels take their charge from amp_bias and kick, which have no other path then, and at
-* 0.5 um wide they pumped amp_bias to 0.79 V below ground and kick to 0.31 V above vdd at ff.
+* The amplifier bleed and the kick pull-down are narrow, at the W/L of the first cut. While vdd
+* ramps, their channels take their charge from amp_bias and kick, which have no other path then,
+* and at 0.5 um wide they pumped amp_bias to 0.79 V below ground and kick to 0.31 V above vdd at ff.
 Xmtw amp_bias vss vdd vdd sg13_lv_pmos w=0.15u l=6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; about 1 uA that keeps the amplifier alive while pgate is high
 Xmtd amp_bias amp_bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; tail mirror input
 Xmtail amp_tail amp_bias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 1:1 with Xmtd

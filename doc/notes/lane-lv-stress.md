@@ -57,6 +57,9 @@ before any mend) read:
   resized so that the code map stays within 0.2% of the old one at tt, ss and ff.
 - The retiming flip-flop's keeper pass gates are 0.15/0.3 um in place of 0.3/1 um (attempt 1
   of the lane-wide stress).
+- The ring's stage 0 gate has a 0.3 um PMOS from loadb that holds the node between its two series
+  PMOS (`d0p`) at vdd during load. Left floating it dipped to -0.14 V at ff, 1.40 V across the
+  upper PMOS. The ring bench at ff gave the same self-correction and phase 0 offset as before.
 
 In the clean-clone CI run of 8eed05c, with the narrow bleeds, the lane bench read 1.2945, 1.2915
 and 1.3513 V at tt, ss and ff. At ff the power-ups read at most 1.2664 V and the data runs of both
