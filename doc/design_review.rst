@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and worked from the
-requirements and the plan alone. Each row below is a fault they showed with a failing case, the fix
-that went into the plan, and the run or test that covers it. Where the covering part is not built
+The architecture was reviewed before any design work by reviewers who had no part in it and worked
+from the specification and the architecture alone. Each row below is a fault they showed with a
+failing case, the fix that went into the architecture, and the run or test that covers it. Where the covering part is not built
 yet, the row says so and the part is listed in ``signoff/pending``.
 
 First review
@@ -42,8 +42,10 @@ First review
      - high
      - Parallel counts at 32, 40, 48 and 56 mV at the best phase and 0.225 UI either side. Short
        trial at 75 mV.
-     - Logic bench cases ``tie_two_presets`` and ``long_channel`` (the better of two passing
-       presets wins); ``long_eye_height`` and ``long_eye_width`` at ss wait for the lane bench in CI.
+     - Logic bench cases ``long_channel`` (two passing presets of different score, the better
+       wins) and ``tied_scores`` (two presets share the best score). ``long_eye_height`` and
+       ``long_eye_width`` of the lane bench at tt, ss and ff in CI: 126.98 mV and 0.742 UI at ss in
+       the clean-clone CI run of 8eed05c, on the schematic with the extracted AMUX.
    * - R4
      - Return loss had 15 fF of margin at typical and 50 ohm, and falls to 7.9 dB at ss and 52 ohm.
      - high
@@ -76,7 +78,8 @@ First review
      - medium
      - The model calibrates first, then takes the block runs at the calibrated code.
      - ``benches/characterise.sh`` in the model bench at every corner (trim 30, 56 and 8 at tt, ss
-       and ff). ``model_agreement`` at ss and ff waits for the lane bench in CI.
+       and ff). ``model_agreement`` of the lane bench at tt, ss and ff in CI: the model's eye 4.36,
+       5.00 and 8.80% under the transistors' in the clean-clone CI run of 8eed05c.
    * - R9
      - In short mode an off tap DAC node floats to vcc less two junctions, up to 1.70 V at ff.
      - medium
@@ -87,7 +90,10 @@ First review
      - The CI estimate left out block runs and the planted faults.
      - medium
      - Block runs carry no channel ladder, lane benches run both channels side by side.
-     - CI wall time, recorded in the README at each landing.
+     - The wall time of each clean-clone ``.ci/run``, with the seconds of every bench and planted
+       fault from ``tools/bench_cost.py``, in the CI cost notes (``doc/ci-cost.md``): 34 minutes
+       27 seconds with 338 s of faults in the run of 8eed05c, against the specification's aim of
+       30 minutes.
    * - R11
      - CML tails mirrored from a fixed reference give swings that follow rppd, 335 mV at ss.
      - medium
@@ -97,8 +103,8 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification, with no simulation, found five more cases.
-Each held for the plan as written.
+A second reading of the architecture and the specification, with no simulation, found five more
+cases. Each held for the architecture as written.
 
 .. list-table::
    :header-rows: 1
@@ -148,12 +154,15 @@ Each held for the plan as written.
      - high
      - Once the AMUX is drawn, the lane bench extracts it, uses that netlist for the main tap and
        its model runs, and fails if the extraction is missing.
-     - Not built yet (``amux_extracted_in_lane``).
+     - The lane benches check before their long runs that the AMUX of their netlist holds the
+       extraction's wiring capacitors, fail if it does not, and print ``amux_extracted`` (R34). The
+       model's characterisation simulates the same extraction. ``long_eye_height`` at ss on the
+       extraction: 126.98 mV in the clean-clone CI run of 8eed05c, with ``amux_extracted = 1``.
 
 Review of the first lane
 ------------------------
 
-The first transistor lane was read at review together with the revised plan, and a clean-clone CI
+The first transistor lane was read at review together with the revised architecture, and a clean-clone CI
 run was made for it. Eleven more cases were found.
 
 .. list-table::
@@ -241,9 +250,10 @@ run was made for it. Eleven more cases were found.
      - ``lane_fixed`` was stopped at its 40-minute time-out under full CI load.
      - high
      - Lane time-outs at twice the slowest run under load, and the ring and selector benches cut.
-     - ``lane_fixed`` at 90 minutes and ``lane`` at 150 minutes a corner (an ss channel may run
-       its operating point from a second or third start); ring and selector benches at about
-       2 CPU minutes a corner.
+     - ``lane_fixed`` at 90 minutes and ``lane`` at 120 minutes a corner in
+       ``signoff/jabrio.toml``, each at least twice its slowest run in a clean-clone CI run (24 and
+       33 minutes in that of 06071fa, 26 and 28 minutes in that of 77ccb7c). The ring and selector
+       benches took 65 to 94 s of wall time a corner in the run of 77ccb7c.
 
 Review of the trained lane
 --------------------------
@@ -325,8 +335,8 @@ Review of the lane from the register's outputs
 
 The lane from the register's outputs was read at review with its notes, the drive sources and
 headers of the ss lane deck, the phase scans, the eye plot, the pending list and the sign-off
-configuration, together with a clean-clone CI run of commit ce584ed. The plan of the remaining work
-was read against the sign-off command's rules. R33 concerns the logic flow, and its fix came with
+configuration, together with a clean-clone CI run of commit ce584ed. The remaining work in the
+architecture was read against the sign-off command's rules. R33 concerns the logic flow, and its fix came with
 the flow. The cases found while drawing the AMUX follow the review's own rows (R35 to R38), and
 those found while building the flow and the lane-wide stress after them (R39 to R44).
 
@@ -398,7 +408,7 @@ those found while building the flow and the lane-wide stress after them (R39 to 
        from the clock-pair collectors, while DRC stays clean.
    * - R33
      - R takes its bits on the rising clk_half edge and bank B on the falling one, 2 ns apart,
-       while the plan gave the flow one output delay from the selectors' window. With R's value
+       while the architecture gave the flow one output delay from the selectors' window. With R's value
        bank B would show about -1.5 ns of setup slack at the slow corner, and with bank B's, R
        would be 2 ns under-constrained.
      - medium
@@ -447,14 +457,20 @@ those found while building the flow and the lane-wide stress after them (R39 to 
      - low
      - None. The divider's halves move alike, so vcas stays at vcc / 2, and the bleeds carry
        tens of microamps.
-     - The drawn AMUX's figures in ``doc/blocks.md``.
+     - ``amux_eye`` of ``signoff/amux.toml`` on the extraction at tt, ss and ff (525.4, 497.0 and
+       550.5 mV in the clean-clone CI run of 8eed05c), and the AMUX block bench on the extraction
+       (``signoff sim signoff/jabrio.toml amux`` at commit 1e440ba, every row met), with the figures
+       in ``doc/blocks.md``.
    * - R38
      - With the extraction in the lane, the first start of a data run (the back-end seed with KLU)
        fails its operating point at tt on some channels after about 360 s, and the next start
        converges, so those channels cost about twice the CPU.
      - medium
      - None yet. The start order stays while lane run time keeps its recorded attempts.
-     - ``lane_run_time`` in ``signoff/pending``; the design note on the lane's operating point.
+     - The CPU seconds that every lane run prints: in the clean-clone CI run of 8eed05c the long
+       channel at tt took 986 CPU s in ``lane`` and 931 s in ``lane_fixed``, each after one failed
+       start (``lane_run_time`` in ``signoff/pending``, and the design note on the lane's operating
+       point).
 
    * - R39
      - The sequencer scored a far-end report in the clock in which it arrived. The report's input
@@ -516,5 +532,107 @@ those found while building the flow and the lane-wide stress after them (R39 to 
      - medium
      - None yet. The input dividers and the pair are not resized.
      - ``rcal_offset`` (six samples at tt).
+
+Review of the specification as built
+------------------------------------
+
+The lane as built was read at review with its cells, benches, flow constraints, pending list and
+attempt records, together with a clean-clone CI run of commit 7a4342f (32 minutes 18 seconds of
+wall time, 229 CPU minutes, SIGNOFF OPEN with 70 of 73 items). Its far-end eyes were measured again
+from the waveforms by an independent script and agreed with the printed figures within 0.01 mV.
+R46 to R50 are cases of the trained launch that fixes R45. The trained launch is not built yet, so
+their last column names the run that will cover each, and ``signoff/pending`` lists the part.
+Three more rows, on the second lane and its share of the clock spine, come with that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 17
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R45
+     - The retiming capture holds 53.9 ps early at ss and 5.8 ps late at ff (41.4 ps in a 10 ps
+       scan) against 100 ps, because the select path takes 313 ps at ff and 638 ps at ss from the
+       ring's edge and the capture edge is fixed. A capture edge that moves takes the flip-flops'
+       output into the 2 GHz boundary's room, and a host skew of about 40 ps between ck2c and ck2
+       at ff gives bit errors.
+     - high
+     - The launch is trained. ck2c and load reach the ring through ``ring_delay``, a CMOS delay
+       with a 4-bit code, and the sequencer picks the code from a sweep on the model before
+       calibration. The capture stays on the falling ck2c edge at the pin.
+     - Not built yet. ``phase_retime_early`` and ``phase_retime_late`` of the CMOS phase bench at tt, ss and ff,
+       each at the code that the logic chooses on the model at its corner, and the same scans at
+       the four crossed corners outside CI (``make crossed``).
+   * - R46
+     - Delaying the ring moves the selectors' reading windows later against the register, so
+       output delays taken at one code do not bound every arrival.
+     - medium
+     - The flow's output delays cover every code at every corner, setup from code 0 at ff and hold
+       from code 15 at ss. The model checks the register's window at the selector inputs for each
+       code.
+     - Not built yet. ``setup_slack_slow``, ``hold_slack_slow``, ``setup_slack_fast`` and ``hold_slack_fast`` of
+       the flow bench, with R's and bank B's slacks printed apart; the model's capture decision.
+   * - R47
+     - A sweep trial scored like a preset, error-free at all three sampler phases, fails at every
+       code before calibration: the tt model trace counts 184 and 784 errors on the outer samplers
+       at preset 6. The code stays at its default and the launch is never trained.
+     - high
+     - The sweep scores each code on the centre sampler at the lowest threshold, where a failed
+       capture flips whole selector streams.
+     - Not built yet. The logic bench's case in which the outer phases count errors at a good code and the sweep
+       must still choose it.
+   * - R48
+     - The sweep changes the code seventeen times after load has aligned the ring. A change inside
+       a clock phase, or a binary change through distant taps such as 7 to 8, gives a runt, extra
+       or missed edge. The ring stays one-hot but whole phases off the register: one phase early at
+       ss reads phase 0 at 539 ps, before R's word at 653 ps.
+     - high
+     - The code changes only on the delayed clock's low phase, and one tap at a time.
+     - Not built yet. The ``ring_step`` rows at tt, ss and ff: a transistor bench of ``ring_delay`` and the ring
+       with code steps during the run, which checks every edge and the ring's alignment to load.
+   * - R49
+     - CMOS delay doubles from ff to ss in this kit, so a span of 750 ps at ff is 1,500 ps or more
+       at ss. Codes above about 1,626 ps at ss move phases 3 and 7 four ck2c edges later, past the
+       register's next word (hold slack about -0.27 ns at the fast Liberty).
+     - high
+     - Sixteen taps spanning at least 600 ps at ff, at most 1,400 ps at code 15 at ss with the
+       insertion delay, and no step over 100 ps at ss.
+     - Not built yet. The ``ring_delay`` block rows at tt, ss and ff, and the flow bench's slack rows.
+   * - R50
+     - With every count timed out, training takes 21,201 + 16 x 257 = 25,313 word clocks, over the
+       25,000 of the specification.
+     - medium
+     - A sweep trial waits at most 32 clocks for its counts, and the sweep ends at its first
+       time-out with the default code and a flag. Training then takes about 21,254 word clocks,
+       and at most 23,777.
+     - Not built yet. ``training_time`` of the model bench at tt, ss and ff, and the logic bench's case with a
+       silent far end.
+   * - R54
+     - Eye heights moved by up to 7% between the clean-clone CI runs of 53e1c46 and 8eed05c, whose
+       lanes differ only in two bleeds of the bias cell, and the cause was not found. Each data run
+       solves a fresh operating point, and the DAC gate line's filter (10 kohm with about 7 pF)
+       settles in about 75 ns against a data window of 12.5 ns.
+     - medium
+     - The lane bench prints nbias, ndac and the main DAC current at the start and end of each data
+       run and fails beyond 1% from the power-up state. The cause of the spread is found and
+       written down.
+     - The lane bench's bias figures on both channels at tt, ss and ff in CI.
+   * - R55
+     - Every CML tail and DAC unit takes its bias as a bare gate voltage referred to an ideal vss,
+       and a few mV of ground drop under 77 mA moves each tail by 1 to 1.3% a mV.
+     - medium
+     - The two-lane bench refers the bias lines to each lane's own vss after the package model. A
+       tail that moves more than its margin gets a local current reference.
+     - Not built yet: the two-lane bench's eyes and saturation at tt.
+   * - R56
+     - The pads carry diodes to vcc and vss but nothing joins vcc to vss, so a positive
+       pad-to-vss discharge finds no path but the CML stacks.
+     - medium
+     - A vcc rail clamp beside the pads when the output stage is drawn. Until then the datasheet
+       states that the die's supply pads must carry one.
+     - Open: no rail clamp is drawn. The drawn output stage's configuration will cover it.
 
 No requirement of the specification was eased by any fix.

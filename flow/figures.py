@@ -12,7 +12,18 @@ WORST = re.compile(r"^worst slack (max|min) (-?\d+\.\d+)$")
 LANE = re.compile(r"^lane_data\[(\d+)\]$")
 VIOLATION = re.compile(r"^violation type: \S")
 BOX = re.compile(r"^\s+bbox = \( *-?[\d.]+, *-?[\d.]+ *\) - \( *-?[\d.]+, *-?[\d.]+ *\) on Layer \S+$")
+PATH_LINE = re.compile(r"^(-?\d+\.\d+)\s+(-?\d+\.\d+)\s+(\S.*)$")
+ARRIVAL = re.compile(r"^(-?\d+\.\d+)\s+data arrival time$")
+PIN = re.compile(r"^[v^] \S+ \([^()]+\)$")
+OTHER_STEP = re.compile(r"^(clock \S+ \((rise|fall) edge\)|clock source latency|clock network delay \((propagated|ideal)\)"
+                        r"|[v^] input external delay)$")
+PATH_HEAD = re.compile(r"^(Startpoint|Endpoint|Path Group): \S")
+TABLE_HEAD = re.compile(r"^Delay\s+Time\s+Description$")
+PATH_POINT = re.compile(r"^(Startpoint|Endpoint): \S+$")
+WRAPPED_KIND = re.compile(r"^\([^()]+\)$")
 ROUNDING = 2e-4  # two slacks of four digits
+PATH_ROUNDING = 2e-6  # two times of six digits
+SHORTEST_PATH = 0.05  # ns, so that six digits hold the ratio to 0.01%
 LANE_BITS = 64
 BANK_B_FIRST = 32
 SKIPPED_TYPES = ("CORE_SPACER", "CORE_WELLTAP", "ENDCAP")
@@ -120,7 +131,7 @@ def summary(path):
             elif fields[0] == "cell" and len(fields) == 4:
                 cells[fields[1]] = (fields[2], int(fields[3]))
                 continue
-            elif len(fields) == 2 and fields[0] in ("derate_pct", "core_area_um2"):
+            elif len(fields) == 2 and fields[0] == "core_area_um2":
                 key, value = fields[0], float(fields[1])
             else:
                 raise ValueError
@@ -129,12 +140,67 @@ def summary(path):
         if key in values or not math.isfinite(value):
             raise ReportError(f"{path}:{number}: {key} again or not a number")
         values[key] = value
-    for key in ("worst_max", "worst_min", "derate_pct", "core_area_um2"):
+    for key in ("worst_max", "worst_min", "core_area_um2"):
         if key not in values:
             raise ReportError(f"{path} has no {key}")
     if not cells:
         raise ReportError(f"{path} lists no cells")
     return values, cells
+
+
+# DERATE
+# One path timed with the SDC's derate and again with none. Only the pins' own steps carry the
+# derate, so the clock edge and the external delays stay out of the ratio.
+def path_steps(path, kind):
+    lines = [line.strip() for line in read(path).splitlines()]
+    types = [line for line in lines if line.startswith("Path Type:")]
+    if len(types) != 1:
+        raise ReportError(f"{path} holds {len(types)} paths, not one")
+    if types[0] != f"Path Type: {kind}":
+        raise ReportError(f"{path}: {types[0]} where a {kind} path was asked for")
+    steps = []
+    time = None
+    table = False
+    previous = ""
+    for number, line in enumerate(lines, 1):
+        if not line:
+            continue
+        if not table:
+            # A long start or end point puts its kind on a line of its own.
+            wrapped = PATH_POINT.match(previous) and WRAPPED_KIND.match(line)
+            if line.startswith("-") and set(line) == {"-"}:
+                table = True
+            elif not (PATH_HEAD.match(line) or line.startswith("Path Type:") or TABLE_HEAD.match(line) or wrapped):
+                raise ReportError(f"{path}:{number}: unread line: {line}")
+            previous = line
+            continue
+        match = ARRIVAL.match(line)
+        if match:
+            if time is None or abs(float(match[1]) - time) > PATH_ROUNDING:
+                raise ReportError(f"{path}:{number}: arrival {match[1]} does not follow from its steps")
+            return steps
+        match = PATH_LINE.match(line)
+        if not match or not (PIN.match(match[3]) or OTHER_STEP.match(match[3])):
+            raise ReportError(f"{path}:{number}: unread line: {line}")
+        step, reached = float(match[1]), float(match[2])
+        if time is not None and abs(time + step - reached) > PATH_ROUNDING:
+            raise ReportError(f"{path}:{number}: time {reached} does not follow from its step")
+        time = reached
+        steps.append((match[3], step, bool(PIN.match(match[3]))))
+    raise ReportError(f"{path} has no data arrival time")
+
+
+def derate_pct(derated_path, plain_path, kind):
+    derated = path_steps(derated_path, kind)
+    plain = path_steps(plain_path, kind)
+    if [name for name, *_ in derated] != [name for name, *_ in plain]:
+        raise ReportError(f"{derated_path} and {plain_path} time different paths")
+    with_derate = sum(step for _, step, pin in derated if pin)
+    without = sum(step for _, step, pin in plain if pin)
+    if without < SHORTEST_PATH:
+        raise ReportError(f"{plain_path}: a path of {without:.6f} ns is too short to read a derate from")
+    ratio = with_derate / without
+    return 100 * (ratio - 1) if kind == "max" else 100 * (1 - ratio)
 
 
 def check_setup(path):
@@ -183,12 +249,15 @@ def corner(directory):
         if abs(table - timer) > ROUNDING:
             raise ReportError(f"{directory}: worst {name} slack {table} in the table, {timer} from the timer")
 
+    late = derate_pct(directory / "worst_setup_derated.txt", directory / "worst_setup_plain.txt", "max")
+    early = derate_pct(directory / "worst_hold_derated.txt", directory / "worst_hold_plain.txt", "min")
+
     setup_r, setup_b = lane_slacks(setup, directory / "setup.txt")
     hold_r, hold_b = lane_slacks(hold, directory / "hold.txt")
     return {
         "setup": worst_setup, "hold": worst_hold,
         "setup_r": setup_r, "setup_b": setup_b, "hold_r": hold_r, "hold_b": hold_b,
-        "derate_pct": values["derate_pct"], "core_area_um2": values["core_area_um2"],
+        "derate_late_pct": late, "derate_early_pct": early, "core_area_um2": values["core_area_um2"],
         "cell_count": sum(count for kind, count in cells.values() if not kind.startswith(SKIPPED_TYPES)),
     }
 
@@ -211,7 +280,7 @@ def main():
             raise ReportError(f"flow wall time {options.wall!r} is not a number") from None
         if not math.isfinite(wall) or wall <= 0:
             raise ReportError(f"flow wall time {options.wall!r} is not a time")
-        for key in ("derate_pct", "core_area_um2", "cell_count"):
+        for key in ("core_area_um2", "cell_count"):
             if corners["slow"][key] != corners["fast"][key]:
                 raise ReportError(f"{key} differs between the corners' sessions")
     except ReportError as error:
@@ -226,7 +295,11 @@ def main():
         for check in ("setup", "hold"):
             print(f"{check}_slack_{name}_r_ns = {figures[check + '_r']:.4f}")
             print(f"{check}_slack_{name}_b_ns = {figures[check + '_b']:.4f}")
-    print(f"derate_pct = {corners['slow']['derate_pct']:g}")
+    late = min(figures["derate_late_pct"] for figures in corners.values())
+    early = min(figures["derate_early_pct"] for figures in corners.values())
+    print(f"derate_late_pct = {late:.2f}")
+    print(f"derate_early_pct = {early:.2f}")
+    print(f"derate_pct = {min(late, early):.2f}")
     print(f"cell_count = {corners['slow']['cell_count']}")
     print(f"core_area_um2 = {corners['slow']['core_area_um2']:.1f}")
     print(f"flow_wall_s = {wall:.0f}")

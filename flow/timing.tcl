@@ -16,12 +16,11 @@ set_propagated_clock [all_clocks]
 
 # DERATE
 # The SDC sets the same derate for the flow's repairs. It is set again here, so that the figures
-# never depend on the SDC keeping it.
-set derate 0.05
-set_timing_derate -early -cell_delay [expr {1.0 - $derate}]
-set_timing_derate -late -cell_delay [expr {1.0 + $derate}]
-set_timing_derate -early -net_delay [expr {1.0 - $derate}]
-set_timing_derate -late -net_delay [expr {1.0 + $derate}]
+# never depend on the SDC keeping it. The figures read it back from the timer at the end.
+foreach {kind factor} {-early 0.95 -late 1.05} {
+  set_timing_derate $kind -cell_delay $factor
+  set_timing_derate $kind -net_delay $factor
+}
 
 # PARASITICS
 # Read after the SDC, because a load set later is timed wrongly until the SPEF is read again.
@@ -32,7 +31,6 @@ set block [ord::get_db_block]
 set dbu [$block getDbUnitsPerMicron]
 set core [$block getCoreArea]
 set summary [open $reports/summary.txt w]
-puts $summary "derate_pct [expr {round($derate * 100)}]"
 puts $summary "core_area_um2 [format %.1f [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]]"
 sta::redirect_string_begin
 report_worst_slack -max -digits 4
@@ -93,3 +91,33 @@ report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -d
   > $reports/setup_paths.txt
 report_checks -path_delay min -group_path_count 3 -format full_clock_expanded -digits 4 \
   > $reports/hold_paths.txt
+
+# DERATE READ BACK
+# The worst setup and hold paths are timed again with no derate, through the same start and end
+# pins with the same edges, and the figures compare the two. This comes last, because the derate
+# is not restored after it.
+proc edge_option {edge word} {
+  return [expr {$edge eq "^" ? "-rise_$word" : "-fall_$word"}]
+}
+
+foreach {kind check} {max setup min hold} {
+  set ends [find_timing_paths -path_delay $kind -group_path_count 1 -sort_by_slack]
+  if { [llength $ends] == 0 } {
+    puts stderr "timing: no $check path to read the derate from"
+    exit 1
+  }
+  set path [[lindex $ends 0] path]
+  set start [$path start_path]
+  set only($kind) [list [edge_option [$start edge] through] [$start pin] [edge_option [$path edge] to] [$path pin]]
+  report_checks -path_delay $kind -format full_clock_expanded -digits 6 {*}$only($kind) \
+    > $reports/worst_${check}_derated.txt
+}
+
+foreach kind {-early -late} {
+  set_timing_derate $kind -cell_delay 1.0
+  set_timing_derate $kind -net_delay 1.0
+}
+foreach {kind check} {max setup min hold} {
+  report_checks -path_delay $kind -format full_clock_expanded -digits 6 {*}$only($kind) \
+    > $reports/worst_${check}_plain.txt
+}

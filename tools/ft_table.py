@@ -12,8 +12,6 @@ PLOT = ROOT / "doc" / "plots" / "ft_density.png"
 RUNS = ROOT / "build" / "ft_table"
 AE_UM2 = 0.063  # npn13G2 emitter mask per Nx, 0.07 x 0.90 um
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-
 CORNERS = [
     {"name": "tt", "hbt": "hbt_typ", "temp": 27, "vdd": 1.2, "vcc": 2.5},
     {"name": "ss", "hbt": "hbt_wcs", "temp": 105, "vdd": 1.14, "vcc": 2.375},
@@ -24,7 +22,17 @@ FIGURE = re.compile(r"^(\w+) = ([-+0-9.eE]+)\s*$")
 ROW = re.compile(r"^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$")
 
 
-def run_corner(corner):
+def kit_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("ft_table: PDK_ROOT is not set, and the sweep needs the kit's HBT models from it")
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not models.is_dir():
+        sys.exit(f"ft_table: {models} is missing")
+    return models
+
+
+def run_corner(corner, kit):
     folder = RUNS / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -32,14 +40,14 @@ def run_corner(corner):
     title, body = BENCH.read_text().split("\n", 1)
     header = [
         title,
-        f".lib {PDK}/models/cornerHBT.lib {corner['hbt']}",
+        f".lib {kit}/models/cornerHBT.lib {corner['hbt']}",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']} vcc={corner['vcc']}",
     ]
     (folder / "ft.sp").write_text("\n".join(header) + "\n" + body)
     (folder / ".spiceinit").write_text(
         "set num_threads=1\n"
-        + "".join(f"osdi {PDK}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
+        + "".join(f"osdi {kit}/osdi/{name}.osdi\n" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"))
     )
 
     result = subprocess.run(
@@ -105,7 +113,8 @@ def write_plot(results):
 
 
 def main():
-    results = {corner["name"]: run_corner(corner) for corner in CORNERS}
+    kit = kit_models()
+    results = {corner["name"]: run_corner(corner, kit) for corner in CORNERS}
     write_table(results)
     write_plot(results)
     for corner in CORNERS:

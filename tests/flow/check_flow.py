@@ -20,8 +20,16 @@ def report(passed, name, detail=""):
     print(f"{'PASS' if passed else 'FAIL'} {name} {detail}")
 
 
-def corner(folder, name, setup=None, hold=None, summary=None, check_setup=None, annotation=None):
+WORST_PATHS = ("worst_setup_derated", "worst_setup_plain", "worst_hold_derated", "worst_hold_plain")
+
+
+def corner(folder, name, setup=None, hold=None, summary=None, check_setup=None, annotation=None, **paths):
     folder.mkdir(parents=True)
+    for path in WORST_PATHS:
+        text = paths.pop(path, None)
+        (folder / f"{path}.txt").write_text(text if text is not None else
+                                           (CASES / f"flow-{path.replace('_', '-')}.txt").read_text())
+    assert not paths, paths
     (folder / "setup.txt").write_text(setup if setup is not None else (CASES / f"flow-{name}-setup.txt").read_text())
     (folder / "hold.txt").write_text(hold if hold is not None else (CASES / f"flow-{name}-hold.txt").read_text())
     (folder / "summary.txt").write_text(summary if summary is not None else (CASES / f"flow-{name}-summary.txt").read_text())
@@ -66,6 +74,12 @@ def replace_once(text, old, new):
 SLOW_SETUP = (CASES / "flow-slow-setup.txt").read_text()
 SLOW_HOLD = (CASES / "flow-slow-hold.txt").read_text()
 SLOW_SUMMARY = (CASES / "flow-slow-summary.txt").read_text()
+SETUP_DERATED = (CASES / "flow-worst-setup-derated.txt").read_text()
+SETUP_PLAIN = (CASES / "flow-worst-setup-plain.txt").read_text()
+HOLD_DERATED = (CASES / "flow-worst-hold-derated.txt").read_text()
+HOLD_PLAIN = (CASES / "flow-worst-hold-plain.txt").read_text()
+SETUP_DERATED_10 = (CASES / "flow-worst-setup-derated-10pct.txt").read_text()
+HOLD_DERATED_3 = (CASES / "flow-worst-hold-derated-3pct.txt").read_text()
 WANTED = {
     "route_violations": 0, "setup_slack_slow_ns": -0.25, "hold_slack_slow_ns": 0.0778,
     "setup_slack_fast_ns": 0.31, "hold_slack_fast_ns": 0.1227,
@@ -73,7 +87,7 @@ WANTED = {
     "hold_slack_slow_r_ns": 2.0596, "hold_slack_slow_b_ns": 2.0997,
     "setup_slack_fast_r_ns": 0.42, "setup_slack_fast_b_ns": 0.31,
     "hold_slack_fast_r_ns": 1.6085, "hold_slack_fast_b_ns": 1.6268,
-    "derate_pct": 5, "cell_count": 991, "core_area_um2": 243419.9, "flow_wall_s": 612,
+    "derate_late_pct": 5, "derate_early_pct": 5, "derate_pct": 5, "cell_count": 991, "core_area_um2": 243419.9, "flow_wall_s": 612,
 }
 
 
@@ -87,9 +101,9 @@ with tempfile.TemporaryDirectory() as scratch:
 
     def case(label, **changes):
         work = scratch / label
-        slow = {key[5:]: value for key, value in changes.items() if key.startswith("slow_")}
-        corner(work / "slow", "slow", **slow)
-        corner(work / "fast", "fast")
+        for name in ("slow", "fast"):
+            prefix = f"{name}_"
+            corner(work / name, name, **{key[len(prefix):]: value for key, value in changes.items() if key.startswith(prefix)})
         return work
 
     # KNOWN ANSWERS
@@ -127,6 +141,37 @@ with tempfile.TemporaryDirectory() as scratch:
     report(status == 0 and found.get("setup_slack_slow_ns") == -0.5 and found.get("setup_slack_slow_b_ns") == -0.5,
            "flow_lane_worst", f"status {status}, {found.get('setup_slack_slow_ns')}, {found.get('setup_slack_slow_b_ns')}")
 
+    # DERATE READ FROM THE TIMER
+    # The smallest derate wins, across the corners and between late and early, in both orders.
+    for label, changes in (("slow", dict(slow_worst_setup_derated=SETUP_DERATED_10, slow_worst_hold_derated=HOLD_DERATED_3)),
+                           ("fast", dict(fast_worst_setup_derated=SETUP_DERATED_10, fast_worst_hold_derated=HOLD_DERATED_3))):
+        work = case(f"derate_3pct_{label}", **changes)
+        status, found = figures(work)
+        wanted = {"derate_late_pct": 5, "derate_early_pct": 3, "derate_pct": 3}
+        wrong = differences(found, wanted)
+        report(status == 0 and not wrong, f"flow_derate_smallest_{label}", f"status {status}, wrong {wrong}")
+
+    work = case("derate_late_only", slow_worst_setup_derated=SETUP_DERATED_10, fast_worst_setup_derated=SETUP_DERATED_10)
+    status, found = figures(work)
+    wrong = differences(found, {"derate_late_pct": 10, "derate_early_pct": 5, "derate_pct": 5})
+    report(status == 0 and not wrong, "flow_derate_late_and_early_apart", f"status {status}, wrong {wrong}")
+
+    # A long start point puts its kind on the next line, as the routed block's flip-flop names do.
+    wrapped = {key: text.replace("Startpoint: ff1 (rising", "Startpoint: ff1\n            (rising")
+               for key, text in (("derated", SETUP_DERATED), ("plain", SETUP_PLAIN))}
+    work = case("derate_wrapped_start", slow_worst_setup_derated=wrapped["derated"], slow_worst_setup_plain=wrapped["plain"])
+    status, found = figures(work)
+    wrong = differences(found, {"derate_late_pct": 5, "derate_early_pct": 5, "derate_pct": 5})
+    report(wrapped["derated"] != SETUP_DERATED and status == 0 and not wrong, "flow_derate_wrapped_start",
+           f"status {status}, wrong {wrong}")
+
+    # With the two runs of a path exchanged the derate reads negative: 1 / 1.05 late and 1 / 0.95 early.
+    work = case("derate_exchanged", slow_worst_setup_derated=SETUP_PLAIN, slow_worst_setup_plain=SETUP_DERATED,
+                slow_worst_hold_derated=HOLD_PLAIN, slow_worst_hold_plain=HOLD_DERATED)
+    status, found = figures(work)
+    wrong = differences(found, {"derate_late_pct": -4.76, "derate_early_pct": -5.26, "derate_pct": -5.26})
+    report(status == 0 and not wrong, "flow_derate_exchanged_runs", f"status {status}, wrong {wrong}")
+
     # ROUTE VIOLATIONS
     work = case("violations")
     status, found = figures(work, drc="flow-drc-two.rpt", metrics="flow-route-two.json")
@@ -151,8 +196,31 @@ with tempfile.TemporaryDirectory() as scratch:
             "worst slack max -0.2500", "worst slack max -0.3000"))),
         "summary_without_worst": ("has no worst_min", dict(slow_summary=SLOW_SUMMARY.replace("worst slack min 0.0778\n", ""))),
         "summary_garbled": ("unread line", dict(slow_summary=SLOW_SUMMARY.replace("core_area_um2 243419.9", "core_area_um2 n/a"))),
-        "summary_without_derate": ("has no derate_pct", dict(slow_summary=SLOW_SUMMARY.replace("derate_pct 5\n", ""))),
-        "summary_other_derate": ("differs between", dict(slow_summary=SLOW_SUMMARY.replace("derate_pct 5", "derate_pct 0"))),
+        "summary_derate_echoed": ("unread line", dict(slow_summary="derate_pct 5\n" + SLOW_SUMMARY)),
+        "summary_other_area": ("differs between", dict(slow_summary=SLOW_SUMMARY.replace("243419.9", "243420.9"))),
+        "derated_path_missing": ("worst_setup_derated.txt is missing", dict(slow_worst_setup_derated=None)),
+        "plain_path_missing": ("worst_hold_plain.txt is missing", dict(slow_worst_hold_plain=None)),
+        "plain_path_not_found": ("holds 0 paths", dict(slow_worst_setup_plain="No paths found.\n")),
+        "derated_path_twice": ("holds 2 paths", dict(slow_worst_setup_derated=SETUP_DERATED + SETUP_DERATED)),
+        "derated_path_of_hold": ("where a max path was asked for", dict(slow_worst_setup_derated=HOLD_DERATED)),
+        "derated_path_garbled": ("unread line", dict(slow_worst_setup_derated=replace_once(
+            SETUP_DERATED, "0.095959    0.621302", "0.09x959    0.621302"))),
+        "derated_path_step_altered": ("does not follow from its step", dict(slow_worst_setup_derated=replace_once(
+            SETUP_DERATED, "0.095959    0.621302", "0.195959    0.621302"))),
+        "plain_path_truncated": ("has no data arrival time", dict(slow_worst_hold_plain=HOLD_PLAIN.split("data arrival")[0]
+                                                                  .rsplit("\n", 1)[0] + "\n")),
+        "plain_path_other_pins": ("time different paths", dict(slow_worst_setup_plain=SETUP_PLAIN.replace("ub1/X", "ub2/X"))),
+        "plain_path_other_edge": ("time different paths", dict(slow_worst_setup_plain=SETUP_PLAIN.replace(
+            "v ub1/X", "^ ub1/X"))),
+        "plain_path_stray_kind": ("unread line", dict(slow_worst_setup_plain=SETUP_PLAIN.replace(
+            "Path Group: clk", "(rising edge-triggered flip-flop clocked by clk)\nPath Group: clk"))),
+        "plain_path_unknown_step": ("unread line", dict(slow_worst_setup_plain=replace_once(
+            SETUP_PLAIN, "clock source latency", "clock latency guess"))),
+        "path_too_short": ("too short to read a derate", dict(
+            slow_worst_hold_derated=HOLD_DERATED.replace("0.079242    1.081272", "0.000000    1.002030")
+            .replace("1.081272", "1.002030"),
+            slow_worst_hold_plain=HOLD_PLAIN.replace("0.083412    1.085549", "0.000000    1.002137")
+            .replace("1.085549", "1.002137"))),
         "unconstrained": ("leave paths out",
                           dict(slow_check_setup="Warning: There is 1 unconstrained endpoint.\n  lane_data[3]\n")),
         "loaded_driver_unannotated": ("with loads and no parasitics", dict(slow_annotation=(CASES / "flow-annotation.txt")

@@ -7,6 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+PDK_ROOT = os.environ.get("PDK_ROOT")
+if not PDK_ROOT:
+    sys.exit("check_retime: PDK_ROOT is not set, and the bench needs the kit's standard cells from it")
 
 failures = 0
 
@@ -60,7 +63,7 @@ def bench(folder, garble="", klu_fails=""):
     run.mkdir()
     environment = dict(os.environ, PATH=f"{fake}:{os.environ['PATH']}", SIGNOFF_DIR=str(run),
                        SIGNOFF_HEADER=str(folder / "header.sp"), SIGNOFF_NETLIST=str(folder / "netlist.sp"),
-                       PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), FAKE_GARBLE=garble, FAKE_KLU_FAILS=klu_fails,
+                       PDK_ROOT=PDK_ROOT, FAKE_GARBLE=garble, FAKE_KLU_FAILS=klu_fails,
                        PHASE_DRIVES=str(ROOT / "tests/cases/lane-drives.tsv"))
     done = subprocess.run(["bash", "benches/phase_cmos.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -38,9 +39,26 @@ def run_bench(name, lane, stop="14e-9"):
     return done.returncode, figures, done.stdout + done.stderr
 
 
-def generate(out, *more):
-    command = ["build/bin/standin", "--order", "lane/bit_order.tsv", "--out", str(out), *more]
+def generate(out, program="build/bin/standin"):
+    command = [str(program), "--order", "lane/bit_order.tsv", "--out", str(out)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True).returncode
+
+
+def build_patched(patch):
+    """Builds the stand-in generator from a patched copy of src/, and returns (program, detail)."""
+    folder = WORK / "patched"
+    shutil.rmtree(folder, ignore_errors=True)
+    shutil.copytree(ROOT / "src", folder / "src")
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    if applied.returncode != 0:
+        return None, f"patch did not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
+    program = folder / "standin"
+    sources = [f"src/{name}.cpp" for name in ("standin", "tables", "options")]
+    command = [os.environ.get("CXX", "g++"), "-std=c++17", "-O2", *sources, "-o", str(program)]
+    built = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if built.returncode != 0:
+        return None, f"patched copy did not build: {built.stderr.strip()[-300:]}"
+    return program, "built"
 
 
 WORK.mkdir(parents=True, exist_ok=True)
@@ -65,11 +83,17 @@ split_right = all(value is not None and abs(value - expected[name.split("_", 1)[
 report(status == 0 and split_right, "standin_supply_split", f"{split}")
 
 # PLANTED ORDER SWAP
+# The swap is a patch on a copy of the generator's source, so the product carries no switch for it.
+program, detail = build_patched(ROOT / "tests/cases/standin-swap.patch")
 swapped = WORK / "lane_swapped.sp"
-generate(swapped, "--swap", "5,6")
-status, figures, output = run_bench("swapped", swapped)
-caught = status == 0 and figures.get("long_errors", 0) > 0 and figures.get("short_errors", 0) > 0
-report(caught, "standin_swap_caught", f"status {status}, {figures}")
+swapped.unlink(missing_ok=True)
+if program is None or generate(swapped, program) != 0:
+    report(False, "standin_swap_caught", detail if program is None else "the patched generator failed")
+else:
+    marked = "deliberate test bug" in swapped.read_text().splitlines()[0]
+    status, figures, output = run_bench("swapped", swapped)
+    caught = marked and status == 0 and figures.get("long_errors", 0) > 0 and figures.get("short_errors", 0) > 0
+    report(caught, "standin_swap_caught", f"header marked {marked}, status {status}, {figures}")
 
 # A LANE THAT CANNOT RUN
 broken = WORK / "lane_broken.sp"

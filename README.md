@@ -32,7 +32,9 @@ layout), or from the model built on block runs of those transistors. signoff lab
 "met on the schematic" because their other cells are schematics, so the lane benches check their
 netlist themselves and print `amux_extracted = 1` with the extraction's 328 wiring capacitors.
 Bits are PRBS-7 in serial order through the whole transistor lane, the channel and the far-end
-model, compared with the bits sent. A run of 132 bits proves no low error rate.
+model, compared with the bits sent. A run of 132 bits proves no low error rate. The
+transients in ngspice carry no device noise, so noise and jitter enter only the model's estimate.
+The channels are the project's own models, and no compliance with any standard is claimed.
 
 ### Drawn AMUX
 

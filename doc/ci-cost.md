@@ -1,10 +1,35 @@
 # CI cost by bench
 
-CI must finish within 60 minutes on 8 cores. Each table below lists every bench run at every corner
-and every planted fault of one clean-clone `.ci/run` on this machine, as `tools/bench_cost.py`
-prints it from the run's signoff folder: the wall time of each run (from its command file to its
-log, with up to eight runs sharing the cores) and the CPU seconds that the bench itself prints.
-Spice benches print no CPU time.
+The specification aims at 30 minutes for CI, which we read as a whole clean-clone `.ci/run` on 8
+cores. Since the review of the trained lane we also hold CI to 60 minutes (the design review, R23),
+and CI is stopped at 120 minutes. No clean-clone run has met the 30 minutes yet. The clean-clone
+runs recorded so far, in order:
+
+| commit | wall time | CPU minutes | note |
+|---|---|---|---|
+| 7174a97 | 96 min | 666 | made at review, register in the lane decks (the design review, R23) |
+| 2235b06 | 128 min 58 s | 847 | over the time-out (the design note on CI run time) |
+| 63e3712 | not recorded to its end | | lane runs at 52 to 63% of a core (the design note on CI run time) |
+| 6558476 | 124 min 28 s | 824 | register in the lane decks |
+| 9819f28 | not recorded | | spec check failed at ss after 101 minutes, faults not finished |
+| b57ddb7 | 80 min 35 s | 477 | lane decks from the register's outputs |
+| 06071fa | 72 min 50 s | 428 | one process a phase scan |
+| 43c8c85 | 62 min 9 s | 438 | |
+| ce584ed | 69 min 17 s | 499 | made at review (the design review, Review of the lane from the register's outputs) |
+| 77ccb7c | 35 min 10 s | 249 | drawn AMUX, on a machine about twice as fast as the runs above |
+| 80660f0 | 52 min 4 s | 271 | logic flow added, about three cores of other work beside it, failed |
+| 53e1c46 | 52 min 14 s | 311 | lane-wide stress, failed |
+| 8eed05c | 34 min 27 s | 247 | SIGNOFF OPEN, 383 of 383 tests |
+| 7a4342f | 32 min 18 s | 229 | made at review, SIGNOFF OPEN with 70 of 73 items (the design review, Review of the specification as built) |
+
+`signoff run signoff/jabrio.toml --release` alone on a clean clone of dc848ef, whose sources equal
+those of 8eed05c, took 32 minutes 52 seconds. Earlier CI runs, whose commits were not recorded
+with their times, took 44 to 112 minutes.
+
+Each table below lists every bench run at every corner and every planted fault of one clean-clone
+`.ci/run` on this machine, as `tools/bench_cost.py` prints it from the run's signoff folder: the
+wall time of each run (from its command file to its log, with up to eight runs sharing the cores)
+and the CPU seconds that the bench itself prints. Spice benches print no CPU time.
 
 ## Commit 6558476, with the register in the lane decks
 

@@ -79,10 +79,20 @@ logic and the lane inside the IP. The output common mode is vcc - 0.5 V in long 
 
 The supplies may come up in either order. The driver bench holds every lv device of the driver,
 loads, DACs, predrivers and trim translator under 1.32 V between any two terminals in long mode,
-short mode and power-up in either order, and each block bench holds its own block. The lane bench
-reads the same figure over every lv device of the lane, in both modes and in power-ups of both
-orders with ramped supplies and a host current source of 0.2 V compliance. It holds at tt and ss,
-and misses at ff on edges in the serialiser's CMOS (see Rows not met).
+short mode and power-up in either order, and the calibration replica and the bias cell with them
+in short mode and both power-ups. These block benches hold an lv row of their own at tt, ss and ff:
+
+- the selector bench, for its level shifter in operation and with vdd, inputs and nbias at 0 V
+- the latch bench, for a latch and the 8 GHz clock buffer powered down and before the bias comes up
+- the AMUX bench, for its tail and sink drains powered down and with vcc up and no bias
+- the driver block bench, in mission mode, short mode and power-up
+
+No block bench holds an lv row for the ring, the selectors, the retiming flip-flops or the mux2
+stages with their clock buffers. These are covered only by the lane-wide figure, which the lane
+bench reads over every lv device of the lane, in both modes and in power-ups of both orders with
+ramped supplies and a host current source of 0.2 V compliance. It holds at tt and ss, and misses
+at ff on edges in the ring, the selectors and the retiming flip-flops, where it is listed as
+pending (see Rows not met).
 
 ## Clocks and phases
 

@@ -17,7 +17,7 @@ Each output is pulled up to vcc by a 250 kohm rppd and pulled down by an npn13G2
 
 The cell holds its outputs safe with either supply absent. Without vdd every sink is off and every output sits at vcc. Without vcc every node of the vcc side is near 0 V, and a 20 kohm base resistor limits the sink's base-collector current.
 
-Measured with `signoff sim signoff/dev-driver.toml scratch` on a scratch deck (schematic, three bits on, 300 fF on one output):
+Measured with `signoff sim` on a scratch deck (schematic, three bits on, 300 fF on one output). Neither the deck nor the configuration that ran it was kept in the repository, so the run is not recorded beyond the commit that brought these figures, cb2439a:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -49,7 +49,7 @@ The comparator inputs are lv NMOS, so both branch nodes are divided to 0.36 of t
 
 `benches/rcal.sp` runs trim_shift and rcal with the bias cell at code 32. It moves the reference node with a source in series with the 1 kohm resistor, finds the trip point in a fine sweep and prints the difference between the replica and reference nodes there (`offset_mv`, as a magnitude). It also prints the replica step from code 32 to 33, the current and the current with `en` low, and writes the comparator output against code with the reference in place and left open (`rcal_table.txt`, `rcal_open.txt`).
 
-Measured with `signoff sim signoff/dev-driver.toml rcal` (schematic):
+Measured with `signoff sim` of the rcal bench on the schematic, from a configuration that was not kept in the repository, so the run is not recorded beyond the commit that brought these figures, cb2439a:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -58,7 +58,7 @@ Measured with `signoff sim signoff/dev-driver.toml rcal` (schematic):
 | current, en high (mA) | 1.14 | 1.07 | 1.19 |
 | current, en low (uA) | 2.53 | 2.18 | 2.97 |
 
-In six mismatch samples at tt (`signoff sim signoff/dev-driver.toml rcal --corner tt --samples 6`) the offset ranged from 0.08 to 2.41 mV, with a sigma of 1.11 mV, against the 3 mV row. The trip point itself moved by 5 mV sigma, most of it from the mismatch of the two 0.5 mA sinks. That shifts the calibrated code by about two steps (0.5 ohm), and the output resistance rows over mismatch cover it.
+In six mismatch samples at tt the offset ranged from 0.08 to 2.41 mV, with a sigma of 1.11 mV, against the 3 mV row. That run came from the same configuration and is not recorded, but `rcal_offset` in the clean-clone CI run of 8eed05c gave the same range. The trip point itself moved by 5 mV sigma, most of it from the mismatch of the two 0.5 mA sinks. That shifts the calibrated code by about two steps (0.5 ohm), and the output resistance rows over mismatch cover it.
 
 ## Driver bench
 
@@ -104,7 +104,7 @@ The host's 100 uA reference flows in both power-up sweeps.
 
 ## Results
 
-Schematic with estimated wire loads, no extracted layout, from `signoff sim signoff/dev-driver.toml driver --corner C --samples 0`:
+Schematic with estimated wire loads, no extracted layout, from `signoff sim` of the driver bench at each corner with no mismatch sample. The configuration of that run was not kept in the repository, so the run is not recorded beyond the commit that brought these figures, cb2439a. The short-mode runs below, from `signoff/jabrio.toml`, gave the same trim codes, `rout_ohm` and `return_loss_db`:
 
 | figure | tt | ss | ff | row |
 |---|---|---|---|---|
@@ -122,7 +122,7 @@ The highest lv stress is the gate oxide of a vdd-domain device at vdd, or a trim
 
 The calibrated code lands one or two codes below the point where the replica equals the reference, because the search keeps the highest code that still reads the replica above the reference.
 
-In six mismatch samples at tt (`signoff sim signoff/dev-driver.toml driver --corner tt --samples 6`, schematic) the calibrated code ranged from 26 to 32 and the figures stayed inside their rows:
+In six mismatch samples at tt (`signoff sim` of the driver bench on the schematic, from the same configuration, whose run is not recorded) the calibrated code ranged from 26 to 32 and the figures stayed inside their rows:
 
 | figure | lowest | highest | row |
 |---|---|---|---|
@@ -171,4 +171,4 @@ Power-up is read from DC sweeps. Transients of both orders on the same circuit r
 
 The transient holds one pulse a tap and slot (a one into the latch before the a input, even, or the b input, odd, for exactly one 125 ps half-rate bit, changed in the middle of the latch's hold phase), 14 clock cycles apart, then a 1010 run and a step on the main tap alone. Each pulse is taken less the all-zeros level, folded over one clock period before the first pulse, and divided by the tap's DAC current at the run's code. The code sets are pre 21, main 46, post 42 (the default preset), 63, 32, 63 and 0, 63, 0, and the model interpolates between them (`doc/model.md`). Time zero is the rising ck8 crossing at the AMUX clock pins that selects the even bit. The UI widths come from the crossings of the 1010 run at its mean level and the rise time from 20 to 80 % of the step, in the run at the default preset. Every transient follows a power-up of its own circuit, because the latches are bistable (`doc/notes/model-latch-front.md`).
 
-The tt file from `signoff sim signoff/dev-driver.toml char --corner tt` (schematic, 136 CPU seconds), made before the latches and the further code sets went in, has trim 30, even and odd UI widths of 61.1 and 63.9 ps, and a rise time of 13.2 ps. The main pulse peaks at 49.1 mV per mA, 49 ps after time zero. The tt file of the model bench with the latches in front (544 CPU seconds) has UI widths of 60.6 and 64.4 ps and a rise time of 13.7 ps.
+A tt file made before the latches and the further code sets went in (`signoff sim` of the characterisation at tt, schematic, 136 CPU seconds) has trim 30, even and odd UI widths of 61.1 and 63.9 ps, and a rise time of 13.2 ps. The main pulse peaks at 49.1 mV per mA, 49 ps after time zero. That run's configuration was not kept in the repository, so the run is not recorded beyond the commit that brought these figures, cb2439a. The tt file of the model bench with the latches in front (544 CPU seconds) has UI widths of 60.6 and 64.4 ps and a rise time of 13.7 ps.

@@ -123,7 +123,10 @@ check_setup is clean and every driver with a load has parasitics.
 `flow/figures.py` reads what the sessions write: the worst setup and hold slack over every path
 end (register, port, recovery, removal and max delay), the worst of R's and bank B's lane_data
 ports, the derate, the core area and the cells. It checks each table's worst against the timer's
-worst slack, and it fails on a missing or unread report. Route violations come from the detailed
+worst slack, and it fails on a missing or unread report. The derate is read from the timer, not
+from the script: each session reports its worst setup and hold path twice, with the derate and
+with none, pinned to the same start and end pins and edges, and the ratio of the pins' own delays
+gives the late and the early derate in per cent. `derate_pct` is the smallest of the four. Route violations come from the detailed
 router's report (`5_route_drc.rpt`), which must agree with the count the router logs.
 `cell_count` counts every placed instance except the CORE SPACER filler (the layout has no tap or
 decap cells). It includes the clock tree, the buffers of the repair and the tie cells.

@@ -17,7 +17,7 @@ The cell runs from vdd only. Every node then stays at or below vdd, so no lv dev
 | vdd | supply | 1.2 V | all of the cell current |
 | vss | supply | 0 | |
 
-The helper subcircuit `bias_string` (five rppd segments in series, parameter `segment`) is defined in the same file. Its segment length was trimmed at tt for a 100 uA unit tail.
+The subcircuit `bias_string` (five rppd segments in series, parameter `segment`) is defined in the same file. Its segment length was trimmed at tt for a 100 uA unit tail.
 
 ## Start-up
 

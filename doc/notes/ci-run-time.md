@@ -77,3 +77,29 @@ No order of the runs brings that under 120 minutes with a margin. The fix is to 
 decks at the register's outputs, which removes 3,072 of the lane's 4,720 MOSFETs from every lane
 run. In the review of the trained lane, a 3 ns data run at tt fell from 615.8 to 239.5 CPU s
 with each flip-flop replaced by an RC stand-in.
+
+## Against the specification's aim
+
+The specification aims at 30 minutes for CI, a whole clean-clone `.ci/run` on 8 cores. No run has
+met it yet. The clean-clone runs recorded so far, with the CI cost notes (`doc/ci-cost.md`) giving
+each bench's share:
+
+| commit | wall time | CPU minutes |
+|---|---|---|
+| 7174a97 | 96 min | 666 |
+| 2235b06 | 128 min 58 s | 847 |
+| 6558476 | 124 min 28 s | 824 |
+| b57ddb7 | 80 min 35 s | 477 |
+| 06071fa | 72 min 50 s | 428 |
+| 43c8c85 | 62 min 9 s | 438 |
+| ce584ed | 69 min 17 s | 499 |
+| 77ccb7c | 35 min 10 s | 249 |
+| 80660f0 | 52 min 4 s | 271 |
+| 53e1c46 | 52 min 14 s | 311 |
+| 8eed05c | 34 min 27 s | 247 |
+| 7a4342f | 32 min 18 s | 229 |
+
+The runs of 63e3712 and 9819f28 were not recorded to their end, and those of 80660f0 and 53e1c46
+failed. The run of 77ccb7c ran on a machine about twice as fast as the runs before it. The largest
+steps down came when the lane decks began at the register's outputs (124 to 81 minutes) and with
+that machine (62 to 35 minutes, most of it the machine).

@@ -1,8 +1,9 @@
 # Energy of the first lane
 
-The first transistor lane at tt draws about 84 mA from vcc at its operating point, against 65.6 mA
-in the plan, and 13.15 pJ/bit over frame 1 of the `lane_fixed` run at the fixed preset. The plan
-held the design to 12.5 pJ/bit in long mode, so the first cut misses that target by about 5%. It
+The first transistor lane at tt draws about 84 mA from vcc at its operating point, against the
+65.6 mA that the architecture then budgeted from the block benches (the architecture, Energy), and
+13.15 pJ/bit over frame 1 of the `lane_fixed` run at the fixed preset. The architecture then held
+the design to 12.5 pJ/bit in long mode, so the first cut misses that target by about 5%. It
 meets the specification's 24 pJ/bit and its 14 pJ/bit stretch row.
 
 Where the current goes was not split in the lane run. The block benches give the larger shares:

@@ -106,7 +106,7 @@ unmet, at 1520 to 1578 CPU s a channel at tt in CI, and the step stays at 2 ps.
 
 The lane decks now begin at the register's outputs (the design note on the register boundary).
 Every run below is the long channel of `lane_fixed` at tt on the schematic, started from the same
-power-up state by hand, with four to six other lane runs and the helpers' block benches on the
+power-up state by hand, with four to six other lane runs and several block benches on the
 8-core machine (a load of 10 to 14). Under that load a run's CPU time reads high, so the runs are
 compared with each other.
 
