@@ -21,6 +21,7 @@ runs recorded so far, in order:
 | 53e1c46 | 52 min 14 s | 311 | lane-wide stress, failed |
 | 8eed05c | 34 min 27 s | 247 | SIGNOFF OPEN, 383 of 383 tests |
 | 7a4342f | 32 min 18 s | 229 | made at review, SIGNOFF OPEN with 70 of 73 items (the design review, Review of the specification as built) |
+| 36b6440 | 41 min 40 s | not measured | SIGNOFF OPEN with 70 of 73 items, 405 of 405 tests, with a two-core ngspice design job running beside it |
 
 `signoff run signoff/jabrio.toml --release` alone on a clean clone of dc848ef, whose sources equal
 those of 8eed05c, took 32 minutes 52 seconds. Earlier CI runs, whose commits were not recorded
