@@ -619,7 +619,7 @@ Three more rows, on the second lane and its share of the clock spine, come with 
      - The lane bench prints nbias, ndac and the main DAC current at the start and end of each data
        run and fails beyond 1% from the power-up state. The cause of the spread is found and
        written down.
-     - The lane bench's bias figures on both channels at tt, ss and ff in CI.
+     - Not built yet. The lane bench's bias figures on both channels at tt, ss and ff in CI.
    * - R55
      - Every CML tail and DAC unit takes its bias as a bare gate voltage referred to an ideal vss,
        and a few mV of ground drop under 77 mA moves each tail by 1 to 1.3% a mV.

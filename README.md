@@ -90,7 +90,11 @@ lane-wide lv stress).
 
 Between the CI runs of commits 53e1c46 and 8eed05c, whose lanes differ only in two bleeds of the
 bias cell, the eye heights moved by up to 7% at the same codes (short channel at tt, 299.63 against
-320.85 mV). The cause was not looked into, so an eye height here carries about that spread.
+320.85 mV). Hand runs outside CI on the tree of 7a4342f traced it to the data run's operating point,
+which can start with the CML chain balanced and kick the DAC gate line as it resolves (4.65% of main
+DAC current through the window on the short channel at tt). The lane bench does not yet hold that
+point or check the drift (`lane_bias_drift` in `signoff/pending`), so an eye height here carries
+about that spread.
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of

@@ -77,6 +77,10 @@ vcc - 0.3 V by a high-value rppd and decoupled, so a DC-coupled clock source dra
 from vcc. The codes (trim, pre, main, post, taps_pd) and rcal_enable, rcal_high run between the
 logic and the lane inside the IP. The output common mode is vcc - 0.5 V in long mode.
 
+The pads carry ESD diodes to vcc and vss, but the IP has no clamp between vcc and vss, so the
+die's supply pads must carry a vcc rail clamp. Without one a positive pad-to-vss discharge finds
+no path but the CML stacks.
+
 The supplies may come up in either order. The driver bench holds every lv device of the driver,
 loads, DACs, predrivers and trim translator under 1.32 V between any two terminals in long mode,
 short mode and power-up in either order, and the calibration replica and the bias cell with them
@@ -317,6 +321,11 @@ These stay open at a release, each listed with its figure in `signoff/pending`:
   kept, other ring keepers, slower selector inputs) and their analysis show it out of reach with
   today's serialiser, whose edges are those that the ss timing needs. The kit's own flip-flop
   reads 1.48 V in the same selector bench at ff (the design note on the lane-wide lv stress).
+- The lane bench neither holds the data run's operating point to the power-up state nor checks
+  the bias lines' drift through the window. A start with the CML chain balanced moved the main
+  DAC current by 4.65% on the short channel at tt in hand runs outside CI on the tree of 7a4342f (`lane_bias_drift`).
+- The trained launch of the ring (`ring_delay` and the logic's sweep) is not built
+  (`trained_launch`).
 - A lane run costs more CPU than our own budget of 10 minutes a channel on three of the eight
   channels (616 to 986 CPU s), two of them after a first start whose operating point fails.
 

@@ -126,8 +126,8 @@ ports, the derate, the core area and the cells. It checks each table's worst aga
 worst slack, and it fails on a missing or unread report. The derate is read from the timer, not
 from the script: each session reports its worst setup and hold path twice, with the derate and
 with none, pinned to the same start and end pins and edges, and the ratio of the pins' own delays
-gives the late and the early derate in per cent. `derate_pct` is the smallest of the four. Route violations come from the detailed
-router's report (`5_route_drc.rpt`), which must agree with the count the router logs.
+gives the late and the early derate in per cent. `derate_pct` is the smallest of the four. Route
+violations come from the detailed router's report (`5_route_drc.rpt`), which must agree with the count the router logs.
 `cell_count` counts every placed instance except the CORE SPACER filler (the layout has no tap or
 decap cells). It includes the clock tree, the buffers of the repair and the tie cells.
 
