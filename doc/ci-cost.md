@@ -22,6 +22,7 @@ runs recorded so far, in order:
 | 8eed05c | 34 min 27 s | 247 | SIGNOFF OPEN, 383 of 383 tests |
 | 7a4342f | 32 min 18 s | 229 | made at review, SIGNOFF OPEN with 70 of 73 items (the design review, Review of the specification as built) |
 | 36b6440 | 41 min 40 s | not measured | SIGNOFF OPEN with 70 of 73 items, 405 of 405 tests, with a two-core ngspice design job running beside it |
+| 4f2c836 | 45 min 11 s | 322 | SIGNOFF OPEN with 70 of 73 items, 405 of 405 tests, nothing else running; lane runs 611 to 1,189 CPU s a channel |
 
 `signoff run signoff/jabrio.toml --release` alone on a clean clone of dc848ef, whose sources equal
 those of 8eed05c, took 32 minutes 52 seconds. Earlier CI runs, whose commits were not recorded
