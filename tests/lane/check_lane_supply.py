@@ -2,9 +2,10 @@ import re
 import sys
 from pathlib import Path
 
+from netlist import SUPPLIES, subcircuits
+
 ROOT = Path(__file__).resolve().parents[2]
 AMMETER = re.compile(r"^vm_(vcc|vdd)_(\w+)$")
-SUPPLIES = ("vcc", "vdd")
 
 failures = 0
 
@@ -13,41 +14,6 @@ def report(passed, name, detail):
     global failures
     failures += not passed
     print(f"{'PASS' if passed else 'FAIL'} {name} {detail}")
-
-
-def statements(path):
-    """Lines of a netlist with comments cut and continuations joined."""
-    lines = []
-    for raw in path.read_text().splitlines():
-        text = re.split(r"[;$]", raw, maxsplit=1)[0].rstrip()
-        if not text.strip() or text.lstrip().startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        else:
-            lines.append(text)
-    return lines
-
-
-def subcircuits(paths):
-    """Ports of every subcircuit and the supply ports its body uses."""
-    found = {}
-    for path in paths:
-        name = None
-        for line in statements(path):
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                name = words[1]
-                ports = [word for word in words[2:] if "=" not in word]
-                found[name] = {"ports": ports, "body": [], "file": path.name}
-            elif words[0].lower() == ".ends":
-                name = None
-            elif name:
-                found[name]["body"].append(words)
-    for cell in found.values():
-        nodes = {word for words in cell["body"] for word in words[1:]}
-        cell["uses"] = {supply for supply in SUPPLIES if supply in nodes}
-    return found
 
 
 cells = subcircuits(sorted((ROOT / "cells").glob("*.sp")) + [ROOT / "lane/serialiser.sp", ROOT / "lane/lane.sp"])
