@@ -108,7 +108,7 @@ lane_pins() {
     for bus in pre main post trim; do
         for bit in 0 1 2 3 4 5; do pins+=" $bus$bit"; done
     done
-    echo "$pins pd padp padn vcc_lane vdd_lane 0"
+    echo "$pins rref rcal_enable rcal_high pd padp padn vcc_lane vdd_lane 0"
 }
 
 # LV DEVICES
@@ -255,17 +255,17 @@ EOF
 
 # RUNS
 # The data run's operating point starts from a seed of the power-up state. Only the bias cell, its
-# nbias and ndac outputs and the trim rail seed it at first. A nodeset on every node of the
+# nbias and ndac outputs, the trim rail and the calibration replica seed it at first. A nodeset on every node of the
 # power-up cost about 950 CPU s of operating point, because ngspice clears each nodeset row against
-# every circuit node in each iteration, and it still ended in gmin stepping at the point these 253
-# nodes reach within 40 uV in a tenth of the time.
+# every circuit node in each iteration, and it still ended in gmin stepping at the point that 253
+# of these nodes, the replica's 37 not yet among them, reached within 40 uV in a tenth of the time.
 seed_bias() {
-    awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|nbias\)|ndac\))/ { sub(/^\.ic/, ".nodeset"); print }'
+    awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|xrcal\.|nbias\)|ndac\))/ { sub(/^\.ic/, ".nodeset"); print }'
 }
 
 # The analog back end too: latches, AMUXes, 8 GHz clock buffer, predrivers, DACs, loads and driver.
 seed_back_end() {
-    awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|nbias\)|ndac\)|xstreams\.|xpd_|xck8\.|xload_|xdac_|xdrv\.)/ { sub(/^\.ic/, ".nodeset"); print }'
+    awk '$2 ~ /^v\(xlane\.(xbias\.|xtrim\.|xrcal\.|nbias\)|ndac\)|xstreams\.|xpd_|xck8\.|xload_|xdac_|xdrv\.)/ { sub(/^\.ic/, ".nodeset"); print }'
 }
 
 # The first Newton iterations of the operating point meet NaN from a device model, and the point
@@ -296,14 +296,31 @@ run_failed() {
     grep -q 'operating point could not be simulated\|Transient op failed\|timestep too small\|simulation(s) aborted' run.log
 }
 
+# A power-up that stops on a too-small time step runs again with a 2 ns step in place of 5 ns, and
+# its failed log is kept as powerup_<order>.failed_5n.log. At ss the long channel's vdd-first
+# power-up stopped at 51 ns, as vcc ramped, on a NaN in the driver's post pair, and converged with
+# the 2 ns step, which costs about a fifth more CPU.
+run_powerup() {
+    local order=$1 status=0
+    ngspice -b powerup_$order.sp > powerup_$order.log 2>&1 || status=$?
+    if (( status != 0 )) || grep -q 'timestep too small\|simulation(s) aborted' powerup_$order.log; then
+        mv powerup_$order.log powerup_$order.failed_5n.log
+        sed 's/^tran 100p \([^ ]*\) 0 5n uic$/tran 100p \1 0 2n uic/' powerup_$order.sp > powerup_${order}_2n.sp
+        grep -q '^tran 100p [^ ]* 0 2n uic$' powerup_${order}_2n.sp || return 1
+        status=0
+        ngspice -b powerup_${order}_2n.sp > powerup_$order.log 2>&1 || status=$?
+    fi
+    return $status
+}
+
 # The times builtin of the subshell gives the CPU time of all of its ngspice runs.
 run_deck() {
     local folder=$SIGNOFF_DIR/$1 status=0 attempt attempts="3:klu 1:sparse 1:klu 2:klu 2:sparse 3:sparse"
     cd "$folder"
     [[ $(cat taps_pd.txt) == 1 ]] && attempts="3:klu 3:sparse 1:klu 1:sparse 2:klu 2:sparse"
     [[ ${SIGNOFF_CORNER:-tt} == ss ]] && attempts="1:sparse 3:sparse 1:klu 3:klu 2:klu 2:sparse"
-    rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log lv_*.txt
-    ngspice -b powerup_$powerup_order.sp > powerup_$powerup_order.log 2>&1 || status=$?
+    rm -f far.txt supply.txt groups.txt state.ic start.sp run.failed*.log lv_*.txt powerup_*.failed_5n.log powerup_*_2n.sp
+    run_powerup $powerup_order || status=$?
     times > cpu_powerup.txt
     if (( status == 0 )) && [[ -s state.ic ]]; then
         for attempt in $attempts; do
@@ -318,7 +335,7 @@ run_deck() {
     fi
     times > cpu_data.txt
     if (( status == 0 )) && [[ $lv_stress == 1 ]]; then
-        ngspice -b powerup_$other_order.sp > powerup_$other_order.log 2>&1 || status=$?
+        run_powerup $other_order || status=$?
     fi
     echo $status > status.txt
     times > cpu.txt

@@ -634,5 +634,10 @@ Three more rows, on the second lane and its share of the clock spine, come with 
      - A vcc rail clamp beside the pads when the output stage is drawn. Until then the datasheet
        states that the die's supply pads must carry one.
      - Open: no rail clamp is drawn. The drawn output stage's configuration will cover it.
+   * - R57
+     - The lane netlist held no ``rcal``, so the lane could not calibrate. Trim 32 reads 56.08 ohm at ss.
+     - high
+     - ``rcal`` in ``lane`` on g0 to g5 and nbias, with rref, rcal_enable and rcal_high as lane ports.
+     - ``tests/lane/check_lane_replica.py``, the lane benches.
 
 No requirement of the specification was eased by any fix.

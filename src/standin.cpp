@@ -21,7 +21,7 @@ std::string ports() {
     text << "ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref";
     for (const char* bus : {"pre", "main", "post", "trim"})
         for (int bit = 0; bit < 6; ++bit) text << " " << bus << bit;
-    text << " pd padp padn vcc vdd vss";
+    text << " rref rcal_enable rcal_high pd padp padn vcc vdd vss";
     return text.str();
 }
 
@@ -97,6 +97,8 @@ void write(std::ostream& out, const BitOrder& order, const Options& options) {
     out << "rck4 ck4p ck4n 100\n";
     out << "rck8 ck8p ck8n 100\n";
     out << "riref iref vss 5k\n";
+    out << "rrref rref vss 2meg\n";
+    out << "rrcal_high rcal_high vss 1meg\n";
     out << "rvdd vdd_serialiser vss 1.2k\n";
 
     // Its only lv device has vdd across gate and the rest, so the bench's lv stress reads exactly vdd

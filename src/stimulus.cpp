@@ -221,6 +221,13 @@ void write_controls(std::ostream& out, const Options& options) {
     if (trim < 0 || trim > 63) throw std::runtime_error("trim code outside 0 to 63");
     for (int bit = 0; bit < 6; ++bit) tie("trim" + std::to_string(bit), (trim >> bit) & 1);
 
+    // The replica is off through the data run, as in mission mode. Its output sees the input of the
+    // logic's synchroniser, a kit cell's input here, and the reference resistor goes to the host's vcc.
+    out << "\n* CALIBRATION REPLICA OFF, REFERENCE RESISTOR TO VCC\n";
+    tie("rcal_enable", false);
+    out << "xrcal_high rcal_sync rcal_high vddb 0 sg13g2_buf_1\n";
+    out << "rref host rref 1k\n";
+
     // The deck sets the host's supply node. The host's source gives 100 uA down to 0.2 V of
     // headroom (99.5 %) and nothing at none, so iref cannot rise above the host's supply at power-up.
     out << "\n* HOST CURRENT, 0.2 V COMPLIANCE BELOW THE HOST SUPPLY\n";

@@ -70,17 +70,52 @@ def replica_cases(folder):
     return cases
 
 
+def patched(patch):
+    """Generates the lane from a patched copy of the generator, and returns the copy's folder or a detail."""
+    folder = WORK / patch.stem
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "tools").mkdir(parents=True)
+    (folder / "lane").mkdir()
+    shutil.copy(ROOT / "tools" / "gen_lane.py", folder / "tools")
+    shutil.copy(ROOT / "lane" / "bit_order.tsv", folder / "lane")
+    applied = subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, capture_output=True, text=True)
+    if applied.returncode != 0:
+        return None, f"patch did not apply: {applied.stdout.strip()} {applied.stderr.strip()}"
+    made = subprocess.run([sys.executable, "tools/gen_lane.py"], cwd=folder, capture_output=True, text=True)
+    if made.returncode != 0:
+        return None, f"patched generator failed: {made.stderr.strip()[-300:]}"
+    return folder, ""
+
+
 # THE LANE AS GENERATED
 for name, (passed, detail) in replica_cases(ROOT).items():
     report(passed, name, detail)
 
-# A garbled or missing netlist fails
-empty = WORK / "empty"
-shutil.rmtree(empty, ignore_errors=True)
-(empty / "lane").mkdir(parents=True)
-(empty / "lane" / "serialiser.sp").write_text("* no subcircuit\n")
-cases = replica_cases(empty)
-report(not cases["lane_replica_netlist"][0], "lane_replica_missing_netlist_fails", cases["lane_replica_netlist"][1])
+# PLANTED SLIPS
+# Each patch is a deliberate test bug on a copy of the generator, and must fail its case.
+for patch, case in (("lane-replica-missing.patch", "lane_replica_count"),
+                    ("lane-replica-gates-crossed.patch", "lane_replica_gates"),
+                    ("lane-replica-enable-tied.patch", "lane_replica_pins")):
+    folder, detail = patched(ROOT / "tests" / "cases" / patch)
+    if folder is None:
+        report(False, f"{case}_caught_{Path(patch).stem}", detail)
+        continue
+    cases = replica_cases(folder)
+    passed, detail = cases.get(case, (True, "case not reached"))
+    others = [name for name, (verdict, _) in cases.items() if name != case and name != "lane_replica_count" and not verdict]
+    report(not passed, f"{case}_caught_{Path(patch).stem}", f"{detail}; other failed cases {others}")
+
+# A MISSING OR GARBLED NETLIST
+for name, text in (("missing", None), ("garbled", ".subckt lane rref\nxrcal g0 g1 rcal\n")):
+    folder = WORK / name
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "lane").mkdir(parents=True)
+    (folder / "lane" / "serialiser.sp").write_text("* no subcircuit\n")
+    if text is not None:
+        (folder / "lane" / "lane.sp").write_text(text)
+    cases = replica_cases(folder)
+    report(not all(verdict for verdict, _ in cases.values()), f"lane_replica_{name}_netlist_fails",
+           "; ".join(f"{case} {detail}" for case, (verdict, detail) in cases.items() if not verdict))
 
 # BENCH INSTANCE LINE
 # ngspice 45 leaves a port past the 100th of an instance unconnected, with no warning, when its net

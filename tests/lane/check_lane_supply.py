@@ -24,8 +24,9 @@ if lane is None:
 
 # PORTS
 wanted = [f"r{bit}" for bit in range(32)] + [f"b{bit}" for bit in range(32, 64)] + "ck2c load ck2p ck2n ck4p ck4n ck8p ck8n iref".split()
-wanted += [f"{bus}{bit}" for bus in ("pre", "main", "post", "trim") for bit in range(6)] + "pd padp padn vcc vdd vss".split()
-report(lane["ports"] == wanted, "lane_ports_unchanged", f"{len(lane['ports'])} ports")
+wanted += [f"{bus}{bit}" for bus in ("pre", "main", "post", "trim") for bit in range(6)]
+wanted += "rref rcal_enable rcal_high pd padp padn vcc vdd vss".split()
+report(lane["ports"] == wanted, "lane_ports", f"{len(lane['ports'])} ports")
 
 # AMMETERS
 groups = {}

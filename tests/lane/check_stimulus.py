@@ -80,8 +80,8 @@ right_banks = len(pins) == 64 and all((bank == "r") == (int(bit) < 32) for bank,
 report(right_banks, "stimulus_register_banks", f"{len(pins)} pins, r0 to r31 and b32 to b63")
 resistors = re.findall(r"^r[rb]\d+ [rb]\d+_src [rb]\d+ (\S+)$", deck, re.M)
 report(len(resistors) == 64 and set(resistors) == {"3000"}, "stimulus_register_drive", f"{len(resistors)} resistors {set(resistors)}")
-report("sg13g2_" not in deck.replace("sg13g2_tie", "").replace("sg13g2_buf_4\n", "", 1), "stimulus_no_bench_cells",
-       "no kit cell in the deck but the code ties and ck2c's buffer")
+bench_cells = deck.replace("sg13g2_tie", "").replace("sg13g2_buf_4\n", "", 1).replace("sg13g2_buf_1\n", "", 1)
+report("sg13g2_" not in bench_cells, "stimulus_no_bench_cells", "no kit cell in the deck but the code ties, ck2c's buffer and rcal_high's load")
 
 # A FRAME REACHES ITS PIN
 # Word bit 0 of frame 1 is serial bit 64, and r0 takes it at 5250 ps.
@@ -124,6 +124,14 @@ report(len(register_ties) == 64 and set(register_ties) == {"vddb", "0"} and len(
 host = r"^biref host iref I = 100u \* tanh\(max\(v\(host, iref\), 0\) / 0\.067\)$"
 report(bool(re.search(host, still, re.M)) and bool(re.search(host, deck, re.M)) and "vhost" not in still + deck,
        "stimulus_host_compliance", "host current line")
+
+# The replica stays off in both stimuli, with its reference to the host's vcc and its output loaded
+for name, text in (("running", deck), ("still", still)):
+    enable = re.findall(r"^rtie_rcal_enable (\S+) rcal_enable 10$", text, re.M)
+    reference = re.findall(r"^rref host rref 1k$", text, re.M)
+    load = re.findall(r"^xrcal_high rcal_sync rcal_high vddb 0 sg13g2_buf_1$", text, re.M)
+    report(enable == ["code_low"] and len(reference) == 1 and len(load) == 1, f"stimulus_replica_off_{name}",
+           f"enable tied to {enable}, {len(reference)} reference, {len(load)} output load")
 
 # A GARBLED CLOCK TABLE
 status, _ = write("garbled", clocks="tests/cases/bench-clocks-garbled.tsv")

@@ -19,7 +19,7 @@ def report(passed, name, detail):
     print(f"{'PASS' if passed else 'FAIL'} {name} {detail}")
 
 
-def run_bench(name, lane, stop="14e-9"):
+def run_bench(name, lane, stop="14e-9", extra=None):
     """Runs the bench on a stand-in lane and the lumped channels, and returns (status, figures, output)."""
     folder = WORK / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -33,7 +33,7 @@ def run_bench(name, lane, stop="14e-9"):
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(cells), SIGNOFF_DIR=str(folder / "run"),
                        LANE_NETLIST=str(lane), CHANNELS="tests/standin", LANE_STOP=stop,
                        LANE_DRIVES="tests/cases/lane-drives.tsv", LANE_REGISTER="tests/cases/lane-register.txt",
-                       LANE_POWERUP="100e-9")
+                       LANE_POWERUP="100e-9", **(extra or {}))
     done = subprocess.run(["bash", "benches/lane_fixed.sh"], cwd=ROOT, env=environment, capture_output=True, text=True)
     figures = {match[1]: float(match[2]) for match in map(FIGURE.match, done.stdout.splitlines()) if match}
     return done.returncode, figures, done.stdout + done.stderr
@@ -94,6 +94,21 @@ else:
     status, figures, output = run_bench("swapped", swapped)
     caught = marked and status == 0 and figures.get("long_errors", 0) > 0 and figures.get("short_errors", 0) > 0
     report(caught, "standin_swap_caught", f"header marked {marked}, status {status}, {figures}")
+
+# POWER-UP THAT STOPS
+# An ngspice stand-in stops every power-up deck at the 5 ns step, so each channel runs its power-up
+# again at 2 ns. With every power-up stopped, the bench must fail.
+shim = WORK / "shim"
+shim.mkdir(exist_ok=True)
+shutil.copy(ROOT / "tests/cases/ngspice-powerup-stop.sh", shim / "ngspice")
+(shim / "ngspice").chmod(0o755)
+stopping = {"PATH": f"{shim}:{os.environ['PATH']}", "REAL_NGSPICE": shutil.which("ngspice") or "ngspice"}
+status, figures, output = run_bench("powerup_retry", ROOT / "tests/standin/lane.sp", extra=stopping)
+kept = [(WORK / "powerup_retry/run" / channel / "powerup_vdd.failed_5n.log").is_file() for channel in ("long", "short")]
+report(status == 0 and figures.get("long_errors") == 0 and figures.get("bits", 0) >= 100 and all(kept), "standin_powerup_retry",
+       f"status {status}, failed logs kept {kept}, bits {figures.get('bits')}")
+status, figures, output = run_bench("powerup_stops", ROOT / "tests/standin/lane.sp", extra=dict(stopping, STOP_EVERY_POWERUP="1"))
+report(status != 0 and not figures, "standin_powerup_stops_fail", f"status {status}, figures {figures}")
 
 # A LANE THAT CANNOT RUN
 broken = WORK / "lane_broken.sp"

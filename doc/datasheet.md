@@ -24,7 +24,8 @@ the logic in SystemVerilog. This note describes the lane as it is built and simu
                  -> 3 x amux -> 3 x predriver -> driver (3 pairs, 6-bit tap DACs)
                  -> load_trim (6-bit trim via trim_shift) -> pad_esd -> padp, padn
  iref       ---> bias (tail references for the CML tree, DAC mirror)
- rref       ---> rcal (20:1 replica of a load and comparator, on during calibration only)
+ rref       ---> rcal on the loads' gate lines g0 to g5 (20:1 replica of a load and comparator,
+                 on only while rcal_enable is high) -> rcal_high to the logic's calibration
 ```
 
 | block | cell | count | function |
@@ -45,7 +46,7 @@ the logic in SystemVerilog. This note describes the lane as it is built and simu
 | trimmed load | `load_trim` | 2 | rppd with six binary trim legs |
 | trim translator | `trim_shift` | 1 | vdd-level code to gates at vcc and vcc - 1.2 V |
 | pad and ESD | `pad_esd` | 2 | pad with ESD, about 145 fF |
-| calibration replica | `rcal` | 1 | replica load and comparator |
+| calibration replica | `rcal` | 1 | replica load on the loads' gate lines, and comparator |
 | bias | `bias` | 1 | reference currents from iref |
 
 ## Pins and supplies

@@ -36,6 +36,11 @@ note on the lane-wide lv stress). The replica keeps that load's legs. An operati
 load cell alone at a 0.75 V drop, for codes 0, 1, 31, 32 and 63 at tt, ss and ff, put today's load
 within 0.2% of the old one at every code and corner, so the replica still reads the same code.
 
+In the lane, `rcal` sits beside the loads on the same six gate lines and the lane's nbias, in the trim
+translator's supply group, and its reference, enable and output are the lane ports `rref`,
+`rcal_enable` and `rcal_high`. The lane benches hold rcal_enable low and put the 1 kohm reference
+to vcc.
+
 The comparator inputs are lv NMOS, so both branch nodes are divided to 0.36 of their level by long rppd dividers (1 uA). A 320 um2 NMOS pair with an 80u/2u PMOS mirror on vdd and a second stage give the output at vdd levels. `cmp_out` is high when the replica reads above the reference, that is when the logic needs a higher trim code. With `en` low the sink gate line sits at vss and the cascode bases at 0 V, so only the two dividers draw current.
 
 | port | meaning |
