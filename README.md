@@ -61,8 +61,9 @@ outputs and load are driven by sources measured on the kit cells at the corner, 
 buffer, and the register's charge per clock is its own energy group (the design note on the
 register boundary). Training chose preset 3 (pre 0, main 44, post 63) on the long channel and
 short mode (main 32, taps off and powered down) on the short channel at every corner, with trim
-30, 56 and 8 at tt, ss and ff, on the extracted AMUX as on the schematic. The figures below are
-from the clean-clone CI run of commit 8eed05c (`signoff run signoff/jabrio.toml` inside
+30, 56 and 8 at tt, ss and ff, on the extracted AMUX as on the schematic. The lane holds the
+calibration replica on the loads' gate lines, off through the data run. The figures below are
+from the clean-clone CI run of commit acc6225 (`signoff run signoff/jabrio.toml` inside
 `.ci/run`). The last rows are the clean-clone CI run of commit ce584ed, with every block a
 schematic and the serialiser, bias cell and load trim of that time.
 
@@ -70,21 +71,22 @@ schematic and the serialiser, bias cell and load trim of that time.
 |---|---|---|---|
 | bit errors, long and short channel | 0, 0 | 0, 0 | 0, 0 |
 | bits compared, long and short channel | 132, 143 | 132, 143 | 132, 143 |
-| long channel eye, transistors, extracted AMUX | 154.14 mV, 0.75 UI | 126.98 mV, 0.74 UI | 180.45 mV, 0.77 UI |
-| long channel eye, model over the same bits | 147.42 mV (4.36% low) | 120.63 mV (5.00% low) | 164.57 mV (8.80% low) |
-| short channel eye in short mode, transistors, extracted AMUX | 320.85 mV, 0.88 UI | 294.30 mV, 0.86 UI | 336.22 mV, 0.88 UI |
-| energy per bit, long and short mode, extracted AMUX | 12.22, 8.97 pJ/bit | 10.71, 7.79 pJ/bit | 14.33, 10.52 pJ/bit |
-| highest lv device voltage, whole lane, both modes and power-up orders | 1.2945 V | 1.2915 V | 1.3513 V |
-| CPU time of the lane run, long and short channel | 986, 573 s | 616, 592 s | 560, 527 s |
+| long channel eye, transistors, extracted AMUX | 152.65 mV, 0.76 UI | 121.21 mV, 0.73 UI | 180.54 mV, 0.77 UI |
+| long channel eye, model over the same bits | 147.42 mV (3.43% low) | 120.63 mV (0.48% low) | 164.57 mV (8.85% low) |
+| short channel eye in short mode, transistors, extracted AMUX | 320.84 mV, 0.88 UI | 294.30 mV, 0.86 UI | 336.20 mV, 0.88 UI |
+| energy per bit, long and short mode, extracted AMUX | 12.21, 8.97 pJ/bit | 10.67, 7.79 pJ/bit | 14.33, 10.52 pJ/bit |
+| highest lv device voltage, whole lane, both modes and power-up orders | 1.2945 V | 1.2897 V | 1.3513 V |
+| CPU time of the lane run, long and short channel | 1,174, 693 s | 795, 702 s | 701, 663 s |
 | long channel eye, all schematic (CI run of ce584ed) | 161.45 mV, 0.77 UI | 131.75 mV, 0.75 UI | 178.38 mV, 0.78 UI |
 | short channel eye, all schematic (same run) | 317.49 mV | 286.33 mV | 328.99 mV |
 
-The binding eye row at ss with the layout extracted holds at 126.98 mV and 0.74 UI against 50 mV
-and 0.45 UI, and under our own goal of 140 mV. A lane run's CPU time holds two power-ups (33 to
-44 CPU s each, one in each supply order) and its data run, whose operating point took 32 to 191 s
-of wall time. The long channel at tt spent about 400 CPU s in a start that failed. The
-model's eye over the lane's own bits is 4 to 9% under the transistor lane (the design note on
-model agreement). The lane-wide lv stress misses 1.32 V at ff on edges in the serialiser's CMOS,
+The binding eye row at ss with the layout extracted holds at 121.21 mV and 0.73 UI against 50 mV
+and 0.45 UI, and under our own goal of 140 mV. A lane run's CPU time holds two power-ups (38 to
+54 CPU s each, one in each supply order) and its data run, whose operating point took 61 to 224 s
+of wall time. The long channel at ss ran its vdd-first power-up a second time at a 2 ns step
+(130 CPU s for both tries, the design note on the lane power-up step), and the long channel at tt
+spent part of its time in a start that failed. The model's eye over the lane's own bits is 0.5 to
+9% under the transistor lane (the design note on model agreement). The lane-wide lv stress misses 1.32 V at ff on edges in the serialiser's CMOS,
 and is listed in `signoff/pending` with its three recorded attempts (the design note on the
 lane-wide lv stress).
 
@@ -94,7 +96,9 @@ bias cell, the eye heights moved by up to 7% at the same codes (short channel at
 which can start with the CML chain balanced and kick the DAC gate line as it resolves (4.65% of main
 DAC current through the window on the short channel at tt). The lane bench does not yet hold that
 point or check the drift (`lane_bias_drift` in `signoff/pending`), so an eye height here carries
-about that spread.
+about that spread. The calibration replica, which draws about 1.25 uA with its enable low, moved
+the long-channel eye at ss from 126.98 mV (CI run of 8eed05c) to 121.21 mV at the same codes, and
+every other eye by under 1%.
 
 The energy rows are judged at tt. There the long mode is under the specification's 24 pJ/bit and
 its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our own targets of
@@ -103,13 +107,13 @@ its 14 pJ/bit stretch row, and short mode under 14 pJ/bit, but both are over our
 | block group | long mode, vcc / vdd (mA) | long mode (pJ/bit) | short mode (pJ/bit) |
 |---|---|---|---|
 | serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and clocks) | 27.47 / 2.20 | 4.46 | 4.47 |
-| driver, loads and pads (with the tap currents) | 19.63 / - | 3.07 | 1.62 |
+| driver, loads and pads (with the tap currents) | 19.61 / - | 3.06 | 1.62 |
 | latches and AMUXes | 17.38 / 0.00 | 2.72 | 1.51 |
 | predrivers | 9.23 / 0.00 | 1.44 | 0.84 |
 | 8 GHz clock buffer | 2.87 / - | 0.45 | 0.45 |
-| bias cell, trim translator, tap DACs | 0.06 / 0.19 | 0.02 | 0.02 |
+| bias cell, trim translator and calibration replica, tap DACs | 0.06 / 0.19 | 0.02 | 0.02 |
 | register (96 flip-flops and their clkh buffers, from the drive run) | - / 0.84 | 0.06 | 0.06 |
-| whole lane | 76.64 / 3.23 | 12.22 | 8.97 |
+| whole lane | 76.62 / 3.23 | 12.21 | 8.97 |
 
 The serialiser's CML half takes the largest share, more than the taps themselves. ck2c's kit
 buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit).
@@ -117,8 +121,8 @@ buffer sits on the bench's own supply and is not counted (about 0.01 pJ/bit).
 ![Far-end eyes at tt](doc/plots/lane_eyes.png)
 
 `doc/plots/lane_eyes.png` is drawn by `tools/plot_eye.py` from the far-end waveforms of the
-single-bench tt lane run on the tree of commit 1e440ba, whose figures equal the CI run's, over
-exactly the bits that each channel compares. `doc/plots/channel_loss.png` shows the two channels'
+single-bench tt lane run (`signoff sim signoff/jabrio.toml lane --corner tt`) on the tree of
+commit acc6225, whose figures equal the CI run's, over exactly the bits that each channel compares. `doc/plots/channel_loss.png` shows the two channels'
 loss.
 
 ### Logic flow
@@ -136,24 +140,24 @@ and 0.072 ns at the fast one. Bank B's lane outputs set the worst setup slack at
 ### Fixed preset at tt
 
 The `lane_fixed` bench runs in CI at the fixed long-mode preset pre 32, main 44, post 42 (about 2,
-14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit 8eed05c, with
+14 and 4 mA) and trim code 32 on both channels. In the clean-clone CI run of commit acc6225, with
 the extracted AMUX, it gave:
 
 | figure | long channel (14 dB) | short channel (4 dB) |
 |---|---|---|
 | bit errors | 0 | 0 |
 | bits compared | 132 | 143 |
-| far-end eye height | 123.64 mV | 346.51 mV |
+| far-end eye height | 124.11 mV | 346.48 mV |
 | far-end eye width | 0.67 UI | 0.88 UI |
-| CPU time of the lane run (power-up and data) | 931 s | 489 s |
+| CPU time of the lane run (power-up and data) | 635 s | 611 s |
 
 The energy per bit at that preset is 12.23 pJ/bit. With every block a schematic, and before the
 serialiser, bias cell and load trim changes of the lane-wide stress, the same bench gave 132.83
 and 364.38 mV (0.67 and 0.87 UI) in the CI run of commit b57ddb7. A lane run costs under the 20
-CPU minutes held as the review's budget, and five of the eight runs are under the 10 minutes that
-we hold it to now (`lane_run_time` in `signoff/pending`, and the design note on lane run time).
-The clean-clone CI run of 8eed05c took 34 minutes 27 seconds of wall time on 8 cores and 247 CPU
-minutes (`doc/ci-cost.md`).
+CPU minutes held as the review's budget, but none of the eight runs of that CI run is under the 10
+minutes that we hold it to now (`lane_run_time` in `signoff/pending`, and the design note on lane
+run time). The clean-clone CI run of acc6225 took 44 minutes 24 seconds of wall time on 8 cores
+and 313 CPU minutes (`doc/ci-cost.md`).
 
 ### Over corners
 

@@ -23,6 +23,7 @@ runs recorded so far, in order:
 | 7a4342f | 32 min 18 s | 229 | made at review, SIGNOFF OPEN with 70 of 73 items (the design review, Review of the specification as built) |
 | 36b6440 | 41 min 40 s | not measured | SIGNOFF OPEN with 70 of 73 items, 405 of 405 tests, with a two-core ngspice design job running beside it |
 | 4f2c836 | 45 min 11 s | 322 | SIGNOFF OPEN with 70 of 73 items, 405 of 405 tests, nothing else running; lane runs 611 to 1,189 CPU s a channel |
+| acc6225 | 44 min 24 s | 313 | calibration replica in the lane, SIGNOFF OPEN with 70 of 73 items, 421 of 421 tests, nothing else running |
 
 `signoff run signoff/jabrio.toml --release` alone on a clean clone of dc848ef, whose sources equal
 those of 8eed05c, took 32 minutes 52 seconds. Earlier CI runs, whose commits were not recorded
@@ -696,3 +697,18 @@ for `signoff/amux.toml`. The tests passed 383 of 383.
 equal those of 8eed05c, took 32 minutes 52 seconds and ended SIGNOFF OPEN. The spec check passed
 70 of 73 items, and the three open rows (`phase_retime_early`, `phase_retime_late` and
 `lane_lv_stress`) are each recorded as out of reach. The lock and faults checks passed.
+
+## Commit acc6225, with the calibration replica in the lane
+
+The clean-clone CI run of commit acc6225 took 44 minutes 24 seconds of wall time and 313 CPU
+minutes on 8 cores, with nothing else running, and ended SIGNOFF OPEN for `signoff/jabrio.toml`
+(70 of 73 spec items, the three open rows recorded as out of reach, faults 3 of 3) and SIGNOFF PASS
+for `signoff/amux.toml`. The tests passed 421 of 421.
+
+- The spec check of `signoff/jabrio.toml` took 2,104 s, the flow bench 1,595 s of it, and the
+  faults check 432 s.
+- The lane's CPU a channel was tt 1,174 and 693 s, ss 795 and 702 s, ff 701 and 663 s, and
+  `lane_fixed` 635 and 611 s. At tt the long channel's data run failed one start before the next
+  converged. At ss the long channel's vdd-first power-up stopped at the 5 ns step and ran again at
+  2 ns (130 CPU s for both). The other power-ups took 38 to 58 CPU s each.
+- The lane bench at tt ran 2,031 s of wall time, the longest run of the spec check.

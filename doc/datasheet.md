@@ -167,8 +167,8 @@ Each trial is scored one clock after its report arrives.
 
 ## Results
 
-Unless a line says otherwise, the figures come from the clean-clone CI run of commit 8eed05c (`signoff run signoff/jabrio.toml`
-inside `.ci/run`). A figure marked transistors comes from ngspice on the lane's schematics with
+Unless a line says otherwise, the figures come from the clean-clone CI run of commit acc6225 (`signoff run signoff/jabrio.toml`
+inside `.ci/run`), with the calibration replica in the lane. A figure marked transistors comes from ngspice on the lane's schematics with
 estimated wire loads and the main-tap AMUX's capacitance-only extraction in all three AMUXes of
 the lane. Only the AMUX is drawn. `signoff`'s own tables call every lane row "met on the
 schematic", because the lane's other cells are schematics, so the lane bench checks its netlist
@@ -180,9 +180,9 @@ itself and prints `amux_extracted = 1`. Corners: tt (vcc 2.5 V, vdd 1.2 V, 27 C)
 | bit errors, long and short channel, trained codes | transistors | 0, 0 | 0, 0 | 0, 0 | 0 |
 | bits compared, long and short channel | transistors | 132, 143 | 132, 143 | 132, 143 | at least 127 |
 | bit errors at the fixed preset, long and short channel | transistors | 0, 0 | | | 0 at tt |
-| long-channel eye height and width, trained preset | transistors | 154.14 mV, 0.749 UI | 126.98 mV, 0.742 UI | 180.45 mV, 0.774 UI | 50 mV and 0.45 UI at ss |
-| short-channel eye height, short mode | transistors | 320.85 mV | 294.30 mV | 336.22 mV | at least 120 mV |
-| model against transistors, long-channel eye height | model and transistors | 4.36% | 5.00% | 8.80% | at most 20% |
+| long-channel eye height and width, trained preset | transistors | 152.65 mV, 0.760 UI | 121.21 mV, 0.731 UI | 180.54 mV, 0.774 UI | 50 mV and 0.45 UI at ss |
+| short-channel eye height, short mode | transistors | 320.84 mV | 294.30 mV | 336.20 mV | at least 120 mV |
+| model against transistors, long-channel eye height | model and transistors | 3.43% | 0.48% | 8.85% | at most 20% |
 | trim code from the logic's calibration | transistors (replica table) and logic | 30 | 56 | 8 | |
 | output resistance, odd mode, long mode, worst data state | transistors | 50.89 ohm | 50.67 ohm | 51.15 ohm | 45 to 55 ohm |
 | output resistance, short mode | transistors | 50.57 ohm | 50.26 ohm | 50.84 ohm | 45 to 55 ohm |
@@ -190,8 +190,8 @@ itself and prints `amux_extracted = 1`. Corners: tt (vcc 2.5 V, vdd 1.2 V, 27 C)
 | de-emphasis range and largest step | transistors | 7.75, 0.32 dB | 7.71, 0.31 dB | 7.76, 0.32 dB | 6 dB, 1 dB |
 | preshoot range and largest step | transistors | 4.44, 0.16 dB | 4.48, 0.16 dB | 4.42, 0.16 dB | 3.5 dB, 1 dB |
 | highest lv device voltage, driver bench (long, short mode, power-up) | transistors | 1.200 V | 1.147 V | 1.261 V | at most 1.32 V |
-| highest lv device voltage, whole lane (both modes, power-up in both orders) | transistors | 1.295 V | 1.292 V | **1.351 V** | at most 1.32 V |
-| energy per bit, long and short mode | transistors | 12.22, 8.97 pJ/bit | | | 24 and 14 pJ/bit at tt |
+| highest lv device voltage, whole lane (both modes, power-up in both orders) | transistors | 1.295 V | 1.290 V | **1.351 V** | at most 1.32 V |
+| energy per bit, long and short mode | transistors | 12.21, 8.97 pJ/bit | | | 24 and 14 pJ/bit at tt |
 | training choice, long and short channel | model with the logic | preset 3, short mode | preset 3, short mode | preset 3, short mode | |
 | calibration and training | model with the logic | 19,110 word clocks | 19,110 | 19,110 | at most 25,000 |
 | errors after training, at least 1,048,697 bits a channel | model with the logic | 0 | 0 | 0 | 0 |
@@ -208,6 +208,8 @@ Between the CI runs of commits 53e1c46 and 8eed05c, whose lanes differ only in t
 bias cell, the eye heights moved by up to 7% at the same codes (short channel at tt, 299.63
 against 320.85 mV), and at tt the short channel's data run needed four starts in the first and
 the long channel's two in the second. The cause was not looked into, so an eye height here carries about that spread.
+The calibration replica, off through the data run, moved the long-channel eye at ss from 126.98
+mV (CI run of 8eed05c) to 121.21 mV at the same codes, and every other eye by under 1%.
 
 The bit counts are those of one transistor run of 12.5 ns of data a channel (PRBS-7), and prove
 no low error rate. The model checks at least 1,048,697 bits a channel. Its error-rate figure is
@@ -221,13 +223,13 @@ From the tt lane run of the same CI run (transistors, extracted AMUX, mean over 
 | block group | long mode (pJ/bit) | short mode (pJ/bit) |
 |---|---|---|
 | serialiser (CMOS, level shifters, 2 GHz latches, 2 and 4 GHz stages and their clocks) | 4.46 | 4.47 |
-| driver, loads and pads, with the tap currents | 3.07 | 1.62 |
+| driver, loads and pads, with the tap currents | 3.06 | 1.62 |
 | latches and AMUXes | 2.72 | 1.51 |
 | predrivers | 1.44 | 0.84 |
 | 8 GHz clock buffer | 0.45 | 0.45 |
-| bias cell, trim translator, tap DACs | 0.02 | 0.02 |
+| bias cell, trim translator and calibration replica, tap DACs | 0.02 | 0.02 |
 | register (96 flip-flops and their clkh buffers) | 0.06 | 0.06 |
-| whole lane | 12.22 | 8.97 |
+| whole lane | 12.21 | 8.97 |
 
 The lane draws 76.6 mA from vcc and 3.2 mA from vdd, the register's 0.84 mA included, in long
 mode at tt. The rest of the logic is not counted.
@@ -265,8 +267,8 @@ The two channels' loss, from the channels' own RLGC models.
 ![Far-end eyes at tt](plots/lane_eyes.png)
 
 Far-end eyes of the tt lane run on both channels at the trained codes (transistors with the
-extracted AMUX, a single-bench run whose figures equal those of the clean-clone CI run of commit
-77ccb7c), over exactly the bits that each channel compares.
+extracted AMUX, a single-bench run on the tree of commit acc6225 whose figures equal those of its
+clean-clone CI run), over exactly the bits that each channel compares.
 
 ![Training at tt](plots/training_trace.png)
 
@@ -315,8 +317,8 @@ These stay open at a release, each listed with its figure in `signoff/pending`:
   path) and their analysis show it out of reach with today's select path (the note on the
   retiming capture). The lane still carries PRBS-7 error-free at every corner at the table phase.
 - The lane-wide lv stress reads 1.3513 V at ff against 1.32 V, in the data runs of both modes.
-  The power-ups read at most 1.2664 V there, and the whole figure holds at tt (1.2945 V) and ss
-  (1.2915 V). At ff, 250 terminal pairs of the ring, the selectors and the retiming flip-flops
+  The power-ups read at most 1.2662 V there, and the whole figure holds at tt (1.2945 V) and ss
+  (1.2897 V). At ff, 250 terminal pairs of the ring, the selectors and the retiming flip-flops
   pass 1.32 V for 20 to 40 ps on edges, their nodes kicked 60 to 90 mV past a rail through their
   drivers' gate-drain capacitance. Three recorded attempts (a shorter retiming keeper, which is
   kept, other ring keepers, slower selector inputs) and their analysis show it out of reach with
@@ -327,11 +329,11 @@ These stay open at a release, each listed with its figure in `signoff/pending`:
   DAC current by 4.65% on the short channel at tt in hand runs outside CI on the tree of 7a4342f (`lane_bias_drift`).
 - The trained launch of the ring (`ring_delay` and the logic's sweep) is not built
   (`trained_launch`).
-- A lane run costs more CPU than our own budget of 10 minutes a channel on three of the eight
-  channels (616 to 986 CPU s), two of them after a first start whose operating point fails.
+- A lane run costs more CPU than our own budget of 10 minutes a channel on all eight channels
+  (611 to 1,174 CPU s), the most after a first start whose operating point fails.
 
-Our own goals are not met either: 12.22 and 8.97 pJ/bit at tt against 11 and 7.5 pJ/bit, and a
-long-channel eye of 126.98 mV at ss against 140 mV. The specification's own energy and eye rows
+Our own goals are not met either: 12.21 and 8.97 pJ/bit at tt against 11 and 7.5 pJ/bit, and a
+long-channel eye of 121.21 mV at ss against 140 mV. The specification's own energy and eye rows
 hold.
 
 ## Standards

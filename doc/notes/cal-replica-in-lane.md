@@ -25,8 +25,13 @@ outside 45 to 55 ohm.
 - The stand-in lane takes the three ports, with rref's 2 Mohm divider load and rcal_high held low.
 
 With rcal_enable low the replica draws only its input divider, about 1.25 uA from vcc, and its
-comparator sits with its tail off, so the lane's figures should move only through the data run's
-operating point.
+comparator sits with its tail off. In the clean-clone CI run of commit acc6225 (schematic with the
+extracted AMUX) the trim group drew 62 uA from vcc at tt. Every lane row held where it held before,
+and the eyes moved by under 1% against the CI run of 8eed05c but for the long channel at ss, which
+read 121.21 mV against 126.98 mV at the same codes, inside the spread that the data run's operating
+point gives (the design review, R54). The lane-wide lv stress stayed at 1.3513 V at ff, and the
+replica's own 57 terminal pairs read at most 1.2920 V there (g3 against the bit-3 switch drain in
+the long channel's data run, read with `build/bin/driver lv-stress` from that run's ff folder).
 
 ## Check
 

@@ -100,6 +100,7 @@ each bench's share:
 | 7a4342f | 32 min 18 s | 229 |
 | 36b6440 | 41 min 40 s | not measured, with a two-core design job beside it |
 | 4f2c836 | 45 min 11 s | 322 |
+| acc6225 | 44 min 24 s | 313 |
 
 The runs of 63e3712 and 9819f28 were not recorded to their end, and those of 80660f0 and 53e1c46
 failed. The run of 77ccb7c ran on a machine about twice as fast as the runs before it. The largest
