@@ -639,5 +639,10 @@ Three more rows, on the second lane and its share of the clock spine, come with 
      - high
      - ``rcal`` in ``lane`` on g0 to g5 and nbias, with rref, rcal_enable and rcal_high as lane ports.
      - ``tests/lane/check_lane_replica.py``, the lane benches.
+   * - R58
+     - The datasheet put rref to vss, gave the DACs' FFE step as the registers', and left out the clock drive.
+     - medium
+     - rref to vcc, the presets' FFE figures and the clock drive stated.
+     - The driver and lane benches.
 
 No requirement of the specification was eased by any fix.

@@ -65,7 +65,7 @@ the logic in SystemVerilog. This note describes the lane as it is built and simu
 | ck4p, ck4n | in | CML, 100 ohm across | 4 GHz clock |
 | ck8p, ck8n | in | CML, 100 ohm across | 8 GHz clock |
 | iref | in | 100 uA | reference current from the host |
-| rref | in | 1 kohm to vss | calibration reference resistor |
+| rref | in | 1 kohm to vcc | calibration reference resistor |
 | padp, padn | out | CML | 16 Gb/s output, 50 ohm per side, DC-coupled to a far end terminated to a floating centre |
 | reg_write, reg_address[4:0], reg_write_data[31:0] | in | CMOS, clk_word | register writes |
 | reg_read_data[31:0] | out | CMOS | combinational read of reg_address |
@@ -77,6 +77,11 @@ The CML clock inputs are terminated by 100 ohm across each pair, with a centre t
 vcc - 0.3 V by a high-value rppd and decoupled, so a DC-coupled clock source draws no current
 from vcc. The codes (trim, pre, main, post, taps_pd) and rcal_enable, rcal_high run between the
 logic and the lane inside the IP. The output common mode is vcc - 0.5 V in long mode.
+
+Every lane result of this note is taken with the lane benches' clock drive. Each side of ck2, ck4
+and ck8 is a pulse between vcc and vcc - 0.6 V with 15 ps edges (0 to 100%) behind 50 ohm, which
+gives about 0.6 V peak-to-peak differential at the terminated pins. The lane was not simulated with
+a smaller clock swing or slower edges, so its eyes are not known for another drive.
 
 The pads carry ESD diodes to vcc and vss, but the IP has no clamp between vcc and vss, so the
 die's supply pads must carry a vcc rail clamp. Without one a positive pad-to-vss discharge finds
@@ -127,9 +132,27 @@ below and in the notes on clock phases. The host's skew between clk_word and clk
 | short | 32 (about 10 mA) | 0 | 1: pre and post AMUXes, their predrivers and latches off | the short trial is error-free at 75 mV |
 
 A preset p = 4 i + j sets pre = 21 i and post = 21 j, with the main code from a table that keeps
-the three tap currents near 20 mA (the logic notes give it). The driver reaches 7.7 dB of
-de-emphasis and 4.4 dB of preshoot in steps of at most 0.32 dB. CONTROL can force the mode or a
-preset once training is done.
+the three tap currents near 20 mA (the logic notes give it). CONTROL can force the mode or a
+preset once training is done. The registers select only the 16 presets and short mode, and no
+register or pin sets a tap code, so pre and post move in steps of 21 codes. The presets with one
+tap on give:
+
+| preset | pre, main, post | figure | tt | ss | ff |
+|---|---|---|---|---|---|
+| 0 | 0, 63, 0 | de-emphasis and preshoot | 0.01 dB | 0.01 dB | 0.01 dB |
+| 1 | 0, 57, 21 | de-emphasis | 1.95 dB | 1.99 dB | 1.94 dB |
+| 2 | 0, 50, 42 | de-emphasis | 4.44 dB | 4.48 dB | 4.42 dB |
+| 3 | 0, 44, 63 | de-emphasis | 7.75 dB | 7.71 dB | 7.76 dB |
+| 4 | 21, 59, 0 | preshoot | 1.27 dB | 1.30 dB | 1.26 dB |
+| 8 | 42, 55, 0 | preshoot | 2.69 dB | 2.73 dB | 2.67 dB |
+| 12 | 63, 50, 0 | preshoot | 4.44 dB | 4.48 dB | 4.42 dB |
+
+Through the registers the de-emphasis therefore steps by up to 3.35 dB and the preshoot by up to
+1.75 dB (presets 2 to 3 and 8 to 12, at ff). The finer step belongs to the tap DACs: with the DAC
+codes set one by one on the driver bench, where the specification's FFE row is measured, the
+driver reaches 7.7 dB of de-emphasis and 4.4 dB of preshoot in steps of at most 0.32 dB. The
+table's figures are points of that bench's scans (transistors, trim 30, 56 and 8 at tt, ss and ff,
+in the clean-clone CI run of commit acc6225), on which the presets' main codes lie.
 
 ## Registers
 
@@ -168,7 +191,8 @@ Each trial is scored one clock after its report arrives.
 ## Results
 
 Unless a line says otherwise, the figures come from the clean-clone CI run of commit acc6225 (`signoff run signoff/jabrio.toml`
-inside `.ci/run`), with the calibration replica in the lane. A figure marked transistors comes from ngspice on the lane's schematics with
+inside `.ci/run`), with the calibration replica in the lane, and with the clock drive given under
+Pins and supplies. A figure marked transistors comes from ngspice on the lane's schematics with
 estimated wire loads and the main-tap AMUX's capacitance-only extraction in all three AMUXes of
 the lane. Only the AMUX is drawn. `signoff`'s own tables call every lane row "met on the
 schematic", because the lane's other cells are schematics, so the lane bench checks its netlist
@@ -187,8 +211,8 @@ itself and prints `amux_extracted = 1`. Corners: tt (vcc 2.5 V, vdd 1.2 V, 27 C)
 | output resistance, odd mode, long mode, worst data state | transistors | 50.89 ohm | 50.67 ohm | 51.15 ohm | 45 to 55 ohm |
 | output resistance, short mode | transistors | 50.57 ohm | 50.26 ohm | 50.84 ohm | 45 to 55 ohm |
 | return loss, 10 MHz to 8 GHz, with pads, long and short mode | transistors | 10.41, 10.79 dB | 10.23, 10.87 dB | 10.29, 10.56 dB | at least 8 dB |
-| de-emphasis range and largest step | transistors | 7.75, 0.32 dB | 7.71, 0.31 dB | 7.76, 0.32 dB | 6 dB, 1 dB |
-| preshoot range and largest step | transistors | 4.44, 0.16 dB | 4.48, 0.16 dB | 4.42, 0.16 dB | 3.5 dB, 1 dB |
+| de-emphasis range and largest step, DAC codes set on the driver bench | transistors | 7.75, 0.32 dB | 7.71, 0.31 dB | 7.76, 0.32 dB | 6 dB, 1 dB |
+| preshoot range and largest step, DAC codes set on the driver bench | transistors | 4.44, 0.16 dB | 4.48, 0.16 dB | 4.42, 0.16 dB | 3.5 dB, 1 dB |
 | highest lv device voltage, driver bench (long, short mode, power-up) | transistors | 1.200 V | 1.147 V | 1.261 V | at most 1.32 V |
 | highest lv device voltage, whole lane (both modes, power-up in both orders) | transistors | 1.295 V | 1.290 V | **1.351 V** | at most 1.32 V |
 | energy per bit, long and short mode | transistors | 12.21, 8.97 pJ/bit | | | 24 and 14 pJ/bit at tt |
